@@ -1,0 +1,830 @@
+#!/usr/bin/env python3
+"""Drawing script for the hand-drawn hd272 cells (2.72 um row, abuts sky130_fd_sc_hd).
+
+This is the designer's drawing aid, not the retarget engine: it reads the hand CDL of a cell and the
+placement hints in plans.py, lays the devices out in gate columns (pfet_01v8_hvt over nfet_01v8,
+shared diffusion where the netlist allows it), routes the nets on poly, li1 and met1 over a fine grid
+with every spacing checked on real rectangles, and writes a Magic Tcl script that paints the cell.
+Magic then saves cells/hd272/<cell>.mag.  All coordinates are Magic internal units (5 nm, magscale 1 2).
+
+    python3 draw.py <cell> [-o DIR]      write DIR/<cell>.mag (default: beside this script)
+    python3 draw.py --tcl <cell>         print the Magic Tcl only
+"""
+import argparse
+import heapq
+import itertools
+import os
+import random
+import re
+import subprocess
+import sys
+import tempfile
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import plans  # noqa: E402
+
+# ---------------------------------------------------------------- template (sky130_fd_sc_hd row)
+H = 544            # row height 2.72 um
+SITE = 92          # 0.46 um
+PTOP = 497         # pdiff top edge (2.485 um)
+NBOT = 47          # ndiff bottom edge (0.235 um)
+NWELL_Y = 261      # nwell bottom (1.305 um)
+# ---------------------------------------------------------------- rules (sky130A.tech, drc(full))
+GATE_L = 30        # poly.1a 0.15
+POLY_EXT = 26      # poly.8 poly extension past diff 0.13
+LICON = 34         # licon.1 0.17
+LICON_SP = 34      # licon.2 0.17
+DIFF_ENC_X = 8     # licon.5a diff enclosure of licon 0.04
+DIFF_ENC_Y = 12    # licon.5c 0.06 in one direction
+GATE_TO_LICON = 11  # licon.11 0.055
+POLY_SP = 42       # poly.2 0.21
+DIFF_SP = 54       # difftap.3 0.27
+POLY_DIFF_SP = 15  # poly.4 0.075
+PCON_DIFF_SP = 38  # licon.14 poly licon to diff 0.19
+PCON_ENC_X = 10    # licon.8 0.05
+PCON_ENC_Y = 16    # licon.8a 0.08
+LI_W = 34          # li.1 0.17
+LI_SP = 34         # li.3 0.17
+LI_ENC = 16        # li.5 0.08 in one direction
+M1_W = 34          # routing width (rule m1.1 is 0.14)
+M1_SP = 28         # m1.2 0.14
+MCON = 34          # ct.1 0.17
+MCON_SP = 38       # ct.2 0.19
+M1_PAD = (58, 46)  # ct.4 met1 enclosure of mcon 0.03, 0.06 in one direction
+EDGE_DIFF = 27     # half of difftap.3 to the cell edge
+EDGE_LI = 17
+EDGE_POLY = 21
+
+SPACING = {"poly": POLY_SP, "li": LI_SP, "m1": M1_SP, "licon": LICON_SP, "mcon": MCON_SP}
+
+
+# ---------------------------------------------------------------- netlist
+class Dev:
+    def __init__(self, name, kind, d, g, s, w):
+        self.name, self.kind, self.d, self.g, self.s, self.w = name, kind, d, g, s, w
+
+    def __repr__(self):
+        return f"{self.name}({self.kind} {self.d} {self.g} {self.s} w={self.w})"
+
+
+def read_cdl(path):
+    devs, pins, cell = [], [], None
+    with open(path) as f:
+        lines = f.read().splitlines()
+    for no, line in enumerate(lines, 1):
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].upper() == ".SUBCKT":
+            cell, pins = t[1], t[2:]
+        elif t[0][0] in "Xx" and len(t) >= 6:
+            model = t[5]
+            kw = dict(a.split("=") for a in t[6:] if "=" in a)
+            if "pfet" in model:
+                kind = "p"
+            elif "nfet" in model:
+                kind = "n"
+            else:
+                sys.exit(f"{path}:{no}: unknown device model {model}")
+            devs.append(Dev(t[0][1:], kind, t[1], t[2], t[3], int(round(float(kw["w"]) * 200))))
+    if cell is None:
+        sys.exit(f"{path}: no .SUBCKT")
+    return cell, pins, devs
+
+
+POWER = {"VPWR", "VGND", "VPB", "VNB"}
+
+
+# ---------------------------------------------------------------- placement
+def pair_columns(devs):
+    """Pair each pfet with an nfet of the same gate; leftovers form split or one-sided columns."""
+    ps = [d for d in devs if d.kind == "p"]
+    ns = [d for d in devs if d.kind == "n"]
+    cols = []
+    # the designer's names pair columns: P4 with N4, PQ1 with NQ1
+    for p in list(ps):
+        for n in ns:
+            if n.name[1:] == p.name[1:]:
+                cols.append([p, n])
+                ps.remove(p)
+                ns.remove(n)
+                break
+    for p in list(ps):
+        for n in ns:
+            if n.g == p.g:
+                cols.append([p, n])
+                ps.remove(p)
+                ns.remove(n)
+                break
+    while ps or ns:
+        cols.append([ps.pop(0) if ps else None, ns.pop(0) if ns else None])
+    return cols
+
+
+def terms(dev, flip):
+    if dev is None:
+        return (None, None)
+    return (dev.s, dev.d) if not flip else (dev.d, dev.s)
+
+
+def orient(cols):
+    """DP over device flips; returns (breaks, flips) minimising column breaks."""
+    best = {}
+    for fp in (0, 1):
+        for fn in (0, 1):
+            best[(fp, fn)] = (0, [(fp, fn)])
+    for i in range(1, len(cols)):
+        nb = {}
+        for fp in (0, 1):
+            for fn in (0, 1):
+                cand = []
+                for (pp, pn), (cost, path) in best.items():
+                    pl = terms(cols[i - 1][0], pp)[1], terms(cols[i - 1][1], pn)[1]
+                    cr = terms(cols[i][0], fp)[0], terms(cols[i][1], fn)[0]
+                    ok = all(a is None or b is None or a == b for a, b in zip(pl, cr))
+                    ok = ok and not (pl[0] is None and cr[0] is not None) and not (pl[1] is None and cr[1] is not None)
+                    ok = ok and not (pl[0] is not None and cr[0] is None) and not (pl[1] is not None and cr[1] is None)
+                    cand.append((cost + (0 if ok else 1), path + [(fp, fn)]))
+                nb[(fp, fn)] = min(cand, key=lambda c: c[0])
+        best = nb
+    return min(best.values(), key=lambda c: c[0])
+
+
+def order_cost(cols, nets_of):
+    breaks, flips = orient(cols)
+    span = 0
+    pos = {}
+    for i, c in enumerate(cols):
+        for d in c:
+            if d:
+                for n in (d.d, d.g, d.s):
+                    if n not in POWER:
+                        pos.setdefault(n, []).append(i)
+    for n, v in pos.items():
+        span += max(v) - min(v)
+    return breaks * 40 + span, flips
+
+
+def place(devs, hint):
+    cols = pair_columns(devs)
+    byname = {d.name: d for d in devs}
+    if hint.get("order"):
+        want = hint["order"]
+        idx = {n: i for i, n in enumerate(want)}
+        cols.sort(key=lambda c: min(idx.get(d.name, 999) for d in c if d))
+        cost, flips = order_cost(cols, None)
+        return cols, flips
+    rng = random.Random(hint.get("seed", 1))
+    best = None
+    for restart in range(hint.get("restarts", 30)):
+        cur = cols[:]
+        rng.shuffle(cur)
+        c, f = order_cost(cur, None)
+        for it in range(400):
+            i, j = rng.randrange(len(cur)), rng.randrange(len(cur))
+            if i == j:
+                continue
+            nxt = cur[:]
+            if rng.random() < 0.5:
+                nxt[i], nxt[j] = nxt[j], nxt[i]
+            else:
+                nxt.insert(j, nxt.pop(i))
+            c2, f2 = order_cost(nxt, None)
+            if c2 <= c:
+                cur, c, f = nxt, c2, f2
+        if best is None or c < best[0]:
+            best = (c, cur, f)
+    _ = byname
+    return best[1], best[2]
+
+
+# ---------------------------------------------------------------- geometry helpers
+def overlap_gap(a, b):
+    """Chebyshev gap between rects a and b; negative or zero when they touch/overlap."""
+    gx = max(a[0] - b[2], b[0] - a[2])
+    gy = max(a[1] - b[3], b[1] - a[3])
+    return max(gx, gy)
+
+
+def norm(x0, y0, x1, y1):
+    return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def rect_c(x, y, w, h):
+    return (x - w // 2, y - h // 2, x - w // 2 + w, y - h // 2 + h)
+
+
+class Layout:
+    def __init__(self):
+        self.shapes = []   # (layer, rect, net)
+
+    def add(self, layer, r, net):
+        self.shapes.append((layer, r, net))
+
+
+# ---------------------------------------------------------------- building the cell
+class Cell:
+    def __init__(self, name, pins, devs, hint):
+        self.name, self.pins, self.devs, self.hint = name, pins, devs, hint
+        self.cols, self.flips = place(devs, hint)
+        self.lay = Layout()
+        self.fixed = []     # (layer, rect, net) obstacles/terminals
+        self.diff = []      # (rect, kind) for spacing of poly and poly contacts
+        self.terms = {}     # net -> list of groups; group = set of nodes (layer, xi, yi)
+
+    # columns to x positions --------------------------------------------------------
+    def build_columns(self):
+        """Turn the column order into slots (diffusion nodes) and gates, with x positions."""
+        cols, flips = self.cols, self.flips
+        use = {}
+        for d in self.devs:
+            for t in (d.d, d.s):
+                use[t] = use.get(t, 0) + 1
+            use[d.g] = use.get(d.g, 0) + 2
+        for t in self.pins:
+            use[t] = use.get(t, 0) + 2
+
+        def need_contact(net):
+            return net is not None and (net in POWER or use.get(net, 0) > 2)
+
+        items = []  # alternating slot, gate, slot, gate ... slot (a break puts two slots in a row)
+        for i, (c, f) in enumerate(zip(cols, flips)):
+            lp, rp = terms(c[0], f[0])
+            ln, rn = terms(c[1], f[1])
+            if items and items[-1]["p"] == lp and items[-1]["n"] == ln:
+                s = items[-1]
+                s["shared"] = True
+                s["cp"], s["cn"] = need_contact(lp), need_contact(ln)
+            else:
+                items.append(dict(kind="s", p=lp, n=ln, cp=lp is not None, cn=ln is not None, shared=False))
+            items.append(dict(kind="g", p=c[0], n=c[1]))
+            items.append(dict(kind="s", p=rp, n=rn, cp=rp is not None, cn=rn is not None, shared=False))
+        # neighbours and widths
+        for k, it in enumerate(items):
+            if it["kind"] == "g":
+                it["left"], it["right"] = items[k - 1], items[k + 1]
+                items[k - 1].setdefault("gates", []).append(it)
+                items[k + 1].setdefault("gates", []).append(it)
+        for it in items:
+            if it["kind"] != "s":
+                continue
+            for side in ("p", "n"):
+                ws = [g[side].w for g in it.get("gates", []) if g[side] is not None]
+                it["w" + side] = (min(ws), max(ws)) if ws else (0, 0)
+        # x positions
+        x = 52
+        prev = None
+        for it in items:
+            if prev is None:
+                it["x"] = x
+            elif prev["kind"] == "s" and it["kind"] == "s":
+                # diffusion break: two end contacts 25 + difftap.3 + 25 apart, kept on the 24-unit grid
+                it["x"] = prev["x"] + 120
+            else:
+                # gate pitch 0.48 um: 0.25 um source/drain past a stepped gate (poly.7), and two poly
+                # contact pads (licon.8) on neighbouring gates keep poly.2 at the same height
+                half = 48
+                it["x"] = prev["x"] + half
+            prev = it
+        self.slots = [it for it in items if it["kind"] == "s"]
+        self.gates = [it for it in items if it["kind"] == "g"]
+        right = self.slots[-1]["x"] + 25 + EDGE_DIFF
+        self.width = -(-right // SITE) * SITE
+
+    # device geometry ---------------------------------------------------------------
+    def draw_devices(self):
+        S, G, L = self.slots, self.gates, self.lay
+        for g in G:
+            gx = g["x"]
+            for side in ("p", "n"):
+                d = g[side]
+                if d is None:
+                    continue
+                w = d.w
+                y0, y1 = (PTOP - w, PTOP) if side == "p" else (NBOT, NBOT + w)
+                dl = "pdiff" if side == "p" else "ndiff"
+                for s, sign in ((g["left"], -1), (g["right"], 1)):
+                    edge = s["x"]
+                    inner = gx + sign * GATE_L // 2
+                    lo = s["w" + side][0]
+                    if w > lo:
+                        # part of this device beyond the slot's smallest width: keep 0.25 um of
+                        # source/drain past the gate and clear the neighbour's poly end cap
+                        far = inner + sign * 50
+                        sy0, sy1 = (PTOP - lo, PTOP) if side == "p" else (NBOT, NBOT + lo)
+                        L.add(dl, norm(inner, sy0, edge, sy1), None)
+                        oy0, oy1 = (y0, sy0) if side == "p" else (sy1, y1)
+                        L.add(dl, norm(inner, oy0, far, oy1), None)
+                        self.diff.append((norm(inner, oy0, far, oy1), side))
+                    else:
+                        L.add(dl, norm(inner, y0, edge, y1), None)
+                    self.diff.append((norm(inner, y0, s["x"], y1) if w <= lo else norm(inner, y0, inner, y1), side))
+                L.add("scpmoshvt" if side == "p" else "scnmos", (gx - GATE_L // 2, y0, gx + GATE_L // 2, y1), d.g)
+                self.diff.append(((gx - GATE_L // 2, y0, gx + GATE_L // 2, y1), side))
+                pr = (gx - GATE_L // 2, y0 - POLY_EXT, gx + GATE_L // 2, y1 + POLY_EXT)
+                self.fixed.append(("poly", pr, d.g))
+                g["poly_" + side] = pr
+            # a shared gate: poly runs straight through the middle band
+            if g["p"] is not None and g["n"] is not None and g["p"].g == g["n"].g:
+                self.fixed.remove(("poly", g["poly_n"], g["n"].g))
+                self.fixed.remove(("poly", g["poly_p"], g["p"].g))
+                pr = (gx - GATE_L // 2, g["poly_n"][1], gx + GATE_L // 2, g["poly_p"][3])
+                self.fixed.append(("poly", pr, g["p"].g))
+        # diffusion contacts
+        for s in S:
+            for side in ("p", "n"):
+                if not s["c" + side]:
+                    continue
+                net = s[side]
+                w = s["w" + side][0]
+                cy0, cy1 = (PTOP - w, PTOP) if side == "p" else (NBOT, NBOT + w)
+                x = s["x"]
+                dl = "pdiff" if side == "p" else "ndiff"
+                L.add(dl, (x - 25, cy0, x + 25, cy1), "slot")
+                self.diff.append(((x - 25, cy0, x + 25, cy1), side))
+                n = max(1, (cy1 - cy0 - 2 * DIFF_ENC_Y + LICON_SP) // (LICON + LICON_SP))
+                tot = n * LICON + (n - 1) * LICON_SP
+                yb = cy0 + (cy1 - cy0 - tot) // 2
+                cons = []
+                for k in range(n):
+                    r = (x - LICON // 2, yb + k * 68, x + LICON // 2, yb + k * 68 + LICON)
+                    cons.append(r)
+                    L.add("pdiffc" if side == "p" else "ndiffc", r, net)
+                    self.fixed.append(("licon", r, net))
+                ly0, ly1 = cons[0][1] - LI_ENC, cons[-1][3] + LI_ENC
+                if net == "VPWR":
+                    ly1 = 527
+                if net == "VGND":
+                    ly0 = 17
+                lr = (x - LI_W // 2, ly0, x + LI_W // 2, ly1)
+                self.fixed.append(("li", lr, net))
+                s["li_" + side] = lr
+
+    # rails, wells -----------------------------------------------------------------------
+    def draw_frame(self):
+        W, L = self.width, self.lay
+        L.add("nwell", (-38, NWELL_Y, W + 38, 582), "VPB")
+        L.add("pwell", (0, -17, W, 203), "VNB")
+        self.fixed.append(("li", (0, -17, W, 17), "VGND"))
+        self.fixed.append(("li", (0, 527, W, 561), "VPWR"))
+        self.fixed.append(("m1", (0, -48, W, 48), "VGND"))
+        self.fixed.append(("m1", (0, 496, W, 592), "VPWR"))
+        for k in range(W // SITE):
+            x = 46 + k * SITE
+            for y, net in ((0, "VGND"), (544, "VPWR")):
+                self.fixed.append(("mcon", rect_c(x, y, MCON, MCON), net))
+
+    # routing -------------------------------------------------------------------------------
+    def route(self):
+        """Negotiated-congestion maze routing (PathFinder) on poly, li1 and met1.
+
+        Every node and move is checked on real rectangles: shapes that break a rule against fixed
+        geometry are forbidden; overlaps with other nets' routes are allowed at a rising price until
+        no net shares space with another."""
+        xs_g = [g["x"] for g in self.gates]
+        xs = list(range(28, self.width, 24))   # slots and gates sit on this 0.12 um grid too
+        ys = list(range(34, 511, 17))
+        self.xs, self.ys = xs, ys
+        gate_x = set(xs_g)
+        fixed = {}
+        for layer, r, net in self.fixed:
+            fixed.setdefault(layer, []).append((r, net))
+        diff_rects = [r for l, r, n in self.lay.shapes
+                      if l in ("ndiff", "pdiff", "scnmos", "scpmoshvt") and n != "slot"]
+        fixed_poly = [(r, n) for l, r, n in self.fixed if l == "poly"]
+        W = self.width
+
+        def poly_ok(r, net):
+            """New poly keeps poly.4 from diffusion; along its own gate it only has to stay off it."""
+            for d in diff_rects:
+                if overlap_gap(r, d) >= POLY_DIFF_SP:
+                    continue
+                if any(n == net and f[0] <= r[0] and r[2] <= f[2] and f[1] <= r[1] and r[3] <= f[3]
+                       for f, n in fixed_poly):
+                    continue
+                xgap = max(r[0] - d[2], d[0] - r[2])
+                ygap = max(r[1] - d[3], d[1] - r[3])
+                if xgap <= 0 and ygap >= 0:
+                    continue
+                return False
+            return True
+
+        def hard_ok(shapes, net):
+            for layer, r in shapes:
+                sp = SPACING[layer]
+                for o, onet in fixed.get(layer, ()):
+                    if onet == net and layer not in ("licon", "mcon"):
+                        continue
+                    if overlap_gap(r, o) < sp:
+                        return False
+                if layer == "poly" and (not poly_ok(r, net) or r[0] < EDGE_POLY or r[2] > W - EDGE_POLY):
+                    return False
+                if layer == "licon" and any(overlap_gap(r, d) < PCON_DIFF_SP for d in diff_rects):
+                    return False
+                if layer == "li" and (r[0] < EDGE_LI or r[2] > W - EDGE_LI):
+                    return False
+                if layer == "m1" and (r[0] < 14 or r[2] > W - 14):
+                    return False
+            return True
+
+        BIN = 128
+
+        def index(routes):
+            idx = {}
+            for n2, shp in routes.items():
+                for layer, r, _ in shp:
+                    for bx in range((r[0] - 48) // BIN, (r[2] + 48) // BIN + 1):
+                        for by in range((r[1] - 48) // BIN, (r[3] + 48) // BIN + 1):
+                            idx.setdefault((layer, bx, by), []).append((r, n2))
+            return idx
+
+        def soft(shapes, net, routed):
+            """Other nets whose routed shapes these shapes would break a spacing with."""
+            hit = set()
+            for layer, r in shapes:
+                sp = SPACING[layer]
+                cx, cy = (r[0] + r[2]) // 2 // BIN, (r[1] + r[3]) // 2 // BIN
+                for o, onet in routed.get((layer, cx, cy), ()):
+                    if onet != net and onet not in hit and overlap_gap(r, o) < sp:
+                        hit.add(onet)
+            return hit
+
+        def foot(node):
+            kind, xi, yi = node
+            w = {"li": LI_W, "m1": M1_W, "poly": GATE_L}[kind]
+            return [(kind, rect_c(xs[xi], ys[yi], w, w))]
+
+        def seg(a, b):
+            la, xa, ya = a
+            _, xb, yb = b
+            w = {"li": LI_W, "m1": M1_W, "poly": GATE_L}[la]
+            x0, x1 = sorted((xs[xa], xs[xb]))
+            y0, y1 = sorted((ys[ya], ys[yb]))
+            return (la, (x0 - w // 2, y0 - w // 2, x1 + w - w // 2, y1 + w - w // 2))
+
+        def via_options(a, b):
+            x, y = xs[a[1]], ys[a[2]]
+            if {a[0], b[0]} == {"poly", "li"}:
+                cut = ("licon", rect_c(x, y, LICON, LICON))
+                pw, ph = LICON + 2 * PCON_ENC_X, LICON + 2 * PCON_ENC_Y
+                lw, lh = LI_W, LICON + 2 * LI_ENC
+                return [[cut, ("poly", rect_c(x, y, p0, p1)), ("li", rect_c(x, y, l0, l1))]
+                        for p0, p1 in ((pw, ph), (ph, pw)) for l0, l1 in ((lw, lh), (lh, lw))]
+            cut = ("mcon", rect_c(x, y, MCON, MCON))
+            return [[cut, ("li", rect_c(x, y, LI_W, LI_W)), ("m1", rect_c(x, y, m0, m1))]
+                    for m0, m1 in (M1_PAD, M1_PAD[::-1])]
+
+        hard_cache = {}
+
+        def options(a, b, net):
+            """Rule-clean shape sets for the move a->b (cached: fixed geometry never changes)."""
+            key = (a, b, net)
+            if key not in hard_cache:
+                if a[0] == b[0]:
+                    cands = [[seg(a, b)] + foot(b)]
+                else:
+                    cands = [o + foot(b) for o in via_options(a, b)]
+                hard_cache[key] = [c for c in cands if hard_ok(c, net)]
+            return hard_cache[key]
+
+        def neighbours(node):
+            kind, xi, yi = node
+            out = []
+            if kind == "poly":
+                for dy in (-1, 1):
+                    if 0 <= yi + dy < len(ys):
+                        out.append((("poly", xi, yi + dy), 17 * 4))
+                out.append((("li", xi, yi), 160))
+                return out
+            for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                nx, ny = xi + dx, yi + dy
+                if 0 <= nx < len(xs) and 0 <= ny < len(ys):
+                    step = abs(xs[nx] - xs[xi]) + abs(ys[ny] - ys[yi])
+                    if kind == "li":
+                        cost = step * (3.0 if dy == 0 else 1.5)
+                    else:
+                        cost = step * (0.6 if dx else 0.9)
+                    out.append(((kind, nx, ny), cost))
+            out.append((("m1" if kind == "li" else "li", xi, yi), 60))
+            if kind == "li" and xs[xi] in gate_x:
+                out.append((("poly", xi, yi), 160))
+            return out
+
+        # terminals: grid nodes on each net's fixed li1 and poly, grouped by touching shapes
+        groups = {}
+        for layer, r, net in self.fixed:
+            if net in POWER or layer not in ("li", "poly"):
+                continue
+            nodes = {(layer, xi, yi) for xi, x in enumerate(xs) for yi, y in enumerate(ys)
+                     if r[0] <= x <= r[2] and r[1] <= y <= r[3]}
+            groups.setdefault(net, []).append(({(layer, r)}, nodes))
+        for net, gl in groups.items():
+            merged = True
+            while merged:
+                merged = False
+                for i, j in itertools.combinations(range(len(gl)), 2):
+                    if any(la == lb and overlap_gap(ra, rb) <= 0 for la, ra in gl[i][0] for lb, rb in gl[j][0]):
+                        gl[i] = (gl[i][0] | gl[j][0], gl[i][1] | gl[j][1])
+                        del gl[j]
+                        merged = True
+                        break
+            groups[net] = [g[1] for g in gl if g[1]]
+        nets = sorted(groups, key=lambda n: (-len(groups[n]), n))
+        hist = {}
+        pres = 0.5
+        rnd = random.Random(self.hint.get("seed", 1))
+        jit = {}
+
+        def jitter(v):
+            if v not in jit:
+                jit[v] = rnd.random() * 20
+            return jit[v]
+        self.jitter = jitter
+        routes = {}
+        for it in range(int(os.environ.get("DRAW_ITERS", 200))):
+            # rip up and reroute every net against the others' current shapes, in a shuffled order
+            order = nets[:] if it == 0 else random.Random(it).sample(nets, len(nets))
+            for net in order:
+                routes.pop(net, None)
+                routed = index(routes)
+                res = self.route_net(net, groups[net], options, neighbours, soft, routed, hist, pres)
+                if res is None:
+                    self.debug(net)
+                    raise SystemExit(f"{self.name}: net {net} has no rule-clean route at all")
+                routes[net] = res
+            # conflicts left?
+            routed = index(routes)
+            bad = 0
+            for net, shp in routes.items():
+                for layer, r, node in shp:
+                    hit = soft([(layer, r)], net, routed)
+                    if hit:
+                        hist[node] = hist.get(node, 0) + 150 * (1 + it // 10)
+                        bad += 1
+                        if os.environ.get("DRAW_DEBUG") == "2":
+                            print(f"    {net} {layer} {r} at {node} hits {hit}", file=sys.stderr)
+            if os.environ.get("DRAW_DEBUG"):
+                print(f"  iteration {it}: {bad} conflicting shapes", file=sys.stderr)
+            if bad == 0:
+                break
+            pres = min(pres * 1.3, 1e4)
+        else:
+            self.debug(None)
+            if os.environ.get("DRAW_DEBUG"):
+                for net, shp in routes.items():
+                    print(f"  route {net}: " + " ".join(f"{n[0]}:{self.xs[n[1]]},{self.ys[n[2]]}"
+                                                       for n in dict.fromkeys(n for _, _, n in shp)), file=sys.stderr)
+            raise SystemExit(f"{self.name}: routing did not converge")
+        self.route_iterations = it + 1
+        for net, shp in routes.items():
+            for layer, r, node in shp:
+                self.lay.add(layer, r, net)
+        self.obst = {}
+        for layer, r, net in self.fixed + [(l, r, n) for l, r, n in self.lay.shapes]:
+            self.obst.setdefault(layer, []).append((r, net))
+        self.routes = routes
+
+    def route_net(self, net, groups, options, neighbours, soft, routed, hist, pres):
+        jitter = self.jitter
+        """Connect a net's terminal groups one by one; returns [(layer, rect, node)]."""
+        need_li = net in self.pins and not any(k == "li" for g in groups for (k, _, _) in g)
+        tree = set(groups[0])
+        rest = [set(g) for g in groups[1:]]
+        shapes = []
+        while rest or need_li:
+            targets = set().union(*rest) if rest else None
+            dist, prev, pick = {}, {}, {}
+            pq = []
+            for s in tree:
+                dist[s] = 0
+                heapq.heappush(pq, (0, s))
+            found = None
+            while pq:
+                d, u = heapq.heappop(pq)
+                if d > dist.get(u, 1e18):
+                    continue
+                if (targets is not None and u in targets) or (targets is None and u[0] == "li"):
+                    found = u
+                    break
+                for v, c in neighbours(u):
+                    if v in tree:
+                        continue
+                    opts = options(u, v, net)
+                    if not opts:
+                        continue
+                    nc, best = min(((len(soft(o, net, routed)), k) for k, o in enumerate(opts)))
+                    best = opts[best]
+                    nd = d + c + nc * pres * 400 + hist.get(v, 0) + jitter(v)
+                    if nd < dist.get(v, 1e18):
+                        dist[v] = nd
+                        prev[v] = u
+                        pick[v] = best
+                        heapq.heappush(pq, (nd, v))
+            if found is None:
+                if os.environ.get("DRAW_DEBUG"):
+                    print(f"  {net}: reached {len(dist)} nodes from {sorted(tree)[:3]}; "
+                          f"unreached groups {[sorted(g)[:2] for g in rest]}", file=sys.stderr)
+                return None
+            path = [found]
+            while path[-1] in prev:
+                path.append(prev[path[-1]])
+            path.reverse()
+            for v in path[1:]:
+                for layer, r in pick[v]:
+                    shapes.append((layer, r, v))
+            tree |= set(path)
+            if rest:
+                for g in rest:
+                    if found in g:
+                        tree |= g
+                        rest.remove(g)
+                        break
+            if any(k == "li" for (k, _, _) in path) or targets is None:
+                need_li = False
+        return shapes
+
+    def debug(self, net):
+        for it in sorted(self.slots + self.gates, key=lambda i: i["x"]):
+            if it["kind"] == "s":
+                print(f"  slot x={it['x']} p={it['p']}{'*' if it['cp'] else ''} n={it['n']}{'*' if it['cn'] else ''}",
+                      file=sys.stderr)
+            else:
+                print(f"  gate x={it['x']} p={it['p']} n={it['n']}", file=sys.stderr)
+        print(f"  width {self.width}; failing net {net}", file=sys.stderr)
+
+    # clean-up: fill same-net notches, check areas ---------------------------------------------
+    def fill_notches(self):
+        by = {}
+        for layer, r, net in self.lay.shapes + [(l, r, n) for l, r, n in self.fixed]:
+            if layer in SPACING and layer not in ("licon", "mcon") and net is not None:
+                by.setdefault((layer, net), []).append(r)
+        added = []
+        for (layer, net), rs in by.items():
+            sp = SPACING[layer]
+            for a, b in itertools.combinations(rs, 2):
+                g = overlap_gap(a, b)
+                if 0 < g < sp:
+                    fx0, fx1 = max(a[0], b[0]), min(a[2], b[2])
+                    fy0, fy1 = max(a[1], b[1]), min(a[3], b[3])
+                    if fx0 > fx1:
+                        fx0, fx1 = fx1, fx0
+                    if fy0 > fy1:
+                        fy0, fy1 = fy1, fy0
+                    if fx1 - fx0 < (34 if layer != "poly" else 30) and fx0 == max(a[0], b[0]):
+                        pass
+                    fill = (fx0, fy0, fx1, fy1)
+                    added.append((layer, fill, net))
+        for layer, r, net in added:
+            clash = [onet for o, onet in self.obst.get(layer, ())
+                     if onet != net and overlap_gap(r, o) < SPACING[layer]]
+            if clash:
+                # left for DRC to report: a fill here would break spacing to another net
+                print(f"{self.name}: notch on {layer} of {net} at {r} left unfilled (near {clash[0]})",
+                      file=sys.stderr)
+                continue
+            self.lay.add(layer, r, net)
+
+    # output ----------------------------------------------------------------------------------
+    def tcl(self):
+        out = ["tech unlock *", "snap internal", f"load {self.name}"]
+        paint = {"li": "locali", "m1": "metal1", "poly": "poly", "licon": None, "mcon": "viali"}
+        shapes = []
+        for layer, r, net in self.lay.shapes:
+            shapes.append((layer, r))
+        for layer, r, net in self.fixed:
+            shapes.append((layer, r))
+        # licon on poly is a polycont, on diffusion already painted as ndiffc/pdiffc
+        fixed_licon = {r for l, r, n in self.fixed if l == "licon"}
+        order = ["nwell", "pwell", "ndiff", "pdiff", "poly", "scnmos", "scpmoshvt", "ndiffc", "pdiffc", "licon",
+                 "li", "m1", "mcon"]
+        gates = [r for l, r in shapes if l in ("scnmos", "scpmoshvt")]
+        for lay in order:
+            for l, r in shapes:
+                if l != lay:
+                    continue
+                if l == "licon":
+                    if r in fixed_licon:
+                        continue
+                    name = "polycont"
+                else:
+                    name = paint.get(l, l)
+                if l == "poly":
+                    # never paint poly over a gate: split around gate rects
+                    for piece in subtract(r, gates):
+                        out.append("box %d %d %d %d" % piece)
+                        out.append("paint poly")
+                    continue
+                out.append("box %d %d %d %d" % r)
+                out.append(f"paint {name}")
+        # labels and ports
+        idx = 0
+        for pin in self.pins:
+            idx += 1
+            r, layer = self.pin_spot(pin)
+            out.append("box %d %d %d %d" % r)
+            out.append(f"label {pin} FreeSans 100 0 0 0 c {layer}")
+            out.append(f"port {pin} make {idx}")
+            use = "power" if pin in ("VPWR", "VPB") else "ground" if pin in ("VGND", "VNB") else "signal"
+            cls = "bidirectional" if pin in POWER else ("output" if self.is_output(pin) else "input")
+            out.append(f"port {pin} class {cls}")
+            out.append(f"port {pin} use {use}")
+        out.append(f'property FIXED_BBOX "0 0 {self.width} {H}"')
+        out.append("property LEFclass CORE")
+        out.append("property LEFsite unithd")
+        out.append('property LEFsymmetry "X Y"')
+        return out
+
+    def is_output(self, pin):
+        return any(pin in (d.d, d.s) for d in self.devs)
+
+    def pin_spot(self, pin):
+        if pin == "VPWR":
+            return (46 - 17, 527, 46 + 17, 561), "metal1"
+        if pin == "VGND":
+            return (46 - 17, -17, 46 + 17, 17), "metal1"
+        if pin == "VPB":
+            return (46 - 17, 527, 46 + 17, 561), "nwell"
+        if pin == "VNB":
+            return (46 - 17, -17, 46 + 17, 17), "pwell"
+        cands = [r for l, r, n in self.lay.shapes + self.fixed if l == "li" and n == pin]
+        # prefer a square inside the largest li1 shape of the net
+        r = max(cands, key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
+        cx, cy = (r[0] + r[2]) // 2, (r[1] + r[3]) // 2
+        return (cx - 17, cy - 17, cx + 17, cy + 17), "locali"
+
+
+def subtract(r, holes):
+    pieces = [r]
+    for h in holes:
+        nxt = []
+        for p in pieces:
+            if overlap_gap(p, h) >= 0 or p[2] <= h[0] or h[2] <= p[0] or p[3] <= h[1] or h[3] <= p[1]:
+                nxt.append(p)
+                continue
+            x0, y0, x1, y1 = p
+            if y0 < h[1]:
+                nxt.append((x0, y0, x1, h[1]))
+            if y1 > h[3]:
+                nxt.append((x0, h[3], x1, y1))
+            my0, my1 = max(y0, h[1]), min(y1, h[3])
+            if x0 < h[0]:
+                nxt.append((x0, my0, h[0], my1))
+            if x1 > h[2]:
+                nxt.append((h[2], my0, x1, my1))
+        pieces = nxt
+    return pieces
+
+
+def build(cell):
+    cdl = os.path.join(HERE, cell + ".cdl")
+    if not os.path.exists(cdl):
+        sys.exit(f"{cdl}: missing CDL for cell {cell}")
+    _, pins, devs = read_cdl(cdl)
+    c = Cell(cell, pins, devs, plans.PLANS.get(cell, {}))
+    c.build_columns()
+    c.draw_frame()
+    c.draw_devices()
+    c.route()
+    c.fill_notches()
+    return c
+
+
+def write_mag(cell, outdir):
+    c = build(cell)
+    tcl = c.tcl()
+    with tempfile.TemporaryDirectory() as tmp:
+        script = os.path.join(tmp, "draw.tcl")
+        with open(script, "w") as f:
+            f.write("\n".join(tcl + [f"save {cell}", "quit -noprompt"]) + "\n")
+        rc = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, script], cwd=tmp,
+                       stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, check=True)
+        with open(os.path.join(tmp, cell + ".mag")) as f:
+            text = f.read()
+    # deterministic output: fixed timestamp, no checkpaint (Magic rebuilds it)
+    text = re.sub(r"^timestamp \d+$", "timestamp 0", text, flags=re.M)
+    text = re.sub(r"<< checkpaint >>\n(rect .*\n)*", "", text)
+    dst = os.path.join(outdir, cell + ".mag")
+    tmpdst = dst + ".tmp"
+    with open(tmpdst, "w") as f:
+        f.write(text)
+    os.replace(tmpdst, dst)
+    print(f"{cell}: {c.width // SITE} sites, {len(c.gates)} gate columns -> {dst}")
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cells", nargs="+")
+    ap.add_argument("-o", default=HERE)
+    ap.add_argument("--tcl", action="store_true")
+    a = ap.parse_args()
+    for cell in a.cells:
+        if a.tcl:
+            print("\n".join(build(cell).tcl()))
+        else:
+            write_mag(cell, a.o)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+PLANS={'lat_p_x1':{'seed':1}}

@@ -1,0 +1,66 @@
+`timescale 1ns / 1ps
+`celldefine
+`default_nettype none
+// lat_prn_x1: D latch, transparent while GATE=1; RESET_B=0 forces Q=0 asynchronously.
+// Behavioural model, library independent. The library macro name (fira_hd272__lat_prn_x1,
+// fira_hs333__lat_prn_x1) is made from this file by verilog/mklib.py. Pin order as the CDL.
+// Specify values are placeholders (marked PLACEHOLDER) until filled from the Liberty tables.
+module lat_prn_x1 (
+    input  wire D,
+    input  wire GATE,
+    input  wire RESET_B,
+`ifdef USE_POWER_PINS
+    input  wire VGND,
+    input  wire VNB,
+    input  wire VPB,
+    input  wire VPWR,
+`endif
+    output wire Q
+);
+`ifdef USE_POWER_PINS
+    wire awake = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire awake = 1'b1;
+`endif
+    reg  notifier;   // toggled by a timing-check violation: state becomes unknown
+    wire awake_nr = awake && (RESET_B === 1'b1);   // timing checks only outside reset
+    reg  q;         // latch state
+    always @(D or GATE or RESET_B)
+        if (RESET_B === 1'b0)
+            q <= 1'b0;
+        else if (RESET_B === 1'b1) begin
+            if (GATE === 1'b1) q <= D;
+            else if (GATE !== 1'b0 && q !== D) q <= 1'bx;
+        end else if (!(q === 1'b0 && (GATE === 1'b0 || D === 1'b0)))
+            q <= 1'bx;
+    always @(notifier) q <= 1'bx;
+    wire q_pg = awake ? q : 1'bx;
+    buf b_q (Q, q_pg);
+
+    specify
+        // PLACEHOLDER values (ns)
+        specparam tpd_D_Q_rise = 0.100;
+        specparam tpd_D_Q_fall = 0.100;
+        specparam tpd_GATE_Q_rise = 0.100;
+        specparam tpd_GATE_Q_fall = 0.100;
+        specparam tpd_RESET_B_Q_fall = 0.100;
+        specparam trec_RESET_B = 0.000;
+        specparam trem_RESET_B = 0.000;
+        specparam tw_RESET_B_low = 0.000;
+        specparam tsu_D_rise = 0.000;
+        specparam tsu_D_fall = 0.000;
+        specparam th_D_rise = 0.000;
+        specparam th_D_fall = 0.000;
+        specparam tw_GATE_open = 0.000;
+        (D => Q) = (tpd_D_Q_rise, tpd_D_Q_fall);
+        (posedge GATE => (Q +: D)) = (tpd_GATE_Q_rise, tpd_GATE_Q_fall);
+        (negedge RESET_B => (Q +: RESET_B)) = (tpd_RESET_B_Q_fall, tpd_RESET_B_Q_fall);
+        $setuphold(negedge GATE &&& awake_nr, posedge D, tsu_D_rise, th_D_rise, notifier);
+        $setuphold(negedge GATE &&& awake_nr, negedge D, tsu_D_fall, th_D_fall, notifier);
+        $width(posedge GATE &&& awake_nr, tw_GATE_open, 0, notifier);
+        $recrem(posedge RESET_B &&& awake, negedge GATE &&& awake, trec_RESET_B, trem_RESET_B, notifier);
+        $width(negedge RESET_B &&& awake, tw_RESET_B_low, 0, notifier);
+    endspecify
+endmodule
+`default_nettype wire
+`endcelldefine
