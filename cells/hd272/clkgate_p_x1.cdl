@@ -19,5 +19,5 @@ XPB gb mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNA gb CLK f VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNB f mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPG1 GCLK gb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XNG1 GCLK gb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNG1 GCLK gb VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 .ENDS

@@ -41,7 +41,7 @@ GATE_TO_LICON = 11  # licon.11 0.055
 POLY_SP = 42       # poly.2 0.21
 DIFF_SP = 54       # difftap.3 0.27
 POLY_DIFF_SP = 15  # poly.4 0.075
-PCON_DIFF_SP = 38  # licon.14 poly licon to diff 0.19
+PCON_DIFF_SP = 47  # licon.9 + psdm.5a: poly licon to diffusion 0.235 (Magic drc(full))
 PCON_ENC_X = 10    # licon.8 0.05
 PCON_ENC_Y = 16    # licon.8a 0.08
 LI_W = 34          # li.1 0.17
@@ -343,9 +343,15 @@ class Cell:
                 dl = "pdiff" if side == "p" else "ndiff"
                 L.add(dl, (x - 25, cy0, x + 25, cy1), "slot")
                 self.diff.append(((x - 25, cy0, x + 25, cy1), side))
-                n = max(1, (cy1 - cy0 - 2 * DIFF_ENC_Y + LICON_SP) // (LICON + LICON_SP))
+                # contacts keep diff enclosure, and a signal strip keeps li.3 from the li1 rail
+                lo, hi = cy0 + DIFF_ENC_Y, cy1 - DIFF_ENC_Y
+                if side == "p" and net != "VPWR":
+                    hi = min(hi, 527 - LI_SP - LI_ENC)
+                if side == "n" and net != "VGND":
+                    lo = max(lo, 17 + LI_SP + LI_ENC)
+                n = max(1, (hi - lo + LICON_SP) // (LICON + LICON_SP))
                 tot = n * LICON + (n - 1) * LICON_SP
-                yb = cy0 + (cy1 - cy0 - tot) // 2
+                yb = lo + (hi - lo - tot) // 2
                 cons = []
                 for k in range(n):
                     r = (x - LICON // 2, yb + k * 68, x + LICON // 2, yb + k * 68 + LICON)
@@ -592,6 +598,15 @@ class Cell:
         tree = set(groups[0])
         rest = [set(g) for g in groups[1:]]
         shapes = []
+        def cuts_ok(opt):
+            """A new contact keeps its spacing from this net's own routed contacts (ct.2, licon.2)."""
+            for layer, r in opt:
+                if layer in ("licon", "mcon"):
+                    for l2, r2, _ in shapes:
+                        if l2 == layer and overlap_gap(r, r2) < SPACING[layer]:
+                            return False
+            return True
+
         while rest or need_li:
             targets = set().union(*rest) if rest else None
             dist, prev, pick = {}, {}, {}
@@ -610,7 +625,7 @@ class Cell:
                 for v, c in neighbours(u):
                     if v in tree:
                         continue
-                    opts = options(u, v, net)
+                    opts = [o for o in options(u, v, net) if cuts_ok(o)]
                     if not opts:
                         continue
                     nc, best = min(((len(soft(o, net, routed)), k) for k, o in enumerate(opts)))

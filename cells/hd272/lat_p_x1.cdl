@@ -17,5 +17,5 @@ XP7 m gp c VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN7 m gn e VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN6 e mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPQ1 Q m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XNQ1 Q m VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNQ1 Q m VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 .ENDS

@@ -9,207 +9,199 @@ rect 0 -17 1012 203
 << scnmos >>
 rect 85 47 115 131
 rect 181 47 211 131
-rect 397 47 427 131
-rect 493 47 523 131
-rect 589 47 619 131
-rect 685 47 715 131
+rect 277 47 307 131
+rect 373 47 403 131
+rect 469 47 499 131
+rect 565 47 595 131
 rect 781 47 811 131
-rect 877 47 907 177
+rect 877 47 907 157
 << scpmoshvt >>
 rect 85 413 115 497
 rect 181 413 211 497
-rect 397 413 427 497
-rect 493 413 523 497
-rect 589 413 619 497
-rect 685 413 715 497
+rect 277 413 307 497
+rect 373 413 403 497
+rect 469 413 499 497
+rect 565 413 595 497
 rect 781 413 811 497
 rect 877 297 907 497
 << ndiff >>
-rect 827 131 877 177
-rect 27 106 85 131
-rect 27 72 35 106
-rect 69 72 85 106
-rect 27 47 85 72
+rect 827 131 877 157
+rect 27 110 85 131
+rect 27 76 35 110
+rect 69 76 85 110
+rect 27 47 85 76
 rect 115 106 181 131
 rect 115 72 131 106
 rect 165 72 181 106
 rect 115 47 181 72
-rect 211 106 269 131
-rect 211 72 227 106
-rect 261 72 269 106
-rect 211 47 269 72
-rect 339 106 397 131
-rect 339 72 347 106
-rect 381 72 397 106
-rect 339 47 397 72
-rect 427 106 493 131
-rect 427 72 443 106
-rect 477 72 493 106
-rect 427 47 493 72
-rect 523 47 589 131
-rect 619 106 685 131
-rect 619 72 635 106
-rect 669 72 685 106
-rect 619 47 685 72
-rect 715 47 781 131
+rect 211 47 277 131
+rect 307 110 373 131
+rect 307 76 323 110
+rect 357 76 373 110
+rect 307 47 373 76
+rect 403 47 469 131
+rect 499 106 565 131
+rect 499 72 515 106
+rect 549 72 565 106
+rect 499 47 565 72
+rect 595 110 653 131
+rect 595 76 611 110
+rect 645 76 653 110
+rect 595 47 653 76
+rect 723 110 781 131
+rect 723 76 731 110
+rect 765 76 781 110
+rect 723 47 781 76
 rect 811 106 877 131
 rect 811 72 827 106
 rect 861 72 877 106
 rect 811 47 877 72
-rect 907 163 965 177
-rect 907 129 923 163
-rect 957 129 965 163
-rect 907 95 965 129
-rect 907 61 923 95
-rect 957 61 965 95
-rect 907 47 965 61
+rect 907 123 965 157
+rect 907 89 923 123
+rect 957 89 965 123
+rect 907 47 965 89
 << pdiff >>
-rect 27 472 85 497
-rect 27 438 35 472
-rect 69 438 85 472
-rect 27 413 85 438
+rect 27 468 85 497
+rect 27 434 35 468
+rect 69 434 85 468
+rect 27 413 85 434
 rect 115 472 181 497
 rect 115 438 131 472
 rect 165 438 181 472
 rect 115 413 181 438
-rect 211 472 269 497
-rect 211 438 227 472
-rect 261 438 269 472
-rect 211 413 269 438
-rect 339 472 397 497
-rect 339 438 347 472
-rect 381 438 397 472
-rect 339 413 397 438
-rect 427 472 493 497
-rect 427 438 443 472
-rect 477 438 493 472
-rect 427 413 493 438
-rect 523 413 589 497
-rect 619 472 685 497
-rect 619 438 635 472
-rect 669 438 685 472
-rect 619 413 685 438
-rect 715 413 781 497
+rect 211 413 277 497
+rect 307 468 373 497
+rect 307 434 323 468
+rect 357 434 373 468
+rect 307 413 373 434
+rect 403 413 469 497
+rect 499 472 565 497
+rect 499 438 515 472
+rect 549 438 565 472
+rect 499 413 565 438
+rect 595 468 653 497
+rect 595 434 611 468
+rect 645 434 653 468
+rect 595 413 653 434
+rect 723 468 781 497
+rect 723 434 731 468
+rect 765 434 781 468
+rect 723 413 781 434
 rect 811 472 877 497
 rect 811 438 827 472
 rect 861 438 877 472
 rect 811 413 877 438
 rect 827 297 877 413
-rect 907 482 965 497
-rect 907 448 923 482
-rect 957 448 965 482
-rect 907 414 965 448
-rect 907 380 923 414
-rect 957 380 965 414
-rect 907 346 965 380
-rect 907 312 923 346
-rect 957 312 965 346
-rect 907 297 965 312
+rect 907 444 965 497
+rect 907 410 923 444
+rect 957 410 965 444
+rect 907 376 965 410
+rect 907 342 923 376
+rect 957 342 965 376
+rect 907 297 965 342
 << ndiffc >>
-rect 35 72 69 106
+rect 35 76 69 110
 rect 131 72 165 106
-rect 227 72 261 106
-rect 347 72 381 106
-rect 443 72 477 106
-rect 635 72 669 106
+rect 323 76 357 110
+rect 515 72 549 106
+rect 611 76 645 110
+rect 731 76 765 110
 rect 827 72 861 106
-rect 923 129 957 163
-rect 923 61 957 95
+rect 923 89 957 123
 << pdiffc >>
-rect 35 438 69 472
+rect 35 434 69 468
 rect 131 438 165 472
-rect 227 438 261 472
-rect 347 438 381 472
-rect 443 438 477 472
-rect 635 438 669 472
+rect 323 434 357 468
+rect 515 438 549 472
+rect 611 434 645 468
+rect 731 434 765 468
 rect 827 438 861 472
-rect 923 448 957 482
-rect 923 380 957 414
-rect 923 312 957 346
+rect 923 410 957 444
+rect 923 342 957 376
 << poly >>
 rect 85 497 115 523
 rect 181 497 211 523
-rect 397 497 427 523
-rect 493 497 523 523
-rect 589 497 619 523
-rect 685 497 715 523
+rect 277 497 307 523
+rect 373 497 403 523
+rect 469 497 499 523
+rect 565 497 595 523
 rect 781 497 811 523
 rect 877 497 907 523
 rect 85 373 115 413
-rect 181 373 211 413
 rect 73 357 127 373
 rect 73 323 83 357
 rect 117 323 127 357
 rect 73 307 127 323
-rect 169 357 223 373
-rect 169 323 179 357
-rect 213 323 223 357
-rect 169 307 223 323
 rect 85 131 115 307
-rect 181 131 211 307
-rect 397 254 427 413
-rect 493 322 523 413
-rect 589 390 619 413
-rect 577 374 631 390
-rect 577 340 587 374
-rect 621 340 631 374
-rect 577 324 631 340
-rect 685 339 715 413
-rect 673 323 727 339
-rect 481 306 535 322
-rect 481 272 491 306
-rect 525 272 535 306
-rect 673 289 683 323
-rect 717 289 727 323
-rect 673 273 727 289
-rect 481 256 535 272
-rect 781 271 811 413
-rect 877 271 907 297
-rect 385 238 439 254
-rect 385 204 395 238
-rect 429 204 439 238
-rect 385 188 439 204
-rect 397 131 427 188
-rect 493 131 523 256
-rect 769 255 823 271
-rect 577 221 631 237
-rect 577 187 587 221
-rect 621 187 631 221
-rect 769 221 779 255
-rect 813 221 823 255
-rect 577 171 631 187
-rect 673 204 727 220
-rect 769 205 823 221
-rect 865 255 919 271
-rect 865 221 875 255
-rect 909 221 919 255
-rect 865 205 919 221
-rect 589 131 619 171
-rect 673 170 683 204
-rect 717 170 727 204
-rect 673 154 727 170
-rect 685 131 715 154
-rect 781 131 811 205
-rect 877 177 907 205
+rect 181 254 211 413
+rect 277 373 307 413
+rect 373 373 403 413
+rect 469 373 499 413
+rect 265 357 319 373
+rect 265 323 275 357
+rect 309 323 319 357
+rect 265 307 319 323
+rect 361 357 415 373
+rect 361 323 371 357
+rect 405 323 415 357
+rect 361 307 415 323
+rect 457 357 511 373
+rect 457 323 467 357
+rect 501 323 511 357
+rect 457 307 511 323
+rect 169 238 223 254
+rect 169 204 179 238
+rect 213 204 223 238
+rect 169 188 223 204
+rect 265 221 319 237
+rect 181 131 211 188
+rect 265 187 275 221
+rect 309 187 319 221
+rect 265 171 319 187
+rect 361 221 415 237
+rect 361 187 371 221
+rect 405 187 415 221
+rect 361 171 415 187
+rect 277 131 307 171
+rect 373 131 403 171
+rect 469 131 499 307
+rect 565 305 595 413
+rect 553 289 607 305
+rect 553 255 563 289
+rect 597 255 607 289
+rect 553 239 607 255
+rect 781 254 811 413
+rect 877 254 907 297
+rect 565 131 595 239
+rect 769 238 823 254
+rect 769 204 779 238
+rect 813 204 823 238
+rect 769 188 823 204
+rect 865 238 919 254
+rect 865 204 875 238
+rect 909 204 919 238
+rect 865 188 919 204
+rect 781 131 811 188
+rect 877 157 907 188
 rect 85 21 115 47
 rect 181 21 211 47
-rect 397 21 427 47
-rect 493 21 523 47
-rect 589 21 619 47
-rect 685 21 715 47
+rect 277 21 307 47
+rect 373 21 403 47
+rect 469 21 499 47
+rect 565 21 595 47
 rect 781 21 811 47
 rect 877 21 907 47
 << polycont >>
 rect 83 323 117 357
-rect 179 323 213 357
-rect 587 340 621 374
-rect 491 272 525 306
-rect 683 289 717 323
-rect 395 204 429 238
-rect 587 187 621 221
-rect 779 221 813 255
-rect 875 221 909 255
-rect 683 170 717 204
+rect 275 323 309 357
+rect 371 323 405 357
+rect 467 323 501 357
+rect 179 204 213 238
+rect 275 187 309 221
+rect 371 187 405 221
+rect 563 255 597 289
+rect 779 204 813 238
+rect 875 204 909 238
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -223,74 +215,70 @@ rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 949 561
 rect 983 527 1012 561
-rect 35 472 69 488
+rect 35 468 69 484
 rect 131 472 165 527
+rect 323 468 357 484
 rect 131 422 165 438
-rect 227 472 261 488
-rect 347 472 381 488
+rect 203 434 323 442
+rect 203 408 357 434
+rect 515 472 549 527
 rect 83 357 117 373
-rect 179 357 213 373
-rect 83 307 117 323
-rect 179 307 213 323
-rect 251 272 285 391
-rect 347 323 381 438
-rect 443 472 477 527
-rect 443 422 477 438
-rect 635 472 669 488
+rect 203 340 237 408
+rect 515 422 549 438
+rect 611 468 645 484
+rect 731 468 765 484
+rect 731 391 765 434
 rect 827 472 861 527
-rect 635 408 659 438
 rect 827 422 861 438
-rect 923 482 957 498
-rect 923 414 957 448
-rect 563 340 587 357
-rect 621 340 637 374
-rect 923 346 957 380
-rect 683 323 717 339
-rect 491 306 525 322
-rect 155 238 285 272
-rect 491 256 525 272
-rect 563 289 683 306
-rect 923 296 957 306
-rect 563 272 717 289
-rect 563 255 611 272
-rect 779 255 813 271
-rect 395 238 429 254
-rect 155 221 227 238
-rect 155 204 213 221
-rect 563 237 597 255
-rect 563 221 621 237
-rect 909 221 925 255
-rect 155 187 237 204
-rect 179 170 237 187
-rect 203 122 237 170
-rect 395 188 429 204
-rect 299 153 333 170
-rect 539 187 587 221
-rect 779 205 813 221
-rect 539 171 621 187
-rect 539 153 587 171
-rect 667 170 683 204
-rect 717 170 741 187
-rect 923 170 957 179
-rect 299 122 347 153
-rect 539 136 573 153
-rect 35 56 69 72
+rect 923 444 957 460
+rect 395 374 429 391
+rect 717 374 765 391
+rect 83 307 117 323
+rect 179 306 237 340
+rect 275 357 309 373
+rect 275 307 309 323
+rect 371 357 429 374
+rect 491 373 731 374
+rect 405 340 429 357
+rect 467 357 731 373
+rect 371 307 405 323
+rect 501 340 731 357
+rect 923 376 957 410
+rect 501 323 525 340
+rect 467 307 501 323
+rect 547 255 563 289
+rect 597 255 613 289
+rect 779 238 813 254
+rect 875 238 909 254
+rect 163 204 179 238
+rect 213 204 229 238
+rect 275 221 309 237
+rect 275 171 309 187
+rect 371 221 405 237
+rect 659 221 779 238
+rect 371 171 405 187
+rect 443 187 467 221
+rect 621 204 779 221
+rect 813 204 875 238
+rect 621 187 693 204
+rect 779 188 813 204
+rect 875 188 909 204
+rect 443 136 477 187
+rect 35 60 69 76
 rect 131 106 165 122
-rect 203 106 261 122
-rect 203 85 227 106
+rect 237 110 477 136
+rect 237 102 323 110
 rect 131 17 165 72
-rect 299 106 381 122
-rect 299 85 347 106
-rect 227 56 261 72
-rect 347 56 381 72
-rect 443 106 477 122
-rect 549 102 573 136
-rect 443 17 477 72
-rect 635 56 669 72
+rect 357 102 477 110
+rect 515 106 549 122
+rect 323 60 357 76
+rect 515 17 549 72
+rect 611 119 645 126
+rect 611 60 645 76
+rect 731 60 765 76
 rect 827 106 861 122
+rect 923 73 957 89
 rect 827 17 861 72
-rect 923 95 957 129
-rect 923 45 957 61
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -315,38 +303,31 @@ rect 673 527 707 561
 rect 765 527 799 561
 rect 857 527 891 561
 rect 949 527 983 561
-rect 35 438 69 442
-rect 35 408 69 438
-rect 227 438 261 442
-rect 227 425 261 438
-rect 227 408 285 425
-rect 251 391 285 408
-rect 155 323 179 357
-rect 179 323 189 357
-rect 659 438 669 442
-rect 669 438 693 442
-rect 659 408 693 438
-rect 563 374 597 391
-rect 563 357 587 374
-rect 587 357 597 374
-rect 347 289 381 323
-rect 491 272 525 306
-rect 923 312 957 340
-rect 923 306 957 312
-rect 395 204 429 238
-rect 851 221 875 255
-rect 875 221 885 255
-rect 35 106 69 136
-rect 299 170 333 204
-rect 707 204 741 221
-rect 707 187 717 204
-rect 717 187 741 204
-rect 923 163 957 170
-rect 923 136 957 163
-rect 35 102 69 106
-rect 515 102 549 136
-rect 635 106 669 136
-rect 635 102 669 106
+rect 35 434 69 442
+rect 35 408 69 434
+rect 395 391 429 425
+rect 611 434 645 442
+rect 611 408 645 434
+rect 275 323 309 357
+rect 731 340 765 374
+rect 923 342 957 357
+rect 923 323 957 342
+rect 179 272 213 306
+rect 563 289 597 306
+rect 563 272 597 289
+rect 275 187 309 221
+rect 371 187 405 221
+rect 467 187 501 221
+rect 587 187 621 221
+rect 35 110 69 136
+rect 35 102 69 110
+rect 203 102 237 136
+rect 611 110 645 119
+rect 611 85 645 110
+rect 731 110 765 136
+rect 923 123 957 153
+rect 731 102 765 110
+rect 923 119 957 123
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -374,120 +355,98 @@ rect 891 527 949 561
 rect 983 527 1012 561
 rect 0 496 1012 527
 rect 23 442 81 448
-rect 215 442 273 448
+rect 599 442 657 448
 rect 23 408 35 442
-rect 69 425 93 442
-rect 69 408 117 425
-rect 215 408 227 442
-rect 261 431 273 442
-rect 647 442 705 448
-rect 261 425 297 431
-rect 23 402 165 408
-rect 215 402 251 408
-rect 59 391 165 402
-rect 227 391 251 402
-rect 285 391 429 425
-rect 647 408 659 442
-rect 693 425 717 442
-rect 693 408 741 425
-rect 647 402 765 408
-rect 551 391 609 397
-rect 683 391 765 402
-rect 83 374 165 391
-rect 239 385 297 391
-rect 117 363 165 374
-rect 117 357 201 363
-rect 395 357 563 391
-rect 597 374 609 391
-rect 707 374 765 391
-rect 597 357 621 374
-rect 131 323 155 357
-rect 189 323 201 357
-rect 551 351 669 357
-rect 563 340 669 351
-rect 731 340 789 374
-rect 131 317 201 323
-rect 335 323 393 329
-rect 587 323 669 340
-rect 131 289 165 317
-rect 335 306 347 323
-rect 117 272 165 289
-rect 83 238 165 272
-rect 299 289 347 306
-rect 381 312 525 323
-rect 381 306 537 312
-rect 621 306 683 323
-rect 755 306 789 340
-rect 911 340 969 346
-rect 911 306 923 340
-rect 957 306 969 340
-rect 381 289 491 306
-rect 299 283 393 289
-rect 299 272 381 283
-rect 479 272 491 289
-rect 525 272 537 306
-rect 635 272 717 306
-rect 755 272 813 306
-rect 911 300 969 306
-rect 299 255 347 272
-rect 479 266 537 272
-rect 669 255 717 272
-rect 83 221 131 238
-rect 83 204 117 221
-rect 299 210 333 255
-rect 383 238 441 244
-rect 683 238 717 255
-rect 779 255 827 272
-rect 845 255 891 267
-rect 287 204 345 210
-rect 83 187 131 204
-rect 59 170 189 187
-rect 35 153 189 170
-rect 287 170 299 204
-rect 333 170 345 204
-rect 383 204 395 238
-rect 429 221 453 238
-rect 683 233 741 238
-rect 683 221 747 233
-rect 429 204 621 221
-rect 683 204 707 221
-rect 383 198 645 204
-rect 419 187 645 198
-rect 491 170 645 187
-rect 701 187 707 204
-rect 741 187 747 221
-rect 701 175 747 187
-rect 779 221 851 255
-rect 885 221 891 255
-rect 779 204 827 221
-rect 845 209 891 221
-rect 779 170 813 204
-rect 923 176 957 300
-rect 911 170 969 176
-rect 287 164 345 170
-rect 35 142 107 153
-rect 23 136 93 142
-rect 141 136 203 153
-rect 611 142 669 170
-rect 503 136 561 142
-rect 611 136 681 142
-rect 779 136 837 170
+rect 69 425 165 442
+rect 383 425 441 431
+rect 599 425 611 442
+rect 69 408 189 425
+rect 23 402 83 408
+rect 35 391 83 402
+rect 131 391 261 408
+rect 35 142 69 391
+rect 155 374 261 391
+rect 383 391 395 425
+rect 429 408 611 425
+rect 645 408 657 442
+rect 429 391 669 408
+rect 383 385 441 391
+rect 611 374 693 391
+rect 227 363 309 374
+rect 227 357 321 363
+rect 635 357 693 374
+rect 227 340 275 357
+rect 263 323 275 340
+rect 309 340 525 357
+rect 309 323 549 340
+rect 263 317 321 323
+rect 167 306 225 312
+rect 357 306 419 323
+rect 491 312 551 323
+rect 491 306 609 312
+rect 167 272 179 306
+rect 213 272 225 306
+rect 167 266 225 272
+rect 179 148 213 266
+rect 371 227 405 306
+rect 515 272 563 306
+rect 597 272 609 306
+rect 551 266 609 272
+rect 263 221 321 227
+rect 263 187 275 221
+rect 309 187 321 221
+rect 263 181 321 187
+rect 359 221 417 227
+rect 359 187 371 221
+rect 405 187 417 221
+rect 359 181 417 187
+rect 455 221 513 227
+rect 581 221 627 233
+rect 455 187 467 221
+rect 501 187 587 221
+rect 621 187 627 221
+rect 455 181 513 187
+rect 275 170 309 181
+rect 581 175 627 187
+rect 275 153 323 170
+rect 23 136 81 142
 rect 23 102 35 136
 rect 69 102 81 136
-rect 155 102 515 136
-rect 549 102 561 136
+rect 179 136 243 148
+rect 179 102 203 136
+rect 237 102 243 136
+rect 275 136 477 153
+rect 659 136 693 357
+rect 725 374 771 386
+rect 725 340 731 374
+rect 765 340 789 374
+rect 725 328 789 340
+rect 755 153 789 328
+rect 911 357 969 363
+rect 911 323 923 357
+rect 957 323 969 357
+rect 911 317 969 323
+rect 923 159 957 317
+rect 731 148 789 153
+rect 275 125 573 136
+rect 635 125 693 136
+rect 275 119 693 125
+rect 443 102 611 119
 rect 23 96 81 102
-rect 371 85 453 102
-rect 503 96 561 102
-rect 623 102 635 136
-rect 669 119 683 136
-rect 731 119 837 136
-rect 911 136 923 170
-rect 957 136 969 170
-rect 911 130 969 136
-rect 669 102 837 119
-rect 623 96 765 102
-rect 635 85 765 96
+rect 197 90 243 102
+rect 539 85 611 102
+rect 645 102 693 119
+rect 725 136 789 148
+rect 725 102 731 136
+rect 765 119 789 136
+rect 911 153 969 159
+rect 911 119 923 153
+rect 957 119 969 153
+rect 765 102 771 119
+rect 911 113 969 119
+rect 645 85 669 102
+rect 725 90 771 102
+rect 599 79 657 85
 rect 0 17 1012 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -503,7 +462,7 @@ rect 891 -17 949 17
 rect 983 -17 1012 17
 rect 0 -48 1012 -17
 << labels >>
-flabel locali 779 221 813 255 0 FreeSans 800 0 0 0 D
+flabel locali 179 204 213 238 0 FreeSans 800 0 0 0 D
 port 1 nsew signal input
 flabel locali 83 323 117 357 0 FreeSans 800 0 0 0 GATE
 port 2 nsew signal input
@@ -515,7 +474,7 @@ flabel nwell 29 527 63 561 0 FreeSans 800 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 800 0 0 0 VPWR
 port 6 nsew power bidirectional
-flabel locali 923 380 957 414 0 FreeSans 800 0 0 0 Q
+flabel locali 923 376 957 410 0 FreeSans 800 0 0 0 Q
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1012 544

@@ -1,8 +1,9 @@
 """Placement hints for the hd272 drawing script (draw.py).
 
-A cell without an entry is placed by draw.py's own search (fixed seed).  Keys:
+A cell without an entry is placed by draw.py's own search with seed 1.  Keys:
   order        device names giving the column order (a column is named by any of its devices)
-  seed, restarts   search settings
-  route_first  nets routed before the rest
+  seed         seed of the order search and of the router's tie-breaking
 """
-PLANS = {}
+PLANS = {
+    "lat_p_x1": {"seed": 5},
+}

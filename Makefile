@@ -1,0 +1,52 @@
+# FIRA top Makefile.
+#   make            rebuild every drawn hd272 cell and its views into build/
+#   make check      every test (see README.md); ends with "N passed, N failed"
+#   make signoff LIB=hd272   full physical sign-off (DRC, KLayout, LVS, RC extraction) of a library
+SHELL := /bin/bash
+LIB ?= hd272
+# cells whose layout is drawn so far (cells/hd272/<cell>.mag); all twelve have hand CDL and models
+DRAWN := $(sort $(basename $(notdir $(wildcard cells/hd272/*.mag))))
+ALL_HD272 := $(sort $(basename $(notdir $(wildcard cells/hd272/*.cdl))))
+
+FIRA_CELLS := cells
+FIRA_BUILD := build
+include signoff/signoff.mk
+
+.PHONY: all check draw-check sim-cdl sim-rc neg
+all: $(foreach c,$(DRAWN),build/hd272/$(c)/extract_rc.verdict build/hd272/$(c)/drc_klayout.verdict)
+
+# the committed .mag must be what the drawing script writes
+build/draw/%.verdict: cells/hd272/%.mag cells/hd272/%.cdl cells/hd272/draw.py cells/hd272/plans.py
+	@mkdir -p build/draw/$*
+	@if python3 cells/hd272/draw.py -o build/draw/$* $* > build/draw/$*.log 2>&1 && \
+	    diff -q cells/hd272/$*.mag build/draw/$*/$*.mag >> build/draw/$*.log; then \
+	  echo "PASS draw $* committed .mag equals draw.py output" > $@; \
+	else echo "FAIL draw $* committed .mag differs from draw.py output (see build/draw/$*.log)" > $@; fi
+
+# hand CDL against the Verilog models, both corners, every cell
+build/sim/cdl_%.verdict: $(wildcard cells/hd272/*.cdl verilog/*.v) char/simcheck.py char/vectors.tbl
+	@mkdir -p build/sim
+	@python3 char/simcheck.py --corner $* --verdict $@ $(ALL_HD272) > build/sim/cdl_$*.log 2>&1 || true
+	@test -s $@ || echo "FAIL sim_cdl $* no verdict (see build/sim/cdl_$*.log)" > $@
+
+# Magic-extracted netlist with R and C against the Verilog models
+build/sim/rc_%.verdict: $(foreach c,$(DRAWN),build/hd272/$(c)/extract_rc.verdict) char/simcheck.py char/vectors.tbl
+	@mkdir -p build/sim
+	@python3 char/simcheck.py --corner $* --verdict $@ \
+	  --netlist 'build/{lib}/{cell}/fira_{lib}__{cell}.rc.spice' $(DRAWN) > build/sim/rc_$*.log 2>&1 || true
+	@test -s $@ || echo "FAIL sim_rc $* no verdict (see build/sim/rc_$*.log)" > $@
+
+# negative tests: each damaged copy must be caught by its check
+build/neg/%.verdict: $(foreach c,$(DRAWN),build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict)
+	@mkdir -p build/neg
+	@if tests/$*.sh $(if $(filter neg_sim,$*),,hd272 $(firstword $(DRAWN))) > build/neg/$*.log 2>&1; then \
+	  echo "PASS $* damaged copies caught" > $@; else echo "FAIL $* (see build/neg/$*.log)" > $@; fi
+
+CHECK_VERDICTS := $(foreach c,$(DRAWN),build/draw/$(c).verdict build/hd272/$(c)/prep.verdict \
+                    build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict) \
+                  build/sim/cdl_tt_025C_1v80.verdict build/sim/cdl_ss_100C_1v60.verdict \
+                  build/sim/rc_tt_025C_1v80.verdict build/sim/rc_ss_100C_1v60.verdict \
+                  build/neg/neg_prep.verdict build/neg/neg_lvs.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict
+
+check: $(CHECK_VERDICTS)
+	@tests/report.sh $(CHECK_VERDICTS)

@@ -1,1 +1,0 @@
-PLANS={'lat_p_x1':{'seed':1}}
