@@ -3,6 +3,7 @@
 #   make check      every test (see README.md); ends with "N passed, N failed"
 #   make signoff LIB=hd272   full physical sign-off (DRC, KLayout, LVS, RC extraction) of a library
 SHELL := /bin/bash
+.DEFAULT_GOAL := all
 LIB ?= hd272
 # cells whose layout is drawn so far (cells/hd272/<cell>.mag); all twelve have hand CDL and models
 DRAWN := $(sort $(basename $(notdir $(wildcard cells/hd272/*.mag))))
