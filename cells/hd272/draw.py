@@ -168,7 +168,6 @@ def order_cost(cols, nets_of):
 
 def place(devs, hint):
     cols = pair_columns(devs)
-    byname = {d.name: d for d in devs}
     if hint.get("order"):
         want = hint["order"]
         idx = {n: i for i, n in enumerate(want)}
@@ -195,7 +194,6 @@ def place(devs, hint):
                 cur, c, f = nxt, c2, f2
         if best is None or c < best[0]:
             best = (c, cur, f)
-    _ = byname
     return best[1], best[2]
 
 
@@ -686,8 +684,6 @@ class Cell:
                         fx0, fx1 = fx1, fx0
                     if fy0 > fy1:
                         fy0, fy1 = fy1, fy0
-                    if fx1 - fx0 < (34 if layer != "poly" else 30) and fx0 == max(a[0], b[0]):
-                        pass
                     fill = (fx0, fy0, fx1, fy1)
                     added.append((layer, fill, net))
         for layer, r, net in added:
