@@ -13,7 +13,7 @@ FIRA_CELLS := cells
 FIRA_BUILD := build
 include signoff/signoff.mk
 
-.PHONY: all check draw-check sim-cdl sim-rc neg
+.PHONY: all check
 all: $(foreach c,$(DRAWN),build/hd272/$(c)/extract_rc.verdict build/hd272/$(c)/drc_klayout.verdict)
 
 # the committed .mag must be what the drawing script writes

@@ -30,6 +30,8 @@ SITE = 92          # 0.46 um
 PTOP = 497         # pdiff top edge (2.485 um)
 NBOT = 47          # ndiff bottom edge (0.235 um)
 NWELL_Y = 261      # nwell bottom (1.305 um)
+LI_RAIL_BOT = 17   # top edge of the VGND li1 rail (rail -0.085..0.085 um)
+LI_RAIL_TOP = 527  # bottom edge of the VPWR li1 rail (2.635..2.805 um)
 # ---------------------------------------------------------------- rules (sky130A.tech, drc(full))
 GATE_L = 30        # poly.1a 0.15
 POLY_EXT = 26      # poly.8 poly extension past diff 0.13
@@ -151,7 +153,7 @@ def orient(cols):
     return min(best.values(), key=lambda c: c[0])
 
 
-def order_cost(cols, nets_of):
+def order_cost(cols):
     breaks, flips = orient(cols)
     span = 0
     pos = {}
@@ -172,14 +174,14 @@ def place(devs, hint):
         want = hint["order"]
         idx = {n: i for i, n in enumerate(want)}
         cols.sort(key=lambda c: min(idx.get(d.name, 999) for d in c if d))
-        cost, flips = order_cost(cols, None)
+        cost, flips = order_cost(cols)
         return cols, flips
     rng = random.Random(hint.get("seed", 1))
     best = None
     for restart in range(hint.get("restarts", 30)):
         cur = cols[:]
         rng.shuffle(cur)
-        c, f = order_cost(cur, None)
+        c, f = order_cost(cur)
         for it in range(400):
             i, j = rng.randrange(len(cur)), rng.randrange(len(cur))
             if i == j:
@@ -189,7 +191,7 @@ def place(devs, hint):
                 nxt[i], nxt[j] = nxt[j], nxt[i]
             else:
                 nxt.insert(j, nxt.pop(i))
-            c2, f2 = order_cost(nxt, None)
+            c2, f2 = order_cost(nxt)
             if c2 <= c:
                 cur, c, f = nxt, c2, f2
         if best is None or c < best[0]:
@@ -228,7 +230,6 @@ class Cell:
         self.cols, self.flips = place(devs, hint)
         self.lay = Layout()
         self.fixed = []     # (layer, rect, net) obstacles/terminals
-        self.diff = []      # (rect, kind) for spacing of poly and poly contacts
         self.terms = {}     # net -> list of groups; group = set of nodes (layer, xi, yi)
 
     # columns to x positions --------------------------------------------------------
@@ -314,12 +315,9 @@ class Cell:
                         L.add(dl, norm(inner, sy0, edge, sy1), None)
                         oy0, oy1 = (y0, sy0) if side == "p" else (sy1, y1)
                         L.add(dl, norm(inner, oy0, far, oy1), None)
-                        self.diff.append((norm(inner, oy0, far, oy1), side))
                     else:
                         L.add(dl, norm(inner, y0, edge, y1), None)
-                    self.diff.append((norm(inner, y0, s["x"], y1) if w <= lo else norm(inner, y0, inner, y1), side))
                 L.add("scpmoshvt" if side == "p" else "scnmos", (gx - GATE_L // 2, y0, gx + GATE_L // 2, y1), d.g)
-                self.diff.append(((gx - GATE_L // 2, y0, gx + GATE_L // 2, y1), side))
                 pr = (gx - GATE_L // 2, y0 - POLY_EXT, gx + GATE_L // 2, y1 + POLY_EXT)
                 self.fixed.append(("poly", pr, d.g))
                 g["poly_" + side] = pr
@@ -340,13 +338,12 @@ class Cell:
                 x = s["x"]
                 dl = "pdiff" if side == "p" else "ndiff"
                 L.add(dl, (x - 25, cy0, x + 25, cy1), "slot")
-                self.diff.append(((x - 25, cy0, x + 25, cy1), side))
                 # contacts keep diff enclosure, and a signal strip keeps li.3 from the li1 rail
                 lo, hi = cy0 + DIFF_ENC_Y, cy1 - DIFF_ENC_Y
                 if side == "p" and net != "VPWR":
-                    hi = min(hi, 527 - LI_SP - LI_ENC)
+                    hi = min(hi, LI_RAIL_TOP - LI_SP - LI_ENC)
                 if side == "n" and net != "VGND":
-                    lo = max(lo, 17 + LI_SP + LI_ENC)
+                    lo = max(lo, LI_RAIL_BOT + LI_SP + LI_ENC)
                 n = max(1, (hi - lo + LICON_SP) // (LICON + LICON_SP))
                 tot = n * LICON + (n - 1) * LICON_SP
                 yb = lo + (hi - lo - tot) // 2
@@ -358,9 +355,9 @@ class Cell:
                     self.fixed.append(("licon", r, net))
                 ly0, ly1 = cons[0][1] - LI_ENC, cons[-1][3] + LI_ENC
                 if net == "VPWR":
-                    ly1 = 527
+                    ly1 = LI_RAIL_TOP
                 if net == "VGND":
-                    ly0 = 17
+                    ly0 = LI_RAIL_BOT
                 lr = (x - LI_W // 2, ly0, x + LI_W // 2, ly1)
                 self.fixed.append(("li", lr, net))
                 s["li_" + side] = lr
@@ -370,8 +367,8 @@ class Cell:
         W, L = self.width, self.lay
         L.add("nwell", (-38, NWELL_Y, W + 38, 582), "VPB")
         L.add("pwell", (0, -17, W, 203), "VNB")
-        self.fixed.append(("li", (0, -17, W, 17), "VGND"))
-        self.fixed.append(("li", (0, 527, W, 561), "VPWR"))
+        self.fixed.append(("li", (0, -LI_RAIL_BOT, W, LI_RAIL_BOT), "VGND"))
+        self.fixed.append(("li", (0, LI_RAIL_TOP, W, 2 * H - LI_RAIL_TOP), "VPWR"))
         self.fixed.append(("m1", (0, -48, W, 48), "VGND"))
         self.fixed.append(("m1", (0, 496, W, 592), "VPWR"))
         for k in range(W // SITE):
@@ -751,13 +748,13 @@ class Cell:
 
     def pin_spot(self, pin):
         if pin == "VPWR":
-            return (46 - 17, 527, 46 + 17, 561), "metal1"
+            return (46 - 17, LI_RAIL_TOP, 46 + 17, 2 * H - LI_RAIL_TOP), "metal1"
         if pin == "VGND":
-            return (46 - 17, -17, 46 + 17, 17), "metal1"
+            return (46 - 17, -LI_RAIL_BOT, 46 + 17, LI_RAIL_BOT), "metal1"
         if pin == "VPB":
-            return (46 - 17, 527, 46 + 17, 561), "nwell"
+            return (46 - 17, LI_RAIL_TOP, 46 + 17, 2 * H - LI_RAIL_TOP), "nwell"
         if pin == "VNB":
-            return (46 - 17, -17, 46 + 17, 17), "pwell"
+            return (46 - 17, -LI_RAIL_BOT, 46 + 17, LI_RAIL_BOT), "pwell"
         cands = [r for l, r, n in self.lay.shapes + self.fixed if l == "li" and n == pin]
         # prefer a square inside the largest li1 shape of the net
         r = max(cands, key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
