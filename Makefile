@@ -38,16 +38,17 @@ build/sim/rc_%.verdict: $(foreach c,$(DRAWN),build/hd272/$(c)/extract_rc.verdict
 	@test -s $@ || echo "FAIL sim_rc $* no verdict (see build/sim/rc_$*.log)" > $@
 
 # negative tests: each damaged copy must be caught by its check
-build/neg/%.verdict: $(foreach c,$(DRAWN),build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict)
+build/neg/%.verdict: $(foreach c,$(DRAWN),build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict) tests/%.sh tests/damage.py
 	@mkdir -p build/neg
 	@if tests/$*.sh $(if $(filter neg_sim,$*),,hd272 $(firstword $(DRAWN))) > build/neg/$*.log 2>&1; then \
 	  echo "PASS $* damaged copies caught" > $@; else echo "FAIL $* (see build/neg/$*.log)" > $@; fi
 
 CHECK_VERDICTS := $(foreach c,$(DRAWN),build/draw/$(c).verdict build/hd272/$(c)/prep.verdict \
+                    build/hd272/$(c)/drc_magic.verdict build/hd272/$(c)/drc_klayout.verdict \
                     build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict) \
                   build/sim/cdl_tt_025C_1v80.verdict build/sim/cdl_ss_100C_1v60.verdict \
                   build/sim/rc_tt_025C_1v80.verdict build/sim/rc_ss_100C_1v60.verdict \
-                  build/neg/neg_prep.verdict build/neg/neg_lvs.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict
+                  build/neg/neg_prep.verdict build/neg/neg_drc.verdict build/neg/neg_lvs.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict
 
 check: $(CHECK_VERDICTS)
 	@tests/report.sh $(CHECK_VERDICTS)

@@ -22,6 +22,7 @@ import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+import closing  # noqa: E402
 import plans  # noqa: E402
 
 # ---------------------------------------------------------------- template (sky130_fd_sc_hd row)
@@ -665,33 +666,22 @@ class Cell:
 
     # clean-up: fill same-net notches, check areas ---------------------------------------------
     def fill_notches(self):
+        """Close every net's li1 and met1 by half the layer spacing (see closing.py)."""
         by = {}
         for layer, r, net in self.lay.shapes + [(l, r, n) for l, r, n in self.fixed]:
-            if layer in SPACING and layer not in ("licon", "mcon") and net is not None:
+            if layer in ("li", "m1") and net is not None:
                 by.setdefault((layer, net), []).append(r)
-        added = []
-        for (layer, net), rs in by.items():
+        for (layer, net), rs in sorted(by.items()):
             sp = SPACING[layer]
-            for a, b in itertools.combinations(rs, 2):
-                g = overlap_gap(a, b)
-                if 0 < g < sp:
-                    fx0, fx1 = max(a[0], b[0]), min(a[2], b[2])
-                    fy0, fy1 = max(a[1], b[1]), min(a[3], b[3])
-                    if fx0 > fx1:
-                        fx0, fx1 = fx1, fx0
-                    if fy0 > fy1:
-                        fy0, fy1 = fy1, fy0
-                    fill = (fx0, fy0, fx1, fy1)
-                    added.append((layer, fill, net))
-        for layer, r, net in added:
-            clash = [onet for o, onet in self.obst.get(layer, ())
-                     if onet != net and overlap_gap(r, o) < SPACING[layer]]
-            if clash:
-                # left for DRC to report: a fill here would break spacing to another net
-                print(f"{self.name}: notch on {layer} of {net} at {r} left unfilled (near {clash[0]})",
-                      file=sys.stderr)
-                continue
-            self.lay.add(layer, r, net)
+            for r in closing.fill(rs, (sp + 1) // 2):
+                clash = [onet for o, onet in self.obst.get(layer, ())
+                         if onet != net and overlap_gap(r, o) < sp]
+                if clash:
+                    # left for DRC to report: a fill here would break spacing to another net
+                    print(f"{self.name}: notch on {layer} of {net} at {r} left unfilled (near {clash[0]})",
+                          file=sys.stderr)
+                    continue
+                self.lay.add(layer, r, net)
 
     # output ----------------------------------------------------------------------------------
     def tcl(self):

@@ -227,12 +227,11 @@ rect 203 340 237 408
 rect 515 422 549 438
 rect 611 468 645 484
 rect 731 468 765 484
-rect 731 391 765 434
+rect 395 374 429 391
+rect 731 374 765 434
 rect 827 472 861 527
 rect 827 422 861 438
 rect 923 444 957 460
-rect 395 374 429 391
-rect 717 374 765 391
 rect 83 307 117 323
 rect 179 306 237 340
 rect 275 357 309 373
@@ -361,10 +360,9 @@ rect 69 425 165 442
 rect 383 425 441 431
 rect 599 425 611 442
 rect 69 408 189 425
-rect 23 402 83 408
-rect 35 391 83 402
+rect 23 402 81 408
+rect 35 142 69 402
 rect 131 391 261 408
-rect 35 142 69 391
 rect 155 374 261 391
 rect 383 391 395 425
 rect 429 408 611 425
@@ -381,14 +379,13 @@ rect 309 340 525 357
 rect 309 323 549 340
 rect 263 317 321 323
 rect 167 306 225 312
-rect 357 306 419 323
-rect 491 312 551 323
-rect 491 306 609 312
 rect 167 272 179 306
 rect 213 272 225 306
 rect 167 266 225 272
 rect 179 148 213 266
-rect 371 227 405 306
+rect 371 227 405 323
+rect 491 312 549 323
+rect 491 306 609 312
 rect 515 272 563 306
 rect 597 272 609 306
 rect 551 266 609 272
@@ -406,9 +403,8 @@ rect 455 187 467 221
 rect 501 187 587 221
 rect 621 187 627 221
 rect 455 181 513 187
-rect 275 170 309 181
+rect 275 153 321 181
 rect 581 175 627 187
-rect 275 153 323 170
 rect 23 136 81 142
 rect 23 102 35 136
 rect 69 102 81 136
