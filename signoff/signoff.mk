@@ -37,7 +37,7 @@ $(SO_B)/%/prep.verdict: $$(wildcard $(FIRA_CELLS)/$(LIB)/$$*.mag) $(SIGNOFF_DIR)
 $(SO_B)/%/drc_magic.verdict: $(SO_B)/%/prep.verdict $(SIGNOFF_DIR)/drc_magic.sh $(SIGNOFF_DIR)/drc_magic.tcl $(SIGNOFF_DIR)/wrappers.tcl
 	@$(call so_run,drc_magic)
 
-$(SO_B)/%/drc_klayout.verdict: $(SO_B)/%/prep.verdict $(SIGNOFF_DIR)/drc_klayout.sh $(SIGNOFF_DIR)/drc_klayout_gds.tcl $(SIGNOFF_DIR)/wrappers.tcl $(SIGNOFF_DIR)/klayout_drc.py
+$(SO_B)/%/drc_klayout.verdict: $(SO_B)/%/prep.verdict $(SIGNOFF_DIR)/drc_klayout.sh $(SIGNOFF_DIR)/klayout_drc.py
 	@$(call so_run,drc_klayout)
 
 $(SO_B)/%/lvs.verdict: $(SO_B)/%/prep.verdict $$(wildcard $(FIRA_CELLS)/$(LIB)/$$*.cdl) $(SIGNOFF_DIR)/lvs.sh $(SIGNOFF_DIR)/extract_lvs.tcl

@@ -55,6 +55,10 @@ M1_SP = 28         # m1.2 0.14
 MCON = 34          # ct.1 0.17
 MCON_SP = 38       # ct.2 0.19
 M1_PAD = (58, 46)  # ct.4 met1 enclosure of mcon 0.03, 0.06 in one direction
+SDM_ENC = 25       # psd.5a/nsd.5a: implant past diffusion 0.125 (cifoutput grows base?SDM by 125)
+SDM_PAST_RAIL = 38  # implant bands end 0.19 um past the rail line, as the kit's cells
+HVTP_ENC = 36      # HVTP past pfet_01v8_hvt 0.18 (cifoutput: layer HVTP grow 180)
+HVTP_KIT_BOT = 250  # the kit's HVTP band starts at 1.25 um
 EDGE_DIFF = 27     # half of difftap.3 to the cell edge
 EDGE_LI = 17
 EDGE_POLY = 21
@@ -666,16 +670,20 @@ class Cell:
 
     # clean-up: fill same-net notches, check areas ---------------------------------------------
     def fill_notches(self):
-        """Close every net's li1 and met1 by half the layer spacing (see closing.py)."""
+        """Close every net's poly, li1 and met1 by half the layer spacing (see closing.py).  A fill
+        must keep the layer spacing to other nets, and poly keeps poly.4 to every diffusion."""
         by = {}
         for layer, r, net in self.lay.shapes + [(l, r, n) for l, r, n in self.fixed]:
-            if layer in ("li", "m1") and net is not None:
+            if layer in ("poly", "li", "m1") and net is not None:
                 by.setdefault((layer, net), []).append(r)
+        diff = [r for l, r, n in self.lay.shapes if l in ("ndiff", "pdiff", "scnmos", "scpmoshvt")]
         for (layer, net), rs in sorted(by.items()):
             sp = SPACING[layer]
             for r in closing.fill(rs, (sp + 1) // 2):
                 clash = [onet for o, onet in self.obst.get(layer, ())
                          if onet != net and overlap_gap(r, o) < sp]
+                if layer == "poly":
+                    clash += ["diffusion" for o in diff if overlap_gap(r, o) < POLY_DIFF_SP]
                 if clash:
                     # left for DRC to report: a fill here would break spacing to another net
                     print(f"{self.name}: notch on {layer} of {net} at {r} left unfilled (near {clash[0]})",
@@ -733,6 +741,18 @@ class Cell:
         out.append('property LEFsymmetry "X Y"')
         return out
 
+    def implants(self):
+        """Implant and Vt masks as full-width bands, as the kit's cells draw them, so that a cell's own
+        GDS abuts any neighbour (Magic alone stops them short of the cell edge).  NSDM and PSDM enclose
+        their diffusion by 0.125 um (psd.5a/nsd.5a) and reach 0.19 um past the rail as the kit's do;
+        HVTP starts 0.18 um below the lowest pdiff or at the kit's 1.25 um, whichever is lower."""
+        W = self.width
+        ntop = max(r[3] for l, r, n in self.lay.shapes if l == "ndiff") + SDM_ENC
+        pbot = min(r[1] for l, r, n in self.lay.shapes if l == "pdiff") - SDM_ENC
+        hbot = min(HVTP_KIT_BOT, pbot + SDM_ENC - HVTP_ENC)
+        return {"NSDM": (0, -SDM_PAST_RAIL, W, ntop), "PSDM": (0, pbot, W, H + SDM_PAST_RAIL),
+                "HVTP": (0, hbot, W, H)}
+
     def is_output(self, pin):
         return any(pin in (d.d, d.s) for d in self.devs)
 
@@ -779,7 +799,10 @@ def build(cell):
     if not os.path.exists(cdl):
         sys.exit(f"{cdl}: missing CDL for cell {cell}")
     _, pins, devs = read_cdl(cdl)
-    c = Cell(cell, pins, devs, plans.PLANS.get(cell, {}))
+    hint = dict(plans.PLANS.get(cell, {}))
+    if os.environ.get("DRAW_SEED"):   # for trying seeds before one is written into plans.py
+        hint["seed"] = int(os.environ["DRAW_SEED"])
+    c = Cell(cell, pins, devs, hint)
     c.build_columns()
     c.draw_frame()
     c.draw_devices()
@@ -803,6 +826,11 @@ def write_mag(cell, outdir):
     # deterministic output: fixed timestamp, no checkpaint (Magic rebuilds it)
     text = re.sub(r"^timestamp \d+$", "timestamp 0", text, flags=re.M)
     text = re.sub(r"<< checkpaint >>\n(rect .*\n)*", "", text)
+    # mask hints go straight into the file: Magic 8.3's "property MASKHINTS_x" command stores nothing;
+    # values are in the file's units (magscale 1 2: 5 nm), as in the kit's own .mag files
+    assert "magscale 1 2" in text
+    hints = "".join(f"string MASKHINTS_{k} {' '.join(map(str, v))}\n" for k, v in c.implants().items())
+    text = text.replace("<< properties >>\n", "<< properties >>\n" + hints, 1)
     dst = os.path.join(outdir, cell + ".mag")
     tmpdst = dst + ".tmp"
     with open(tmpdst, "w") as f:

@@ -173,14 +173,11 @@ rect 553 239 607 255
 rect 781 254 811 413
 rect 877 254 907 297
 rect 565 131 595 239
-rect 769 238 823 254
+rect 769 238 919 254
 rect 769 204 779 238
-rect 813 204 823 238
-rect 769 188 823 204
-rect 865 238 919 254
-rect 865 204 875 238
+rect 813 204 875 238
 rect 909 204 919 238
-rect 865 188 919 204
+rect 769 188 919 204
 rect 781 131 811 188
 rect 877 157 907 188
 rect 85 21 115 47
@@ -473,6 +470,9 @@ port 6 nsew power bidirectional
 flabel locali 923 376 957 410 0 FreeSans 800 0 0 0 Q
 port 7 nsew signal output
 << properties >>
+string MASKHINTS_NSDM 0 -38 1012 182
+string MASKHINTS_PSDM 0 272 1012 582
+string MASKHINTS_HVTP 0 250 1012 544
 string FIXED_BBOX 0 0 1012 544
 string LEFclass CORE
 string LEFsite unithd

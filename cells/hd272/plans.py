@@ -6,4 +6,8 @@ A cell without an entry is placed by draw.py's own search with seed 1.  Keys:
 """
 PLANS = {
     "lat_p_x1": {"seed": 5},
+    "lat_p_x2": {"seed": 3},
+    "lat_prn_x1": {"seed": 4},
+    "clkgate_p_x2": {"seed": 2},
+    "clkgate_n_x1": {"seed": 2},
 }
