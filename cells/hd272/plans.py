@@ -9,5 +9,6 @@ PLANS = {
     "lat_p_x2": {"seed": 3},
     "lat_prn_x1": {"seed": 4},
     "clkgate_p_x2": {"seed": 2},
+    "lat_n_x2": {"seed": 6},
     "clkgate_n_x1": {"seed": 2},
 }
