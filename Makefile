@@ -12,17 +12,20 @@ ALL_HD272 := $(sort $(basename $(notdir $(wildcard cells/hd272/*.cdl))))
 FIRA_CELLS := cells
 FIRA_BUILD := build
 include signoff/signoff.mk
+include mk/fira.mk
 
 .PHONY: all check
-all: $(foreach c,$(DRAWN),build/hd272/$(c)/extract_rc.verdict build/hd272/$(c)/drc_klayout.verdict)
+all: fira $(foreach c,$(DRAWN),build/hd272/$(c)/extract_rc.verdict build/hd272/$(c)/drc_klayout.verdict)
 
 # the committed .mag must be what the drawing script writes
 build/draw/%.verdict: cells/hd272/%.mag cells/hd272/%.cdl cells/hd272/draw.py cells/hd272/plans.py
 	@mkdir -p build/draw/$*
-	@if python3 cells/hd272/draw.py -o build/draw/$* $* > build/draw/$*.log 2>&1 && \
+	@t0=$$(date +%s.%N); \
+	if python3 cells/hd272/draw.py -o build/draw/$* $* > build/draw/$*.log 2>&1 && \
 	    diff -q cells/hd272/$*.mag build/draw/$*/$*.mag >> build/draw/$*.log; then \
-	  echo "PASS draw $* committed .mag equals draw.py output" > $@; \
-	else echo "FAIL draw $* committed .mag differs from draw.py output (see build/draw/$*.log)" > $@; fi
+	  v="PASS draw $* committed .mag equals draw.py output"; \
+	else v="FAIL draw $* committed .mag differs from draw.py output (see build/draw/$*.log)"; fi; \
+	echo "$$v $$(awk -v a=$$t0 -v b=$$(date +%s.%N) 'BEGIN{printf "%.1fs", b-a}')" > $@
 
 # hand CDL against the Verilog models, both corners, every cell
 build/sim/cdl_%.verdict: $(wildcard cells/hd272/*.cdl verilog/*.v) char/simcheck.py char/vectors.tbl
@@ -43,12 +46,25 @@ build/neg/%.verdict: $(foreach c,$(DRAWN),build/hd272/$(c)/lvs.verdict build/hd2
 	@if tests/$*.sh $(if $(filter neg_sim,$*),,hd272 $(firstword $(DRAWN))) > build/neg/$*.log 2>&1; then \
 	  echo "PASS $* damaged copies caught" > $@; else echo "FAIL $* (see build/neg/$*.log)" > $@; fi
 
+# rule tables and templates against the sky130A tech file and the kit, and the checks' own negative test
+build/rules/%.verdict: $(wildcard rules/*.tbl templates/*.tpl tests/rules/*) cells/hd272/draw.py $(wildcard src/*/*.cpp src/*/*.h)
+	@mkdir -p build/rules
+	@case $* in \
+	  trace) python3 tests/rules/check_trace.py rules/hd272.tbl rules/hs333.tbl ;; \
+	  templates) python3 tests/rules/check_templates.py templates/hd272.tpl templates/hs333.tpl ;; \
+	  neg_trace) bash tests/rules/neg_trace.sh ;; \
+	esac > build/rules/$*.log 2>&1; \
+	grep -E '^(PASS|FAIL) ' build/rules/$*.log | tail -n 1 > $@; \
+	test -s $@ || echo "FAIL $* no verdict (see build/rules/$*.log)" > $@
+
 CHECK_VERDICTS := $(foreach c,$(DRAWN),build/draw/$(c).verdict build/hd272/$(c)/prep.verdict \
                     build/hd272/$(c)/drc_magic.verdict build/hd272/$(c)/drc_klayout.verdict \
                     build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict) \
                   build/sim/cdl_tt_025C_1v80.verdict build/sim/cdl_ss_100C_1v60.verdict \
                   build/sim/rc_tt_025C_1v80.verdict build/sim/rc_ss_100C_1v60.verdict \
+                  build/cpp/cpptest.verdict build/rules/trace.verdict build/rules/templates.verdict build/rules/neg_trace.verdict \
                   build/neg/neg_prep.verdict build/neg/neg_drc.verdict build/neg/neg_lvs.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict
 
 check: $(CHECK_VERDICTS)
+	@python3 tests/table.py hd272 $(DRAWN) || true
 	@tests/report.sh $(CHECK_VERDICTS)

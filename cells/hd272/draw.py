@@ -42,24 +42,24 @@ DIFF_ENC_X = 8     # licon.5a diff enclosure of licon 0.04
 DIFF_ENC_Y = 12    # licon.5c 0.06 in one direction
 GATE_TO_LICON = 11  # licon.11 0.055
 POLY_SP = 42       # poly.2 0.21
-DIFF_SP = 54       # difftap.3 0.27
+DIFF_SP = 54       # diff/tap.3 0.27
 POLY_DIFF_SP = 15  # poly.4 0.075
-PCON_DIFF_SP = 47  # licon.9 + psdm.5a: poly licon to diffusion 0.235 (Magic drc(full))
+PCON_DIFF_SP = 47  # licon.9 (with psd.5a@cif): poly licon to diffusion 0.235 (Magic drc(full))
 PCON_ENC_X = 10    # licon.8 0.05
 PCON_ENC_Y = 16    # licon.8a 0.08
 LI_W = 34          # li.1 0.17
 LI_SP = 34         # li.3 0.17
 LI_ENC = 16        # li.5 0.08 in one direction
-M1_W = 34          # routing width (rule m1.1 is 0.14)
-M1_SP = 28         # m1.2 0.14
-MCON = 34          # ct.1 0.17
-MCON_SP = 38       # ct.2 0.19
-M1_PAD = (58, 46)  # ct.4 met1 enclosure of mcon 0.03, 0.06 in one direction
+M1_W = 34          # routing width (rule met1.1 is 0.14)
+M1_SP = 28         # met1.2 0.14
+MCON = 34          # mcon.1 0.17
+MCON_SP = 38       # mcon.2 0.19
+M1_PAD = (58, 46)  # met1.4 met1 enclosure of mcon 0.03, 0.06 in one direction
 SDM_ENC = 25       # psd.5a/nsd.5a: implant past diffusion 0.125 (cifoutput grows base?SDM by 125)
 SDM_PAST_RAIL = 38  # implant bands end 0.19 um past the rail line, as the kit's cells
 HVTP_ENC = 36      # HVTP past pfet_01v8_hvt 0.18 (cifoutput: layer HVTP grow 180)
 HVTP_KIT_BOT = 250  # the kit's HVTP band starts at 1.25 um
-EDGE_DIFF = 27     # half of difftap.3 to the cell edge
+EDGE_DIFF = 27     # half of diff/tap.3 to the cell edge
 EDGE_LI = 17
 EDGE_POLY = 21
 
@@ -283,8 +283,9 @@ class Cell:
             if prev is None:
                 it["x"] = x
             elif prev["kind"] == "s" and it["kind"] == "s":
-                # diffusion break: two end contacts 25 + difftap.3 + 25 apart, kept on the 24-unit grid
-                it["x"] = prev["x"] + 120
+                # diffusion break: two end contacts 25 + diff/tap.3 + 25 apart (104), kept on the 24-unit
+                # grid (120) unless the plan asks for the tight break
+                it["x"] = prev["x"] + self.hint.get("break", 120)
             else:
                 # gate pitch 0.48 um: 0.25 um source/drain past a stepped gate (poly.7), and two poly
                 # contact pads (licon.8) on neighbouring gates keep poly.2 at the same height
@@ -389,7 +390,8 @@ class Cell:
         geometry are forbidden; overlaps with other nets' routes are allowed at a rising price until
         no net shares space with another."""
         xs_g = [g["x"] for g in self.gates]
-        xs = list(range(28, self.width, 24))   # slots and gates sit on this 0.12 um grid too
+        # a 0.12 um grid; slots and gates sit on it unless a tight break shifted them
+        xs = sorted(set(range(28, self.width, 24)) | {it["x"] for it in self.slots + self.gates})
         ys = list(range(34, 511, 17))
         self.xs, self.ys = xs, ys
         gate_x = set(xs_g)
@@ -599,7 +601,7 @@ class Cell:
         rest = [set(g) for g in groups[1:]]
         shapes = []
         def cuts_ok(opt):
-            """A new contact keeps its spacing from this net's own routed contacts (ct.2, licon.2)."""
+            """A new contact keeps its spacing from this net's own routed contacts (mcon.2, licon.2)."""
             for layer, r in opt:
                 if layer in ("licon", "mcon"):
                     for l2, r2, _ in shapes:

@@ -3,6 +3,7 @@
 A cell without an entry is placed by draw.py's own search with seed 1.  Keys:
   order        device names giving the column order (a column is named by any of its devices)
   seed         seed of the order search and of the router's tie-breaking
+  break        diffusion break width in 5 nm units (default 120, on the grid; 104 is the rule minimum)
 """
 PLANS = {
     "lat_p_x1": {"seed": 5},

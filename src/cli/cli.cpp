@@ -1,0 +1,74 @@
+// Subcommand dispatch, help and version.
+#include <iostream>
+#include <lemon/config.h>
+
+#include "fira/cli.h"
+#include "fira/error.h"
+#include "fira/solve.h"
+
+namespace fira::cli {
+namespace {
+
+struct Command {
+  const char* name;
+  const char* usage;
+  int (*run)(const std::vector<std::string>&, std::ostream&, std::ostream&);  // null: not implemented yet
+};
+
+const Command kCommands[] = {
+    {"import", "fira import CELL.mag --rules RULES.tbl        Magic layout -> symbolic cell", nullptr},
+    {"retarget", "fira retarget --from LIB --to LIB (--cell C | --all) [--solver z3|cpsat] [-o DIR]", nullptr},
+    {"lef", "fira lef DIR                                   LEF of retargeted cells", nullptr},
+    {"report", "fira report --cell C [--ivc]                  leakage per input vector", nullptr},
+    {"mag-roundtrip", "fira mag-roundtrip IN.mag OUT.mag             read and write a .mag (debugging)",
+     cmd_mag_roundtrip},
+};
+
+void help(std::ostream& o) {
+  o << "usage: fira <command> [options]\n\ncommands:\n";
+  for (const auto& c : kCommands) o << "  " << c.usage << (c.run ? "" : "   [not implemented yet]") << '\n';
+  o << "  fira help | fira --help | fira --version\n";
+}
+
+}  // namespace
+
+std::string version_text() {
+  return std::string("fira ") + FIRA_VERSION + "\n  Boost " + FIRA_BOOST_VERSION + ", LEMON " + LEMON_VERSION +
+         ", " + solve::versions() + "\n";
+}
+
+int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+  if (args.empty()) {
+    help(err);
+    return 2;
+  }
+  const std::string& cmd = args[0];
+  if (cmd == "--version" || cmd == "version") {
+    out << version_text();
+    return 0;
+  }
+  if (cmd == "help" || cmd == "--help" || cmd == "-h") {
+    help(out);
+    return 0;
+  }
+  for (const auto& c : kCommands) {
+    if (cmd != c.name) continue;
+    if (!c.run) {
+      err << "fira " << cmd << ": not implemented yet\n";
+      return 2;
+    }
+    try {
+      return c.run(std::vector<std::string>(args.begin() + 1, args.end()), out, err);
+    } catch (const Error& e) {
+      err << "fira " << cmd << ": " << e.what() << '\n';
+      return 1;
+    } catch (const std::exception& e) {
+      err << "fira " << cmd << ": internal error: " << e.what() << '\n';
+      return 1;
+    }
+  }
+  err << "fira: unknown command '" << cmd << "' (try 'fira help')\n";
+  return 2;
+}
+
+}  // namespace fira::cli

@@ -1,0 +1,69 @@
+// Dispatch, names, timing, a check of every answer against the model.
+#include <chrono>
+
+#include "backends.h"
+#include "fira/error.h"
+
+namespace fira::solve {
+
+const char* backend_name(Backend b) {
+  switch (b) {
+    case Backend::kCpSat: return "cpsat";
+    case Backend::kZ3: return "z3";
+    case Backend::kZ3Smt: return "z3-smt";
+  }
+  return "?";
+}
+
+Backend backend_from_name(const std::string& s) {
+  if (s == "cpsat") return Backend::kCpSat;
+  if (s == "z3") return Backend::kZ3;
+  if (s == "z3-smt") return Backend::kZ3Smt;
+  throw Error("unknown solver '" + s + "', expected cpsat, z3 or z3-smt");
+}
+
+const char* status_name(Status s) {
+  switch (s) {
+    case Status::kOptimal: return "optimal";
+    case Status::kFeasible: return "feasible";
+    case Status::kInfeasible: return "infeasible";
+    case Status::kUnknown: return "unknown";
+  }
+  return "?";
+}
+
+Result solve(const Model& m, Backend b, const Params& p) {
+  auto t0 = std::chrono::steady_clock::now();
+  Result r;
+  switch (b) {
+    case Backend::kCpSat: r = detail::solve_cpsat(m, p); break;
+    case Backend::kZ3:
+#ifdef FIRA_NO_LIBZ3
+      r = detail::solve_z3smt(m, p);  // built without libz3: the binary is the z3 route
+#else
+      r = detail::solve_z3lib(m, p);
+#endif
+      break;
+    case Backend::kZ3Smt: r = detail::solve_z3smt(m, p); break;
+  }
+  r.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  if (r.ok()) {
+    std::string why;
+    if (!satisfies(m, r.values, &why) && r.status == Status::kFeasible) {
+      r.status = Status::kUnknown;  // a time-limited answer that is not a solution: no answer
+      r.values.clear();
+      return r;
+    }
+    if (!satisfies(m, r.values, &why))
+      throw Error(std::string("solve: ") + backend_name(b) + " returned an assignment that breaks the model: " + why);
+    r.objective = m.has_objective() ? evaluate(m.objective(), r.values) : 0;
+  }
+  return r;
+}
+
+std::string versions() {
+  std::string z = detail::z3lib_version();
+  return "OR-Tools " + detail::cpsat_version() + ", libz3 " + (z.empty() ? "not linked (FIRA_NO_LIBZ3)" : z);
+}
+
+}  // namespace fira::solve

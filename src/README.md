@@ -1,0 +1,37 @@
+# fira C++ sources
+
+Each module is a folder `src/<module>/` with its own `CMakeLists.txt` that defines the static library
+`fira_<module>`; its public header is `include/fira/<module>.h` (private headers stay in the folder). The
+top `CMakeLists.txt` adds every `src/*/CMakeLists.txt` it finds, and links `fira_rules` into the
+executable when that module exists. Dependencies are found in `cmake/FiraDeps.cmake`.
+
+| module | header | what it does |
+|---|---|---|
+| geom | `fira/geom.h` | Boost.Polygon core: `Rect`, layers by name (sky130A Magic types and aliases, list in `sky130_layers.inc` from the tech file's `types` section), `Region` (Manhattan polygon set: union, intersection, difference, xor, bloat, shrink, exact area), `LayerMap`, connectivity of touching shapes of conducting layers (`ConnectRules::sky130()`) |
+| magic | `fira/magic.h` | `.mag` reader and writer: header, paint sections (`rect`, `tri`), `rlabel`/`flabel` with `port` lines, `use` with `array`/`timestamp`/`transform`/`box`, properties. Elements keep their line numbers; errors are `fira::Error` "file:line: what was expected". Writing goes through a temporary file renamed on success. `flatten()` resolves subcells (`$PDKPATH`, or the parent's folder) into one `LayerMap` in 5 nm units |
+| solve | `fira/solve.h` | one model (int and bool variables, linear constraints, enforcement literals for implications and reification, clauses, all-different, linear objective, time limit) and three backends: OR-Tools CP-SAT, z3 through libz3 (`z3++.h`), z3 through SMT-LIB2 and the `z3` binary (the only z3 route when built with `FIRA_NO_LIBZ3`) |
+| cli | `fira/cli.h` | the `fira` executable: subcommand table, `--version`, `help`, `mag-roundtrip IN OUT`; `import`, `retarget`, `lef`, `report` exit 2 "not implemented yet" |
+| rules | `rules/rules.h` | the traced rule table (written separately) |
+
+`fira::Error` (`include/fira/error.h`, header only) is the one exception type; the CLI turns it into exit
+status 1 and a message on stderr.
+
+## Data flow (planned; only the first steps exist)
+
+    .mag ──magic::read──> Layout ──layer_map / flatten──> geom::LayerMap ──connected_components──> nets
+                                                                   │
+                         rules/*.tbl ──rules──> spacing, width, enclosure values
+                                                                   │
+                 import (devices, folds, diffusion order, pins) ──> symbolic cell (text)
+                                                                   │
+      retarget: discrete choices (order, folding, tracks) by solve (cpsat | z3), 1-D compaction by
+      longest path in LEMON ──> geom shapes ──magic::write──> .mag ──> Magic: GDS, extraction
+
+## Build and test
+
+    make fira        # build/venv (z3-solver), cmake configure into build/cpp, build; build/bin/fira
+    make cpptest     # ctest; verdict in build/cpp/cpptest.verdict
+
+Unit tests live in `tests/cpp/` (one binary per module plus `test_cli.sh` for the executable). They
+read `cells/hd272/*.mag`, the kit's `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/*.mag`, and, when
+present, the sign-off's tap wrappers under `build/hd272/`.
