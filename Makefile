@@ -5,9 +5,9 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 LIB ?= hd272
-# cells whose layout is drawn so far (cells/hd272/<cell>.mag); all twelve have hand CDL and models
-DRAWN := $(sort $(basename $(notdir $(wildcard cells/hd272/*.mag))))
-ALL_HD272 := $(sort $(basename $(notdir $(wildcard cells/hd272/*.cdl))))
+# the library's cells (cells/hd272/cells.txt); a cell whose .mag or .cdl is missing fails its checks
+# with a message naming the file, and the other cells still run
+HD272 := $(shell awk '!/^\#/ && NF {print $$1}' cells/hd272/cells.txt)
 
 FIRA_CELLS := cells
 FIRA_BUILD := build
@@ -15,13 +15,15 @@ include signoff/signoff.mk
 include mk/fira.mk
 
 .PHONY: all check
-all: fira $(foreach c,$(DRAWN),build/hd272/$(c)/extract_rc.verdict build/hd272/$(c)/drc_klayout.verdict)
+all: fira $(foreach c,$(HD272),build/hd272/$(c)/extract_rc.verdict build/hd272/$(c)/drc_klayout.verdict)
 
 # the committed .mag must be what the drawing script writes
-build/draw/%.verdict: cells/hd272/%.mag cells/hd272/%.cdl cells/hd272/draw.py cells/hd272/plans.py
+build/draw/%.verdict: $$(wildcard cells/hd272/$$*.mag cells/hd272/$$*.cdl) cells/hd272/draw.py cells/hd272/plans.py
 	@mkdir -p build/draw/$*
 	@t0=$$(date +%s.%N); \
-	if python3 cells/hd272/draw.py -o build/draw/$* $* > build/draw/$*.log 2>&1 && \
+	if [ ! -f cells/hd272/$*.mag ]; then v="FAIL draw $* missing layout cells/hd272/$*.mag"; \
+	elif [ ! -f cells/hd272/$*.cdl ]; then v="FAIL draw $* missing schematic cells/hd272/$*.cdl"; \
+	elif python3 cells/hd272/draw.py -o build/draw/$* $* > build/draw/$*.log 2>&1 && \
 	    diff -q cells/hd272/$*.mag build/draw/$*/$*.mag >> build/draw/$*.log; then \
 	  v="PASS draw $* committed .mag equals draw.py output"; \
 	else v="FAIL draw $* committed .mag differs from draw.py output (see build/draw/$*.log)"; fi; \
@@ -30,20 +32,20 @@ build/draw/%.verdict: cells/hd272/%.mag cells/hd272/%.cdl cells/hd272/draw.py ce
 # hand CDL against the Verilog models, both corners, every cell
 build/sim/cdl_%.verdict: $(wildcard cells/hd272/*.cdl verilog/*.v) char/simcheck.py char/vectors.tbl
 	@mkdir -p build/sim
-	@python3 char/simcheck.py --corner $* --verdict $@ $(ALL_HD272) > build/sim/cdl_$*.log 2>&1 || true
+	@python3 char/simcheck.py --corner $* --verdict $@ $(HD272) > build/sim/cdl_$*.log 2>&1 || true
 	@test -s $@ || echo "FAIL sim_cdl $* no verdict (see build/sim/cdl_$*.log)" > $@
 
 # Magic-extracted netlist with R and C against the Verilog models
-build/sim/rc_%.verdict: $(foreach c,$(DRAWN),build/hd272/$(c)/extract_rc.verdict) char/simcheck.py char/vectors.tbl
+build/sim/rc_%.verdict: $(foreach c,$(HD272),build/hd272/$(c)/extract_rc.verdict) char/simcheck.py char/vectors.tbl
 	@mkdir -p build/sim
 	@python3 char/simcheck.py --corner $* --verdict $@ \
-	  --netlist 'build/{lib}/{cell}/fira_{lib}__{cell}.rc.spice' $(DRAWN) > build/sim/rc_$*.log 2>&1 || true
+	  --netlist 'build/{lib}/{cell}/fira_{lib}__{cell}.rc.spice' $(HD272) > build/sim/rc_$*.log 2>&1 || true
 	@test -s $@ || echo "FAIL sim_rc $* no verdict (see build/sim/rc_$*.log)" > $@
 
 # negative tests: each damaged copy must be caught by its check
-build/neg/%.verdict: $(foreach c,$(DRAWN),build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict) tests/%.sh tests/damage.py
+build/neg/%.verdict: $(foreach c,$(HD272),build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict) tests/%.sh tests/damage.py
 	@mkdir -p build/neg
-	@if tests/$*.sh $(if $(filter neg_sim,$*),,hd272 $(firstword $(DRAWN))) > build/neg/$*.log 2>&1; then \
+	@if tests/$*.sh $(if $(filter neg_sim neg_badinput,$*),,hd272 $(firstword $(HD272))) > build/neg/$*.log 2>&1; then \
 	  echo "PASS $* damaged copies caught" > $@; else echo "FAIL $* (see build/neg/$*.log)" > $@; fi
 
 # rule tables and templates against the sky130A tech file and the kit, and the checks' own negative test
@@ -57,14 +59,14 @@ build/rules/%.verdict: $(wildcard rules/*.tbl templates/*.tpl tests/rules/*) cel
 	grep -E '^(PASS|FAIL) ' build/rules/$*.log | tail -n 1 > $@; \
 	test -s $@ || echo "FAIL $* no verdict (see build/rules/$*.log)" > $@
 
-CHECK_VERDICTS := $(foreach c,$(DRAWN),build/draw/$(c).verdict build/hd272/$(c)/prep.verdict \
+CHECK_VERDICTS := $(foreach c,$(HD272),build/draw/$(c).verdict build/hd272/$(c)/prep.verdict \
                     build/hd272/$(c)/drc_magic.verdict build/hd272/$(c)/drc_klayout.verdict \
                     build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict) \
                   build/sim/cdl_tt_025C_1v80.verdict build/sim/cdl_ss_100C_1v60.verdict \
                   build/sim/rc_tt_025C_1v80.verdict build/sim/rc_ss_100C_1v60.verdict \
                   build/cpp/cpptest.verdict build/rules/trace.verdict build/rules/templates.verdict build/rules/neg_trace.verdict \
-                  build/neg/neg_prep.verdict build/neg/neg_drc.verdict build/neg/neg_lvs.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict
+                  build/neg/neg_prep.verdict build/neg/neg_drc.verdict build/neg/neg_lvs.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict build/neg/neg_badinput.verdict
 
 check: $(CHECK_VERDICTS)
-	@python3 tests/table.py hd272 $(DRAWN) || true
+	@python3 tests/table.py hd272 $(HD272) || true
 	@tests/report.sh $(CHECK_VERDICTS)

@@ -2,7 +2,7 @@
 """Summary table of a library's checks: cell, width in sites against the nearest kit cell, each
 check's verdict and its run time; then wall time summed per check (stage).
 
-usage: tests/table.py LIB CELL...      (reads build/, cells/LIB/kit_nearest.txt and $PDK_ROOT)
+usage: tests/table.py LIB CELL...      (reads build/, cells/LIB/cells.txt and $PDK_ROOT)
 Reads verdict lines only; decides nothing (tests/report.sh counts PASS and FAIL).
 """
 import os
@@ -27,7 +27,7 @@ def width(mag):
 
 def nearest():
     out = {}
-    p = os.path.join(ROOT, "cells", LIB, "kit_nearest.txt")
+    p = os.path.join(ROOT, "cells", LIB, "cells.txt")
     if os.path.exists(p):
         for line in open(p):
             f = line.split("#")[0].split()

@@ -12,4 +12,6 @@ PLANS = {
     "clkgate_p_x2": {"seed": 2},
     "lat_n_x2": {"seed": 6},
     "clkgate_n_x1": {"seed": 2},
+    # the search's 14-site order does not route; clkgate_pse_x1's order with the second output finger
+    "clkgate_pse_x2": {"seed": 3, "order": ["PG2", "PG1", "PB", "PA", "P5", "P6", "P7", "P4", "PC", "P3", "P3S"]},
 }

@@ -6,32 +6,41 @@ row (hs333). See `../shared/STATEMENT_OF_WORK.md` and `../shared/CELLS.md`.
 
 ## Two commands on a fresh machine
 
-    make -j$(nproc)          # rebuild every drawn cell and its views (GDS, extraction, DRC reports) into build/
-    make check -j$(nproc)    # every test; ends with the line "N passed, N failed"
+    make -j$(nproc)          # build fira (C++), rebuild every hd272 cell and its views (GDS, extraction, DRC) into build/
+    make check -j$(nproc)    # every test; prints a per-cell table and ends with "N passed, N failed"
 
 `.ci/run` runs the second. Both need only what this machine kind ships (Magic, netgen, KLayout, ngspice,
-Icarus, python3, `$PDK_ROOT`). The C++ engine (`fira`) is not started yet, so nothing is compiled and no
-package is installed so far.
+Icarus, cmake, g++ 12, Boost, LEMON, OR-Tools in /opt/or-tools, `$PDK_ROOT`) plus the PyPI package
+`z3-solver` (pinned in `mk/fira.mk`), which the build installs itself into `build/venv` and from which it
+links libz3 and z3++.h. No named package had to be replaced so far.
 
 ## State (honest)
 
 | part | state |
 |---|---|
-| hand CDL, `cells/hd272/<cell>.cdl`, 12 plain cells | done; simulated against the Verilog models at tt and ss (`make check`) |
-| Verilog models with specify blocks, `verilog/` | done, delays are placeholders until the Liberty exists |
-| drawing script `cells/hd272/draw.py` (+ `plans.py`) | works for lat_p_x1; the other 11 cells are not drawn yet |
-| lat_p_x1 layout | LVS matches uniquely, extracted RC netlist passes the functional check at tt and ss; **Magic full DRC and the KLayout deck still report met1.2 notch errors**, so it is not yet a signed-off cell |
-| sign-off harness `signoff/` | Magic DRC (tap wrapper and abutment array), KLayout deck, netgen LVS, RC extraction, each with a one-line verdict; `make signoff LIB=hd272` runs all of it |
-| negative tests `tests/neg_*.sh` | prep, LVS, RC extraction and simulation are run in `make check`; `tests/neg_drc.sh` exists but is left out of `make check` while the cell itself fails DRC (a DRC check cannot prove it caught damage on a cell that already fails) |
+| 12 plain hd272 cells: hand CDL, drawn .mag (`cells/hd272/draw.py` + `plans.py`), Verilog model | drawn; each clean in Magic full DRC (between kit taps and in the abutment array), the kit KLayout deck (feol, beol, offgrid), netgen LVS (match uniquely, pins and W/L), and its extracted RC netlist matches the model at tt_025C_1v80 and ss_100C_1v60 |
+| widths against the nearest kit cell (`cells/hd272/cells.txt`) | 8 narrower, 3 equal (lat_p_x2, clkgate_pse_x1, clkgate_pse_x2); **lat_prn_x1 is 14 sites against dlrtp_1's 13** (its p row needs two diffusion breaks) |
+| sign-off harness `signoff/` | one-line verdict per check; `make signoff LIB=hd272` |
+| negative tests `tests/neg_*.sh` | DRC (Magic and KLayout), LVS (pin swap, W change), RC extraction, simulation, bad input (missing .mag, truncated .mag, missing CDL): each must catch its damaged copy |
+| C++ engine `src/` | build, geometry, .mag reader/writer, solver interface (CP-SAT and z3), rule tables (`rules/`) traced to sky130A.tech, templates (`templates/`); `fira import` in progress; retarget, lef, report not started |
+| Verilog delays | placeholders until the Liberty exists |
 
-`make check` therefore runs: drawing reproducibility (committed .mag equals what `draw.py` writes), LVS and
-RC extraction of the drawn cells, simulation of every hand CDL and of the extracted netlists against the
-models at tt_025C_1v80 and ss_100C_1v60, and the negative tests. DRC is run by `make signoff` and is not yet
-clean; it is not waived, it is unfinished.
+`make check` runs: drawing reproducibility (committed .mag equals what `draw.py` writes), prep, Magic DRC,
+KLayout DRC, LVS and RC extraction of every cell, simulation of every hand CDL and every extracted netlist
+against the models at both corners, the C++ unit tests, the rule-trace and template checks with their own
+negative test, and the negative tests above. `tests/table.py` prints the per-cell table with each check's
+verdict and time, and the time summed per stage.
+
+Why the KLayout check builds its arrays itself: the shipped GDS is what a block's stream-out places, so
+the tap wrapper and the abutment array are made from it by reference in KLayout. Magic, when it flattens
+an array, regenerates NPC and contact cuts on its own grid, and hid a real fault (implants stopping short
+of the cell edge) that the by-reference arrays showed; `draw.py` now writes full-width NSDM/PSDM/HVTP bands
+as the kit's cells do.
 
 ## Layout of the repository
 
-- `cells/hd272/` hand CDL, drawn .mag, drawing script `draw.py` and its placement hints `plans.py`
+- `cells/hd272/` hand CDL, drawn .mag, drawing script `draw.py` (+ `closing.py`) and its placement hints `plans.py`; `cells.txt` lists the library
+- `src/`, `include/fira/`, `CMakeLists.txt`, `mk/fira.mk` the C++ engine (see `src/README.md`); `rules/`, `templates/` its data
 - `verilog/` behavioural models (`mklib.py` writes the prefixed copies into build/)
 - `signoff/` sign-off scripts and `signoff.mk`; `char/` the simulation check and its vectors
 - `tests/` negative tests and the verdict report; `build/` everything generated (ignored by git)
