@@ -13,6 +13,7 @@ FIRA_CELLS := cells
 FIRA_BUILD := build
 include signoff/signoff.mk
 include mk/fira.mk
+include mk/import.mk
 
 .PHONY: all check
 all: fira $(foreach c,$(HD272),build/hd272/$(c)/extract_rc.verdict build/hd272/$(c)/drc_klayout.verdict)
@@ -64,7 +65,7 @@ CHECK_VERDICTS := $(foreach c,$(HD272),build/draw/$(c).verdict build/hd272/$(c)/
                     build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict) \
                   build/sim/cdl_tt_025C_1v80.verdict build/sim/cdl_ss_100C_1v60.verdict \
                   build/sim/rc_tt_025C_1v80.verdict build/sim/rc_ss_100C_1v60.verdict \
-                  build/cpp/cpptest.verdict build/rules/trace.verdict build/rules/templates.verdict build/rules/neg_trace.verdict \
+                  build/cpp/cpptest.verdict $(IMPORT_VERDICTS) build/rules/trace.verdict build/rules/templates.verdict build/rules/neg_trace.verdict \
                   build/neg/neg_prep.verdict build/neg/neg_drc.verdict build/neg/neg_lvs.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict build/neg/neg_badinput.verdict
 
 check: $(CHECK_VERDICTS)

@@ -118,6 +118,8 @@ std::string compare(const Layout& a, const Layout& b);
 struct Flat {
   geom::LayerMap paint;
   std::vector<Label> labels;  // boxes transformed to the top cell
+  // parallel to labels: "" for the top cell's own labels, else the use path ("id/", "id[i,j]/inner/")
+  std::vector<std::string> label_paths;
 };
 using Resolver = std::string (*)(const std::string& cell, const std::string& use_path, const std::string& parent_file);
 Flat flatten(const Layout& top, int target_den = 2, Resolver find = nullptr);

@@ -16,7 +16,8 @@ struct Command {
 };
 
 const Command kCommands[] = {
-    {"import", "fira import CELL.mag --rules RULES.tbl        Magic layout -> symbolic cell", nullptr},
+    {"import", "fira import CELL.mag --rules RULES.tbl [-o OUT.sym] [--spice OUT.spice]   Magic layout -> symbolic cell",
+     cmd_import},
     {"retarget", "fira retarget --from LIB --to LIB (--cell C | --all) [--solver z3|cpsat] [-o DIR]", nullptr},
     {"lef", "fira lef DIR                                   LEF of retargeted cells", nullptr},
     {"report", "fira report --cell C [--ivc]                  leakage per input vector", nullptr},

@@ -36,7 +36,7 @@ struct Flattener {
   }
 
   // t maps this cell's coordinates, already scaled to target units, into the top cell
-  void walk(const Layout& L, const Transform& t) {
+  void walk(const Layout& L, const Transform& t, const std::string& path) {
     if (++depth > 64) throw Error(L.file, 0, "cell hierarchy deeper than 64 (a cell uses itself?)");
     const int k = unit_factor(L, den);
     auto scaled = [&](Rect r) { return Rect(r.x0 * k, r.y0 * k, r.x1 * k, r.y1 * k); };
@@ -47,6 +47,7 @@ struct Flattener {
     for (Label lb : L.labels) {
       lb.box = t.apply(scaled(lb.box));
       out.labels.push_back(lb);
+      out.label_paths.push_back(path);
     }
     for (const auto& u : L.uses) {
       const Layout& child = load(u, L);
@@ -57,7 +58,9 @@ struct Flattener {
           // array elements step in the parent's coordinates
           ut.c = (ut.c + (i - a.xlo) * a.xsep) * k;
           ut.f = (ut.f + (j - a.ylo) * a.ysep) * k;
-          walk(child, ut.then(t));
+          std::string id = u.id;
+          if (u.array) id += "[" + std::to_string(i) + "," + std::to_string(j) + "]";
+          walk(child, ut.then(t), path + id + "/");
         }
     }
     --depth;
@@ -82,7 +85,7 @@ std::string default_resolver(const std::string& cell, const std::string& use_pat
 
 Flat flatten(const Layout& top, int target_den, Resolver find) {
   Flattener f{target_den, find ? find : default_resolver, {}, {}, 0};
-  f.walk(top, Transform{});
+  f.walk(top, Transform{}, "");
   return std::move(f.out);
 }
 

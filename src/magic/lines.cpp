@@ -9,7 +9,8 @@ bool LineCursor::next() {
   size_t end = text_.find('\n', off_);
   if (end == std::string_view::npos) end = text_.size();
   line_ = text_.substr(off_, end - off_);
-  if (!line_.empty() && line_.back() == '\r') line_.remove_suffix(1);
+  // CRLF line ends; every trailing CR goes, or a token could end in one that the writer cannot keep
+  while (!line_.empty() && line_.back() == '\r') line_.remove_suffix(1);
   off_ = end + 1;
   ++lineno_;
   toks_.clear();

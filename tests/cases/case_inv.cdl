@@ -1,0 +1,5 @@
+* case_inv: inverter, li1-only routing (hand schematic)
+.SUBCKT case_inv A VGND VNB VPB VPWR Y
+XP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS

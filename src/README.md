@@ -10,7 +10,9 @@ executable when that module exists. Dependencies are found in `cmake/FiraDeps.cm
 | geom | `fira/geom.h` | Boost.Polygon core: `Rect`, layers by name (sky130A Magic types and aliases, list in `sky130_layers.inc` from the tech file's `types` section), `Region` (Manhattan polygon set: union, intersection, difference, xor, bloat, shrink, exact area), `LayerMap`, connectivity of touching shapes of conducting layers (`ConnectRules::sky130()`) |
 | magic | `fira/magic.h` | `.mag` reader and writer: header, paint sections (`rect`, `tri`), `rlabel`/`flabel` with `port` lines, `use` with `array`/`timestamp`/`transform`/`box`, properties. Elements keep their line numbers; errors are `fira::Error` "file:line: what was expected". Writing goes through a temporary file renamed on success. `flatten()` resolves subcells (`$PDKPATH`, or the parent's folder) into one `LayerMap` in 5 nm units |
 | solve | `fira/solve.h` | one model (int and bool variables, linear constraints, enforcement literals for implications and reification, clauses, all-different, linear objective, time limit) and three backends: OR-Tools CP-SAT, z3 through libz3 (`z3++.h`), z3 through SMT-LIB2 and the `z3` binary (the only z3 route when built with `FIRA_NO_LIBZ3`) |
-| cli | `fira/cli.h` | the `fira` executable: subcommand table, `--version`, `help`, `mag-roundtrip IN OUT`; `import`, `retarget`, `lef`, `report` exit 2 "not implemented yet" |
+| cli | `fira/cli.h` | the `fira` executable: subcommand table, `--version`, `help`, `mag-roundtrip IN OUT`, `import`; `retarget`, `lef`, `report` exit 2 "not implemented yet" |
+| symbolic | `fira/symbolic.h` | the symbolic cell (devices of fingers, diffusion islands, nets, pins with tracks) and its text format (`src/symbolic/FORMAT.md`); device netlists: CDL/SPICE subcircuit reader, SPICE writer, parallel merging, comparison with pins fixed by name (backtracking isomorphism) |
+| import | `fira/import.h` | `fira import CELL.mag --rules T.tbl [-o OUT.sym] [--spice OUT.spice]`: checks its rules' traces, flattens, nets through contacts (stacked contacts included), transistors as gate paint crossed by diffusion, islands, labels to nets, pins on the template's tracks; default output `build/symbolic/<library>/<cell>.sym`. `bench/import_bench.cpp` is built here |
 | rules | `rules/rules.h` | the traced rule table (written separately) |
 
 `fira::Error` (`include/fira/error.h`, header only) is the one exception type; the CLI turns it into exit
@@ -32,6 +34,9 @@ status 1 and a message on stderr.
     make fira        # build/venv (z3-solver), cmake configure into build/cpp, build; build/bin/fira
     make cpptest     # ctest; verdict in build/cpp/cpptest.verdict
 
-Unit tests live in `tests/cpp/` (one binary per module plus `test_cli.sh` for the executable). They
+Unit tests live in `tests/cpp/` (one binary per module plus `test_cli.sh` for the executable; the
+importer's are `test_symbolic`, `test_import_cdl`, `test_import_cases`, `test_import_bad.sh` and
+`test_import_netgen.sh`, with their one-line verdicts from `mk/import.mk`, which also builds the
+libFuzzer target of the .mag reader, `make fuzz-mag`, with clang). They
 read `cells/hd272/*.mag`, the kit's `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/*.mag`, and, when
 present, the sign-off's tap wrappers under `build/hd272/`.
