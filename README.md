@@ -22,7 +22,9 @@ links libz3 and z3++.h. No named package had to be replaced so far.
 | widths against the nearest kit cell (`cells/hd272/cells.txt`) | 8 narrower, 3 equal (lat_p_x2, clkgate_pse_x1, clkgate_pse_x2); **lat_prn_x1 is 14 sites against dlrtp_1's 13** (its p row needs two diffusion breaks) |
 | sign-off harness `signoff/` | one-line verdict per check; `make signoff LIB=hd272` |
 | negative tests `tests/neg_*.sh` | DRC (Magic and KLayout), LVS (pin swap, W change), RC extraction, simulation, bad input (missing .mag, truncated .mag, missing CDL): each must catch its damaged copy |
-| C++ engine `src/` | build, geometry, .mag reader/writer, solver interface (CP-SAT and z3), rule tables (`rules/`) traced to sky130A.tech, templates (`templates/`); `fira import` in progress; retarget, lef, report not started |
+| C++ engine `src/` | build, geometry, .mag reader/writer, solver interface (CP-SAT and z3), rule tables (`rules/`) traced to sky130A.tech, templates (`templates/`) |
+| `fira import` | every hd272 cell imports to a symbolic cell equal to its hand CDL (own comparison, and netgen as cross-check); hand-written cases and kit cells in `tests/cases/`; ten bad-input cases; `make bench-import` |
+| retarget, lef, report | not started |
 | Verilog delays | placeholders until the Liberty exists |
 
 `make check` runs: drawing reproducibility (committed .mag equals what `draw.py` writes), prep, Magic DRC,
@@ -46,6 +48,9 @@ as the kit's cells do.
 - `tests/` negative tests and the verdict report; `build/` everything generated (ignored by git)
 
 ## Notes
+
+- The fuzz target (`make fuzz-mag-run`, not part of `make check`) needs clang with libFuzzer:
+  `apt-get install clang` (Debian's clang 14 here).
 
 - nfets are drawn at least 0.42 um wide: inside areaid.standardc Magic extracts a narrower scnfet as
   `special_nfet_01v8`, which would not be the kit's `nfet_01v8` that the schematics name.
