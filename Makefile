@@ -14,6 +14,7 @@ FIRA_BUILD := build
 include signoff/signoff.mk
 include mk/fira.mk
 include mk/import.mk
+include mk/lef.mk
 
 .PHONY: all check
 all: fira $(foreach c,$(HD272),build/hd272/$(c)/extract_rc.verdict build/hd272/$(c)/drc_klayout.verdict)
@@ -67,6 +68,8 @@ CHECK_VERDICTS := $(foreach c,$(HD272),build/draw/$(c).verdict build/hd272/$(c)/
                   build/sim/rc_tt_025C_1v80.verdict build/sim/rc_ss_100C_1v60.verdict \
                   build/cpp/cpptest.verdict $(IMPORT_VERDICTS) build/rules/trace.verdict build/rules/templates.verdict build/rules/neg_trace.verdict \
                   build/neg/neg_prep.verdict build/neg/neg_drc.verdict build/neg/neg_lvs.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict build/neg/neg_badinput.verdict
+
+CHECK_VERDICTS += $(LEF_VERDICTS)
 
 check: $(CHECK_VERDICTS)
 	@python3 tests/table.py hd272 $(HD272) || true

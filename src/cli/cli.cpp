@@ -19,7 +19,7 @@ const Command kCommands[] = {
     {"import", "fira import CELL.mag --rules RULES.tbl [-o OUT.sym] [--spice OUT.spice]   Magic layout -> symbolic cell",
      cmd_import},
     {"retarget", "fira retarget --from LIB --to LIB (--cell C | --all) [--solver z3|cpsat] [-o DIR]", nullptr},
-    {"lef", "fira lef DIR                                   LEF of retargeted cells", nullptr},
+    {"lef", "fira lef DIR [--cell C] [--template TPL]       LEF 5.7 of the cells of a built folder", cmd_lef},
     {"report", "fira report --cell C [--ivc]                  leakage per input vector", nullptr},
     {"mag-roundtrip", "fira mag-roundtrip IN.mag OUT.mag             read and write a .mag (debugging)",
      cmd_mag_roundtrip},

@@ -1,0 +1,41 @@
+// fira views: abstract views of built cells. First view: LEF 5.7 (fira lef).
+//
+//   auto cells = fira::views::find_cells("build/hd272", "");   // .mag paths, sorted
+//   std::cout << fira::views::lef_library(cells, "");           // template from the cell name
+//
+// A macro holds: CLASS (property LEFclass, or WELLTAP / SPACER / TIEHIGH / TIELOW from the cell's
+// contents), FOREIGN, ORIGIN 0 0, SIZE from FIXED_BBOX, SYMMETRY and SITE from the row template,
+// one PIN per port (DIRECTION and USE from the port's class and use): the whole li1 of the pin's net,
+// plus the net's shapes on the label's own layer (met1 rails of VPWR/VGND, nwell for VPB, pwell for
+// VNB); OBS is every li1, met1 and met2 shape that is no pin shape. Coordinates in um, 3 decimals;
+// output depends only on the input. Problems are fira::Error "file:line: cause".
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+namespace fira::views {
+
+// Row template (templates/<name>.tpl): key -> (value, line); file kept for messages.
+struct Template {
+  std::string file;
+  std::map<std::string, std::pair<std::string, int>> kv;
+  const std::string& get(const std::string& key) const;  // throws if missing
+  double number(const std::string& key) const;
+};
+Template read_template(const std::string& path);
+// templates/<lib>.tpl for a cell named fira_<lib>__<cell>, looked for in the folders above the cell's
+// file, else relative to the working folder; "" if the name has no such prefix
+std::string default_template(const std::string& cell_name, const std::string& mag_path);
+
+// The cells of a built folder (see fira lef): a cell folder (holds <prefix>__<folder>.mag or
+// <folder>.mag), a library folder (one subfolder per cell), or a folder of .mag files (those with a
+// FIXED_BBOX property). cell != "": only that cell (full or unprefixed name). Throws when none.
+std::vector<std::string> find_cells(const std::string& folder, const std::string& cell);
+
+// LEF of one cell: the MACRO ... END block. template_path "" = default_template(name).
+std::string lef_macro(const std::string& mag, const std::string& template_path);
+// Whole LEF file: header, the macros of the given cells, END LIBRARY.
+std::string lef_library(const std::vector<std::string>& mags, const std::string& template_path);
+
+}  // namespace fira::views
