@@ -47,7 +47,7 @@ build/sim/rc_%.verdict: $(foreach c,$(HD272),build/hd272/$(c)/extract_rc.verdict
 # negative tests: each damaged copy must be caught by its check
 build/neg/%.verdict: $(foreach c,$(HD272),build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict) tests/%.sh tests/damage.py
 	@mkdir -p build/neg
-	@if tests/$*.sh $(if $(filter neg_sim neg_badinput,$*),,hd272 $(firstword $(HD272))) > build/neg/$*.log 2>&1; then \
+	@if tests/$*.sh $(if $(filter neg_sim neg_badinput neg_xor,$*),,hd272 $(firstword $(HD272))) > build/neg/$*.log 2>&1; then \
 	  echo "PASS $* damaged copies caught" > $@; else echo "FAIL $* (see build/neg/$*.log)" > $@; fi
 
 # rule tables and templates against the sky130A tech file and the kit, and the checks' own negative test
@@ -61,13 +61,22 @@ build/rules/%.verdict: $(wildcard rules/*.tbl templates/*.tpl tests/rules/*) cel
 	grep -E '^(PASS|FAIL) ' build/rules/$*.log | tail -n 1 > $@; \
 	test -s $@ || echo "FAIL $* no verdict (see build/rules/$*.log)" > $@
 
+# no cell of ours equals a same-size kit cell (hd, and hs from the flow's platform) in any orientation
+KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
+build/xor/hd272.verdict: $(foreach c,$(HD272),build/hd272/$(c)/prep.verdict) tests/xor_kit.py
+	@mkdir -p build/xor
+	@$(PYTHON_EXE) tests/xor_kit.py $(foreach c,$(HD272),build/hd272/$(c)/fira_hd272__$(c).gds) \
+	  $(foreach k,$(KIT_GDS),--kit $(k)) > build/xor/hd272.log 2>&1; \
+	grep -E '^(PASS|FAIL) ' build/xor/hd272.log | tail -n 1 > $@; \
+	test -s $@ || echo "FAIL xor_kit no verdict (see build/xor/hd272.log)" > $@
+
 CHECK_VERDICTS := $(foreach c,$(HD272),build/draw/$(c).verdict build/hd272/$(c)/prep.verdict \
                     build/hd272/$(c)/drc_magic.verdict build/hd272/$(c)/drc_klayout.verdict \
                     build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict) \
                   build/sim/cdl_tt_025C_1v80.verdict build/sim/cdl_ss_100C_1v60.verdict \
                   build/sim/rc_tt_025C_1v80.verdict build/sim/rc_ss_100C_1v60.verdict \
                   build/cpp/cpptest.verdict $(IMPORT_VERDICTS) build/rules/trace.verdict build/rules/templates.verdict build/rules/neg_trace.verdict \
-                  build/neg/neg_prep.verdict build/neg/neg_drc.verdict build/neg/neg_lvs.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict build/neg/neg_badinput.verdict
+                  build/neg/neg_prep.verdict build/neg/neg_drc.verdict build/neg/neg_lvs.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict build/neg/neg_badinput.verdict build/xor/hd272.verdict build/neg/neg_xor.verdict
 
 CHECK_VERDICTS += $(LEF_VERDICTS)
 
