@@ -76,7 +76,7 @@ CHECK_VERDICTS := $(foreach c,$(HD272),build/draw/$(c).verdict build/hd272/$(c)/
                   build/sim/cdl_tt_025C_1v80.verdict build/sim/cdl_ss_100C_1v60.verdict \
                   build/sim/rc_tt_025C_1v80.verdict build/sim/rc_ss_100C_1v60.verdict \
                   build/cpp/cpptest.verdict $(IMPORT_VERDICTS) build/rules/trace.verdict build/rules/templates.verdict build/rules/neg_trace.verdict \
-                  build/neg/neg_prep.verdict build/neg/neg_drc.verdict build/neg/neg_lvs.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict build/neg/neg_badinput.verdict build/xor/hd272.verdict build/neg/neg_xor.verdict
+                  build/neg/neg_prep.verdict build/neg/neg_drc.verdict build/neg/neg_lvs.verdict build/neg/neg_cut.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict build/neg/neg_badinput.verdict build/xor/hd272.verdict build/neg/neg_xor.verdict
 
 CHECK_VERDICTS += $(LEF_VERDICTS)
 

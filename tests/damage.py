@@ -5,6 +5,8 @@
   damage.py swap_labels IN.mag OUT.mag    swap the names of the first two signal pins
   damage.py drop_label  IN.mag OUT.mag    delete every label of the first signal pin
   damage.py cdl_width   IN.cdl OUT.cdl    change the W of the first transistor by +0.1 um
+  damage.py drop_pcon   IN.mag OUT.mag    delete the only poly contact of a gate column
+  damage.py cut_met1    IN.mag OUT.mag    delete the longest met1 wire that is not a rail (cuts a net)
 Prints what it did.  Coordinates: .mag units of magscale 1 2 (5 nm).
 """
 import re, sys
@@ -99,10 +101,34 @@ def cdl_width(lines):
     sys.exit("no transistor with w= found")
 
 
+def drop_pcon(lines):
+    """The poly contact that is alone in its column (no other polycont overlaps its x range)."""
+    rects = [(i, tuple(map(int, l.split()[1:5]))) for sec, i, l in sections(lines)
+             if sec == "polycont" and l.startswith("rect ")]
+    for i, r in rects:
+        if not any(o != r and o[0] < r[2] and r[0] < o[2] for _, o in rects):
+            del lines[i]
+            return f"deleted polycont {r}, the only one over x {r[0]}..{r[2]}"
+    sys.exit("no lone poly contact found")
+
+
+def cut_met1(lines):
+    """The longest met1 rect off the rails (rails sit at y <= 48 and y >= 496, 5 nm units)."""
+    rects = [(i, tuple(map(int, l.split()[1:5]))) for sec, i, l in sections(lines)
+             if sec == "metal1" and l.startswith("rect ")]
+    inner = [(r[2] - r[0], i, r) for i, r in rects if r[1] > 60 and r[3] < 480]
+    if not inner:
+        sys.exit("no met1 wire off the rails")
+    _, i, r = max(inner)
+    del lines[i]
+    return f"deleted met1 {r}"
+
+
 if __name__ == "__main__":
     what, src, dst = sys.argv[1:4]
     lines = open(src).read().splitlines()
     msg = {"met1_close": met1_close, "swap_labels": swap_labels,
-           "drop_label": drop_label, "cdl_width": cdl_width}[what](lines)
+           "drop_label": drop_label, "cdl_width": cdl_width,
+           "drop_pcon": drop_pcon, "cut_met1": cut_met1}[what](lines)
     open(dst, "w").write("\n".join(lines) + "\n")
     print(f"damage {what}: {msg}")
