@@ -1,12 +1,23 @@
 #!/usr/bin/env bash
-# Print every verdict line of the given files and the closing count; fail on any FAIL or missing line.
+# Print every verdict line of the given files, a stage timing table (the time at the end of each
+# verdict line summed per check name), and the closing count; fail on any FAIL or missing line.
 pass=0; fail=0
+declare -A tsum tn seen
 for f in "$@"; do
   if [ ! -s "$f" ]; then echo "FAIL missing verdict $f"; fail=$((fail+1)); continue; fi
   while IFS= read -r line; do
     echo "$line"
     case "$line" in PASS*) pass=$((pass+1));; *) fail=$((fail+1));; esac
+    read -r _ name _ <<<"$line"
+    t=$(grep -oE '(t_ngspice=)?[0-9]+(\.[0-9]+)?s(\(|$)' <<<"$line" | head -n 1 | grep -oE '[0-9]+(\.[0-9]+)?')
+    if [[ $line == *t_ngspice=* ]]; then   # one ngspice session serves every cell of a corner: count once
+      t=$(grep -oE 't_ngspice=[0-9.]+' <<<"$line" | cut -d= -f2)
+      key="$name@$(grep -oE 'corner=[^ ]+' <<<"$line")"; [ -n "${seen[$key]:-}" ] && t=""; seen[$key]=1
+    fi
+    [ -n "$t" ] && { tsum[$name]=$(awk -v a="${tsum[$name]:-0}" -v b="$t" 'BEGIN{print a+b}'); tn[$name]=$(( ${tn[$name]:-0} + 1 )); }
   done < "$f"
 done
+echo "stage timing (s, summed over the verdicts of each check; ngspice sessions counted once):"
+for k in $(printf '%s\n' "${!tsum[@]}" | sort); do printf '  %-16s %8.1f  (%d)\n' "$k" "${tsum[$k]}" "${tn[$k]}"; done
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]

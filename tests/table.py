@@ -80,5 +80,3 @@ for r in [head] + rows:
 narrow = [r[0] for r in rows if r[1].isdigit() and r[3].isdigit() and int(r[1]) < int(r[3])]
 wide = [r[0] for r in rows if r[1].isdigit() and r[3].isdigit() and int(r[1]) > int(r[3])]
 print(f"narrower than the kit cell: {' '.join(narrow) or 'none'}; wider: {' '.join(wide) or 'none'}")
-print("stage time (s, summed over cells; sim: one ngspice session per corner): " +
-      " ".join(f"{k}={v:.1f}" for k, v in stage.items()))
