@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Summary table of a library's checks: cell, width in sites against the nearest kit cell, each
-check's verdict and its run time; then wall time summed per check (stage).
+check's verdict and its run time (tests/report.sh prints the time per stage).
 
 usage: tests/table.py LIB CELL...      (reads build/, cells/LIB/cells.txt and $PDK_ROOT)
 Reads verdict lines only; decides nothing (tests/report.sh counts PASS and FAIL).
