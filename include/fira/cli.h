@@ -13,6 +13,7 @@ std::string version_text();
 // subcommands (one file each)
 int cmd_mag_roundtrip(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 int cmd_import(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
+int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 int cmd_lef(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 
 }  // namespace fira::cli

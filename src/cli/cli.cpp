@@ -18,7 +18,7 @@ struct Command {
 const Command kCommands[] = {
     {"import", "fira import CELL.mag --rules RULES.tbl [-o OUT.sym] [--spice OUT.spice]   Magic layout -> symbolic cell",
      cmd_import},
-    {"retarget", "fira retarget --from LIB --to LIB (--cell C | --all) [--solver z3|cpsat] [-o DIR]", nullptr},
+    {"retarget", "fira retarget --from LIB --to LIB (--cell C | --all) [--solver z3|cpsat] [-o DIR]", cmd_retarget},
     {"lef", "fira lef DIR [--cell C] [--template TPL]       LEF 5.7 of the cells of a built folder", cmd_lef},
     {"report", "fira report --cell C [--ivc]                  leakage per input vector", nullptr},
     {"mag-roundtrip", "fira mag-roundtrip IN.mag OUT.mag             read and write a .mag (debugging)",

@@ -2,7 +2,9 @@
 # check_cell.sh DIR CELL [LIB]: sign-off of one retargeted cell DIR/CELL.mag as a lone cell (no taps
 # of the row exist yet): Magic DRC in full style, every error box of `drc listall why` counted per
 # rule; extraction (ext2spice lvs) and netgen LVS against the hand CDL cells/LIB/CELL.cdl.
-# Writes DIR/CELL/{drc_magic,lvs}.{log,verdict}; a verdict is one line, PASS or FAIL.
+# The same DRC on a 3x4 abutment array (outer rows flipped, one cell mirrored), and the kit KLayout
+# deck on DIR/CELL.gds and its array (klayout_check.py).
+# Writes DIR/CELL/{drc_magic,drc_klayout,lvs}.{log,verdict}; a verdict is one line, PASS or FAIL.
 # Tap and latch-up rules (a lone cell has no tap) are counted apart: FIRA_TAP_RULES lists them.
 set -u
 DIR=$(realpath "${1:?usage: $0 DIR CELL [LIB]}")
@@ -32,6 +34,36 @@ foreach {why boxes} [drc listall why] {
   }
 }
 puts "FIRA total \$n"
+# abutment array: three rows on shared rails, outer rows flipped; cell, cell, cell mirrored, cell
+lassign [property FIXED_BBOX] bx0 by0 bx1 by1
+set w [expr {\$bx1 - \$bx0}]
+set h [expr {\$by1 - \$by0}]
+cellname create ${TOP}__array
+load ${TOP}__array
+foreach {y rflip} [list [expr {-\$h}] v 0 "" \$h v] {
+  set x 0
+  foreach o {"" "" h ""} {
+    box \$x \$y \$x \$y
+    set orient [string trim "\$rflip\$o"]
+    if {\$orient eq "vh"} { set orient 180 }
+    eval getcell $TOP \$orient
+    incr x \$w
+  }
+}
+select top cell
+drc check
+drc catchup
+set n 0
+foreach {why boxes} [drc listall why] {
+  foreach b \$boxes {
+    lassign \$b x0 y0 x1 y1
+    puts [format "FIRA arr %s | (%.3f %.3f) (%.3f %.3f)" \$why [expr {\$x0*\$um}] [expr {\$y0*\$um}] [expr {\$x1*\$um}] [expr {\$y1*\$um}]]
+    incr n
+  }
+}
+puts "FIRA array \$n"
+save ${TOP}__array
+load $TOP
 extract path .
 extract do local
 extract all
@@ -41,17 +73,21 @@ quit -noprompt
 EOF
 (cd "$W" && magic -dnull -noconsole -rcfile "$MAGICRC" check.tcl </dev/null > drc_magic.log 2>&1)
 total=$(sed -n 's/^FIRA total //p' "$W/drc_magic.log")
+atotal=$(sed -n 's/^FIRA array //p' "$W/drc_magic.log")
+atap=$(grep '^FIRA arr ' "$W/drc_magic.log" | grep -cE "\\(($TAP_RULES)\\)")
+arules=$(sed -n 's/^FIRA arr \(.*\) | (.*/\1/p' "$W/drc_magic.log" | sed 's/.*(\([^()]*\))$/\1/' | sort | uniq -c |
+         awk '{printf "%s:%s ", $2, $1}' | sed 's/ $//')
 if [ -z "$total" ]; then
   echo "FAIL drc_magic $CELL Magic did not finish (see $W/drc_magic.log)" > "$W/drc_magic.verdict"
 else
   rules=$(sed -n 's/^FIRA err \(.*\) | (.*/\1/p' "$W/drc_magic.log" | sed 's/.*(\([^()]*\))$/\1/' | sort | uniq -c |
           awk '{printf "%s:%s ", $2, $1}' | sed 's/ $//')
   tap=$(sed -n 's/^FIRA err \(.*\) | (.*/\1/p' "$W/drc_magic.log" | grep -cE "\\(($TAP_RULES)\\)")
-  other=$((total - tap))
-  if [ "$other" -eq 0 ]; then
-    echo "PASS drc_magic $CELL full style, 0 errors besides $tap tap/latch-up boxes of a lone cell (${rules:-none})" > "$W/drc_magic.verdict"
+  other=$((total - tap)); aother=$((${atotal:-1} - atap))
+  if [ "$other" -eq 0 ] && [ "$aother" -eq 0 ]; then
+    echo "PASS drc_magic $CELL full style: lone cell 0 errors besides $tap tap/latch-up (${rules:-none}); 3x4 abutment array 0 besides $atap tap/latch-up" > "$W/drc_magic.verdict"
   else
-    echo "FAIL drc_magic $CELL full style, $other errors (+$tap tap/latch-up): $rules" > "$W/drc_magic.verdict"
+    echo "FAIL drc_magic $CELL full style: lone cell $other errors (+$tap tap/latch-up) $rules; array ${atotal:-?} total, $aother not tap: $arules" > "$W/drc_magic.verdict"
   fi
 fi
 CDL=$REPO/cells/$LIB/$CELL.cdl
@@ -74,5 +110,15 @@ else
     echo "FAIL lvs $CELL $(grep -m1 -E '^Final result|Netlists do not match' "$R" 2>/dev/null || echo 'no netgen result')" > "$W/lvs.verdict"
   fi
 fi
-cat "$W/drc_magic.verdict" "$W/lvs.verdict"
-grep -q '^PASS' "$W/drc_magic.verdict" && grep -q '^PASS' "$W/lvs.verdict"
+GDS=$DIR/$CELL.gds
+if [ ! -s "$GDS" ]; then
+  echo "FAIL drc_klayout $CELL missing $GDS" > "$W/drc_klayout.verdict"
+else
+  "${PYTHON_EXE:-python3}" "$REPO/tests/retarget/klayout_check.py" "$GDS" "$W" > "$W/drc_klayout.log" 2>&1
+  kt=$(sed -n 's/^FIRA total //p' "$W/drc_klayout.log")
+  krules=$(sed -n 's/^FIRA item \([^|]*\) |.*/\1/p' "$W/drc_klayout.log" | sort | uniq -c | awk '{printf "%s:%s ", $2, $1}')
+  if [ "$kt" = 0 ]; then echo "PASS drc_klayout $CELL kit deck (feol beol offgrid): 0 items on the cell and its 3x4 array" > "$W/drc_klayout.verdict"
+  else echo "FAIL drc_klayout $CELL kit deck: ${kt:-no result} items $krules" > "$W/drc_klayout.verdict"; fi
+fi
+cat "$W/drc_magic.verdict" "$W/drc_klayout.verdict" "$W/lvs.verdict"
+grep -q '^PASS' "$W/drc_magic.verdict" && grep -q '^PASS' "$W/drc_klayout.verdict" && grep -q '^PASS' "$W/lvs.verdict"

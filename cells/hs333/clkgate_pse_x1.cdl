@@ -1,0 +1,27 @@
+* clkgate_pse_x1: scan-enable clock gate, GCLK = CLK AND latched (GATE OR SCE)
+* Hand schematic for the hs333 row (retargeted from hd272 by fira retarget): the same circuit and
+* the same device sizes as cells/hd272/clkgate_pse_x1.cdl, which the designer keeps for hs333.
+* Hand schematic, written from the circuit (not extracted).
+.SUBCKT fira_hs333__clkgate_pse_x1 CLK GATE SCE VGND VNB VPB VPWR GCLK
+*.PININFO CLK:I GATE:I SCE:I VGND:I VNB:I VPB:I VPWR:I GCLK:O
+XPC ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XNC ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP3 a GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP3S a2 SCE a VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP4 m CLK a2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN4 m ckb b VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3 b GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3S b SCE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP5 mb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN5 mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP6 c mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP7 m ckb c VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN7 m CLK e VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 e mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPA gb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPB gb mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNA gb CLK f VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNB f mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPG1 GCLK gb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XNG1 GCLK gb VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+.ENDS

@@ -1,0 +1,22 @@
+* lat_p_x1: D latch, transparent while GATE=1, Q=D
+* Hand schematic for the hs333 row (retargeted from hd272 by fira retarget); the designer keeps
+* the hd272 sizes: every pull-up 0.42 um but the Q driver 1.0 um, pull-downs 0.42 um, Q 0.55 um.
+.SUBCKT fira_hs333__lat_p_x1 D GATE VGND VNB VPB VPWR Q
+*.PININFO D:I GATE:I VGND:I VNB:I VPB:I VPWR:I Q:O
+XP1 gn GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN1 gn GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP2 gp gn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN2 gp gn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP3 a D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP4 m gn a VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN4 m gp b VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3 b D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP5 mb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN5 mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP6 c mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP7 m gp c VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN7 m gn e VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 e mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPQ1 Q m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XNQ1 Q m VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+.ENDS

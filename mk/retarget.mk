@@ -1,0 +1,45 @@
+# fira retarget: hd272 cells onto the hs333 row (include from the top Makefile after mk/fira.mk).
+#   make retarget-hs333        fira retarget --all into build/hs333 (.mag, .gds), log and one-line verdict
+#   make check-hs333 -j8       per cell: Magic full DRC (lone cell and 3x4 abutment array; tap and
+#                              latch-up rules apart: no hs333 taps exist yet), the kit KLayout deck,
+#                              netgen LVS against cells/hs333/<cell>.cdl; one verdict line per check
+#   make retarget-test         the retarget ctests (stages, lat_p_x1 end to end)
+# Variables: RT_SOLVER (cpsat | z3), RT_ARGS (e.g. --keep-folds), RT_CELLS (default: cells/hd272/cells.txt).
+RT_SOLVER ?= cpsat
+RT_ARGS   ?=
+RT_OUT    := build/hs333
+RT_CELLS  ?= $(shell awk '!/^\#/ && NF {print $$1}' cells/hd272/cells.txt)
+RT_FIRA   := build/bin/fira
+
+.PHONY: retarget-hs333 check-hs333 retarget-test
+
+# one run for the whole library; the verdict names the cells that failed
+$(RT_OUT)/retarget.verdict: fira $(wildcard cells/hd272/*.mag) templates/hs333.tpl rules/hs333.tbl
+	@mkdir -p $(RT_OUT)
+	@$(RT_FIRA) retarget --from hd272 --to hs333 $(foreach c,$(RT_CELLS),--cell $(c)) --solver $(RT_SOLVER) \
+	  $(RT_ARGS) -o $(RT_OUT) > $(RT_OUT)/retarget.log 2>&1; rc=$$?; \
+	  line=$$(grep -E '^[0-9]+ retargeted' $(RT_OUT)/retarget.log); \
+	  if [ $$rc -eq 0 ]; then echo "PASS retarget hs333 $(RT_SOLVER): $$line" > $@; \
+	  else echo "FAIL retarget hs333 $(RT_SOLVER): $${line:-fira exited $$rc} (see $(RT_OUT)/retarget.log)" > $@; fi
+	@sed -n '/^cell /,$$p' $(RT_OUT)/retarget.log
+	@cat $@
+
+retarget-hs333: $(RT_OUT)/retarget.verdict
+	@grep -q '^PASS' $<
+
+$(RT_OUT)/%/check.verdict: $(RT_OUT)/retarget.verdict tests/retarget/check_cell.sh tests/retarget/klayout_check.py
+	@tests/retarget/check_cell.sh $(RT_OUT) $* > /dev/null 2>&1; \
+	  if cat $(RT_OUT)/$*/drc_magic.verdict $(RT_OUT)/$*/drc_klayout.verdict $(RT_OUT)/$*/lvs.verdict 2>/dev/null | \
+	     grep -q '^FAIL'; then echo "FAIL check-hs333 $*" > $@; else echo "PASS check-hs333 $*" > $@; fi; \
+	  [ -s $(RT_OUT)/$*/lvs.verdict ] || echo "FAIL check-hs333 $* (no verdicts)" > $@
+
+check-hs333: $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict)
+	@for c in $(RT_CELLS); do cat $(RT_OUT)/$$c/drc_magic.verdict $(RT_OUT)/$$c/drc_klayout.verdict \
+	  $(RT_OUT)/$$c/lvs.verdict 2>/dev/null || echo "FAIL check-hs333 $$c no verdicts"; done
+	@n=$$(cat $^ | grep -c '^PASS'); t=$$(echo $^ | wc -w); \
+	  if [ $$n -eq $$t ]; then echo "PASS check-hs333 $$n of $$t cells" > $(RT_OUT)/check.verdict; \
+	  else echo "FAIL check-hs333 $$n of $$t cells pass" > $(RT_OUT)/check.verdict; fi; cat $(RT_OUT)/check.verdict
+	@grep -q '^PASS' $(RT_OUT)/check.verdict
+
+retarget-test: fira
+	@cd $(FIRA_CPP) && ctest -R retarget --output-on-failure

@@ -1,0 +1,190 @@
+// fira retarget [--from hd272] [--to hs333] (--cell C ... | --all) [--solver cpsat|z3|z3-smt] [--keep-folds]
+//               [-o DIR] [--time-limit S] [--stages] [--no-gds]
+// Staged: import (symbolic) -> place -> route -> compact -> layout (.mag, GDS by Magic). One progress
+// line per cell, a summary table at the end. Nothing is left in DIR for a cell that fails.
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iomanip>
+#include <ostream>
+
+#include "fira/cli.h"
+#include "fira/compact.h"
+#include "fira/error.h"
+#include "fira/import.h"
+#include "fira/layout.h"
+#include "fira/place.h"
+#include "fira/route.h"
+#include "rules/rules.h"
+
+namespace fira::cli {
+namespace {
+
+struct Args {
+  std::string from = "hd272", to = "hs333", out, solver = "cpsat";
+  std::vector<std::string> cells;
+  bool all = false, keep_folds = false, stages = false, gds = true;
+  double time_limit = 10;
+  int threads = 1;
+};
+
+struct Row {
+  std::string cell, solver, status;
+  long long sites = 0;
+  double width_um = 0, solve_s = 0, total_s = 0;
+  bool ok = false;
+};
+
+double since(std::chrono::steady_clock::time_point t) {
+  return std::chrono::duration<double>(std::chrono::steady_clock::now() - t).count();
+}
+
+std::string fmt(double v, int p = 2) {
+  std::ostringstream o;
+  o << std::fixed << std::setprecision(p) << v;
+  return o.str();
+}
+
+Row one(const Args& a, const std::string& cell, const place::Template& t, const rules::Table& rt, std::ostream& out) {
+  namespace fs = std::filesystem;
+  auto t0 = std::chrono::steady_clock::now();
+  Row row;
+  row.cell = cell, row.solver = a.solver;
+  std::string src = "cells/" + a.from + "/" + cell + ".mag";
+  if (!fs::exists(src)) throw Error(cell + ": unknown cell (no " + src + ")");
+  import::Options io;
+  io.rules = "rules/" + a.from + ".tbl";
+  symbolic::Cell c = import::import_cell(src, io);
+  place::Options po;
+  po.backend = solve::backend_from_name(a.solver);
+  po.keep_folds = a.keep_folds;
+  po.time_limit_s = a.time_limit;
+  po.threads = a.threads;
+  place::Placement p = place::place(c, t, rt, po);
+  if (a.stages) {
+    std::ofstream s(a.out + "/" + cell + ".stages.txt");
+    s << place::format(p) << "place seconds " << p.seconds << "\n";
+  }
+  route::Options ro;
+  ro.backend = po.backend;
+  ro.time_limit_s = a.time_limit;
+  ro.threads = a.threads;
+  route::Routing r = route::route(p, c, t, rt, ro);
+  if (a.stages) {
+    std::ofstream s(a.out + "/" + cell + ".stages.txt", std::ios::app);
+    s << route::format(r) << "route seconds " << r.seconds << "\n";
+  }
+  compact::Problem prob = compact::sticks(p, r, t, rt);
+  compact::Result g = compact::compact(prob, rt, t.site, t.units_per_um);
+  const std::string top = "fira_" + a.to + "__" + cell;
+  magic::Layout L = layout::build(cell, g, r, c, t);
+  const std::string mag = a.out + "/" + cell + ".mag", gds = a.out + "/" + cell + ".gds";
+  const std::string part = a.out + "/." + cell + ".part.mag";
+  magic::write(L, part);
+  try {
+    if (a.gds) layout::write_gds(part, top, gds + ".part");
+  } catch (...) {
+    fs::remove(part);
+    throw;
+  }
+  fs::rename(part, mag);
+  if (a.gds) fs::rename(gds + ".part", gds);
+  if (a.stages) {
+    std::ofstream s(a.out + "/" + cell + ".stages.txt", std::ios::app);
+    s << "compact width " << g.width << " raw " << g.raw_width << " x_constraints "
+      << g.x_constraints << " y_checks " << g.y_checks << "\n";
+  }
+  row.sites = g.width / t.site;
+  row.width_um = double(g.width) / double(t.units_per_um);
+  row.solve_s = p.seconds + r.seconds;
+  row.status = std::string(solve::status_name(p.order_status)) + "/" + solve::status_name(r.status);
+  row.total_s = since(t0);
+  row.ok = true;
+  out << cell << ": " << row.sites << " sites (" << fmt(row.width_um) << " um), " << p.fingers.size() << " fingers in "
+      << p.columns.size() << " columns, " << p.breaks << " breaks, " << r.trunks.size() << " met1 trunks, "
+      << r.penalties << " route penalties; " << a.solver << " " << row.status << " " << fmt(row.solve_s) << " s, "
+      << g.x_constraints << " x constraints; " << fmt(row.total_s) << " s -> " << mag << "\n";
+  return row;
+}
+
+}  // namespace
+
+int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+  const char* usage =
+      "usage: fira retarget [--from hd272] [--to hs333] (--cell C ... | --all) [--solver cpsat|z3|z3-smt]"
+      " [--keep-folds] [-o DIR] [--time-limit S] [--threads N] [--stages] [--no-gds]\n";
+  Args a;
+  for (size_t i = 0; i < args.size(); ++i) {
+    const std::string& s = args[i];
+    auto value = [&]() -> const std::string& {
+      if (i + 1 >= args.size()) throw Error("option " + s + " needs a value");
+      return args[++i];
+    };
+    if (s == "--from") a.from = value();
+    else if (s == "--to") a.to = value();
+    else if (s == "--cell") a.cells.push_back(value());
+    else if (s == "--all") a.all = true;
+    else if (s == "--solver") a.solver = value();
+    else if (s == "--keep-folds") a.keep_folds = true;
+    else if (s == "-o") a.out = value();
+    else if (s == "--time-limit") a.time_limit = std::stod(value());
+    else if (s == "--threads") a.threads = std::stoi(value());
+    else if (s == "--stages") a.stages = true;
+    else if (s == "--no-gds") a.gds = false;
+    else if (s == "--balance") {
+      err << "fira retarget: --balance " << value() << ": not implemented yet\n";
+      return 2;
+    } else {
+      err << "fira retarget: unknown option '" << s << "'\n" << usage;
+      return 2;
+    }
+  }
+  if (a.all == !a.cells.empty()) {
+    err << "fira retarget: give --cell C or --all\n" << usage;
+    return 2;
+  }
+  solve::backend_from_name(a.solver);  // an unknown solver is an error before any work
+  if (a.out.empty()) a.out = "build/" + a.to;
+  if (a.all) {
+    std::ifstream in("cells/" + a.from + "/cells.txt");
+    if (!in) throw Error("cells/" + a.from + "/cells.txt", 0, "cannot read the cell list");
+    for (std::string line; std::getline(in, line);) {
+      std::istringstream ss(line);
+      std::string c;
+      if (ss >> c && c[0] != '#') a.cells.push_back(c);
+    }
+  }
+  place::Template t = place::Template::load("templates/" + a.to + ".tpl");
+  rules::Table rt = rules::Table::load(t.rules);
+  std::filesystem::create_directories(a.out);
+  std::vector<Row> rows;
+  auto t0 = std::chrono::steady_clock::now();
+  for (size_t i = 0; i < a.cells.size(); ++i) {
+    out << "[" << i + 1 << "/" << a.cells.size() << "] " << std::flush;
+    try {
+      rows.push_back(one(a, a.cells[i], t, rt, out));
+    } catch (const std::exception& e) {
+      out << a.cells[i] << ": FAILED\n" << std::flush;
+      err << "fira retarget: " << e.what() << "\n";
+      Row bad;
+      bad.cell = a.cells[i], bad.solver = a.solver, bad.status = "error";
+      rows.push_back(bad);
+    }
+    out << std::flush;
+  }
+  int failed = 0;
+  out << "\n" << std::left << std::setw(18) << "cell" << std::right << std::setw(6) << "sites" << std::setw(9)
+      << "um" << std::setw(8) << "solver" << std::setw(19) << "status" << std::setw(9) << "solve s" << std::setw(9)
+      << "total s" << "\n";
+  for (const auto& r : rows) {
+    failed += r.ok ? 0 : 1;
+    out << std::left << std::setw(18) << r.cell << std::right << std::setw(6) << (r.ok ? std::to_string(r.sites) : "-")
+        << std::setw(9) << (r.ok ? fmt(r.width_um) : "-") << std::setw(8) << r.solver << std::setw(19) << r.status
+        << std::setw(9) << fmt(r.solve_s) << std::setw(9) << fmt(r.total_s) << "\n";
+  }
+  out << rows.size() - size_t(failed) << " retargeted, " << failed << " failed, " << fmt(since(t0), 1) << " s\n";
+  return failed ? 1 : 0;
+}
+
+}  // namespace fira::cli

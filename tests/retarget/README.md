@@ -1,0 +1,25 @@
+# fira retarget: tests and checks
+
+    fira retarget --cell lat_p_x1 [--solver cpsat|z3|z3-smt] [--keep-folds] [-o build/hs333] [--stages]
+    fira retarget --all --solver cpsat          # the cells of cells/hd272/cells.txt; defaults --from hd272 --to hs333
+    make retarget-hs333                         # mk/retarget.mk: --all into build/hs333, verdict build/hs333/retarget.verdict
+    make -j8 check-hs333                        # per cell: check_cell.sh; summary build/hs333/check.verdict
+    make retarget-test                          # the ctests below
+
+Stages (one module each, plain data between them; `--stages` writes `<out>/<cell>.stages.txt`):
+symbolic cell (`fira import`, in process) -> `src/place` (fold model, order model: positions and flips of
+every p and n finger, split gates where the band between the rows holds two poly contacts) -> `src/route`
+(lanes; li1 strip extents, poly contact heights, up to two met1 trunks per net on the template's free
+tracks) -> `src/compact` (rectangles tied to lanes, rule-table spacings as a constraint graph, longest
+path in LEMON for x, width rounded up to whole 0.48 um sites, y pass checking the same spacings) ->
+`src/layout` (.mag with MASKHINTS implant/HVTP bands and FIXED_BBOX, GDS by Magic `gds write`).
+
+| file | what |
+|---|---|
+| `check_cell.sh DIR CELL` | Magic DRC full style on the lone cell and on a 3x4 abutment array (outer rows flipped, one cell mirrored); tap and latch-up rules (LU.2, LU.3, nwell.4) counted apart since no hs333 tap exists yet; the kit KLayout deck (feol beol offgrid) on DIR/CELL.gds and its array (`klayout_check.py`); netgen LVS against `cells/hs333/CELL.cdl` |
+| `test_retarget_stages.cpp` | ctest `retarget_stages`: CP-SAT and z3 reach the same optimum of the order model on lat_p_x1 (one break, as the hand-drawn hd272 cell); routed strips keep p above n in every lane; compaction keeps every spacing of a small case and refuses a short and a positive cycle; template values |
+| `test_retarget_cell.sh FIRA [CELL] [SOLVER]` | ctest `retarget_lat_p_x1`: retarget, byte-identical .mag on a second run, check_cell.sh passes, a pin swap fails LVS, an li1 notch fails DRC, unknown cell (no output left), `--balance` not yet (exit 2), no cell (exit 2) |
+
+Not yet: `--balance rise-fall`, hs333 taps (so DRC of a cell between taps), the sign-off harness for
+hs333 (signoff/ assumes the hd row), LEF. With a time limit reached (10 s per model by default) the
+status column says `feasible`, and the result may then differ between runs.
