@@ -24,7 +24,10 @@ links libz3 and z3++.h. No named package had to be replaced so far.
 | negative tests `tests/neg_*.sh` | DRC (Magic and KLayout), LVS (pin swap, W change), RC extraction, simulation, bad input (missing .mag, truncated .mag, missing CDL): each must catch its damaged copy |
 | C++ engine `src/` | build, geometry, .mag reader/writer, solver interface (CP-SAT and z3), rule tables (`rules/`) traced to sky130A.tech, templates (`templates/`) |
 | `fira import` | every hd272 cell imports to a symbolic cell equal to its hand CDL (own comparison, and netgen as cross-check); hand-written cases and kit cells in `tests/cases/`; ten bad-input cases; `make bench-import` |
-| retarget, lef, report | not started |
+| `fira retarget` | all twelve plain cells retargeted onto hs333 (`--all`, CP-SAT or z3): each clean in Magic full DRC (lone cell and 3x4 array; no hs333 tap exists yet, so the tap and latch-up rules are not yet met), the KLayout deck and LVS against `cells/hs333/*.cdl`; `--balance rise-fall` not implemented |
+| `fira lef` | `lef/hd272/` for all twelve cells; read back by OpenROAD and compared with the layout; committed equals regenerated |
+| kit-copy XOR | every hd272 cell differs from every same-size hd and hs kit cell in four orientations |
+| report, Liberty, hs333 row cells, platform, block | not started |
 | Verilog delays | placeholders until the Liberty exists |
 
 `make check` runs: drawing reproducibility (committed .mag equals what `draw.py` writes), prep, Magic DRC,
