@@ -360,13 +360,33 @@ class Cell:
                     L.add("pdiffc" if side == "p" else "ndiffc", r, net)
                     self.fixed.append(("licon", r, net))
                 ly0, ly1 = cons[0][1] - LI_ENC, cons[-1][3] + LI_ENC
-                if net == "VPWR":
+                far = (side == "p" and net == "VGND") or (side == "n" and net == "VPWR")
+                if net == "VPWR" and not far:
                     ly1 = LI_RAIL_TOP
-                if net == "VGND":
+                if net == "VGND" and not far:
                     ly0 = LI_RAIL_BOT
                 lr = (x - LI_W // 2, ly0, x + LI_W // 2, ly1)
                 self.fixed.append(("li", lr, net))
                 s["li_" + side] = lr
+                if far:
+                    self.far_rail(x, lr, net)
+
+    def far_rail(self, x, lr, net):
+        """A pfet contact on VGND or an nfet contact on VPWR (the keepers of a sleepy-keeper cell): a full-
+        height li1 strip to the far rail would wall off the neighbouring gates, so the li1 pad gets an mcon
+        at its end nearer the middle and a vertical met1 strip to the rail's met1 instead."""
+        mw, mh = M1_PAD[1], M1_PAD[0]          # met1 pad 0.23 x 0.29 um, narrow side across the strip
+        if net == "VGND":
+            # met1 pad below the VPWR met1 rail (bottom edge 496) by met1.2
+            cy = min(lr[1] + MCON // 2, 496 - M1_SP - mh // 2)
+            m1 = (x - mw // 2, -48, x + mw // 2, cy + mh // 2)
+        else:
+            # met1 pad above the VGND met1 rail (top edge 48) by met1.2
+            cy = max(lr[3] - MCON // 2, 48 + M1_SP + mh // 2)
+            m1 = (x - mw // 2, cy - mh // 2, x + mw // 2, 592)
+        assert lr[1] <= cy - MCON // 2 and cy + MCON // 2 <= lr[3], "far-rail mcon outside its li1 pad"
+        self.fixed.append(("mcon", rect_c(x, cy, MCON, MCON), net))
+        self.fixed.append(("m1", m1, net))
 
     # rails, wells -----------------------------------------------------------------------
     def draw_frame(self):

@@ -14,4 +14,11 @@ PLANS = {
     "clkgate_n_x1": {"seed": 2},
     # the search's 14-site order does not route; clkgate_pse_x1's order with the second output finger
     "clkgate_pse_x2": {"seed": 3, "order": ["PG2", "PG1", "PB", "PA", "P5", "P6", "P7", "P4", "PC", "P3", "P3S"]},
+    # columns a..m of the CDL: footer keepers over/under devices on the same rail (see the CDL header)
+    "lat_pk_x1": {"seed": 1, "order": ["Pa", "Pb", "Pc", "Nd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm"]},
+    # columns a..p of the CDL (pairs with a shared gate, found by a pairing search)
+    "lat_ps_x1": {"seed": 1, "order": ["Pa", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm", "Pn", "Po", "Pp"]},
+    "lat_pl_x1": {"seed": 1, "order": ["PQ1", "P6", "P7", "PL7", "PL4", "P4", "P3", "P1", "PL1", "PL2", "P2", "P5", "PL5"]},
+    "clkgate_pl_x1": {"seed": 1, "order": ["Pa", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm", "Pn"]},
+    "clkgate_ps_x1": {"seed": 1, "order": ["Pa", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm", "Pn", "Po", "Pp", "Pq", "Pr"]},
 }
