@@ -1,4 +1,5 @@
 // .mag writer: Magic's order (header, paint, uses, labels, properties, end), atomic file write.
+#include "fira/io.h"
 #include <cerrno>
 #include <cstdio>
 #include <cstring>
@@ -70,22 +71,7 @@ std::string format(const Layout& L) {
 
 void write(const Layout& L, const std::string& path) {
   const std::string text = format(L);
-  const std::string tmp = path + ".tmp." + std::to_string(::getpid());
-  {
-    std::ofstream out(tmp, std::ios::binary | std::ios::trunc);
-    if (!out) throw Error(path, 0, std::string("cannot create temporary file ") + tmp + ": " + std::strerror(errno));
-    out << text;
-    out.flush();
-    if (!out) {
-      std::remove(tmp.c_str());
-      throw Error(path, 0, "write failed");
-    }
-  }
-  if (std::rename(tmp.c_str(), path.c_str()) != 0) {
-    int e = errno;
-    std::remove(tmp.c_str());
-    throw Error(path, 0, std::string("cannot rename temporary file into place: ") + std::strerror(e));
-  }
+  fira::write_atomic(path, text);
 }
 
 }  // namespace fira::magic

@@ -1,4 +1,5 @@
 // Symbolic cell: text writer and reader (format in FORMAT.md).
+#include "fira/io.h"
 #include <cctype>
 #include <cerrno>
 #include <climits>
@@ -235,22 +236,7 @@ Cell read(const std::string& path) {
 }
 
 void write_text(const std::string& text, const std::string& path) {
-  const std::string tmp = path + ".tmp." + std::to_string(::getpid());
-  {
-    std::ofstream out(tmp, std::ios::binary | std::ios::trunc);
-    if (!out) throw Error(path, 0, std::string("cannot create temporary file ") + tmp + ": " + std::strerror(errno));
-    out << text;
-    out.flush();
-    if (!out) {
-      std::remove(tmp.c_str());
-      throw Error(path, 0, "write failed");
-    }
-  }
-  if (std::rename(tmp.c_str(), path.c_str()) != 0) {
-    int e = errno;
-    std::remove(tmp.c_str());
-    throw Error(path, 0, std::string("cannot rename temporary file into place: ") + std::strerror(e));
-  }
+  fira::write_atomic(path, text);
 }
 
 }  // namespace fira::symbolic
