@@ -16,6 +16,7 @@ include mk/fira.mk
 include mk/import.mk
 include mk/lef.mk
 include mk/retarget.mk
+include mk/leakage.mk
 
 .PHONY: all check
 all: fira $(foreach c,$(HD272),build/hd272/$(c)/extract_rc.verdict build/hd272/$(c)/drc_klayout.verdict) \
@@ -81,6 +82,8 @@ CHECK_VERDICTS := $(foreach c,$(HD272),build/draw/$(c).verdict build/hd272/$(c)/
                   build/neg/neg_prep.verdict build/neg/neg_drc.verdict build/neg/neg_lvs.verdict build/neg/neg_cut.verdict build/neg/neg_rc.verdict build/neg/neg_sim.verdict build/neg/neg_badinput.verdict build/xor/hd272.verdict build/neg/neg_xor.verdict
 
 CHECK_VERDICTS += $(LEF_VERDICTS)
+# the leakage variants' proofs and the standby-leakage sweep (mk/leakage.mk)
+CHECK_VERDICTS += $(LEAK_VERDICTS)
 # the hd272 cells retargeted onto the hs333 row: one retarget run, then DRC (Magic, KLayout) and LVS per cell
 CHECK_VERDICTS += $(RT_OUT)/retarget.verdict $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict)
 

@@ -4,11 +4,14 @@
 #                              latch-up rules apart: no hs333 taps exist yet), the kit KLayout deck,
 #                              netgen LVS against cells/hs333/<cell>.cdl; one verdict line per check
 #   make retarget-test         the retarget ctests (stages, lat_p_x1 end to end)
-# Variables: RT_SOLVER (cpsat | z3), RT_ARGS (e.g. --keep-folds), RT_CELLS (default: cells/hd272/cells.txt).
+# Variables: RT_SOLVER (cpsat | z3), RT_ARGS (e.g. --keep-folds), RT_CELLS (default: every cell of
+# cells/hd272/cells.txt that has an hs333 hand CDL, cells/hs333/<cell>.cdl: a cell joins the hs333 library
+# when the designer writes the sizes it accepts there; the leakage variants have none yet).
 RT_SOLVER ?= cpsat
 RT_ARGS   ?=
 RT_OUT    := build/hs333
-RT_CELLS  ?= $(shell awk '!/^\#/ && NF {print $$1}' cells/hd272/cells.txt)
+RT_CELLS  ?= $(shell awk '!/^\#/ && NF {print $$1}' cells/hd272/cells.txt | while read c; do \
+               [ -f cells/hs333/$$c.cdl ] && echo $$c; done)
 RT_FIRA   := build/bin/fira
 
 .PHONY: retarget-hs333 check-hs333 retarget-test

@@ -2,7 +2,7 @@
 # the search path $PDK_ROOT/sky130A/libs.ref/<kit>/mag); nothing of the kit is copied.
 #   fira_build_tapwrap top name : tap | cell | tap
 #   fira_build_array   top name :  three rows on shared rails (rows at -2.72 and +2.72 um flipped with "v"):
-#        tap C C C tap C Ch C tap INV C INV tap      (Ch = cell mirrored, "h")
+#        tap C C C tap C Ch C tap INV C INV tap      (Ch = cell mirrored, "h"; runs of two for wide cells)
 # Units: internal 5 nm (magscale 1 2); one hd site = 92 units = 0.46 um; row = 544 units = 2.72 um.
 # all bare numbers below are internal units (5 nm)
 snap internal
@@ -48,13 +48,18 @@ proc fira_build_tapwrap {top w} {
     return $w
 }
 
+# Runs of cells between taps are as a block's tap rows allow: LU.2/LU.3 want every diffusion within
+# 15 um of a tap, so a run holds three copies of the cell when they span at most 28 um (5600 units),
+# two when that is too long for three (cells wider than 9.3 um).
 proc fira_build_array {top w} {
     global fira_tap fira_neigh
     cellname create $w
     load $w
-    set items [list $fira_tap "" $top "" $top "" $top "" $fira_tap "" \
-                    $top "" $top h $top "" $fira_tap "" \
-                    $fira_neigh "" $top "" $fira_neigh "" $fira_tap ""]
+    set n [expr {min(3, max(1, 5600 / [fira_width $top]))}]
+    set run1 [lrepeat $n $top ""]
+    set run2 [lrange [list $top "" $top h $top ""] 0 [expr {2 * $n - 1}]]
+    set items [concat [list $fira_tap ""] $run1 [list $fira_tap ""] $run2 [list $fira_tap ""] \
+                    [list $fira_neigh "" $top "" $fira_neigh "" $fira_tap ""]]
     fira_row -544 v $items
     fira_row 0 "" $items
     fira_row 544 v $items

@@ -16,6 +16,11 @@ el() { awk -v a="$T0" -v b="$(date +%s.%N)" 'BEGIN{printf "%.1fs", b-a}'; }
 for f in "$REPO/cells/$LIB/$CELL.mag" "$REPO/cells/$LIB/$CELL.cdl" "$BAD"; do
     [ -f "$f" ] || { echo "FAIL proof_lector_lvs $CELL missing $f $(el)"; exit 1; }
 done
+# the damaged copy must be the current schematic with exactly one device line changed
+nd=$(diff <(grep -v '^\*' "$REPO/cells/$LIB/$CELL.cdl") <(grep -v '^\*' "$BAD") | grep -c '^[<>] X')
+if [ "$nd" -ne 2 ]; then
+    echo "FAIL proof_lector_lvs $CELL $BAD is not cells/$LIB/$CELL.cdl with one device changed ($nd lines differ); regenerate it $(el)"; exit 1
+fi
 S=$REPO/build/_proof/lector
 rm -rf "$S"; mkdir -p "$S/good/cells/$LIB" "$S/bad/cells/$LIB"
 cp "$REPO/cells/$LIB/$CELL.mag" "$S/good/cells/$LIB/"; cp "$REPO/cells/$LIB/$CELL.cdl" "$S/good/cells/$LIB/"

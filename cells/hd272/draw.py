@@ -68,11 +68,11 @@ SPACING = {"poly": POLY_SP, "li": LI_SP, "m1": M1_SP, "licon": LICON_SP, "mcon":
 
 # ---------------------------------------------------------------- netlist
 class Dev:
-    def __init__(self, name, kind, d, g, s, w):
-        self.name, self.kind, self.d, self.g, self.s, self.w = name, kind, d, g, s, w
+    def __init__(self, name, kind, d, g, s, w, l=GATE_L):
+        self.name, self.kind, self.d, self.g, self.s, self.w, self.l = name, kind, d, g, s, w, l
 
     def __repr__(self):
-        return f"{self.name}({self.kind} {self.d} {self.g} {self.s} w={self.w})"
+        return f"{self.name}({self.kind} {self.d} {self.g} {self.s} w={self.w} l={self.l})"
 
 
 def read_cdl(path):
@@ -94,7 +94,10 @@ def read_cdl(path):
                 kind = "n"
             else:
                 sys.exit(f"{path}:{no}: unknown device model {model}")
-            devs.append(Dev(t[0][1:], kind, t[1], t[2], t[3], int(round(float(kw["w"]) * 200))))
+            l = int(round(float(kw.get("l", "0.15")) * 200))
+            if l < GATE_L or l % 2:
+                sys.exit(f"{path}:{no}: gate length l={kw.get('l')} is below poly.1a 0.15 um or off the 0.01 um grid")
+            devs.append(Dev(t[0][1:], kind, t[1], t[2], t[3], int(round(float(kw["w"]) * 200)), l))
     if cell is None:
         sys.exit(f"{path}: no .SUBCKT")
     return cell, pins, devs
@@ -104,11 +107,12 @@ POWER = {"VPWR", "VGND", "VPB", "VNB"}
 
 
 # ---------------------------------------------------------------- placement
-def pair_columns(devs):
-    """Pair each pfet with an nfet of the same gate; leftovers form split or one-sided columns."""
-    ps = [d for d in devs if d.kind == "p"]
-    ns = [d for d in devs if d.kind == "n"]
-    cols = []
+def pair_columns(devs, alone=()):
+    """Pair each pfet with an nfet of the same gate; leftovers form split or one-sided columns.  Devices
+    named in `alone` get a one-sided column each."""
+    cols = [[d, None] if d.kind == "p" else [None, d] for d in devs if d.name in alone]
+    ps = [d for d in devs if d.kind == "p" and d.name not in alone]
+    ns = [d for d in devs if d.kind == "n" and d.name not in alone]
     # the designer's names pair columns: P4 with N4, PQ1 with NQ1
     for p in list(ps):
         for n in ns:
@@ -174,7 +178,10 @@ def order_cost(cols):
 
 
 def place(devs, hint):
-    cols = pair_columns(devs)
+    unknown = set(hint.get("alone", ())) - {d.name for d in devs}
+    if unknown:
+        sys.exit(f"plans.py: 'alone' names devices that are not in the CDL: {sorted(unknown)}")
+    cols = pair_columns(devs, set(hint.get("alone", ())))
     if hint.get("order"):
         want = hint["order"]
         idx = {n: i for i, n in enumerate(want)}
@@ -289,7 +296,14 @@ class Cell:
             else:
                 # gate pitch 0.48 um: 0.25 um source/drain past a stepped gate (poly.7), and two poly
                 # contact pads (licon.8) on neighbouring gates keep poly.2 at the same height
-                half = 48
+                # a longer gate (a weak keeper) widens its own pitch by whole 0.06 um steps
+                g = it if it["kind"] == "g" else prev
+                extra = max([d.l for d in (g["p"], g["n"]) if d is not None]) - GATE_L
+                half = 48 + -(-extra // 24) * 12
+                # a split column (pfet and nfet on different gates) needs two poly contacts in the middle
+                # band; the plan may widen its pitch to give them room side by side
+                if g["p"] is not None and g["n"] is not None and g["p"].g != g["n"].g:
+                    half += self.hint.get("split_pitch", 0)
                 it["x"] = prev["x"] + half
             prev = it
         self.slots = [it for it in items if it["kind"] == "s"]
@@ -311,7 +325,7 @@ class Cell:
                 dl = "pdiff" if side == "p" else "ndiff"
                 for s, sign in ((g["left"], -1), (g["right"], 1)):
                     edge = s["x"]
-                    inner = gx + sign * GATE_L // 2
+                    inner = gx + sign * d.l // 2
                     lo = s["w" + side][0]
                     if w > lo:
                         # part of this device beyond the slot's smallest width: keep 0.25 um of
@@ -323,15 +337,17 @@ class Cell:
                         L.add(dl, norm(inner, oy0, far, oy1), None)
                     else:
                         L.add(dl, norm(inner, y0, edge, y1), None)
-                L.add("scpmoshvt" if side == "p" else "scnmos", (gx - GATE_L // 2, y0, gx + GATE_L // 2, y1), d.g)
-                pr = (gx - GATE_L // 2, y0 - POLY_EXT, gx + GATE_L // 2, y1 + POLY_EXT)
+                L.add("scpmoshvt" if side == "p" else "scnmos", (gx - d.l // 2, y0, gx + d.l // 2, y1), d.g)
+                pr = (gx - d.l // 2, y0 - POLY_EXT, gx + d.l // 2, y1 + POLY_EXT)
                 self.fixed.append(("poly", pr, d.g))
                 g["poly_" + side] = pr
             # a shared gate: poly runs straight through the middle band
             if g["p"] is not None and g["n"] is not None and g["p"].g == g["n"].g:
+                if g["p"].l != g["n"].l:
+                    sys.exit(f"{self.name}: {g['p'].name} and {g['n'].name} share a gate column but not a gate length")
                 self.fixed.remove(("poly", g["poly_n"], g["n"].g))
                 self.fixed.remove(("poly", g["poly_p"], g["p"].g))
-                pr = (gx - GATE_L // 2, g["poly_n"][1], gx + GATE_L // 2, g["poly_p"][3])
+                pr = (gx - g["p"].l // 2, g["poly_n"][1], gx + g["p"].l // 2, g["poly_p"][3])
                 self.fixed.append(("poly", pr, g["p"].g))
         # diffusion contacts
         for s in S:
@@ -570,7 +586,7 @@ class Cell:
             return jit[v]
         self.jitter = jitter
         routes = {}
-        for it in range(int(os.environ.get("DRAW_ITERS", 200))):
+        for it in range(int(os.environ.get("DRAW_ITERS", self.hint.get("iters", 200)))):
             # rip up and reroute every net against the others' current shapes, in a shuffled order
             order = nets[:] if it == 0 else random.Random(it).sample(nets, len(nets))
             for net in order:
@@ -592,6 +608,19 @@ class Cell:
                         bad += 1
                         if os.environ.get("DRAW_DEBUG") == "2":
                             print(f"    {net} {layer} {r} at {node} hits {hit}", file=sys.stderr)
+            if bad == 0:
+                # two cuts of one path are not checked against each other while the path is searched
+                # (cuts_ok sees the net's earlier paths only): once nothing else conflicts, a pair apart
+                # but too close counts as a conflict (overlapping cuts are one contact area to Magic)
+                for net, shp in routes.items():
+                    cuts = [(layer, r, node) for layer, r, node in shp if layer in ("licon", "mcon")]
+                    for (la, ra, na), (lb, rb, nb) in itertools.combinations(cuts, 2):
+                        if la == lb and 0 < overlap_gap(ra, rb) < SPACING[la]:
+                            for n2 in (na, nb):
+                                hist[n2] = hist.get(n2, 0) + 150 * (1 + it // 10)
+                            bad += 1
+                            if os.environ.get("DRAW_DEBUG") == "2":
+                                print(f"    {net} {la} {ra} and {rb} too close", file=sys.stderr)
             if os.environ.get("DRAW_DEBUG"):
                 print(f"  iteration {it}: {bad} conflicting shapes", file=sys.stderr)
             if bad == 0:
@@ -853,6 +882,7 @@ def write_mag(cell, outdir):
     assert "magscale 1 2" in text
     hints = "".join(f"string MASKHINTS_{k} {' '.join(map(str, v))}\n" for k, v in c.implants().items())
     text = text.replace("<< properties >>\n", "<< properties >>\n" + hints, 1)
+    os.makedirs(outdir, exist_ok=True)
     dst = os.path.join(outdir, cell + ".mag")
     tmpdst = dst + ".tmp"
     with open(tmpdst, "w") as f:

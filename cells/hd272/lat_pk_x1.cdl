@@ -14,14 +14,21 @@
 * separate loop inverter.  The D path shares the m stage's rails: on the real rails its off clock nfet
 * pulled a held m=1 down to about 0.77 V (the keeper, at Vgs=0 with its source at vp1, leaks less than
 * that nfet).  In sleep each slept stage holds its output through its keepers at a reduced swing (stated
-* in char/leakage/lat_pk_x1.swing, checked by tests/proof_sleepy_keeper.sh).  On the real rails (GATE=0
+* in char/leakage/lat_pk_x1.swing, checked by char/leakage/sleepy_keeper.py).  On the real rails (GATE=0
 * is required during sleep): gn = !GATE (gn=1: only its nfet is off) and the SLEEP inverter.
-* SLEEP inverter: a pfet on SLEEP and a series pfet above the nfet; the series pfet's gate is vgq, the
-* output stage's virtual ground (0 V while awake, so sb swings fully; raised in sleep), which keeps sb=0
-* off the drain of a pfet whose gate is at VPWR (gate-induced drain leakage of an off pfet_01v8_hvt with
-* 1.8 V between gate and drain is about 2.2 pA per 0.42 um at tt, more than all the channel leakage of
-* lat_p_x1).
-* Device names XP<c>/XN<c> pair the drawing's columns (c = a..m, left to right); each device's role is on
+* Gate-induced drain leakage (GIDL): at tt_025C_1v80 an off pfet_01v8_hvt with the full supply between
+* gate and drain leaks 2.25 pA at w=0.42 l=0.15 (GIDL; channel leakage is ~1000x less), and such devices
+* make ~97 % of lat_p_x1's standby current.  In sleep two of them are unavoidable here: the SLEEP
+* inverter's pull-up (gate SLEEP=1, drain sb=0) and the footer keeper of the slept stage whose output is
+* high (gate high, drain VGND).  Both are long-channel: w=0.42 l=0.8 leaks 0.66 pA (tt) and 0.15 pA (ss).
+* The l was measured (ngspice .op, GIDL of one device per w/l, both corners): l=0.5 leaks less at tt but
+* its ss_100C_1v60 model bin stops ngspice (BSIM4 Pclm < 0); l=0.4 and l=0.6 have broken ss bins too.
+* The header keepers (nfet_01v8) are l=0.8 as well: weak keepers, held at Vgs=0 by construction.
+* An earlier SLEEP inverter with a series pfet gated by vgq made sb and vgq a loop with a second stable
+* state (sb=0, vgq high while awake) that the .op found; a diode-connected nfet under the pull-up (sb
+* clamped at VDD-Vtn) cut sleep leakage to 0.93 pA at tt but left the footers so weak at ss_100C_1v60
+* that Q missed a 2 ns step after wake.  Both are gone.
+* Device names XP<c>/XN<c> pair the drawing's columns (c = a..m); each device's role is on
 * the comment line above it.  The pairing keeps a pfet whose diffusion is on VGND (the footer keepers)
 * over an nfet on VGND, and an nfet on VPWR (the header keepers) under a pfet on VPWR.
 * Clocking: GATE drives the D path's clock nfet and the feedback's clock pfet directly, gn the other two
@@ -29,60 +36,58 @@
 .SUBCKT fira_hd272__lat_pk_x1 D GATE SLEEP VGND VNB VPB VPWR Q
 *.PININFO D:I GATE:I SLEEP:I VGND:I VNB:I VPB:I VPWR:I Q:O
 * SLEEP -> sb
-* XPj: SLEEP inverter, pull-up (gate SLEEP)
-XPj sb_u SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XPa: SLEEP inverter, series pull-up (gate vgq)
-XPa sb vgq sb_u VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XNl: SLEEP inverter, pull-down
-XNl sb SLEEP VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XPl: SLEEP inverter, pull-up (gate SLEEP)
+XPl sb SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8
+* XNj: SLEEP inverter, pull-down
+XNj sb SLEEP VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * GATE -> gn
 * XPk: gn = !GATE, pull-up
 XPk gn GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * XNk: gn = !GATE, pull-down
 XNk gn GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * D -> m, clocked (open while GATE=1), on vp1 / vg1 (the m stage)
-* XPe: m stage, D path, clock pfet (gate gn)
-XPe a gn vp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XPf: m stage, D path, data pfet
-XPf m D a VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XNf: m stage, D path, data nfet
-XNf m D b VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* XNg: m stage, D path, clock nfet (gate GATE)
-XNg b GATE vg1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XPh: m stage, D path, clock pfet (gate gn)
+XPh a gn vp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* XPe: m stage, D path, data pfet
+XPe m D a VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* XNe: m stage, D path, data nfet
+XNe m D b VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XNf: m stage, D path, clock nfet (gate GATE)
+XNf b GATE vg1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * Q -> m, clocked feedback (holds while GATE=0), on vp1 / vg1
-* XPh: m stage, feedback, data pfet (gate Q)
-XPh c Q vp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XPg: m stage, feedback, clock pfet (gate GATE)
-XPg m GATE c VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XNe: m stage, feedback, clock nfet (gate gn)
-XNe m gn e VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* XNh: m stage, feedback, data nfet (gate Q)
-XNh e Q vg1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XPg: m stage, feedback, data pfet (gate Q)
+XPg c Q vp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* XPf: m stage, feedback, clock pfet (gate GATE)
+XPf m GATE c VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* XNh: m stage, feedback, clock nfet (gate gn)
+XNh m gn e VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XNg: m stage, feedback, data nfet (gate Q)
+XNg e Q vg1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * the m stage's header (sleep pfet, nfet keeper) and footer (two sleep nfets, pfet keeper)
-* XPi: m stage header: sleep pfet
-XPi vp1 SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XNi: m stage header: nfet keeper (gate m)
-XNi VPWR m vp1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XPm: m stage header: sleep pfet
+XPm vp1 SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* XNm: m stage header: nfet keeper (gate m)
+XNm VPWR m vp1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.8
 * XNa: m stage footer: upper sleep nfet
 XNa vg1 sb f1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * XNc: m stage footer: lower sleep nfet
 XNc f1 sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* XPb: m stage footer: pfet keeper (gate m)
-XPb VGND m vg1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* XPd: m stage footer: pfet keeper (gate m)
+XPd VGND m vg1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8
 * m -> Q, on vpq / vgq
-* XPm: Q stage pull-up
-XPm Q m vpq VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-* XNm: Q stage pull-down
-XNm Q m vgq VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+* XPi: Q stage pull-up
+XPi Q m vpq VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+* XNi: Q stage pull-down
+XNi Q m vgq VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 * its header and footer (keepers gated by Q)
-* XPl: Q stage header: sleep pfet
-XPl vpq SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-* XNj: Q stage header: nfet keeper (gate Q)
-XNj VPWR Q vpq VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* XNd: Q stage footer: upper sleep nfet
-XNd vgq sb fq VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* XNb: Q stage footer: lower sleep nfet
-XNb fq sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XPj: Q stage header: sleep pfet
+XPj vpq SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+* XNl: Q stage header: nfet keeper (gate Q)
+XNl VPWR Q vpq VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.8
+* XNb: Q stage footer: upper sleep nfet
+XNb vgq sb fq VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XNd: Q stage footer: lower sleep nfet
+XNd fq sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * XPc: Q stage footer: pfet keeper (gate Q)
-XPc VGND Q vgq VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPc VGND Q vgq VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8
 .ENDS

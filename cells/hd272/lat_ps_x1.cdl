@@ -6,9 +6,11 @@
 * device it replaces (W_A = W_B = W of lat_p_x1).  Halving (the textbook stack) would put the nfets at
 * 0.21 um, below the 0.42 um that Magic extracts as nfet_01v8 (narrower is special_nfet_01v8); keeping W
 * keeps each stage's P/N ratio and input load, and costs about half the stage current (the delay cost
-* is measured, not hidden by upsizing).  One exception: the pfets of the clocked D stage (P3, P4: a
-* stack of four pfet_01v8_hvt once split) are 0.64 um, so that m still rises within a 2 ns step at
-* ss_100C_1v60 (at 0.42 um the extracted cell missed it: Q at 1.46 V 1.9 ns after D fell).
+* is measured, not hidden by upsizing).  Two exceptions, both on the path that opens the latch, which
+* otherwise misses a 2 ns step at ss_100C_1v60 in the extracted cell: the pfets of the clocked D stage (P3,
+* P4: a stack of four pfet_01v8_hvt once split) are 0.64 um (at 0.42 um Q was at 1.46 V 1.9 ns after D
+* fell), and the nfets of GATE -> gn (N1) are 0.55 um (gn must fall to turn the 0.64 um P4 on; at 0.42 um
+* Q was at 0.45 V 1.9 ns after GATE rose).
 * Intermediate stack nodes are named <node>_<dev>.  Device names XP<c>/XN<c> pair the drawing's columns
 * (c = a..p, left to right); the comment above each line names the lat_p_x1 device and the half.
 .SUBCKT fira_hd272__lat_ps_x1 D GATE VGND VNB VPB VPWR Q
@@ -19,9 +21,9 @@ XPj gn_p1 GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * XPi: half B of P1
 XPi gn GATE gn_p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * XNi: half B of N1
-XNi gn GATE gn_n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNi gn GATE gn_n1 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 * XNj: half A of N1
-XNj gn_n1 GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNj gn_n1 GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 * gn -> gp
 * XPo: half A of P2
 XPo gp_p2 gn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

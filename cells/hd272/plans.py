@@ -4,6 +4,11 @@ A cell without an entry is placed by draw.py's own search with seed 1.  Keys:
   order        device names giving the column order (a column is named by any of its devices)
   seed         seed of the order search and of the router's tie-breaking
   break        diffusion break width in 5 nm units (default 120, on the grid; 104 is the rule minimum)
+  alone        device names (without the X) that each get a column of their own, with no device of
+               the other row under or over them
+  iters        rip-up-and-reroute passes before the router gives up (default 200)
+  split_pitch  5 nm units added to the half pitch on each side of a column whose pfet and nfet have
+               different gates (room for two poly contacts; default 0)
 """
 PLANS = {
     "lat_p_x1": {"seed": 5},
@@ -15,10 +20,11 @@ PLANS = {
     # the search's 14-site order does not route; clkgate_pse_x1's order with the second output finger
     "clkgate_pse_x2": {"seed": 3, "order": ["PG2", "PG1", "PB", "PA", "P5", "P6", "P7", "P4", "PC", "P3", "P3S"]},
     # columns a..m of the CDL: footer keepers over/under devices on the same rail (see the CDL header)
-    "lat_pk_x1": {"seed": 1, "order": ["Pa", "Pb", "Pc", "Nd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm"]},
+    "lat_pk_x1": {"seed": 1, "order": ["Na", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm"]},
     # columns a..p of the CDL (pairs with a shared gate, found by a pairing search)
-    "lat_ps_x1": {"seed": 1, "order": ["Pa", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm", "Pn", "Po", "Pp"]},
-    "lat_pl_x1": {"seed": 1, "order": ["PQ1", "P6", "P7", "PL7", "PL4", "P4", "P3", "P1", "PL1", "PL2", "P2", "P5", "PL5"]},
+    "lat_ps_x1": {"seed": 4, "order": ["Pa", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm", "Pn", "Po", "Pp"]},
+    "lat_pl_x1": {"seed": 1, "order": ["Pa", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl"]},
     "clkgate_pl_x1": {"seed": 1, "order": ["Pa", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm", "Pn"]},
-    "clkgate_ps_x1": {"seed": 1, "order": ["Pa", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm", "Pn", "Po", "Pp", "Pq", "Pr"]},
+    # the search's order; the plan's column order did not converge with seeds 1-3
+    "clkgate_ps_x1": {"seed": 1, "iters": 400},
 }
