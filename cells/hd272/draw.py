@@ -62,6 +62,7 @@ HVTP_KIT_BOT = 250  # the kit's HVTP band starts at 1.25 um
 EDGE_DIFF = 27     # half of diff/tap.3 to the cell edge
 EDGE_LI = 17
 EDGE_POLY = 21
+NPC_EDGE = 74      # NPC grows 0.1 past a poly cut (cif.NPC.grow); 0.27 NPC spacing to a neighbour whose NPC reaches the edge
 
 SPACING = {"poly": POLY_SP, "li": LI_SP, "m1": M1_SP, "licon": LICON_SP, "mcon": MCON_SP}
 
@@ -437,6 +438,7 @@ class Cell:
         diff_rects = [r for l, r, n in self.lay.shapes
                       if l in ("ndiff", "pdiff", "scnmos", "scpmoshvt") and n != "slot"]
         fixed_poly = [(r, n) for l, r, n in self.fixed if l == "poly"]
+        all_diff = [r for l, r, n in self.lay.shapes if l in ("ndiff", "pdiff", "scnmos", "scpmoshvt")]
         W = self.width
 
         def poly_ok(r, net):
@@ -465,6 +467,10 @@ class Cell:
                 if layer == "poly" and (not poly_ok(r, net) or r[0] < EDGE_POLY or r[2] > W - EDGE_POLY):
                     return False
                 if layer == "licon" and any(overlap_gap(r, d) < PCON_DIFF_SP for d in diff_rects):
+                    return False
+                # a poly contact's NPC (0.1 um past the cut) keeps the deck's 0.27 um NPC spacing to a neighbour's NPC
+                # across the cell edge (a kit cell's NPC may reach its edge): the cut stays 0.37 um inside the edge
+                if layer == "licon" and (r[0] < NPC_EDGE or r[2] > W - NPC_EDGE):
                     return False
                 if layer == "li" and (r[0] < EDGE_LI or r[2] > W - EDGE_LI):
                     return False
@@ -530,7 +536,17 @@ class Cell:
                 else:
                     cands = [o + foot(b) for o in via_options(a, b)]
                 hard_cache[key] = [c for c in cands if hard_ok(c, net)]
+                if a[0] == "poly" and (a[1] != b[1] or xs[a[1]] not in gate_x or xs[b[1]] not in gate_x):
+                    # poly off its gate's line (poly_h): clear of every diffusion, contact slots too (poly.4,
+                    # and licon.9 / licon.14 for a poly contact there)
+                    hard_cache[key] = [c for c in hard_cache[key]
+                                       if all(overlap_gap(r, d) >= POLY_DIFF_SP
+                                              for la, r in c if la == "poly" for d in all_diff)
+                                       and all(overlap_gap(r, d) >= PCON_DIFF_SP
+                                               for la, r in c if la == "licon" for d in all_diff)]
             return hard_cache[key]
+
+        poly_h = self.hint.get("poly_h", False)
 
         def neighbours(node):
             kind, xi, yi = node
@@ -539,6 +555,10 @@ class Cell:
                 for dy in (-1, 1):
                     if 0 <= yi + dy < len(ys):
                         out.append((("poly", xi, yi + dy), 17 * 4))
+                if poly_h:   # the plan lets poly run across the middle band between gates
+                    for dx in (-1, 1):
+                        if 0 <= xi + dx < len(xs):
+                            out.append((("poly", xi + dx, yi), abs(xs[xi + dx] - xs[xi]) * 4))
                 out.append((("li", xi, yi), 160))
                 return out
             for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):

@@ -28,66 +28,68 @@
 * state (sb=0, vgq high while awake) that the .op found; a diode-connected nfet under the pull-up (sb
 * clamped at VDD-Vtn) cut sleep leakage to 0.93 pA at tt but left the footers so weak at ss_100C_1v60
 * that Q missed a 2 ns step after wake.  Both are gone.
-* Device names XP<c>/XN<c> pair the drawing's columns (c = a..m); each device's role is on
-* the comment line above it.  The pairing keeps a pfet whose diffusion is on VGND (the footer keepers)
-* over an nfet on VGND, and an nfet on VPWR (the header keepers) under a pfet on VPWR.
+* Device names XP<c>/XN<c> pair the drawing's columns (c = a..o); each device's role is on the comment
+* line above it.  Every pair shares its gate: the keepers of one stage (a pfet on VGND and an nfet on
+* VPWR, both gated by the stage output, both l=0.8) share a column, and the devices with no partner on
+* their gate (the SLEEP inverter's pull-up, the m stage's header and the four footer nfets on sb) have
+* columns of their own (plans.py 'alone'), so no column needs two poly contacts.
 * Clocking: GATE drives the D path's clock nfet and the feedback's clock pfet directly, gn the other two
 * (no gp buffer: a buffered gp would be a low node on an off pfet's drain throughout sleep).
 .SUBCKT fira_hd272__lat_pk_x1 D GATE SLEEP VGND VNB VPB VPWR Q
 *.PININFO D:I GATE:I SLEEP:I VGND:I VNB:I VPB:I VPWR:I Q:O
 * SLEEP -> sb
-* XPl: SLEEP inverter, pull-up (gate SLEEP)
-XPl sb SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8
-* XNj: SLEEP inverter, pull-down
-XNj sb SLEEP VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XPj: SLEEP inverter, pull-up (gate SLEEP)
+XPj sb SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8
+* XNg: SLEEP inverter, pull-down
+XNg sb SLEEP VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * GATE -> gn
-* XPk: gn = !GATE, pull-up
-XPk gn GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XNk: gn = !GATE, pull-down
-XNk gn GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XPa: gn = !GATE, pull-up
+XPa gn GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* XNa: gn = !GATE, pull-down
+XNa gn GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * D -> m, clocked (open while GATE=1), on vp1 / vg1 (the m stage)
-* XPh: m stage, D path, clock pfet (gate gn)
-XPh a gn vp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XPe: m stage, D path, data pfet
-XPe m D a VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XNe: m stage, D path, data nfet
-XNe m D b VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* XNf: m stage, D path, clock nfet (gate GATE)
-XNf b GATE vg1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XPb: m stage, D path, clock pfet (gate gn)
+XPb a gn vp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* XPc: m stage, D path, data pfet
+XPc m D a VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* XNc: m stage, D path, data nfet
+XNc m D b VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XNe: m stage, D path, clock nfet (gate GATE)
+XNe b GATE vg1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * Q -> m, clocked feedback (holds while GATE=0), on vp1 / vg1
-* XPg: m stage, feedback, data pfet (gate Q)
-XPg c Q vp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XPf: m stage, feedback, clock pfet (gate GATE)
-XPf m GATE c VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XNh: m stage, feedback, clock nfet (gate gn)
-XNh m gn e VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* XNg: m stage, feedback, data nfet (gate Q)
-XNg e Q vg1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XPd: m stage, feedback, data pfet (gate Q)
+XPd c Q vp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* XPe: m stage, feedback, clock pfet (gate GATE)
+XPe m GATE c VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* XNb: m stage, feedback, clock nfet (gate gn)
+XNb m gn e VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XNd: m stage, feedback, data nfet (gate Q)
+XNd e Q vg1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * the m stage's header (sleep pfet, nfet keeper) and footer (two sleep nfets, pfet keeper)
-* XPm: m stage header: sleep pfet
-XPm vp1 SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* XNm: m stage header: nfet keeper (gate m)
-XNm VPWR m vp1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.8
-* XNa: m stage footer: upper sleep nfet
-XNa vg1 sb f1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* XNc: m stage footer: lower sleep nfet
-XNc f1 sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* XPd: m stage footer: pfet keeper (gate m)
-XPd VGND m vg1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8
+* XPk: m stage header: sleep pfet
+XPk vp1 SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* XNh: m stage header: nfet keeper (gate m)
+XNh VPWR m vp1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.8
+* XNl: m stage footer: upper sleep nfet
+XNl vg1 sb f1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XNm: m stage footer: lower sleep nfet
+XNm f1 sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XPh: m stage footer: pfet keeper (gate m)
+XPh VGND m vg1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8
 * m -> Q, on vpq / vgq
-* XPi: Q stage pull-up
-XPi Q m vpq VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-* XNi: Q stage pull-down
-XNi Q m vgq VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+* XPf: Q stage pull-up
+XPf Q m vpq VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+* XNf: Q stage pull-down
+XNf Q m vgq VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 * its header and footer (keepers gated by Q)
-* XPj: Q stage header: sleep pfet
-XPj vpq SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-* XNl: Q stage header: nfet keeper (gate Q)
-XNl VPWR Q vpq VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.8
-* XNb: Q stage footer: upper sleep nfet
-XNb vgq sb fq VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* XNd: Q stage footer: lower sleep nfet
-XNd fq sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* XPc: Q stage footer: pfet keeper (gate Q)
-XPc VGND Q vgq VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8
+* XPg: Q stage header: sleep pfet
+XPg vpq SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+* XNi: Q stage header: nfet keeper (gate Q)
+XNi VPWR Q vpq VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.8
+* XNo: Q stage footer: upper sleep nfet
+XNo vgq sb fq VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XNn: Q stage footer: lower sleep nfet
+XNn fq sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XPi: Q stage footer: pfet keeper (gate Q)
+XPi VGND Q vgq VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8
 .ENDS

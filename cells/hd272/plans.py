@@ -6,6 +6,7 @@ A cell without an entry is placed by draw.py's own search with seed 1.  Keys:
   break        diffusion break width in 5 nm units (default 120, on the grid; 104 is the rule minimum)
   alone        device names (without the X) that each get a column of their own, with no device of
                the other row under or over them
+  poly_h       let poly route horizontally between gates as well (default: poly runs only along its gate)
   iters        rip-up-and-reroute passes before the router gives up (default 200)
   split_pitch  5 nm units added to the half pitch on each side of a column whose pfet and nfet have
                different gates (room for two poly contacts; default 0)
@@ -23,8 +24,12 @@ PLANS = {
     "lat_pk_x1": {"seed": 1, "order": ["Na", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm"]},
     # columns a..p of the CDL (pairs with a shared gate, found by a pairing search)
     "lat_ps_x1": {"seed": 4, "order": ["Pa", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm", "Pn", "Po", "Pp"]},
-    "lat_pl_x1": {"seed": 1, "order": ["Pa", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl"]},
-    "clkgate_pl_x1": {"seed": 1, "order": ["Pa", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm", "Pn"]},
+    # LECTOR: poly may cross the middle band; split columns (pfet and nfet LCT on different gates) get
+    # room for two poly contacts
+    "lat_pl_x1": {"seed": 2, "split_pitch": 36, "poly_h": True, "iters": 300},
+    # LECTOR: the m stage's LCTs (1.0 um pfet, its nfet) in columns of their own; poly may cross the middle
+    # band; split columns (pfet and nfet LCT on different gates) get room for two poly contacts
+    "clkgate_pl_x1": {"seed": 4, "split_pitch": 36, "poly_h": True, "alone": ["Pf", "Nf"], "iters": 300},
     # the search's order; the plan's column order did not converge with seeds 1-3
     "clkgate_ps_x1": {"seed": 1, "iters": 400},
 }

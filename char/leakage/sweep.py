@@ -62,9 +62,11 @@ def lat_states(sleep=None):
                     # lat_pk: Q closes the loop (no mb); awake, the virtual rails sit on the real ones
                     # and sb = !SLEEP (left free in sleep, where their levels are what is measured)
                     ns = {"m": 1 - q, "Q": q}
-                    if not sleep:
-                        ns.update(sb=1, vp1=1, vpq=1, vg1=0, vgq=0)
-                out.append(dict(name=name, key=(d, gate, q), ins=ins, out={"Q": q}, nodeset=ns))
+                out_opt = {}
+                if sleep is not None and not sleep:
+                    # the virtual rails (whichever the netlist has) sit on the real ones
+                    out_opt = dict(sb=1, vp=1, vg=0, vp1=1, vpq=1, vg1=0, vgq=0)
+                out.append(dict(name=name, key=(d, gate, q), ins=ins, out={"Q": q}, nodeset=ns, nodeset_opt=out_opt))
     return out
 
 
@@ -158,6 +160,7 @@ def deck(cell, corner, a, detail):
                 ns.append(f"v(x{t}.{n})={v * vdd}")
             else:
                 raise SystemExit(f"{cell}: storage node {n} not in {cdl}")
+        ns += [f"v(x{t}.{n})={v * vdd}" for n, v in s.get("nodeset_opt", {}).items() if n in nets and n not in pins]
         d.append(".nodeset " + " ".join(ns))
         srcs = [f"i(v{t}_{p.lower()})" for p in ["VPWR", "VPB", "VGND", "VNB"] + list(s["ins"])]
         outs = [f"v({node[p]})" for p in s["out"]]

@@ -20,7 +20,7 @@ links libz3 and z3++.h. No named package had to be replaced so far.
 |---|---|
 | 12 plain hd272 cells: hand CDL, drawn .mag (`cells/hd272/draw.py` + `plans.py`), Verilog model | drawn; each clean in Magic full DRC (between kit taps and in the abutment array), the kit KLayout deck (feol, beol, offgrid), netgen LVS (match uniquely, pins and W/L), and its extracted RC netlist matches the model at tt_025C_1v80 and ss_100C_1v60 |
 | widths against the nearest kit cell (`cells/hd272/cells.txt`) | 8 narrower, 3 equal (lat_p_x2, clkgate_pse_x1, clkgate_pse_x2); **lat_prn_x1 is 14 sites against dlrtp_1's 13** (its p row needs two diffusion breaks) |
-| leakage variants (issue 3): hand CDL, Verilog model, leakage sweep of every input state (`char/leakage/`, `reports/leakage_hd272.md`) | **lat_ps_x1 (22 sites) and clkgate_ps_x1 (27 sites) drawn** and clean in every check above; **lat_pl_x1, clkgate_pl_x1 and lat_pk_x1 not drawn yet**: `draw.py`'s router does not converge on them (LECTOR's cross-tied LCT gates, the sleepy keeper's virtual rails), so their LECTOR-LVS and sleepy-keeper proofs are not in `make check` yet. Targets at tt: LECTOR met (lat_pl 68 %, clkgate_pl 77 % below the plain cell); stack forcing not met (0.3 %, 10.5 %: ~97 % of the plain cells' standby current at tt is gate-induced drain leakage of off pfet_01v8_hvt, which a stack does not reduce; 38 % and 44 % at ss); sleepy keeper 4.5x (target 5x; 5.2x at ss) |
+| leakage variants (issue 3): hand CDL, Verilog model, leakage sweep of every input state (`char/leakage/`, `reports/leakage_hd272.md`) | **lat_ps_x1 (22 sites), clkgate_ps_x1 (27), lat_pl_x1 (16) and clkgate_pl_x1 (21) drawn** and clean in every check above, and the LECTOR LVS proof (an LCT gate on its own source fails LVS) is in `make check`; **lat_pk_x1 not drawn yet** (`draw.py`'s router does not converge on it), so its sleepy-keeper proof is not in `make check` yet. Targets at tt: lat_pl_x1 met (57 % below lat_p_x1); clkgate_pl_x1 25 % (LCTs in its clock inverter or NAND made the extracted cell fail at ss: see its CDL header); stack forcing 0.3 % and 10.5 % (~97 % of the plain cells' standby current at tt is gate-induced drain leakage of off pfet_01v8_hvt, which a stack does not reduce; 38 % and 44 % at ss); sleepy keeper 4.5x (target 5x; 5.2x at ss) |
 | sign-off harness `signoff/` | one-line verdict per check; `make signoff LIB=hd272` |
 | negative tests `tests/neg_*.sh` | DRC (Magic and KLayout), LVS (pin swap, W change), RC extraction, simulation, bad input (missing .mag, truncated .mag, missing CDL): each must catch its damaged copy |
 | C++ engine `src/` | build, geometry, .mag reader/writer, solver interface (CP-SAT and z3), rule tables (`rules/`) traced to sky130A.tech, templates (`templates/`) |
