@@ -2,8 +2,8 @@
 # Negative test of issue 3's leakage checks: each damaged copy must be caught.
 #   1. sleepy-keeper proof, extracted lat_pk_x1 with its D-path clock nfet (gate GATE, not on VGND) tied on
 #      (gate to VPWR): with GATE closed D must no longer be held off, part B must FAIL.
-#   2. sleepy-keeper proof, the good extracted netlist against a stated swing it cannot meet (q1_min at
-#      the supply, q0_max at 0 V): the swing check must FAIL.
+#   2. sleepy-keeper proof, the good extracted netlist against a stated swing no cell can meet (q1_min
+#      above the supply, q0_max below ground): the swing check must FAIL.
 #   3. leakage sweep, lat_pl_x1's hand CDL without its feedback data pfet (XPi): a held state is lost,
 #      the sweep must FAIL.
 #   4. leakage sweep, the good CDLs in the same scratch folder: must PASS (control, so that 3 is the
@@ -13,7 +13,7 @@
 set -u
 WHAT=${1:-all}
 REPO=$(cd "$(dirname "$0")/.." && pwd)
-S=$REPO/build/_neg/leakage
+S=$REPO/build/_neg/leakage_$WHAT
 rm -rf "$S"; mkdir -p "$S/cells/hd272"
 RC=$REPO/build/hd272/lat_pk_x1/fira_hd272__lat_pk_x1.rc.spice
 bad=0
@@ -32,7 +32,7 @@ else
 fi
 
 # 2: a stated swing the cell cannot meet
-printf 'tt_025C_1v80 q1_min 1.80 q0_max 0.00\n' > "$S/impossible.swing"
+printf 'tt_025C_1v80 q1_min 2.50 q0_max -0.50\n' > "$S/impossible.swing"
 out=$(python3 "$REPO/char/leakage/sleepy_keeper.py" --corner tt_025C_1v80 --netlist "$RC" --swing "$S/impossible.swing" \
       --workdir "$S/sk2" 2>"$S/sk2.log" | tail -n 1)
 echo "2: $out"

@@ -305,6 +305,7 @@ class Cell:
                 # band; the plan may widen its pitch to give them room side by side
                 if g["p"] is not None and g["n"] is not None and g["p"].g != g["n"].g:
                     half += self.hint.get("split_pitch", 0)
+                half += self.hint.get("pitch", 0)   # room for routing on every column
                 it["x"] = prev["x"] + half
             prev = it
         self.slots = [it for it in items if it["kind"] == "s"]
@@ -606,6 +607,7 @@ class Cell:
             return jit[v]
         self.jitter = jitter
         routes = {}
+        last = []
         for it in range(int(os.environ.get("DRAW_ITERS", self.hint.get("iters", 200)))):
             # rip up and reroute every net against the others' current shapes, in a shuffled order
             order = nets[:] if it == 0 else random.Random(it).sample(nets, len(nets))
@@ -646,6 +648,15 @@ class Cell:
             if bad == 0:
                 break
             pres = min(pres * 1.3, 1e4)
+            # the plan may shake a routing that stopped changing: the same conflict count for `shake`
+            # passes draws new tie-breaking jitter and lowers the present-congestion price again
+            shake = self.hint.get("shake", 0)
+            if shake:
+                last.append(bad)
+                if len(last) >= shake and len(set(last[-shake:])) == 1:
+                    jit.clear()
+                    pres = 0.5
+                    last.clear()
         else:
             self.debug(None)
             if os.environ.get("DRAW_DEBUG"):

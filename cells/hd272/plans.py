@@ -7,7 +7,10 @@ A cell without an entry is placed by draw.py's own search with seed 1.  Keys:
   alone        device names (without the X) that each get a column of their own, with no device of
                the other row under or over them
   poly_h       let poly route horizontally between gates as well (default: poly runs only along its gate)
+  shake        after this many passes with the same conflict count, new tie-breaking jitter and a low
+               congestion price again (default 0: never)
   iters        rip-up-and-reroute passes before the router gives up (default 200)
+  pitch        5 nm units added to the half pitch on each side of every column (default 0)
   split_pitch  5 nm units added to the half pitch on each side of a column whose pfet and nfet have
                different gates (room for two poly contacts; default 0)
 """
@@ -20,8 +23,9 @@ PLANS = {
     "clkgate_n_x1": {"seed": 2},
     # the search's 14-site order does not route; clkgate_pse_x1's order with the second output finger
     "clkgate_pse_x2": {"seed": 3, "order": ["PG2", "PG1", "PB", "PA", "P5", "P6", "P7", "P4", "PC", "P3", "P3S"]},
-    # columns a..m of the CDL: footer keepers over/under devices on the same rail (see the CDL header)
-    "lat_pk_x1": {"seed": 1, "order": ["Na", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm"]},
+    # sleepy keeper: every sleep device and keeper in a column of its own (far-rail keepers need met1
+    # straps; split columns of long keepers did not route); poly may cross the middle band
+    "lat_pk_x1": {"seed": 1, "poly_h": True, "alone": ["Nk", "Ph", "Pi", "Ng", "Nj", "Pg", "Pj", "Nh", "Ni"], "shake": 6, "iters": 300},
     # columns a..p of the CDL (pairs with a shared gate, found by a pairing search)
     "lat_ps_x1": {"seed": 4, "order": ["Pa", "Pb", "Pc", "Pd", "Pe", "Pf", "Pg", "Ph", "Pi", "Pj", "Pk", "Pl", "Pm", "Pn", "Po", "Pp"]},
     # LECTOR: poly may cross the middle band; split columns (pfet and nfet LCT on different gates) get

@@ -143,7 +143,7 @@ def main():
         print(f"FAIL {head} no .subckt {top}")
         return 2
     D, G, S, checks, t_end = schedule()
-    wd = pathlib.Path(a.workdir) / a.corner
+    wd = pathlib.Path(a.workdir).resolve() / a.corner
     wd.mkdir(parents=True, exist_ok=True)
     node = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "D": "d", "GATE": "g", "SLEEP": "s", "Q": "q"}
     try:

@@ -20,7 +20,7 @@ links libz3 and z3++.h. No named package had to be replaced so far.
 |---|---|
 | 12 plain hd272 cells: hand CDL, drawn .mag (`cells/hd272/draw.py` + `plans.py`), Verilog model | drawn; each clean in Magic full DRC (between kit taps and in the abutment array), the kit KLayout deck (feol, beol, offgrid), netgen LVS (match uniquely, pins and W/L), and its extracted RC netlist matches the model at tt_025C_1v80 and ss_100C_1v60 |
 | widths against the nearest kit cell (`cells/hd272/cells.txt`) | 8 narrower, 3 equal (lat_p_x2, clkgate_pse_x1, clkgate_pse_x2); **lat_prn_x1 is 14 sites against dlrtp_1's 13** (its p row needs two diffusion breaks) |
-| leakage variants (issue 3): hand CDL, Verilog model, leakage sweep of every input state (`char/leakage/`, `reports/leakage_hd272.md`) | **lat_ps_x1 (22 sites), clkgate_ps_x1 (27), lat_pl_x1 (16) and clkgate_pl_x1 (21) drawn** and clean in every check above, and the LECTOR LVS proof (an LCT gate on its own source fails LVS) is in `make check`; **lat_pk_x1 not drawn yet** (`draw.py`'s router does not converge on it), so its sleepy-keeper proof is not in `make check` yet. Targets at tt: lat_pl_x1 met (57 % below lat_p_x1); clkgate_pl_x1 25 % (LCTs in its clock inverter or NAND made the extracted cell fail at ss: see its CDL header); stack forcing 0.3 % and 10.5 % (~97 % of the plain cells' standby current at tt is gate-induced drain leakage of off pfet_01v8_hvt, which a stack does not reduce; 38 % and 44 % at ss); sleepy keeper 4.5x (target 5x; 5.2x at ss) |
+| leakage variants (issue 3): hand CDL, Verilog model, leakage sweep of every input state (`char/leakage/`, `reports/leakage_hd272.md`) | all five drawn and clean in every check above: lat_ps_x1 22 sites, lat_pl_x1 16, lat_pk_x1 33, clkgate_ps_x1 27, clkgate_pl_x1 21. `make check` also runs the sleepy-keeper proof on the extracted lat_pk_x1 at both corners, the LECTOR LVS proof, the leakage sweep at both corners and their negative tests. Targets at tt (worst state): lat_pl_x1 57 % below lat_p_x1 (met); clkgate_pl_x1 25 % (LCTs in its clock inverter or NAND made the extracted cell fail at ss: see its CDL header); stack forcing 0.3 % and 10.5 % (~97 % of the plain cells' standby current at tt is gate-induced drain leakage of off pfet_01v8_hvt, which a stack does not reduce; 38 % and 44 % at ss); sleepy keeper asleep 4.3x below lat_p_x1 (target 5x; 4.7x at ss) |
 | sign-off harness `signoff/` | one-line verdict per check; `make signoff LIB=hd272` |
 | negative tests `tests/neg_*.sh` | DRC (Magic and KLayout), LVS (pin swap, W change), RC extraction, simulation, bad input (missing .mag, truncated .mag, missing CDL): each must catch its damaged copy |
 | C++ engine `src/` | build, geometry, .mag reader/writer, solver interface (CP-SAT and z3), rule tables (`rules/`) traced to sky130A.tech, templates (`templates/`) |
@@ -32,8 +32,11 @@ links libz3 and z3++.h. No named package had to be replaced so far.
 | Verilog delays | placeholders until the Liberty exists |
 
 `make check` also runs the leakage sweep of the five variants at both corners (every state must hold its
-value and the supply currents balance; whether a target is met is stated, not a verdict) and its negative
-test (`tests/neg_leakage.sh`: lat_pl_x1 without its feedback pfet must fail, the good copy must pass).
+value and the supply currents balance; whether a target is met is stated, not a verdict), the
+sleepy-keeper proof on the extracted lat_pk_x1 (`char/leakage/sleepy_keeper.py`, stated levels in
+`char/leakage/lat_pk_x1.swing`), the LECTOR LVS proof (`tests/proof_lector_lvs.sh`) and the negative tests
+of the sweep and the proof (`tests/neg_leakage.sh`).  `make leakage-report` rewrites the committed tables
+and `reports/leakage_hd272.md`.
 
 `make check` runs: drawing reproducibility (committed .mag equals what `draw.py` writes), prep, Magic DRC,
 KLayout DRC, LVS and RC extraction of every cell, simulation of every hand CDL and every extracted netlist
@@ -59,8 +62,9 @@ as the kit's cells do.
 
 - The abutment array of the Magic DRC holds three copies of a cell between kit taps, or two when three would
   span more than 28 um (LU.2/LU.3 want every diffusion within 15 um of a tap, as a block's tap rows give).
-- `draw.py` plan keys (`cells/hd272/plans.py`): order, seed, break, iters, split_pitch, alone; devices may have
-  any gate length l (the keepers of lat_pk_x1 are l=0.8).
+- `draw.py` plan keys (`cells/hd272/plans.py`): order, seed, break, iters, split_pitch, pitch, alone, poly_h,
+  shake; devices may have any gate length l (the keepers of lat_pk_x1 are l=0.8).  The leakage variants
+  needed the newer keys: their routing did not converge with the plain cells' settings.
 
 - The fuzz target (`make fuzz-mag-run`, not part of `make check`) needs clang with libFuzzer:
   `apt-get install clang` (Debian's clang 14 here).

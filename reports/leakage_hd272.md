@@ -16,7 +16,7 @@ least 5x below lat_p_x1's worst state.
 |---|---|---|
 | lat_ps_x1 | stack forcing | worst state 6.16 pA vs 6.18 pA: reduction 0.3 %; mean over states 5.17 pA vs 5.49 pA: reduction 5.8 %; per-state reduction mean 6.6 %; target worst-state reduction >= 40 %: NOT met |
 | lat_pl_x1 | LECTOR | worst state 2.65 pA vs 6.18 pA: reduction 57.1 %; mean over states 2.21 pA vs 5.49 pA: reduction 59.7 %; per-state reduction mean 58.2 %; target worst-state reduction >= 40 %: met |
-| lat_pk_x1 | sleepy keeper | sleep: worst 1.37 pA, mean 1.14 pA; active: worst 8.33 pA, mean 4.27 pA; lat_p_x1 worst 6.18 pA, mean 5.49 pA; lat_p_x1 worst / sleep worst = 4.5x; target >= 5x: NOT met |
+| lat_pk_x1 | sleepy keeper | sleep: worst 1.43 pA, mean 1.29 pA; active: worst 8.33 pA, mean 4.27 pA; lat_p_x1 worst 6.18 pA, mean 5.49 pA; lat_p_x1 worst / sleep worst = 4.3x; target >= 5x: NOT met |
 | clkgate_ps_x1 | stack forcing | worst state 7.59 pA vs 8.47 pA: reduction 10.5 %; mean over states 5.64 pA vs 5.94 pA: reduction 5.1 %; per-state reduction mean 3.7 %; target worst-state reduction >= 40 %: NOT met |
 | clkgate_pl_x1 | LECTOR | worst state 6.32 pA vs 8.47 pA: reduction 25.4 %; mean over states 3.81 pA vs 5.94 pA: reduction 35.9 %; per-state reduction mean 39.5 %; target worst-state reduction >= 40 %: NOT met |
 
@@ -26,7 +26,7 @@ least 5x below lat_p_x1's worst state.
 |---|---|---|
 | lat_ps_x1 | stack forcing | worst state 2.00 pA vs 3.25 pA: reduction 38.4 %; mean over states 1.82 pA vs 2.78 pA: reduction 34.5 %; per-state reduction mean 32.1 %; target worst-state reduction >= 40 %: NOT met |
 | lat_pl_x1 | LECTOR | worst state 2.58 pA vs 3.25 pA: reduction 20.6 %; mean over states 1.85 pA vs 2.78 pA: reduction 33.2 %; per-state reduction mean 35.7 %; target worst-state reduction >= 40 %: NOT met |
-| lat_pk_x1 | sleepy keeper | sleep: worst 0.63 pA, mean 0.63 pA; active: worst 4.04 pA, mean 2.39 pA; lat_p_x1 worst 3.25 pA, mean 2.78 pA; lat_p_x1 worst / sleep worst = 5.2x; target >= 5x: met |
+| lat_pk_x1 | sleepy keeper | sleep: worst 0.69 pA, mean 0.69 pA; active: worst 4.04 pA, mean 2.39 pA; lat_p_x1 worst 3.25 pA, mean 2.78 pA; lat_p_x1 worst / sleep worst = 4.7x; target >= 5x: NOT met |
 | clkgate_ps_x1 | stack forcing | worst state 2.57 pA vs 4.57 pA: reduction 43.8 %; mean over states 1.82 pA vs 2.90 pA: reduction 37.2 %; per-state reduction mean 34.3 %; target worst-state reduction >= 40 %: met |
 | clkgate_pl_x1 | LECTOR | worst state 4.03 pA vs 4.57 pA: reduction 11.8 %; mean over states 2.37 pA vs 2.90 pA: reduction 18.1 %; per-state reduction mean 21.1 %; target worst-state reduction >= 40 %: NOT met |
 
@@ -39,7 +39,7 @@ against the plain cell; width in 0.46 um sites.
 |---|---|---|---|---|---|---|---|
 | lat_ps_x1 | lat_p_x1 | 956.4 / 994.7 (rc) | 352.6 / 424.4 | 1652.7 / 1575.3 (rc) | 578.6 / 720.1 | 22 | 11 |
 | lat_pl_x1 | lat_p_x1 | 177.6 / 496.9 (rc) | 352.6 / 424.4 | 277.8 / 1007.7 (rc) | 578.6 / 720.1 | 16 | 11 |
-| lat_pk_x1 | lat_p_x1 | 260.4 / 468.2 (cdl) | 352.6 / 424.4 | 422.8 / 808.3 (cdl) | 578.6 / 720.1 | not drawn | 11 |
+| lat_pk_x1 | lat_p_x1 | 404.4 / 673.6 (rc) | 352.6 / 424.4 | 656.0 / 1152.5 (rc) | 578.6 / 720.1 | 33 | 11 |
 | clkgate_ps_x1 | clkgate_p_x1 | 360.3 / 490.5 (rc) | 141.0 / 167.8 | 598.2 / 821.9 (rc) | 217.9 / 262.0 | 27 | 12 |
 | clkgate_pl_x1 | clkgate_p_x1 | 143.1 / 171.4 (rc) | 141.0 / 167.8 | 220.7 / 268.4 (rc) | 217.9 / 262.0 | 21 | 12 |
 
