@@ -86,6 +86,8 @@ CHECK_VERDICTS += $(LEF_VERDICTS)
 CHECK_VERDICTS += $(LEAK_VERDICTS)
 # the hd272 cells retargeted onto the hs333 row: one retarget run, then DRC (Magic, KLayout) and LVS per cell
 CHECK_VERDICTS += $(RT_OUT)/retarget.verdict $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict)
+# the hs333 row cells (tap, fills) and their negative test
+CHECK_VERDICTS += $(RT_OUT)/rowcells.verdict $(foreach c,$(ROW_CELLS),$(RT_OUT)/$(c)/check.verdict) $(RT_OUT)/neg_rowcells.verdict
 
 check: $(CHECK_VERDICTS)
 	@python3 tests/table.py hd272 $(HD272) || true

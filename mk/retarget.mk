@@ -1,8 +1,8 @@
 # fira retarget: hd272 cells onto the hs333 row (include from the top Makefile after mk/fira.mk).
 #   make retarget-hs333        fira retarget --all into build/hs333 (.mag, .gds), log and one-line verdict
-#   make check-hs333 -j8       per cell: Magic full DRC (lone cell and 3x4 abutment array; tap and
-#                              latch-up rules apart: no hs333 taps exist yet), the kit KLayout deck,
-#                              netgen LVS against cells/hs333/<cell>.cdl; one verdict line per check
+#   make check-hs333 -j8       per cell (retargeted and row cells): Magic full DRC between hs333 taps and
+#                              in a 3-row abutment array, the kit KLayout deck, netgen LVS against
+#                              cells/hs333/<cell>.cdl (row cells: their power nets, <cell>.power)
 #   make retarget-test         the retarget ctests (stages, lat_p_x1 end to end)
 # Variables: RT_SOLVER (cpsat | z3), RT_ARGS (e.g. --keep-folds), RT_CELLS (default: every cell of
 # cells/hd272/cells.txt that has an hs333 hand CDL, cells/hs333/<cell>.cdl: a cell joins the hs333 library
@@ -30,14 +30,29 @@ $(RT_OUT)/retarget.verdict: fira $(wildcard cells/hd272/*.mag) templates/hs333.t
 retarget-hs333: $(RT_OUT)/retarget.verdict
 	@grep -q '^PASS' $<
 
-$(RT_OUT)/%/check.verdict: $(RT_OUT)/retarget.verdict tests/retarget/check_cell.sh tests/retarget/klayout_check.py
+# the hs333 row cells with no logic (tap_1, fills), drawn by cells/hs333/rowcells.py beside the
+# retargeted cells (after the retarget run, which owns the folder while it writes)
+ROW_CELLS := tap_1 fill_1 fill_2 fill_4 fill_8
+$(RT_OUT)/rowcells.verdict: $(RT_OUT)/retarget.verdict cells/hs333/rowcells.py templates/hs333.tpl
+	@t0=$$(date +%s.%N); if python3 cells/hs333/rowcells.py -o $(RT_OUT) $(ROW_CELLS) > $(RT_OUT)/rowcells.log 2>&1; \
+	  then v="PASS rowcells hs333 $(words $(ROW_CELLS)) cells drawn ($(ROW_CELLS))"; \
+	  else v="FAIL rowcells hs333 (see $(RT_OUT)/rowcells.log)"; fi; \
+	  echo "$$v $$(awk -v a=$$t0 -v b=$$(date +%s.%N) 'BEGIN{printf "%.1fs", b-a}')" > $@
+
+# damaged row cells must fail the checks (tests/retarget/neg_rowcells.sh)
+$(RT_OUT)/neg_rowcells.verdict: $(RT_OUT)/rowcells.verdict tests/retarget/neg_rowcells.sh tests/retarget/check_cell.sh tests/retarget/power_lvs.py
+	@if tests/retarget/neg_rowcells.sh $(RT_OUT) > $(RT_OUT)/neg_rowcells.log 2>&1; \
+	  then echo "PASS neg_rowcells damaged hs333 tap and fill caught" > $@; \
+	  else echo "FAIL neg_rowcells (see $(RT_OUT)/neg_rowcells.log)" > $@; fi
+
+$(RT_OUT)/%/check.verdict: $(RT_OUT)/retarget.verdict $(RT_OUT)/rowcells.verdict tests/retarget/check_cell.sh tests/retarget/klayout_check.py tests/retarget/power_lvs.py
 	@tests/retarget/check_cell.sh $(RT_OUT) $* > /dev/null 2>&1; \
 	  if cat $(RT_OUT)/$*/drc_magic.verdict $(RT_OUT)/$*/drc_klayout.verdict $(RT_OUT)/$*/lvs.verdict 2>/dev/null | \
 	     grep -q '^FAIL'; then echo "FAIL check-hs333 $*" > $@; else echo "PASS check-hs333 $*" > $@; fi; \
 	  [ -s $(RT_OUT)/$*/lvs.verdict ] || echo "FAIL check-hs333 $* (no verdicts)" > $@
 
-check-hs333: $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict)
-	@for c in $(RT_CELLS); do cat $(RT_OUT)/$$c/drc_magic.verdict $(RT_OUT)/$$c/drc_klayout.verdict \
+check-hs333: $(foreach c,$(RT_CELLS) $(ROW_CELLS),$(RT_OUT)/$(c)/check.verdict)
+	@for c in $(RT_CELLS) $(ROW_CELLS); do cat $(RT_OUT)/$$c/drc_magic.verdict $(RT_OUT)/$$c/drc_klayout.verdict \
 	  $(RT_OUT)/$$c/lvs.verdict 2>/dev/null || echo "FAIL check-hs333 $$c no verdicts"; done
 	@n=$$(cat $^ | grep -c '^PASS'); t=$$(echo $^ | wc -w); \
 	  if [ $$n -eq $$t ]; then echo "PASS check-hs333 $$n of $$t cells" > $(RT_OUT)/check.verdict; \

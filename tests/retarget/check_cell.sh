@@ -1,11 +1,14 @@
 #!/bin/bash
-# check_cell.sh DIR CELL [LIB]: sign-off of one retargeted cell DIR/CELL.mag as a lone cell (no taps
-# of the row exist yet): Magic DRC in full style, every error box of `drc listall why` counted per
-# rule; extraction (ext2spice lvs) and netgen LVS against the hand CDL cells/LIB/CELL.cdl.
-# The same DRC on a 3x4 abutment array (outer rows flipped, one cell mirrored), and the kit KLayout
-# deck on DIR/CELL.gds and its array (klayout_check.py).
+# check_cell.sh DIR CELL [LIB]: sign-off of one hs333 cell DIR/CELL.mag (a retargeted cell or a row cell):
+# Magic DRC in full style, every error box of `drc listall why` counted per rule, on the cell between two
+# hs333 taps (tap_1 of cells/hs333/rowcells.py) and on an abutment array of three rows on shared rails
+# (outer rows flipped), each row tap, a run of the cell, tap, a run with one copy mirrored, tap; a run
+# holds three copies, or two when three would span more than 28 um (LU.2/LU.3: 15 um to a tap).
+# The kit KLayout deck on DIR/CELL.gds in the same arrangements (klayout_check.py).
+# LVS: netgen against the hand CDL cells/LIB/CELL.cdl; a cell with no devices (tap, fill) has instead
+# cells/LIB/CELL.power, its power nets as groups of pins that must be one net (power_lvs.py).
+# The tap: $FIRA_HS333_TAP (default build/hs333/tap_1.mag, drawn by rowcells.py when missing).
 # Writes DIR/CELL/{drc_magic,drc_klayout,lvs}.{log,verdict}; a verdict is one line, PASS or FAIL.
-# Tap and latch-up rules (a lone cell has no tap) are counted apart: FIRA_TAP_RULES lists them.
 set -u
 DIR=$(realpath "${1:?usage: $0 DIR CELL [LIB]}")
 CELL=${2:?usage: $0 DIR CELL [LIB]}
@@ -14,54 +17,74 @@ REPO=$(cd "$(dirname "$0")/../.." && pwd)
 TOP=fira_${LIB}__${CELL}
 W=$DIR/$CELL
 MAGICRC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-TAP_RULES=${FIRA_TAP_RULES:-'LU.2|LU.3|nwell.4|nwell.5'}
+TAPMAG=${FIRA_HS333_TAP:-$REPO/build/hs333/tap_1.mag}
+TAPGDS=${TAPMAG%.mag}.gds
+if [ ! -s "$TAPMAG" ] || [ ! -s "$TAPGDS" ]; then
+  python3 "$REPO/cells/hs333/rowcells.py" -o "$(dirname "$TAPMAG")" tap_1 > /dev/null
+fi
+TAPTOP=fira_${LIB}__tap_1
 rm -rf "$W" && mkdir -p "$W"
 [ -f "$DIR/$CELL.mag" ] || { echo "FAIL drc_magic $CELL missing $DIR/$CELL.mag" | tee "$W/drc_magic.verdict"; exit 1; }
 cp "$DIR/$CELL.mag" "$W/$TOP.mag"
+[ "$CELL" = tap_1 ] || cp "$TAPMAG" "$W/$TAPTOP.mag"
 cat > "$W/check.tcl" <<EOF
-load $TOP
+snap internal
 set um [cif scale out]
 drc style drc(full)
-select top cell
-drc check
-drc catchup
-set n 0
-foreach {why boxes} [drc listall why] {
-  foreach b \$boxes {
-    lassign \$b x0 y0 x1 y1
-    puts [format "FIRA err %s | (%.3f %.3f) (%.3f %.3f)" \$why [expr {\$x0*\$um}] [expr {\$y0*\$um}] [expr {\$x1*\$um}] [expr {\$y1*\$um}]]
-    incr n
-  }
+proc fira_w {name} {
+  load \$name
+  lassign [property FIXED_BBOX] x0 y0 x1 y1
+  return [expr {\$x1 - \$x0}]
 }
-puts "FIRA total \$n"
-# abutment array: three rows on shared rails, outer rows flipped; cell, cell, cell mirrored, cell
-lassign [property FIXED_BBOX] bx0 by0 bx1 by1
-set w [expr {\$bx1 - \$bx0}]
-set h [expr {\$by1 - \$by0}]
-cellname create ${TOP}__array
-load ${TOP}__array
-foreach {y rflip} [list [expr {-\$h}] v 0 "" \$h v] {
+proc fira_row {y rflip items} {
+  global cw
   set x 0
-  foreach o {"" "" h ""} {
+  foreach {name o} \$items {
     box \$x \$y \$x \$y
     set orient [string trim "\$rflip\$o"]
     if {\$orient eq "vh"} { set orient 180 }
-    eval getcell $TOP \$orient
-    incr x \$w
+    eval getcell \$name \$orient
+    incr x \$cw(\$name)
   }
 }
-select top cell
-drc check
-drc catchup
-set n 0
-foreach {why boxes} [drc listall why] {
-  foreach b \$boxes {
-    lassign \$b x0 y0 x1 y1
-    puts [format "FIRA arr %s | (%.3f %.3f) (%.3f %.3f)" \$why [expr {\$x0*\$um}] [expr {\$y0*\$um}] [expr {\$x1*\$um}] [expr {\$y1*\$um}]]
-    incr n
+proc fira_drc {tag} {
+  global um
+  select top cell
+  drc check
+  drc catchup
+  set n 0
+  foreach {why boxes} [drc listall why] {
+    foreach b \$boxes {
+      lassign \$b x0 y0 x1 y1
+      puts [format "FIRA %s %s | (%.3f %.3f) (%.3f %.3f)" \$tag \$why [expr {\$x0*\$um}] [expr {\$y0*\$um}] [expr {\$x1*\$um}] [expr {\$y1*\$um}]]
+      incr n
+    }
   }
+  return \$n
 }
-puts "FIRA array \$n"
+set cw($TAPTOP) [fira_w $TAPTOP]
+set cw($TOP) [fira_w $TOP]
+set w \$cw($TOP)
+load $TOP
+lassign [property FIXED_BBOX] bx0 by0 bx1 by1
+set h [expr {\$by1 - \$by0}]
+# the cell between two taps
+cellname create ${TOP}__tapwrap
+load ${TOP}__tapwrap
+fira_row 0 "" [list $TAPTOP "" $TOP "" $TAPTOP ""]
+puts "FIRA total [fira_drc err]"
+save ${TOP}__tapwrap
+# abutment array: runs of three copies (two when three would span more than 28 um) between taps
+set n [expr {min(3, max(1, 5600 / \$w))}]
+set run1 [lrepeat \$n $TOP ""]
+set run2 [lrange [list $TOP "" $TOP h $TOP ""] 0 [expr {2 * \$n - 1}]]
+set items [concat [list $TAPTOP ""] \$run1 [list $TAPTOP ""] \$run2 [list $TAPTOP ""]]
+cellname create ${TOP}__array
+load ${TOP}__array
+fira_row [expr {-\$h}] v \$items
+fira_row 0 "" \$items
+fira_row \$h v \$items
+puts "FIRA array [fira_drc arr]"
 save ${TOP}__array
 load $TOP
 extract path .
@@ -74,24 +97,21 @@ EOF
 (cd "$W" && magic -dnull -noconsole -rcfile "$MAGICRC" check.tcl </dev/null > drc_magic.log 2>&1)
 total=$(sed -n 's/^FIRA total //p' "$W/drc_magic.log")
 atotal=$(sed -n 's/^FIRA array //p' "$W/drc_magic.log")
-atap=$(grep '^FIRA arr ' "$W/drc_magic.log" | grep -cE "\\(($TAP_RULES)\\)")
-arules=$(sed -n 's/^FIRA arr \(.*\) | (.*/\1/p' "$W/drc_magic.log" | sed 's/.*(\([^()]*\))$/\1/' | sort | uniq -c |
-         awk '{printf "%s:%s ", $2, $1}' | sed 's/ $//')
-if [ -z "$total" ]; then
+rules=$(sed -n 's/^FIRA \(err\|arr\) \(.*\) | (.*/\2/p' "$W/drc_magic.log" | sed 's/.*(\([^()]*\))$/\1/' | sort | uniq -c |
+        awk '{printf "%s:%s ", $2, $1}' | sed 's/ $//')
+if [ -z "$total" ] || [ -z "$atotal" ]; then
   echo "FAIL drc_magic $CELL Magic did not finish (see $W/drc_magic.log)" > "$W/drc_magic.verdict"
+elif [ "$total" -eq 0 ] && [ "$atotal" -eq 0 ]; then
+  echo "PASS drc_magic $CELL full style: 0 errors between hs333 taps and in the 3-row abutment array" > "$W/drc_magic.verdict"
 else
-  rules=$(sed -n 's/^FIRA err \(.*\) | (.*/\1/p' "$W/drc_magic.log" | sed 's/.*(\([^()]*\))$/\1/' | sort | uniq -c |
-          awk '{printf "%s:%s ", $2, $1}' | sed 's/ $//')
-  tap=$(sed -n 's/^FIRA err \(.*\) | (.*/\1/p' "$W/drc_magic.log" | grep -cE "\\(($TAP_RULES)\\)")
-  other=$((total - tap)); aother=$((${atotal:-1} - atap))
-  if [ "$other" -eq 0 ] && [ "$aother" -eq 0 ]; then
-    echo "PASS drc_magic $CELL full style: lone cell 0 errors besides $tap tap/latch-up (${rules:-none}); 3x4 abutment array 0 besides $atap tap/latch-up" > "$W/drc_magic.verdict"
-  else
-    echo "FAIL drc_magic $CELL full style: lone cell $other errors (+$tap tap/latch-up) $rules; array ${atotal:-?} total, $aother not tap: $arules" > "$W/drc_magic.verdict"
-  fi
+  echo "FAIL drc_magic $CELL full style: $total errors between taps, $atotal in the array: $rules" > "$W/drc_magic.verdict"
 fi
 CDL=$REPO/cells/$LIB/$CELL.cdl
-if [ ! -f "$CDL" ]; then
+POWER=$REPO/cells/$LIB/$CELL.power
+if [ -f "$POWER" ]; then
+  python3 "$REPO/tests/retarget/power_lvs.py" "$W/$TOP.ext" "$POWER" "$CELL" > "$W/lvs.verdict" 2> "$W/lvs.log"
+  [ -s "$W/lvs.verdict" ] || echo "FAIL lvs $CELL power_lvs.py wrote no verdict (see $W/lvs.log)" > "$W/lvs.verdict"
+elif [ ! -f "$CDL" ]; then
   echo "FAIL lvs $CELL missing schematic $CDL" > "$W/lvs.verdict"
 elif [ ! -s "$W/$TOP.spice" ]; then
   echo "FAIL lvs $CELL extraction wrote no netlist" > "$W/lvs.verdict"
@@ -114,10 +134,10 @@ GDS=$DIR/$CELL.gds
 if [ ! -s "$GDS" ]; then
   echo "FAIL drc_klayout $CELL missing $GDS" > "$W/drc_klayout.verdict"
 else
-  "${PYTHON_EXE:-python3}" "$REPO/tests/retarget/klayout_check.py" "$GDS" "$W" > "$W/drc_klayout.log" 2>&1
+  "${PYTHON_EXE:-python3}" "$REPO/tests/retarget/klayout_check.py" "$GDS" "$W" "$TAPGDS" > "$W/drc_klayout.log" 2>&1
   kt=$(sed -n 's/^FIRA total //p' "$W/drc_klayout.log")
   krules=$(sed -n 's/^FIRA item \([^|]*\) |.*/\1/p' "$W/drc_klayout.log" | sort | uniq -c | awk '{printf "%s:%s ", $2, $1}')
-  if [ "$kt" = 0 ]; then echo "PASS drc_klayout $CELL kit deck (feol beol offgrid): 0 items on the cell and its 3x4 array" > "$W/drc_klayout.verdict"
+  if [ "$kt" = 0 ]; then echo "PASS drc_klayout $CELL kit deck (feol beol offgrid): 0 items on the cell between taps and in its 3-row array" > "$W/drc_klayout.verdict"
   else echo "FAIL drc_klayout $CELL kit deck: ${kt:-no result} items $krules" > "$W/drc_klayout.verdict"; fi
 fi
 cat "$W/drc_magic.verdict" "$W/drc_klayout.verdict" "$W/lvs.verdict"

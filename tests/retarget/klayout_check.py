@@ -1,9 +1,10 @@
-"""Kit KLayout deck on a retargeted cell's GDS and on an abutment array built from it by reference.
+"""Kit KLayout deck on an hs333 cell's GDS placed by reference as a block's stream-out places it.
 
-usage: $PYTHON_EXE klayout_check.py CELL.gds OUTDIR
-The array is three rows on shared rails (middle row upright, outer rows flipped), each row the cell,
-the cell, the cell mirrored, the cell; cells abut on areaid.standardc (81/4, Magic's STDCELL from
-FIXED_BBOX). No taps exist for the row yet, so the deck's (tap-free) rules are all that is checked.
+usage: $PYTHON_EXE klayout_check.py CELL.gds OUTDIR TAP.gds
+Two arrangements: the cell between two taps, and three rows on shared rails (middle row upright, outer
+rows flipped), each row tap, a run of the cell, tap, a run with one copy mirrored, tap (a run: three
+copies, two when three would span more than 28 um), as check_cell.sh builds them in Magic.  Cells abut
+on areaid.standardc (81/4, Magic's STDCELL from FIXED_BBOX).
 Prints "FIRA item <category> | <part>" per violation and "FIRA total N" (exit 2 if the deck failed).
 """
 import os
@@ -13,33 +14,55 @@ import sys
 import klayout.db as kdb
 import klayout.rdb as rdb
 
-gds, out = sys.argv[1:3]
-src = kdb.Layout()
-src.read(gds)
-tops = src.top_cells()
-if len(tops) != 1:
-    sys.exit(f"FIRA error {gds}: {len(tops)} top cells")
+gds, out, tapgds = sys.argv[1:4]
 batch = kdb.Layout()
-batch.dbu = src.dbu
-cell = batch.create_cell(tops[0].name)
-cell.copy_tree(tops[0])
-li = batch.find_layer(81, 4)
-bb = kdb.Region(cell.begin_shapes_rec(li)).bbox() if li is not None else kdb.Box()
-if bb.empty():
-    sys.exit(f"FIRA error {gds}: no areaid.standardc (81/4) to abut on")
+
+
+def load(path):
+    src = kdb.Layout()
+    src.read(path)
+    tops = src.top_cells()
+    if len(tops) != 1:
+        sys.exit(f"FIRA error {path}: {len(tops)} top cells")
+    batch.dbu = src.dbu
+    c = batch.cell(tops[0].name) or batch.create_cell(tops[0].name)
+    if c.is_empty():
+        c.copy_tree(tops[0])
+    li = batch.find_layer(81, 4)
+    bb = kdb.Region(c.begin_shapes_rec(li)).bbox() if li is not None else kdb.Box()
+    if bb.empty():
+        sys.exit(f"FIRA error {path}: no areaid.standardc (81/4) to abut on")
+    return c, bb
+
+
+cell, bb = load(gds)
+tap, tbb = load(tapgds)
 W, H = bb.width(), bb.height()
-array = batch.create_cell(cell.name + "__array")
-for r, (y, flip) in enumerate(((-H, True), (0, False), (H, True))):
-    for k, mirror in enumerate((False, False, True, False)):
+
+
+def row(parent, y, flip, items):
+    x = 0
+    for c, b, mirror in items:
         rot = {(False, False): kdb.Trans.R0, (True, False): kdb.Trans.M0,
                (False, True): kdb.Trans.M90, (True, True): kdb.Trans.R180}[(flip, mirror)]
         t = kdb.Trans(rot, 0, 0)
-        placed = t * bb
-        array.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(k * W - placed.left, y - placed.bottom) * t))
+        placed = t * b
+        parent.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(x - placed.left, y - placed.bottom) * t))
+        x += b.width()
+
+
+T, C, Cm = (tap, tbb, False), (cell, bb, False), (cell, bb, True)
+wrap = batch.create_cell(cell.name + "__tapwrap")
+row(wrap, 0, False, [T, C, T])
+n = min(3, max(1, int(28.0 / (W * batch.dbu))))
+items = [T] + [C] * n + [T] + [C, Cm, C][:n] + [T]
+array = batch.create_cell(cell.name + "__array")
+for y, flip in ((-H, True), (0, False), (H, True)):
+    row(array, y, flip, items)
 name = cell.name + "__klbatch"
 top = batch.create_cell(name)
 parts, x = [], 0
-for c in (cell, array):
+for c in (wrap, array):
     b = c.bbox()
     top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(x - b.left, 0)))
     parts.append((c.name, x, x + b.width()))

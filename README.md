@@ -25,10 +25,11 @@ links libz3 and z3++.h. No named package had to be replaced so far.
 | negative tests `tests/neg_*.sh` | DRC (Magic and KLayout), LVS (pin swap, W change), RC extraction, simulation, bad input (missing .mag, truncated .mag, missing CDL): each must catch its damaged copy |
 | C++ engine `src/` | build, geometry, .mag reader/writer, solver interface (CP-SAT and z3), rule tables (`rules/`) traced to sky130A.tech, templates (`templates/`) |
 | `fira import` | every hd272 cell imports to a symbolic cell equal to its hand CDL (own comparison, and netgen as cross-check); hand-written cases and kit cells in `tests/cases/`; ten bad-input cases; `make bench-import` |
-| `fira retarget` | all twelve plain cells retargeted onto hs333 (`--all`, CP-SAT or z3): each clean in Magic full DRC (lone cell and 3x4 array; no hs333 tap exists yet, so the tap and latch-up rules are not yet met), the KLayout deck and LVS against `cells/hs333/*.cdl`; `--balance rise-fall` not implemented |
+| `fira retarget` | all twelve plain cells retargeted onto hs333 (`--all`, CP-SAT or z3): each clean in Magic full DRC (between hs333 taps and in a 3-row abutment array with taps, every rule counted), the KLayout deck and LVS against `cells/hs333/*.cdl`; `--balance rise-fall` not implemented; the five leakage variants do not retarget yet (no feasible track assignment) |
+| hs333 row cells (issue 6) | **tap_1 and fill_1, _2, _4, _8** drawn by `cells/hs333/rowcells.py` into `build/hs333/`, each clean in Magic full DRC between taps and in the array, the KLayout deck, and the LVS of its power nets (`cells/hs333/<cell>.power`); negative test `tests/retarget/neg_rowcells.sh`. inv, buf, tie, LEF, platform, row block: not started |
 | `fira lef` | `lef/hd272/` for all twelve cells; read back by OpenROAD and compared with the layout; committed equals regenerated |
 | kit-copy XOR | every hd272 cell differs from every same-size hd and hs kit cell in four orientations |
-| report, Liberty, hs333 row cells, platform, block | not started |
+| report, Liberty, platform, block | not started |
 | Verilog delays | placeholders until the Liberty exists |
 
 `make check` also runs the leakage sweep of the five variants at both corners (every state must hold its

@@ -16,10 +16,11 @@ path in LEMON for x, width rounded up to whole 0.48 um sites, y pass checking th
 
 | file | what |
 |---|---|
-| `check_cell.sh DIR CELL` | Magic DRC full style on the lone cell and on a 3x4 abutment array (outer rows flipped, one cell mirrored); tap and latch-up rules (LU.2, LU.3, nwell.4) counted apart since no hs333 tap exists yet; the kit KLayout deck (feol beol offgrid) on DIR/CELL.gds and its array (`klayout_check.py`); netgen LVS against `cells/hs333/CELL.cdl` |
+| `check_cell.sh DIR CELL` | Magic DRC full style, every rule counted, on the cell between two hs333 taps (`tap_1` of `cells/hs333/rowcells.py`) and on a 3-row abutment array (outer rows flipped; tap, a run of the cell, tap, a run with one copy mirrored, tap; runs of three, two for cells wider than 9.3 um); the kit KLayout deck (feol beol offgrid) on DIR/CELL.gds in the same arrangements by reference (`klayout_check.py`); netgen LVS against `cells/hs333/CELL.cdl`, or for a cell with no devices its power nets against `cells/hs333/CELL.power` (`power_lvs.py`, from the `equiv` lines of Magic's extraction) |
+| `neg_rowcells.sh DIR` | damaged row cells must fail check_cell.sh: tap_1 without its n-tap contacts (power LVS and nwell.4), fill_1 with VPWR shorted to VGND (power LVS), fill_2 with a short n-well (DRC); the good copies must pass |
 | `test_retarget_stages.cpp` | ctest `retarget_stages`: CP-SAT and z3 reach the same optimum of the order model on lat_p_x1 (one break, as the hand-drawn hd272 cell); routed strips keep p above n in every lane; compaction keeps every spacing of a small case and refuses a short and a positive cycle; template values |
 | `test_retarget_cell.sh FIRA [CELL] [SOLVER]` | ctest `retarget_lat_p_x1`: retarget, byte-identical .mag on a second run, check_cell.sh passes, a pin swap fails LVS, an li1 notch fails DRC, unknown cell (no output left), `--balance` not yet (exit 2), no cell (exit 2) |
 
-Not yet: `--balance rise-fall`, hs333 taps (so DRC of a cell between taps), the sign-off harness for
-hs333 (signoff/ assumes the hd row), LEF. With a time limit reached (10 s per model by default) the
+Not yet: `--balance rise-fall`, extracted simulation of the hs333 cells (signoff/ assumes the hd row), the
+leakage variants (the router finds no track assignment for them), LEF of hs333. With a time limit reached (10 s per model by default) the
 status column says `feasible`, and the result may then differ between runs.
