@@ -86,6 +86,10 @@ CHECK_VERDICTS += $(LEF_VERDICTS)
 CHECK_VERDICTS += $(LEAK_VERDICTS)
 # the hd272 cells retargeted onto the hs333 row: one retarget run, then DRC (Magic, KLayout) and LVS per cell
 CHECK_VERDICTS += $(RT_OUT)/retarget.verdict $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict)
+# extracted simulation of the hs333 cells, the tie cell's DC test
+CHECK_VERDICTS += $(RT_SIM_VERDICTS)
+# the drawn hd272 sources of the hs333 row cells reproduce from draw.py too
+CHECK_VERDICTS += $(foreach c,$(ROW_SRC),build/draw/$(c).verdict)
 # the hs333 row cells (tap, fills) and their negative test
 CHECK_VERDICTS += $(RT_OUT)/rowcells.verdict $(foreach c,$(ROW_CELLS),$(RT_OUT)/$(c)/check.verdict) $(RT_OUT)/neg_rowcells.verdict
 

@@ -10,8 +10,10 @@
 RT_SOLVER ?= cpsat
 RT_ARGS   ?=
 RT_OUT    := build/hs333
+# the hs333 row cells with logic, retargeted from drawn sources on the hd272 row (not in the hd272 library)
+ROW_SRC   := inv_x1 inv_x2 inv_x4 buf_x1 buf_x2 buf_x4 tie_x1
 RT_CELLS  ?= $(shell awk '!/^\#/ && NF {print $$1}' cells/hd272/cells.txt | while read c; do \
-               [ -f cells/hs333/$$c.cdl ] && echo $$c; done)
+               [ -f cells/hs333/$$c.cdl ] && echo $$c; done) $(ROW_SRC)
 RT_FIRA   := build/bin/fira
 
 .PHONY: retarget-hs333 check-hs333 retarget-test
@@ -40,16 +42,32 @@ $(RT_OUT)/rowcells.verdict: $(RT_OUT)/retarget.verdict cells/hs333/rowcells.py t
 	  echo "$$v $$(awk -v a=$$t0 -v b=$$(date +%s.%N) 'BEGIN{printf "%.1fs", b-a}')" > $@
 
 # damaged row cells must fail the checks (tests/retarget/neg_rowcells.sh)
-$(RT_OUT)/neg_rowcells.verdict: $(RT_OUT)/rowcells.verdict tests/retarget/neg_rowcells.sh tests/retarget/check_cell.sh tests/retarget/power_lvs.py
+$(RT_OUT)/neg_rowcells.verdict: $(RT_OUT)/rowcells.verdict $(RT_OUT)/tie_x1/check.verdict char/tie_dc.py tests/retarget/neg_rowcells.sh tests/retarget/check_cell.sh tests/retarget/power_lvs.py
 	@if tests/retarget/neg_rowcells.sh $(RT_OUT) > $(RT_OUT)/neg_rowcells.log 2>&1; \
-	  then echo "PASS neg_rowcells damaged hs333 tap and fill caught" > $@; \
+	  then echo "PASS neg_rowcells damaged hs333 tap, fills and tie caught" > $@; \
 	  else echo "FAIL neg_rowcells (see $(RT_OUT)/neg_rowcells.log)" > $@; fi
 
 $(RT_OUT)/%/check.verdict: $(RT_OUT)/retarget.verdict $(RT_OUT)/rowcells.verdict tests/retarget/check_cell.sh tests/retarget/klayout_check.py tests/retarget/power_lvs.py
 	@tests/retarget/check_cell.sh $(RT_OUT) $* > /dev/null 2>&1; \
-	  if cat $(RT_OUT)/$*/drc_magic.verdict $(RT_OUT)/$*/drc_klayout.verdict $(RT_OUT)/$*/lvs.verdict 2>/dev/null | \
+	  if cat $(RT_OUT)/$*/drc_magic.verdict $(RT_OUT)/$*/drc_klayout.verdict $(RT_OUT)/$*/lvs.verdict \
+	       $(wildcard $(RT_OUT)/$*/extract_rc.verdict) 2>/dev/null | \
 	     grep -q '^FAIL'; then echo "FAIL check-hs333 $*" > $@; else echo "PASS check-hs333 $*" > $@; fi; \
 	  [ -s $(RT_OUT)/$*/lvs.verdict ] || echo "FAIL check-hs333 $* (no verdicts)" > $@
+
+# extracted simulation of the hs333 cells with logic against their Verilog models (char/simcheck.py), and
+# the tie cell's DC test under load (char/tie_dc.py), at both corners
+RT_SIM_CELLS := $(filter-out tie_x1,$(RT_CELLS))
+build/sim/hs333_rc_%.verdict: $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict) char/simcheck.py char/vectors.tbl
+	@mkdir -p build/sim
+	@python3 char/simcheck.py --lib hs333 --corner $* --verdict $@ --label sim_hs333_$(firstword $(subst _, ,$*)) \
+	  --netlist '$(RT_OUT)/{cell}/rc/fira_{lib}__{cell}.rc.spice' $(RT_SIM_CELLS) > build/sim/hs333_rc_$*.log 2>&1 || true
+	@test -s $@ || echo "FAIL sim_hs333 $* no verdict (see build/sim/hs333_rc_$*.log)" > $@
+build/sim/hs333_tie_%.verdict: $(RT_OUT)/tie_x1/check.verdict char/tie_dc.py
+	@mkdir -p build/sim
+	@python3 char/tie_dc.py --corner $* --netlist $(RT_OUT)/tie_x1/rc/fira_hs333__tie_x1.rc.spice \
+	  --workdir build/sim/tie --verdict $@ > build/sim/hs333_tie_$*.log 2>&1 || true
+	@test -s $@ || echo "FAIL tie_dc tie_x1 $* no verdict (see build/sim/hs333_tie_$*.log)" > $@
+RT_SIM_VERDICTS := $(foreach k,tt_025C_1v80 ss_100C_1v60,build/sim/hs333_rc_$(k).verdict build/sim/hs333_tie_$(k).verdict)
 
 check-hs333: $(foreach c,$(RT_CELLS) $(ROW_CELLS),$(RT_OUT)/$(c)/check.verdict)
 	@for c in $(RT_CELLS) $(ROW_CELLS); do cat $(RT_OUT)/$$c/drc_magic.verdict $(RT_OUT)/$$c/drc_klayout.verdict \

@@ -36,4 +36,6 @@ PLANS = {
     "clkgate_pl_x1": {"seed": 4, "split_pitch": 36, "poly_h": True, "alone": ["Pf", "Nf"], "iters": 300},
     # the search's order; the plan's column order did not converge with seeds 1-3
     "clkgate_ps_x1": {"seed": 1, "iters": 400},
+    # drawn source of the hs333 tie cell (two diode-loaded outputs)
+    "tie_x1": {"seed": 1, "poly_h": True, "shake": 6, "iters": 300},
 }

@@ -8,6 +8,8 @@
 # LVS: netgen against the hand CDL cells/LIB/CELL.cdl; a cell with no devices (tap, fill) has instead
 # cells/LIB/CELL.power, its power nets as groups of pins that must be one net (power_lvs.py).
 # The tap: $FIRA_HS333_TAP (default build/hs333/tap_1.mag, drawn by rowcells.py when missing).
+# Extraction with parasitics (signoff/extract_rc.tcl) into DIR/CELL/rc/fira_LIB__CELL.rc.spice for the
+# extracted simulation (char/simcheck.py --lib hs333), verdict DIR/CELL/extract_rc.verdict.
 # Writes DIR/CELL/{drc_magic,drc_klayout,lvs}.{log,verdict}; a verdict is one line, PASS or FAIL.
 set -u
 DIR=$(realpath "${1:?usage: $0 DIR CELL [LIB]}")
@@ -105,6 +107,14 @@ elif [ "$total" -eq 0 ] && [ "$atotal" -eq 0 ]; then
   echo "PASS drc_magic $CELL full style: 0 errors between hs333 taps and in the 3-row abutment array" > "$W/drc_magic.verdict"
 else
   echo "FAIL drc_magic $CELL full style: $total errors between taps, $atotal in the array: $rules" > "$W/drc_magic.verdict"
+fi
+# netlist with parasitic R and C for the extracted simulation (cells with devices), as signoff/extract_rc
+if [ ! -f "$REPO/cells/$LIB/$CELL.power" ]; then
+  mkdir -p "$W/rc"
+  (cd "$W/rc" && FIRA_TOP=$TOP magic -dnull -noconsole -rcfile "$MAGICRC" "$REPO/signoff/extract_rc.tcl" \
+     </dev/null > ../extract_rc.log 2>&1)
+  if [ -s "$W/rc/$TOP.rc.spice" ]; then echo "PASS extract_rc $CELL $TOP.rc.spice" > "$W/extract_rc.verdict"
+  else echo "FAIL extract_rc $CELL no netlist (see $W/extract_rc.log)" > "$W/extract_rc.verdict"; fi
 fi
 CDL=$REPO/cells/$LIB/$CELL.cdl
 POWER=$REPO/cells/$LIB/$CELL.power

@@ -6,6 +6,8 @@
 #   2. fill_1 with an li1 bar from the VGND rail to the VPWR rail (a short): power
 #      LVS must FAIL
 #   3. fill_2 with its n-well stopped 0.5 um short of the cell edge: Magic DRC must FAIL in the array
+#   4. tie_x1's extracted netlist with HI and LO swapped inside: the DC test (char/tie_dc.py) must FAIL,
+#      the good netlist must PASS
 #   usage: tests/retarget/neg_rowcells.sh DIR      (DIR holds the built tap_1 and fills, e.g. build/hs333)
 set -u
 REPO=$(cd "$(dirname "$0")/../.." && pwd)
@@ -37,4 +39,16 @@ grep -q '^FAIL lvs tap_1' "$S/bad_tap_1.out" || { echo "NOT CAUGHT 1: power LVS 
 grep -q '^FAIL drc_magic tap_1.*nwell.4' "$S/bad_tap_1.out" || { echo "NOT CAUGHT 1: DRC (nwell.4) of tap_1 without n-tap contacts"; bad=1; }
 grep -q '^FAIL lvs fill_1' "$S/bad_fill_1.out" || { echo "NOT CAUGHT 2: power LVS of fill_1 with VPWR shorted to VGND"; bad=1; }
 grep -q '^FAIL drc_magic fill_2' "$S/bad_fill_2.out" || { echo "NOT CAUGHT 3: DRC of fill_2 with a short n-well"; bad=1; }
+# 4: the tie cell (checked by check_cell.sh into DIR/tie_x1/rc)
+RC=$SRC/tie_x1/rc/fira_hs333__tie_x1.rc.spice
+if [ -s "$RC" ]; then
+  sed -E '/^\.subckt/!{s/\bHI\b/@@/g; s/\bLO\b/HI/g; s/@@/LO/g}' "$RC" > "$S/tie_swapped.spice"
+  good=$(python3 "$REPO/char/tie_dc.py" --netlist "$RC" --workdir "$S/tie_good")
+  badv=$(python3 "$REPO/char/tie_dc.py" --netlist "$S/tie_swapped.spice" --workdir "$S/tie_bad")
+  echo "tie good: $good"; echo "tie damaged: $badv"
+  [[ $good == PASS* ]] || { echo "CONTROL FAILED 4: the good tie_x1 fails its DC test"; bad=1; }
+  [[ $badv == FAIL* ]] || { echo "NOT CAUGHT 4: tie_x1 with HI and LO swapped"; bad=1; }
+else
+  echo "FAIL 4: no extracted tie_x1 netlist $RC"; bad=1
+fi
 exit $bad
