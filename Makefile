@@ -14,8 +14,8 @@ FIRA_BUILD := build
 include signoff/signoff.mk
 include mk/fira.mk
 include mk/import.mk
-include mk/lef.mk
 include mk/retarget.mk
+include mk/lef.mk
 include mk/leakage.mk
 
 .PHONY: all check

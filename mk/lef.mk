@@ -12,7 +12,7 @@ LEF_VERDICTS := build/lef/hd272_equal.verdict build/lef/readback.verdict build/l
 LEF_HD272 := $(foreach c,$(LEF_HD272_CELLS),build/lef/hd272/$(c).lef)
 lef_time = $$(awk -v a=$$t0 -v b=$$(date +%s.%N) 'BEGIN{printf "%.1fs", b-a}')
 
-.PHONY: lef-hd272 lef-check
+.PHONY: lef-hd272 lef-hs333 lef-check
 lef-check: $(LEF_VERDICTS)
 	@cat $^
 
@@ -49,4 +49,35 @@ build/lef/bad_lef.verdict: build/lef/hd272/$(firstword $(LEF_HD272_CELLS)).lef t
 	  build/hd272/$(firstword $(LEF_HD272_CELLS))/fira_hd272__$(firstword $(LEF_HD272_CELLS)).mag > build/lef/bad_lef.log 2>&1; \
 	  v=$$(grep -E '^(PASS|FAIL) ' build/lef/bad_lef.log | tail -n 1); \
 	  echo "$${v:-FAIL lef_bad no verdict (see build/lef/bad_lef.log)} $(lef_time)" > $@
+	@cat $@
+
+# ---- hs333: the retargeted cells and the row cells of build/hs333, read back after a technology LEF
+# derived from the kit's sky130hs one with our SITE (flow/platforms/hs333/make_tlef.py, into build/)
+#   make lef-hs333                      write lef/hs333/<cell>.lef (the committed copies)
+LEF_HS333_CELLS = $(RT_CELLS) $(ROW_CELLS)
+LEF_HS333 = $(foreach c,$(LEF_HS333_CELLS),build/lef/hs333/$(c).lef)
+HS333_TLEF := build/hs333/fira_hs333.tlef
+LEF_VERDICTS += build/lef/hs333_equal.verdict build/lef/hs333_readback.verdict
+
+$(HS333_TLEF): flow/platforms/hs333/make_tlef.py templates/hs333.tpl
+	@python3 flow/platforms/hs333/make_tlef.py -o $@ > /dev/null
+
+build/lef/hs333/%.lef: $(RT_OUT)/%/check.verdict templates/hs333.tpl fira
+	@mkdir -p build/lef/hs333
+	@build/bin/fira lef $(RT_OUT) --cell $* --template templates/hs333.tpl > $@.tmp && mv $@.tmp $@ || { rm -f $@.tmp; exit 1; }
+
+lef-hs333: $(LEF_HS333)
+	@mkdir -p lef/hs333
+	@for c in $(LEF_HS333_CELLS); do cp build/lef/hs333/$$c.lef lef/hs333/$$c.lef; done
+	@echo "lef/hs333: $(words $(LEF_HS333_CELLS)) LEF files written"
+
+build/lef/hs333_equal.verdict: $(LEF_HS333) tests/lef/lef_equal.sh
+	@t0=$$(date +%s.%N); tests/lef/lef_equal.sh hs333 lef/hs333 build/lef/hs333 $(LEF_HS333_CELLS) > build/lef/hs333_equal.log 2>&1; \
+	  echo "$$(tail -n 1 build/lef/hs333_equal.log) $(lef_time)" > $@
+	@cat $@
+
+build/lef/hs333_readback.verdict: $(LEF_HS333) $(HS333_TLEF) tests/lef/readback.sh tests/lef/dump_lef.tcl tests/lef/compare_lef.py
+	@t0=$$(date +%s.%N); LEF_TECH=$(HS333_TLEF) tests/lef/readback.sh hs333 build/lef/hs333 build/lef/hs333_readback $(LEF_HS333_CELLS) \
+	  > build/lef/hs333_readback.log 2>&1; v=$$(grep -E '^(PASS|FAIL) ' build/lef/hs333_readback.log | tail -n 1); \
+	  echo "$${v:-FAIL lef_readback hs333 no verdict (see build/lef/hs333_readback.log)} $(lef_time)" > $@
 	@cat $@

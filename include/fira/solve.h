@@ -104,6 +104,9 @@ const char* backend_name(Backend b);
 Backend backend_from_name(const std::string& s);  // cpsat, z3, z3-smt; throws fira::Error
 
 struct Params {
+  // CP-SAT: a deterministic time limit (its own measure of work, about seconds on a typical machine), so
+  // that a run gives the same result whatever the machine's load; the wall clock caps it at 20 times
+  // as much. z3: a wall-clock timeout.
   double time_limit_s = 10.0;
   int threads = 1;
   std::string z3_binary = "z3";  // for kZ3Smt

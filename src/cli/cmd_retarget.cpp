@@ -25,7 +25,7 @@ struct Args {
   std::string from = "hd272", to = "hs333", out, solver = "cpsat";
   std::vector<std::string> cells;
   bool all = false, keep_folds = false, stages = false, gds = true;
-  double time_limit = 10;
+  double time_limit = 4;   // per model: CP-SAT deterministic time (z3: seconds)
   int threads = 1;
 };
 

@@ -64,7 +64,10 @@ Result solve_cpsat(const Model& m, const Params& p) {
   if (m.has_objective()) cp.Minimize(expr(m.objective()));
 
   sat::SatParameters sp;
-  sp.set_max_time_in_seconds(p.time_limit_s);
+  // deterministic: a limit in CP-SAT's deterministic time, one worker unless asked (the wall clock only
+  // as a safety cap), so that two runs give the same layout
+  sp.set_max_deterministic_time(p.time_limit_s);
+  sp.set_max_time_in_seconds(20 * p.time_limit_s);
   sp.set_num_workers(p.threads);
   sat::CpSolverResponse r = sat::SolveWithParameters(cp.Build(), sp);
 

@@ -28,6 +28,7 @@ TAPTOP=fira_${LIB}__tap_1
 rm -rf "$W" && mkdir -p "$W"
 [ -f "$DIR/$CELL.mag" ] || { echo "FAIL drc_magic $CELL missing $DIR/$CELL.mag" | tee "$W/drc_magic.verdict"; exit 1; }
 cp "$DIR/$CELL.mag" "$W/$TOP.mag"
+[ -f "$DIR/$CELL.gds" ] && cp "$DIR/$CELL.gds" "$W/$TOP.gds"
 [ "$CELL" = tap_1 ] || cp "$TAPMAG" "$W/$TAPTOP.mag"
 cat > "$W/check.tcl" <<EOF
 snap internal

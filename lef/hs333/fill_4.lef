@@ -1,0 +1,50 @@
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+MACRO fira_hs333__fill_4
+  CLASS CORE SPACER ;
+  FOREIGN fira_hs333__fill_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.920 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE fira_hs333_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.920 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.245 1.920 0.245 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.085 1.920 1.370 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 2.110 3.520 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 1.920 3.415 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 1.920 3.575 ;
+    END
+  END VPWR
+END fira_hs333__fill_4
+END LIBRARY

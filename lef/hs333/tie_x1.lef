@@ -1,0 +1,78 @@
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+MACRO fira_hs333__tie_x1
+  CLASS CORE ;
+  FOREIGN fira_hs333__tie_x1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.920 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE fira_hs333_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.920 0.085 ;
+        RECT 0.875 0.085 1.045 0.745 ;
+      LAYER met1 ;
+        RECT 0.000 -0.245 1.920 0.245 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.085 1.920 1.370 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 2.110 3.520 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.875 2.585 1.045 3.245 ;
+        RECT 0.000 3.245 1.920 3.415 ;
+      LAYER met1 ;
+        RECT 0.000 3.085 1.920 3.575 ;
+    END
+  END VPWR
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.240 2.585 0.410 2.915 ;
+    END
+  END HI
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.510 0.415 1.680 0.745 ;
+    END
+  END LO
+  OBS
+      LAYER li1 ;
+        RECT 0.240 0.415 0.410 2.120 ;
+        RECT 1.150 1.210 1.320 1.540 ;
+        RECT 1.510 1.210 1.680 2.915 ;
+        RECT 0.600 1.950 0.770 2.280 ;
+      LAYER met1 ;
+        RECT 1.090 1.180 1.740 1.410 ;
+        RECT 0.180 1.920 0.830 2.150 ;
+  END
+END fira_hs333__tie_x1
+END LIBRARY
