@@ -23,6 +23,24 @@ MACRO fira_hd272__clkgate_n_x1
         RECT 1.015 1.530 1.185 2.295 ;
         RECT 3.175 1.780 3.345 2.040 ;
         RECT 3.055 2.040 3.345 2.210 ;
+      LAYER met1 ;
+        RECT 4.795 0.990 5.085 1.105 ;
+        RECT 4.735 1.105 5.085 1.190 ;
+        RECT 3.835 1.160 4.125 1.275 ;
+        RECT 4.615 1.190 5.085 1.220 ;
+        RECT 4.615 1.220 5.025 1.275 ;
+        RECT 3.535 1.275 4.905 1.330 ;
+        RECT 3.115 1.330 4.905 1.360 ;
+        RECT 3.115 1.360 4.785 1.445 ;
+        RECT 3.115 1.445 3.705 1.530 ;
+        RECT 3.115 1.530 3.405 1.560 ;
+        RECT 2.995 2.010 3.285 2.040 ;
+        RECT 2.215 2.040 3.285 2.125 ;
+        RECT 0.955 2.095 1.245 2.125 ;
+        RECT 0.955 2.125 3.285 2.210 ;
+        RECT 0.955 2.210 2.385 2.295 ;
+        RECT 2.995 2.210 3.285 2.240 ;
+        RECT 0.955 2.295 1.245 2.325 ;
     END
   END CLK
   PIN GATE
@@ -85,6 +103,10 @@ MACRO fira_hd272__clkgate_n_x1
       LAYER li1 ;
         RECT 0.175 0.365 0.345 0.695 ;
         RECT 0.175 1.615 0.345 2.300 ;
+      LAYER met1 ;
+        RECT 0.115 0.480 0.405 0.710 ;
+        RECT 0.175 0.710 0.345 1.585 ;
+        RECT 0.115 1.585 0.405 1.815 ;
     END
   END GCLK
   OBS
@@ -114,7 +136,6 @@ MACRO fira_hd272__clkgate_n_x1
         RECT 3.655 2.040 3.825 2.420 ;
         RECT 2.215 2.210 2.385 2.420 ;
       LAYER met1 ;
-        RECT 0.115 0.480 0.405 0.710 ;
         RECT 1.075 0.480 1.365 0.510 ;
         RECT 3.595 0.480 3.885 0.510 ;
         RECT 5.035 0.480 5.325 0.510 ;
@@ -125,7 +146,6 @@ MACRO fira_hd272__clkgate_n_x1
         RECT 3.595 0.680 3.885 0.710 ;
         RECT 4.375 0.680 4.665 0.850 ;
         RECT 5.035 0.680 5.325 0.710 ;
-        RECT 0.175 0.710 0.345 1.585 ;
         RECT 1.015 0.710 1.185 0.850 ;
         RECT 2.155 0.820 2.445 0.850 ;
         RECT 2.875 0.820 3.165 0.850 ;
@@ -136,29 +156,18 @@ MACRO fira_hd272__clkgate_n_x1
         RECT 0.505 0.875 1.185 1.020 ;
         RECT 1.345 0.875 1.785 1.020 ;
         RECT 3.355 0.905 4.545 1.020 ;
-        RECT 4.795 0.990 5.085 1.105 ;
         RECT 0.505 1.020 0.945 1.165 ;
         RECT 1.345 1.020 1.575 1.165 ;
         RECT 2.155 1.020 2.445 1.050 ;
         RECT 2.875 1.020 3.165 1.050 ;
         RECT 3.355 1.020 3.645 1.135 ;
-        RECT 4.735 1.105 5.085 1.190 ;
-        RECT 3.835 1.160 4.125 1.275 ;
         RECT 0.775 1.165 0.945 1.700 ;
-        RECT 4.615 1.190 5.085 1.220 ;
-        RECT 4.615 1.220 5.025 1.275 ;
-        RECT 3.535 1.275 4.905 1.330 ;
         RECT 1.315 1.330 1.605 1.360 ;
         RECT 2.395 1.330 2.685 1.360 ;
-        RECT 3.115 1.330 4.905 1.360 ;
         RECT 1.315 1.360 2.685 1.530 ;
-        RECT 3.115 1.360 4.785 1.445 ;
-        RECT 3.115 1.445 3.705 1.530 ;
         RECT 1.315 1.530 1.605 1.560 ;
         RECT 2.395 1.530 2.745 1.560 ;
-        RECT 3.115 1.530 3.405 1.560 ;
         RECT 2.455 1.560 2.745 1.700 ;
-        RECT 0.115 1.585 0.405 1.815 ;
         RECT 3.955 1.585 4.245 1.615 ;
         RECT 3.955 1.615 4.785 1.700 ;
         RECT 5.035 1.670 5.325 1.700 ;
@@ -174,15 +183,8 @@ MACRO fira_hd272__clkgate_n_x1
         RECT 5.035 1.870 5.325 1.900 ;
         RECT 1.555 1.955 1.845 1.985 ;
         RECT 3.535 1.955 3.825 2.010 ;
-        RECT 2.995 2.010 3.285 2.040 ;
         RECT 3.535 2.010 3.885 2.125 ;
-        RECT 2.215 2.040 3.285 2.125 ;
-        RECT 0.955 2.095 1.245 2.125 ;
-        RECT 0.955 2.125 3.285 2.210 ;
         RECT 3.595 2.125 3.885 2.240 ;
-        RECT 0.955 2.210 2.385 2.295 ;
-        RECT 2.995 2.210 3.285 2.240 ;
-        RECT 0.955 2.295 1.245 2.325 ;
   END
 END fira_hd272__clkgate_n_x1
 END LIBRARY

@@ -90,6 +90,13 @@ MACRO fira_hd272__clkgate_p_x1
       LAYER li1 ;
         RECT 0.175 0.365 0.345 0.765 ;
         RECT 0.175 1.615 0.345 2.300 ;
+      LAYER met1 ;
+        RECT 0.115 0.565 0.405 0.680 ;
+        RECT 0.115 0.680 0.465 0.795 ;
+        RECT 0.175 0.795 0.465 0.850 ;
+        RECT 0.295 0.850 0.465 1.585 ;
+        RECT 0.115 1.585 0.465 1.785 ;
+        RECT 0.115 1.785 0.405 1.815 ;
     END
   END GCLK
   OBS
@@ -139,12 +146,10 @@ MACRO fira_hd272__clkgate_p_x1
         RECT 3.475 0.480 3.765 0.510 ;
         RECT 1.975 0.510 2.445 0.595 ;
         RECT 2.995 0.510 3.765 0.680 ;
-        RECT 0.115 0.565 0.405 0.680 ;
         RECT 5.035 0.565 5.325 0.595 ;
         RECT 1.375 0.595 2.445 0.680 ;
         RECT 4.135 0.595 5.325 0.650 ;
         RECT 3.955 0.650 5.325 0.765 ;
-        RECT 0.115 0.680 0.465 0.795 ;
         RECT 0.775 0.680 2.445 0.710 ;
         RECT 2.995 0.680 3.285 0.710 ;
         RECT 3.475 0.680 3.765 0.710 ;
@@ -152,8 +157,6 @@ MACRO fira_hd272__clkgate_p_x1
         RECT 0.775 0.765 1.545 0.850 ;
         RECT 3.955 0.765 4.305 0.850 ;
         RECT 5.035 0.765 5.325 0.795 ;
-        RECT 0.175 0.795 0.465 0.850 ;
-        RECT 0.295 0.850 0.465 1.585 ;
         RECT 0.775 0.850 1.125 1.190 ;
         RECT 3.955 0.850 4.245 0.880 ;
         RECT 0.835 1.190 1.125 1.220 ;
@@ -163,11 +166,9 @@ MACRO fira_hd272__clkgate_p_x1
         RECT 2.695 1.445 3.165 1.530 ;
         RECT 0.895 1.530 3.165 1.560 ;
         RECT 0.895 1.560 3.105 1.615 ;
-        RECT 0.115 1.585 0.465 1.785 ;
         RECT 3.355 1.585 3.645 1.815 ;
         RECT 1.015 1.615 2.865 1.700 ;
         RECT 1.615 1.700 2.025 1.785 ;
-        RECT 0.115 1.785 0.405 1.815 ;
         RECT 1.735 1.785 2.025 1.870 ;
         RECT 3.415 1.815 3.645 1.955 ;
         RECT 1.855 1.870 2.025 2.095 ;

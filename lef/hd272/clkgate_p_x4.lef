@@ -23,6 +23,16 @@ MACRO fira_hd272__clkgate_p_x4
         RECT 3.895 1.445 4.065 1.525 ;
         RECT 0.415 1.530 0.585 1.610 ;
         RECT 1.375 1.535 1.545 1.865 ;
+      LAYER met1 ;
+        RECT 1.675 1.075 1.965 1.275 ;
+        RECT 3.745 1.215 3.975 1.275 ;
+        RECT 1.375 1.275 3.975 1.360 ;
+        RECT 0.505 1.300 0.735 1.360 ;
+        RECT 0.505 1.360 3.975 1.445 ;
+        RECT 0.505 1.445 1.605 1.530 ;
+        RECT 3.745 1.445 3.975 1.505 ;
+        RECT 0.505 1.530 0.735 1.590 ;
+        RECT 1.315 1.530 1.605 1.815 ;
     END
   END CLK
   PIN GATE
@@ -91,6 +101,23 @@ MACRO fira_hd272__clkgate_p_x4
         RECT 6.055 0.365 6.225 0.765 ;
         RECT 5.095 1.630 5.265 2.300 ;
         RECT 6.055 1.630 6.225 2.300 ;
+      LAYER met1 ;
+        RECT 5.065 0.450 5.295 0.595 ;
+        RECT 5.995 0.565 6.285 0.595 ;
+        RECT 5.065 0.595 6.585 0.740 ;
+        RECT 5.095 0.740 6.585 0.765 ;
+        RECT 5.995 0.765 6.585 0.795 ;
+        RECT 6.415 0.795 6.585 1.105 ;
+        RECT 6.295 1.105 6.585 1.190 ;
+        RECT 6.175 1.190 6.585 1.275 ;
+        RECT 6.175 1.275 6.465 1.360 ;
+        RECT 6.175 1.360 6.345 1.615 ;
+        RECT 6.055 1.615 6.345 1.755 ;
+        RECT 5.035 1.755 5.325 1.785 ;
+        RECT 5.995 1.755 6.345 1.785 ;
+        RECT 5.035 1.785 6.285 1.955 ;
+        RECT 5.035 1.955 5.325 1.985 ;
+        RECT 5.995 1.955 6.285 1.985 ;
     END
   END GCLK
   OBS
@@ -138,30 +165,24 @@ MACRO fira_hd272__clkgate_p_x4
         RECT 2.155 0.395 2.445 0.425 ;
         RECT 2.875 0.395 3.165 0.425 ;
         RECT 2.155 0.425 3.225 0.510 ;
-        RECT 5.065 0.450 5.295 0.595 ;
         RECT 1.555 0.480 1.845 0.510 ;
         RECT 3.595 0.480 3.885 0.510 ;
         RECT 1.555 0.510 1.905 0.710 ;
         RECT 2.155 0.510 3.345 0.595 ;
         RECT 3.595 0.510 4.065 0.595 ;
         RECT 0.115 0.565 0.405 0.680 ;
-        RECT 5.995 0.565 6.285 0.595 ;
         RECT 2.155 0.595 2.445 0.625 ;
         RECT 2.875 0.595 3.345 0.625 ;
         RECT 3.595 0.595 4.185 0.680 ;
-        RECT 5.065 0.595 6.585 0.740 ;
         RECT 3.055 0.625 3.345 0.680 ;
         RECT 0.115 0.680 1.065 0.795 ;
         RECT 3.175 0.680 3.345 0.850 ;
         RECT 3.595 0.680 4.905 0.710 ;
         RECT 1.735 0.710 1.905 0.765 ;
         RECT 3.895 0.710 4.905 0.765 ;
-        RECT 5.095 0.740 6.585 0.765 ;
         RECT 1.735 0.765 2.385 0.850 ;
         RECT 4.015 0.765 4.905 0.850 ;
-        RECT 5.995 0.765 6.585 0.795 ;
         RECT 0.175 0.795 1.065 0.850 ;
-        RECT 6.415 0.795 6.585 1.105 ;
         RECT 0.175 0.850 0.345 1.925 ;
         RECT 0.895 0.850 1.425 0.905 ;
         RECT 1.735 0.850 2.865 0.905 ;
@@ -180,32 +201,15 @@ MACRO fira_hd272__clkgate_p_x4
         RECT 3.235 1.020 3.525 1.135 ;
         RECT 4.735 1.020 5.745 1.045 ;
         RECT 4.735 1.045 6.015 1.105 ;
-        RECT 1.675 1.075 1.965 1.275 ;
         RECT 4.795 1.105 6.015 1.190 ;
-        RECT 6.295 1.105 6.585 1.190 ;
         RECT 4.795 1.190 5.085 1.220 ;
         RECT 5.275 1.190 6.015 1.220 ;
-        RECT 6.175 1.190 6.585 1.275 ;
-        RECT 3.745 1.215 3.975 1.275 ;
         RECT 5.575 1.220 6.015 1.275 ;
-        RECT 1.375 1.275 3.975 1.360 ;
         RECT 5.785 1.275 6.015 1.335 ;
-        RECT 6.175 1.275 6.465 1.360 ;
-        RECT 0.505 1.300 0.735 1.360 ;
-        RECT 0.505 1.360 3.975 1.445 ;
-        RECT 6.175 1.360 6.345 1.615 ;
-        RECT 0.505 1.445 1.605 1.530 ;
-        RECT 3.745 1.445 3.975 1.505 ;
-        RECT 0.505 1.530 0.735 1.590 ;
-        RECT 1.315 1.530 1.605 1.815 ;
         RECT 1.915 1.585 2.205 1.615 ;
         RECT 2.395 1.585 2.685 1.815 ;
         RECT 3.235 1.585 3.525 1.815 ;
         RECT 1.855 1.615 2.205 1.815 ;
-        RECT 6.055 1.615 6.345 1.755 ;
-        RECT 5.035 1.755 5.325 1.785 ;
-        RECT 5.995 1.755 6.345 1.785 ;
-        RECT 5.035 1.785 6.285 1.955 ;
         RECT 1.855 1.815 2.025 1.955 ;
         RECT 2.395 1.815 2.625 1.955 ;
         RECT 3.235 1.815 3.465 1.955 ;
@@ -213,8 +217,6 @@ MACRO fira_hd272__clkgate_p_x4
         RECT 0.115 1.955 2.025 2.125 ;
         RECT 2.215 1.955 2.625 1.980 ;
         RECT 3.175 1.955 3.465 2.095 ;
-        RECT 5.035 1.955 5.325 1.985 ;
-        RECT 5.995 1.955 6.285 1.985 ;
         RECT 2.185 1.980 2.625 2.125 ;
         RECT 4.075 2.010 4.365 2.240 ;
         RECT 2.995 2.095 3.465 2.125 ;

@@ -99,6 +99,13 @@ MACRO fira_hd272__clkgate_pl_x1
       LAYER li1 ;
         RECT 9.295 0.365 9.465 0.765 ;
         RECT 9.295 1.630 9.465 2.300 ;
+      LAYER met1 ;
+        RECT 9.265 0.535 9.495 0.595 ;
+        RECT 9.265 0.595 9.585 0.825 ;
+        RECT 9.415 0.825 9.585 1.785 ;
+        RECT 9.295 1.785 9.585 1.810 ;
+        RECT 9.265 1.810 9.585 1.955 ;
+        RECT 9.265 1.955 9.495 2.100 ;
     END
   END GCLK
   OBS
@@ -184,14 +191,12 @@ MACRO fira_hd272__clkgate_pl_x1
         RECT 7.195 0.480 7.485 0.595 ;
         RECT 7.795 0.480 8.085 0.595 ;
         RECT 0.115 0.510 1.965 0.680 ;
-        RECT 9.265 0.535 9.495 0.595 ;
         RECT 2.155 0.595 2.445 0.625 ;
         RECT 2.815 0.595 3.495 0.740 ;
         RECT 4.495 0.595 5.025 0.680 ;
         RECT 5.395 0.595 5.685 0.625 ;
         RECT 6.535 0.595 7.545 0.765 ;
         RECT 7.795 0.595 8.985 0.680 ;
-        RECT 9.265 0.595 9.585 0.825 ;
         RECT 0.115 0.680 0.405 0.710 ;
         RECT 1.675 0.680 1.965 0.710 ;
         RECT 4.255 0.680 5.025 0.765 ;
@@ -202,7 +207,6 @@ MACRO fira_hd272__clkgate_pl_x1
         RECT 5.935 0.765 6.705 0.850 ;
         RECT 7.375 0.765 7.545 1.020 ;
         RECT 8.815 0.765 9.105 0.850 ;
-        RECT 9.415 0.825 9.585 1.785 ;
         RECT 3.655 0.850 4.425 0.935 ;
         RECT 5.695 0.850 6.705 0.905 ;
         RECT 8.935 0.850 9.105 1.045 ;
@@ -243,9 +247,7 @@ MACRO fira_hd272__clkgate_pl_x1
         RECT 2.215 1.785 2.745 1.870 ;
         RECT 3.655 1.785 4.785 1.870 ;
         RECT 8.575 1.785 9.105 1.870 ;
-        RECT 9.295 1.785 9.585 1.810 ;
         RECT 6.805 1.810 7.035 1.870 ;
-        RECT 9.265 1.810 9.585 1.955 ;
         RECT 0.175 1.870 0.405 2.010 ;
         RECT 3.895 1.870 4.785 1.955 ;
         RECT 6.415 1.870 7.035 2.010 ;
@@ -255,7 +257,6 @@ MACRO fira_hd272__clkgate_pl_x1
         RECT 7.195 1.925 8.025 2.040 ;
         RECT 4.615 1.955 5.265 2.010 ;
         RECT 8.455 1.955 8.745 2.010 ;
-        RECT 9.265 1.955 9.495 2.100 ;
         RECT 0.115 2.010 0.405 2.240 ;
         RECT 1.795 2.010 2.085 2.240 ;
         RECT 2.275 2.010 2.565 2.040 ;

@@ -103,6 +103,13 @@ MACRO fira_hd272__clkgate_pse_x1
       LAYER li1 ;
         RECT 0.175 0.365 0.345 0.765 ;
         RECT 0.175 1.615 0.345 2.300 ;
+      LAYER met1 ;
+        RECT 0.115 0.565 0.405 0.680 ;
+        RECT 0.115 0.680 0.465 0.795 ;
+        RECT 0.175 0.795 0.465 0.850 ;
+        RECT 0.295 0.850 0.465 1.585 ;
+        RECT 0.115 1.585 0.465 1.785 ;
+        RECT 0.115 1.785 0.405 1.815 ;
     END
   END GCLK
   OBS
@@ -159,9 +166,7 @@ MACRO fira_hd272__clkgate_pse_x1
         RECT 1.975 0.510 2.445 0.595 ;
         RECT 2.995 0.510 3.885 0.680 ;
         RECT 4.075 0.510 5.925 0.680 ;
-        RECT 0.115 0.565 0.405 0.680 ;
         RECT 1.375 0.595 2.445 0.680 ;
-        RECT 0.115 0.680 0.465 0.795 ;
         RECT 0.895 0.680 2.445 0.710 ;
         RECT 2.995 0.680 3.285 0.710 ;
         RECT 3.595 0.680 3.885 0.710 ;
@@ -169,8 +174,6 @@ MACRO fira_hd272__clkgate_pse_x1
         RECT 5.635 0.680 5.925 0.710 ;
         RECT 0.895 0.710 2.145 0.765 ;
         RECT 0.895 0.765 1.545 0.850 ;
-        RECT 0.175 0.795 0.465 0.850 ;
-        RECT 0.295 0.850 0.465 1.585 ;
         RECT 0.895 0.850 1.125 0.905 ;
         RECT 0.835 0.905 1.125 1.135 ;
         RECT 0.895 1.135 1.065 1.445 ;
@@ -181,14 +184,12 @@ MACRO fira_hd272__clkgate_pse_x1
         RECT 0.895 1.530 2.025 1.615 ;
         RECT 2.875 1.530 3.165 1.560 ;
         RECT 3.355 1.530 3.945 1.615 ;
-        RECT 0.115 1.585 0.465 1.785 ;
         RECT 1.015 1.615 2.025 1.700 ;
         RECT 3.355 1.615 4.545 1.670 ;
         RECT 2.275 1.670 2.565 1.785 ;
         RECT 3.355 1.670 4.845 1.730 ;
         RECT 1.615 1.700 2.025 1.785 ;
         RECT 3.775 1.730 4.845 1.785 ;
-        RECT 0.115 1.785 0.405 1.815 ;
         RECT 1.735 1.785 2.025 1.870 ;
         RECT 2.275 1.785 3.105 1.870 ;
         RECT 4.375 1.785 4.845 1.870 ;

@@ -100,6 +100,16 @@ MACRO fira_hd272__clkgate_pse_x2
       LAYER li1 ;
         RECT 0.655 0.365 0.825 0.765 ;
         RECT 0.655 1.615 0.825 2.300 ;
+      LAYER met1 ;
+        RECT 0.625 0.535 0.855 0.595 ;
+        RECT 0.415 0.595 0.855 0.825 ;
+        RECT 0.415 0.825 0.585 0.935 ;
+        RECT 0.295 0.935 0.585 1.275 ;
+        RECT 0.415 1.275 0.585 1.445 ;
+        RECT 0.415 1.445 0.705 1.585 ;
+        RECT 0.415 1.585 0.885 1.615 ;
+        RECT 0.535 1.615 0.885 1.785 ;
+        RECT 0.595 1.785 0.885 1.815 ;
     END
   END GCLK
   OBS
@@ -152,8 +162,6 @@ MACRO fira_hd272__clkgate_pse_x2
         RECT 4.075 0.480 4.365 0.510 ;
         RECT 1.495 0.510 2.325 0.595 ;
         RECT 3.475 0.510 4.365 0.680 ;
-        RECT 0.625 0.535 0.855 0.595 ;
-        RECT 0.415 0.595 0.855 0.825 ;
         RECT 1.375 0.595 2.325 0.680 ;
         RECT 4.555 0.595 4.845 0.625 ;
         RECT 6.115 0.595 6.405 0.625 ;
@@ -162,36 +170,29 @@ MACRO fira_hd272__clkgate_pse_x2
         RECT 3.475 0.680 3.765 0.710 ;
         RECT 4.075 0.680 4.365 0.710 ;
         RECT 1.135 0.765 1.545 0.850 ;
-        RECT 0.415 0.825 0.585 0.935 ;
         RECT 1.015 0.850 1.545 0.935 ;
-        RECT 0.295 0.935 0.585 1.275 ;
         RECT 1.015 0.935 1.305 1.075 ;
         RECT 0.835 1.075 1.305 1.305 ;
         RECT 2.515 1.245 2.805 1.275 ;
         RECT 3.355 1.245 3.645 1.275 ;
-        RECT 0.415 1.275 0.585 1.445 ;
         RECT 2.515 1.275 3.645 1.445 ;
         RECT 1.705 1.300 1.935 1.445 ;
         RECT 1.135 1.305 1.305 1.445 ;
-        RECT 0.415 1.445 0.705 1.585 ;
         RECT 1.135 1.445 1.545 1.615 ;
         RECT 1.705 1.445 2.265 1.530 ;
         RECT 2.515 1.445 2.805 1.475 ;
         RECT 3.355 1.445 3.645 1.475 ;
         RECT 2.515 1.475 2.745 1.530 ;
         RECT 1.705 1.530 2.745 1.590 ;
-        RECT 0.415 1.585 0.885 1.615 ;
         RECT 3.835 1.585 4.125 1.700 ;
         RECT 5.035 1.585 5.325 1.615 ;
         RECT 1.735 1.590 2.745 1.615 ;
-        RECT 0.535 1.615 0.885 1.785 ;
         RECT 1.375 1.615 1.545 1.870 ;
         RECT 2.095 1.615 2.745 1.700 ;
         RECT 4.975 1.615 5.325 1.700 ;
         RECT 3.115 1.670 3.405 1.870 ;
         RECT 2.215 1.700 2.745 1.785 ;
         RECT 3.835 1.700 5.325 1.815 ;
-        RECT 0.595 1.785 0.885 1.815 ;
         RECT 2.575 1.785 2.745 2.095 ;
         RECT 3.895 1.815 5.145 1.870 ;
         RECT 1.375 1.870 1.665 1.955 ;

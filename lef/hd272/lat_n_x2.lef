@@ -80,6 +80,16 @@ MACRO fira_hd272__lat_n_x2
         RECT 0.535 1.615 1.305 1.700 ;
         RECT 0.895 1.700 1.305 1.785 ;
         RECT 1.135 1.785 1.305 2.300 ;
+      LAYER met1 ;
+        RECT 1.075 0.480 1.365 0.595 ;
+        RECT 0.895 0.595 1.365 0.680 ;
+        RECT 0.655 0.680 1.365 0.710 ;
+        RECT 0.655 0.710 1.305 0.765 ;
+        RECT 0.655 0.765 1.065 0.850 ;
+        RECT 0.655 0.850 0.825 1.105 ;
+        RECT 0.535 1.105 0.825 1.275 ;
+        RECT 0.535 1.275 0.705 1.470 ;
+        RECT 0.505 1.470 0.735 1.760 ;
     END
   END Q
   OBS
@@ -115,26 +125,20 @@ MACRO fira_hd272__lat_n_x2
         RECT 4.015 2.210 4.185 2.420 ;
       LAYER met1 ;
         RECT 0.115 0.480 0.405 0.510 ;
-        RECT 1.075 0.480 1.365 0.595 ;
         RECT 2.515 0.480 2.805 0.595 ;
         RECT 3.955 0.480 4.245 0.510 ;
         RECT 5.035 0.480 5.325 0.510 ;
         RECT 0.115 0.510 0.465 0.710 ;
         RECT 3.955 0.510 4.425 0.710 ;
         RECT 4.975 0.510 5.325 0.680 ;
-        RECT 0.895 0.595 1.365 0.680 ;
         RECT 2.095 0.595 2.805 0.680 ;
-        RECT 0.655 0.680 1.365 0.710 ;
         RECT 1.975 0.680 2.805 0.710 ;
         RECT 4.855 0.680 5.325 0.710 ;
         RECT 0.175 0.710 0.465 0.935 ;
-        RECT 0.655 0.710 1.305 0.765 ;
         RECT 1.975 0.710 2.745 0.765 ;
         RECT 4.255 0.710 4.425 1.245 ;
         RECT 4.855 0.710 5.145 0.850 ;
-        RECT 0.655 0.765 1.065 0.850 ;
         RECT 1.615 0.765 2.265 0.850 ;
-        RECT 0.655 0.850 0.825 1.105 ;
         RECT 1.615 0.850 2.145 0.935 ;
         RECT 4.855 0.850 5.025 1.615 ;
         RECT 2.755 0.905 3.045 0.935 ;
@@ -145,13 +149,11 @@ MACRO fira_hd272__lat_n_x2
         RECT 1.315 0.990 1.785 1.045 ;
         RECT 0.985 1.045 1.785 1.105 ;
         RECT 2.275 1.075 2.565 1.275 ;
-        RECT 0.535 1.105 0.825 1.275 ;
         RECT 0.985 1.105 1.665 1.275 ;
         RECT 2.755 1.105 3.045 1.135 ;
         RECT 3.715 1.105 4.005 1.135 ;
         RECT 3.235 1.245 3.525 1.275 ;
         RECT 4.195 1.245 4.485 1.275 ;
-        RECT 0.535 1.275 0.705 1.470 ;
         RECT 0.985 1.275 1.215 1.335 ;
         RECT 1.495 1.275 2.025 1.445 ;
         RECT 2.275 1.275 4.485 1.305 ;
@@ -159,7 +161,6 @@ MACRO fira_hd272__lat_n_x2
         RECT 1.855 1.445 2.025 2.125 ;
         RECT 3.235 1.445 3.525 1.475 ;
         RECT 4.195 1.445 4.485 1.475 ;
-        RECT 0.505 1.470 0.735 1.760 ;
         RECT 3.715 1.585 4.005 1.615 ;
         RECT 3.175 1.615 5.025 1.700 ;
         RECT 1.465 1.640 1.695 1.700 ;

@@ -75,6 +75,10 @@ MACRO fira_hd272__lat_p_x1
       LAYER li1 ;
         RECT 4.615 0.365 4.785 0.765 ;
         RECT 4.615 1.615 4.785 2.300 ;
+      LAYER met1 ;
+        RECT 4.555 0.565 4.845 0.795 ;
+        RECT 4.615 0.795 4.785 1.585 ;
+        RECT 4.555 1.585 4.845 1.815 ;
     END
   END Q
   OBS
@@ -121,7 +125,6 @@ MACRO fira_hd272__lat_p_x1
         RECT 0.115 0.480 0.405 0.710 ;
         RECT 0.895 0.510 1.215 0.740 ;
         RECT 2.215 0.510 3.465 0.595 ;
-        RECT 4.555 0.565 4.845 0.795 ;
         RECT 1.375 0.595 3.465 0.625 ;
         RECT 3.625 0.595 3.945 0.740 ;
         RECT 1.375 0.625 2.865 0.680 ;
@@ -133,7 +136,6 @@ MACRO fira_hd272__lat_p_x1
         RECT 3.655 0.740 3.945 0.765 ;
         RECT 1.375 0.765 1.605 0.905 ;
         RECT 3.775 0.765 3.945 1.640 ;
-        RECT 4.615 0.795 4.785 1.585 ;
         RECT 2.905 0.875 3.135 0.935 ;
         RECT 1.315 0.905 1.605 1.135 ;
         RECT 1.795 0.905 2.085 1.135 ;
@@ -148,7 +150,6 @@ MACRO fira_hd272__lat_p_x1
         RECT 2.455 1.530 3.045 1.560 ;
         RECT 2.455 1.560 2.745 1.615 ;
         RECT 1.315 1.585 1.605 1.615 ;
-        RECT 4.555 1.585 4.845 1.815 ;
         RECT 1.315 1.615 2.745 1.700 ;
         RECT 3.625 1.640 3.945 1.870 ;
         RECT 1.135 1.700 2.625 1.785 ;

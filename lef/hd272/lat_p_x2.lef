@@ -79,6 +79,14 @@ MACRO fira_hd272__lat_p_x2
         RECT 1.015 1.445 1.185 1.530 ;
         RECT 1.015 1.530 1.305 1.700 ;
         RECT 1.135 1.700 1.305 2.300 ;
+      LAYER met1 ;
+        RECT 1.075 0.480 1.365 0.595 ;
+        RECT 0.895 0.595 1.365 0.710 ;
+        RECT 0.895 0.710 1.305 0.765 ;
+        RECT 0.895 0.765 1.065 1.275 ;
+        RECT 0.895 1.275 1.185 1.415 ;
+        RECT 0.895 1.415 1.245 1.445 ;
+        RECT 0.955 1.445 1.245 1.645 ;
     END
   END Q
   OBS
@@ -121,21 +129,17 @@ MACRO fira_hd272__lat_p_x2
         RECT 2.515 0.395 2.805 0.425 ;
         RECT 1.975 0.425 2.805 0.510 ;
         RECT 0.115 0.480 0.405 0.510 ;
-        RECT 1.075 0.480 1.365 0.595 ;
         RECT 5.035 0.480 5.325 0.510 ;
         RECT 0.115 0.510 0.465 0.710 ;
         RECT 1.855 0.510 2.805 0.595 ;
         RECT 4.855 0.510 5.325 0.595 ;
-        RECT 0.895 0.595 1.365 0.710 ;
         RECT 1.855 0.595 2.145 0.680 ;
         RECT 2.515 0.595 2.805 0.625 ;
         RECT 4.735 0.595 5.325 0.680 ;
         RECT 1.615 0.680 2.025 0.905 ;
         RECT 4.015 0.680 5.325 0.710 ;
         RECT 0.295 0.710 0.465 1.530 ;
-        RECT 0.895 0.710 1.305 0.765 ;
         RECT 4.015 0.710 5.025 0.765 ;
-        RECT 0.895 0.765 1.065 1.275 ;
         RECT 3.895 0.765 5.025 0.850 ;
         RECT 2.275 0.820 2.565 0.850 ;
         RECT 2.275 0.850 3.465 0.935 ;
@@ -153,12 +157,9 @@ MACRO fira_hd272__lat_p_x2
         RECT 2.755 1.160 3.045 1.190 ;
         RECT 2.755 1.190 3.105 1.390 ;
         RECT 4.855 1.190 5.145 1.360 ;
-        RECT 0.895 1.275 1.185 1.415 ;
         RECT 4.075 1.330 4.365 1.530 ;
         RECT 4.975 1.360 5.145 1.445 ;
         RECT 2.935 1.390 3.105 1.615 ;
-        RECT 0.895 1.415 1.245 1.445 ;
-        RECT 0.955 1.445 1.245 1.645 ;
         RECT 4.975 1.445 5.265 1.615 ;
         RECT 0.295 1.530 0.585 1.700 ;
         RECT 3.895 1.530 4.365 1.560 ;

@@ -26,6 +26,14 @@ MACRO fira_hd272__lat_pk_x1
         RECT 0.415 1.365 0.585 1.445 ;
         RECT 0.415 1.445 1.305 1.615 ;
         RECT 0.415 1.615 0.585 1.695 ;
+      LAYER met1 ;
+        RECT 2.275 1.245 2.565 1.275 ;
+        RECT 1.255 1.275 2.565 1.360 ;
+        RECT 1.135 1.360 2.565 1.385 ;
+        RECT 1.105 1.385 2.565 1.445 ;
+        RECT 1.105 1.445 1.425 1.530 ;
+        RECT 2.275 1.445 2.565 1.475 ;
+        RECT 1.105 1.530 1.335 1.675 ;
     END
   END GATE
   PIN SLEEP
@@ -123,6 +131,20 @@ MACRO fira_hd272__lat_pk_x1
         RECT 8.335 1.275 9.945 1.360 ;
         RECT 8.695 1.360 9.345 1.445 ;
         RECT 10.255 1.615 10.425 2.300 ;
+      LAYER met1 ;
+        RECT 7.315 0.820 7.605 0.850 ;
+        RECT 8.275 0.820 8.565 0.850 ;
+        RECT 10.195 0.820 10.485 1.050 ;
+        RECT 7.315 0.850 8.565 1.020 ;
+        RECT 7.315 1.020 7.605 1.050 ;
+        RECT 8.275 1.020 8.565 1.050 ;
+        RECT 10.255 1.050 10.425 1.275 ;
+        RECT 9.715 1.160 10.005 1.190 ;
+        RECT 9.715 1.190 10.065 1.275 ;
+        RECT 9.715 1.275 10.425 1.390 ;
+        RECT 9.895 1.390 10.425 1.445 ;
+        RECT 10.195 1.445 10.425 1.585 ;
+        RECT 10.195 1.585 10.485 1.815 ;
     END
   END Q
   OBS
@@ -216,13 +238,9 @@ MACRO fira_hd272__lat_pk_x1
         RECT 4.945 0.790 5.175 0.850 ;
         RECT 0.655 0.795 0.885 0.850 ;
         RECT 2.395 0.820 2.685 0.850 ;
-        RECT 7.315 0.820 7.605 0.850 ;
-        RECT 8.275 0.820 8.565 0.850 ;
-        RECT 10.195 0.820 10.485 1.050 ;
         RECT 0.655 0.850 1.425 0.905 ;
         RECT 2.395 0.850 2.745 0.935 ;
         RECT 4.945 0.850 5.505 0.935 ;
-        RECT 7.315 0.850 8.565 1.020 ;
         RECT 13.975 0.850 14.505 0.935 ;
         RECT 0.655 0.905 1.725 1.020 ;
         RECT 2.395 0.935 3.345 1.050 ;
@@ -234,45 +252,29 @@ MACRO fira_hd272__lat_pk_x1
         RECT 4.465 1.020 4.785 1.250 ;
         RECT 4.945 1.020 5.175 1.080 ;
         RECT 5.335 1.020 5.625 1.105 ;
-        RECT 7.315 1.020 7.605 1.050 ;
-        RECT 8.275 1.020 8.565 1.050 ;
         RECT 13.855 1.020 14.145 1.075 ;
         RECT 2.575 1.050 3.345 1.105 ;
-        RECT 10.255 1.050 10.425 1.275 ;
         RECT 13.795 1.075 14.145 1.105 ;
         RECT 1.435 1.105 1.725 1.135 ;
         RECT 3.175 1.105 3.585 1.275 ;
         RECT 5.455 1.105 5.625 1.530 ;
         RECT 13.795 1.105 14.085 1.305 ;
-        RECT 9.715 1.160 10.005 1.190 ;
         RECT 8.575 1.190 8.985 1.275 ;
-        RECT 9.715 1.190 10.065 1.275 ;
-        RECT 2.275 1.245 2.565 1.275 ;
         RECT 4.615 1.250 4.785 1.360 ;
-        RECT 1.255 1.275 2.565 1.360 ;
         RECT 3.235 1.275 3.585 1.615 ;
         RECT 8.335 1.275 8.985 1.360 ;
-        RECT 9.715 1.275 10.425 1.390 ;
         RECT 5.065 1.300 5.295 1.360 ;
         RECT 7.195 1.330 7.485 1.360 ;
-        RECT 1.135 1.360 2.565 1.385 ;
         RECT 4.615 1.360 5.295 1.530 ;
         RECT 7.195 1.360 8.745 1.445 ;
-        RECT 1.105 1.385 2.565 1.445 ;
-        RECT 9.895 1.390 10.425 1.445 ;
-        RECT 1.105 1.445 1.425 1.530 ;
-        RECT 2.275 1.445 2.565 1.475 ;
         RECT 4.135 1.445 4.425 1.615 ;
         RECT 7.195 1.445 8.505 1.530 ;
-        RECT 10.195 1.445 10.425 1.585 ;
-        RECT 1.105 1.530 1.335 1.675 ;
         RECT 4.615 1.530 4.905 1.700 ;
         RECT 5.065 1.530 5.295 1.590 ;
         RECT 5.455 1.530 5.745 1.585 ;
         RECT 7.195 1.530 7.485 1.560 ;
         RECT 1.795 1.585 2.085 1.615 ;
         RECT 5.455 1.585 5.805 1.700 ;
-        RECT 10.195 1.585 10.485 1.815 ;
         RECT 0.655 1.615 0.945 1.785 ;
         RECT 1.615 1.615 2.085 1.700 ;
         RECT 2.335 1.615 3.585 1.785 ;

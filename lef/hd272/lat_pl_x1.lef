@@ -27,6 +27,14 @@ MACRO fira_hd272__lat_pl_x1
         RECT 3.895 1.535 4.065 1.615 ;
         RECT 3.895 1.615 4.665 1.785 ;
         RECT 3.895 1.785 4.065 1.865 ;
+      LAYER met1 ;
+        RECT 5.755 1.500 6.045 1.530 ;
+        RECT 4.975 1.530 6.045 1.615 ;
+        RECT 4.465 1.555 4.695 1.615 ;
+        RECT 4.465 1.615 6.045 1.700 ;
+        RECT 4.465 1.700 5.145 1.785 ;
+        RECT 5.755 1.700 6.045 1.730 ;
+        RECT 4.465 1.785 4.695 1.845 ;
     END
   END GATE
   PIN VGND
@@ -182,25 +190,18 @@ MACRO fira_hd272__lat_pl_x1
         RECT 0.415 1.415 1.005 1.615 ;
         RECT 4.015 1.445 4.185 1.615 ;
         RECT 1.915 1.500 2.205 1.530 ;
-        RECT 5.755 1.500 6.045 1.530 ;
         RECT 1.495 1.530 2.205 1.615 ;
         RECT 2.695 1.530 2.985 1.585 ;
-        RECT 4.975 1.530 6.045 1.615 ;
         RECT 6.595 1.530 6.765 2.040 ;
-        RECT 4.465 1.555 4.695 1.615 ;
         RECT 2.695 1.585 3.045 1.815 ;
         RECT 0.715 1.615 1.005 1.645 ;
         RECT 1.255 1.615 2.205 1.700 ;
         RECT 4.015 1.615 4.305 1.785 ;
-        RECT 4.465 1.615 6.045 1.700 ;
         RECT 1.255 1.700 1.665 1.785 ;
         RECT 1.915 1.700 2.205 1.730 ;
-        RECT 4.465 1.700 5.145 1.785 ;
-        RECT 5.755 1.700 6.045 1.730 ;
         RECT 6.955 1.755 7.245 1.985 ;
         RECT 1.135 1.785 1.425 1.955 ;
         RECT 4.135 1.785 4.305 2.010 ;
-        RECT 4.465 1.785 4.695 1.845 ;
         RECT 2.695 1.815 2.985 1.955 ;
         RECT 1.135 1.955 1.365 2.010 ;
         RECT 2.455 1.955 2.865 2.040 ;

@@ -77,6 +77,16 @@ MACRO fira_hd272__lat_pqn_x1
       LAYER li1 ;
         RECT 5.695 0.365 5.865 0.765 ;
         RECT 5.695 1.530 5.865 2.300 ;
+      LAYER met1 ;
+        RECT 5.635 0.565 5.925 0.680 ;
+        RECT 5.635 0.680 6.105 0.765 ;
+        RECT 5.635 0.765 6.225 0.795 ;
+        RECT 5.695 0.795 6.225 0.850 ;
+        RECT 5.935 0.850 6.225 0.935 ;
+        RECT 6.055 0.935 6.225 1.445 ;
+        RECT 5.695 1.445 6.225 1.500 ;
+        RECT 5.635 1.500 6.225 1.615 ;
+        RECT 5.635 1.615 5.925 1.730 ;
     END
   END Q
   PIN Q_N
@@ -86,6 +96,17 @@ MACRO fira_hd272__lat_pqn_x1
       LAYER li1 ;
         RECT 4.735 0.365 4.905 0.765 ;
         RECT 4.735 1.615 4.905 2.300 ;
+      LAYER met1 ;
+        RECT 4.675 0.565 4.965 0.595 ;
+        RECT 4.615 0.595 4.965 0.765 ;
+        RECT 4.495 0.765 4.965 0.795 ;
+        RECT 4.495 0.795 4.785 0.935 ;
+        RECT 4.375 0.935 4.665 1.190 ;
+        RECT 4.375 1.190 4.785 1.360 ;
+        RECT 4.615 1.360 4.785 1.445 ;
+        RECT 4.615 1.445 4.905 1.585 ;
+        RECT 4.615 1.585 4.965 1.615 ;
+        RECT 4.675 1.615 4.965 1.815 ;
     END
   END Q_N
   OBS
@@ -131,35 +152,24 @@ MACRO fira_hd272__lat_pqn_x1
         RECT 2.755 0.480 3.045 0.510 ;
         RECT 1.075 0.510 1.905 0.595 ;
         RECT 2.755 0.510 3.225 0.595 ;
-        RECT 4.675 0.565 4.965 0.595 ;
-        RECT 5.635 0.565 5.925 0.680 ;
         RECT 0.115 0.595 0.465 0.710 ;
         RECT 1.075 0.595 2.025 0.680 ;
         RECT 2.755 0.595 3.825 0.710 ;
-        RECT 4.615 0.595 4.965 0.765 ;
         RECT 2.275 0.650 2.565 0.680 ;
         RECT 1.075 0.680 1.545 0.710 ;
         RECT 1.735 0.680 2.565 0.765 ;
-        RECT 5.635 0.680 6.105 0.765 ;
         RECT 0.175 0.710 0.465 0.765 ;
         RECT 1.375 0.710 1.545 1.160 ;
         RECT 3.055 0.710 3.825 0.765 ;
         RECT 0.295 0.765 0.825 0.850 ;
         RECT 1.855 0.765 2.565 0.850 ;
         RECT 3.655 0.765 4.065 0.905 ;
-        RECT 4.495 0.765 4.965 0.795 ;
-        RECT 5.635 0.765 6.225 0.795 ;
-        RECT 4.495 0.795 4.785 0.935 ;
-        RECT 5.695 0.795 6.225 0.850 ;
         RECT 0.295 0.850 1.065 0.905 ;
         RECT 2.275 0.850 2.565 0.880 ;
-        RECT 5.935 0.850 6.225 0.935 ;
         RECT 0.295 0.905 1.125 0.935 ;
         RECT 2.875 0.905 3.165 1.020 ;
         RECT 3.655 0.905 4.125 1.135 ;
         RECT 0.535 0.935 1.125 1.135 ;
-        RECT 4.375 0.935 4.665 1.190 ;
-        RECT 6.055 0.935 6.225 1.445 ;
         RECT 5.395 0.990 5.685 1.105 ;
         RECT 2.575 1.020 3.165 1.135 ;
         RECT 5.335 1.105 5.685 1.190 ;
@@ -169,23 +179,15 @@ MACRO fira_hd272__lat_pqn_x1
         RECT 1.315 1.160 1.605 1.390 ;
         RECT 0.535 1.190 0.705 1.615 ;
         RECT 2.575 1.190 2.745 1.275 ;
-        RECT 4.375 1.190 4.785 1.360 ;
         RECT 5.215 1.190 5.685 1.220 ;
         RECT 5.215 1.220 5.625 1.275 ;
         RECT 2.455 1.275 2.745 1.445 ;
         RECT 5.215 1.275 5.505 1.360 ;
-        RECT 4.615 1.360 4.785 1.445 ;
         RECT 5.215 1.360 5.385 2.040 ;
         RECT 2.455 1.445 2.685 1.585 ;
-        RECT 4.615 1.445 4.905 1.585 ;
-        RECT 5.695 1.445 6.225 1.500 ;
-        RECT 5.635 1.500 6.225 1.615 ;
         RECT 2.395 1.585 2.685 1.615 ;
         RECT 2.875 1.585 3.165 1.815 ;
-        RECT 4.615 1.585 4.965 1.615 ;
         RECT 0.535 1.615 2.685 1.785 ;
-        RECT 4.675 1.615 4.965 1.815 ;
-        RECT 5.635 1.615 5.925 1.730 ;
         RECT 0.535 1.785 0.705 2.010 ;
         RECT 2.395 1.785 2.685 1.815 ;
         RECT 2.875 1.815 3.105 1.955 ;

@@ -84,6 +84,16 @@ MACRO fira_hd272__lat_prn_x1
       LAYER li1 ;
         RECT 5.695 0.365 5.865 0.765 ;
         RECT 5.695 1.615 5.865 2.300 ;
+      LAYER met1 ;
+        RECT 5.635 0.565 5.925 0.595 ;
+        RECT 5.635 0.595 6.105 0.680 ;
+        RECT 5.635 0.680 6.225 0.795 ;
+        RECT 5.935 0.795 6.225 0.850 ;
+        RECT 6.055 0.850 6.225 1.190 ;
+        RECT 5.935 1.190 6.225 1.360 ;
+        RECT 5.935 1.360 6.105 1.585 ;
+        RECT 5.635 1.585 6.105 1.785 ;
+        RECT 5.635 1.785 5.925 1.815 ;
     END
   END Q
   OBS
@@ -132,21 +142,16 @@ MACRO fira_hd272__lat_prn_x1
         RECT 0.115 0.510 0.465 0.710 ;
         RECT 1.675 0.510 2.385 0.595 ;
         RECT 3.775 0.510 4.965 0.680 ;
-        RECT 5.635 0.565 5.925 0.595 ;
         RECT 1.675 0.595 3.285 0.680 ;
-        RECT 5.635 0.595 6.105 0.680 ;
         RECT 1.675 0.680 1.965 0.710 ;
         RECT 2.215 0.680 3.285 0.710 ;
         RECT 3.535 0.680 3.945 0.850 ;
         RECT 4.495 0.680 4.965 0.710 ;
-        RECT 5.635 0.680 6.225 0.795 ;
         RECT 0.295 0.710 0.465 1.700 ;
         RECT 1.135 0.710 1.305 0.935 ;
         RECT 2.215 0.710 3.225 0.765 ;
         RECT 4.495 0.710 4.665 0.875 ;
-        RECT 5.935 0.795 6.225 0.850 ;
         RECT 3.535 0.850 3.705 0.990 ;
-        RECT 6.055 0.850 6.225 1.190 ;
         RECT 4.465 0.875 4.695 1.165 ;
         RECT 2.395 0.905 2.685 0.935 ;
         RECT 2.875 0.905 3.165 1.135 ;
@@ -161,18 +166,15 @@ MACRO fira_hd272__lat_prn_x1
         RECT 3.355 1.190 3.645 1.220 ;
         RECT 4.855 1.190 5.205 1.220 ;
         RECT 5.395 1.190 5.685 1.220 ;
-        RECT 5.935 1.190 6.225 1.360 ;
         RECT 4.855 1.220 5.025 1.360 ;
         RECT 1.975 1.275 2.385 1.360 ;
         RECT 1.135 1.360 2.385 1.530 ;
         RECT 4.135 1.360 5.025 1.530 ;
-        RECT 5.935 1.360 6.105 1.585 ;
         RECT 1.135 1.530 1.305 1.585 ;
         RECT 2.215 1.530 2.385 1.585 ;
         RECT 4.135 1.530 4.305 2.010 ;
         RECT 0.835 1.585 1.305 1.615 ;
         RECT 2.215 1.585 2.685 1.615 ;
-        RECT 5.635 1.585 6.105 1.785 ;
         RECT 0.775 1.615 1.305 1.700 ;
         RECT 2.215 1.615 3.105 1.785 ;
         RECT 1.555 1.670 1.845 1.700 ;
@@ -180,7 +182,6 @@ MACRO fira_hd272__lat_prn_x1
         RECT 1.495 1.700 1.845 1.955 ;
         RECT 0.175 1.785 1.125 1.815 ;
         RECT 2.395 1.785 2.685 1.815 ;
-        RECT 5.635 1.785 5.925 1.815 ;
         RECT 0.175 1.815 0.945 1.870 ;
         RECT 0.175 1.870 0.405 2.010 ;
         RECT 1.495 1.955 2.865 2.010 ;

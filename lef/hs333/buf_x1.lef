@@ -13,7 +13,7 @@ MACRO fira_hs333__buf_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.150 1.030 1.320 1.360 ;
+        RECT 1.150 1.475 1.320 1.805 ;
     END
   END A
   PIN VGND
@@ -67,9 +67,9 @@ MACRO fira_hs333__buf_x1
   OBS
       LAYER li1 ;
         RECT 1.490 0.415 1.660 2.915 ;
-        RECT 0.600 1.475 0.770 1.805 ;
+        RECT 0.600 1.050 0.770 1.380 ;
       LAYER met1 ;
-        RECT 0.540 1.550 1.720 1.780 ;
+        RECT 0.540 1.180 1.720 1.410 ;
   END
 END fira_hs333__buf_x1
 END LIBRARY

@@ -13,7 +13,7 @@ MACRO fira_hs333__buf_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.530 1.030 0.700 1.360 ;
+        RECT 0.530 1.475 0.700 1.805 ;
     END
   END A
   PIN VGND
@@ -63,7 +63,7 @@ MACRO fira_hs333__buf_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.420 0.480 1.590 2.965 ;
+        RECT 1.420 0.470 1.590 2.965 ;
     END
   END X
   OBS

@@ -13,7 +13,7 @@ MACRO fira_hs333__buf_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.030 1.215 3.200 1.545 ;
+        RECT 3.030 1.210 3.200 1.545 ;
     END
   END A
   PIN VGND
@@ -67,18 +67,19 @@ MACRO fira_hs333__buf_x4
       LAYER li1 ;
         RECT 0.910 0.400 1.080 2.965 ;
         RECT 2.140 0.400 2.310 2.965 ;
+      LAYER met1 ;
+        RECT 0.850 2.290 2.370 2.520 ;
     END
   END X
   OBS
       LAYER li1 ;
         RECT 3.370 0.480 3.540 2.965 ;
-        RECT 0.570 1.420 0.740 1.750 ;
         RECT 1.250 1.420 1.420 1.750 ;
-        RECT 1.800 1.420 1.970 1.750 ;
+        RECT 0.570 1.455 0.740 1.785 ;
+        RECT 1.800 1.455 1.970 1.785 ;
         RECT 2.480 1.455 2.650 1.785 ;
       LAYER met1 ;
         RECT 0.510 1.550 3.600 1.780 ;
-        RECT 0.850 1.920 2.370 2.150 ;
   END
 END fira_hs333__buf_x4
 END LIBRARY

@@ -17,6 +17,8 @@ MACRO fira_hs333__clkgate_n_x1
         RECT 1.190 1.475 1.360 1.805 ;
         RECT 3.845 1.515 4.015 1.845 ;
         RECT 2.875 1.580 3.045 1.910 ;
+      LAYER met1 ;
+        RECT 1.130 1.550 4.755 1.780 ;
     END
   END CLK
   PIN GATE
@@ -24,7 +26,7 @@ MACRO fira_hs333__clkgate_n_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.425 0.975 3.595 1.305 ;
+        RECT 3.425 0.975 3.595 2.120 ;
     END
   END GATE
   PIN VGND
@@ -89,7 +91,7 @@ MACRO fira_hs333__clkgate_n_x1
         RECT 0.575 0.470 0.745 2.120 ;
         RECT 4.525 0.840 4.695 1.230 ;
         RECT 1.740 0.935 1.910 1.380 ;
-        RECT 5.495 1.050 5.665 1.380 ;
+        RECT 5.495 1.210 5.665 1.540 ;
         RECT 2.015 1.950 2.185 2.975 ;
         RECT 4.945 1.950 5.115 2.310 ;
         RECT 3.845 2.055 4.015 2.490 ;
@@ -97,7 +99,6 @@ MACRO fira_hs333__clkgate_n_x1
         RECT 0.515 0.440 1.695 0.670 ;
         RECT 2.475 0.810 4.755 1.040 ;
         RECT 1.680 1.180 5.725 1.410 ;
-        RECT 1.130 1.550 4.755 1.780 ;
         RECT 0.515 1.920 2.245 2.150 ;
         RECT 4.885 1.920 6.065 2.150 ;
         RECT 2.475 2.290 4.075 2.520 ;

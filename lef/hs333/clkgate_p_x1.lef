@@ -15,8 +15,11 @@ MACRO fira_hs333__clkgate_p_x1
       LAYER li1 ;
         RECT 0.570 0.975 0.740 2.120 ;
         RECT 2.220 1.210 2.390 1.785 ;
-        RECT 5.565 1.920 5.735 2.250 ;
         RECT 1.540 1.950 1.710 2.385 ;
+        RECT 5.565 1.950 5.735 2.280 ;
+      LAYER met1 ;
+        RECT 0.510 1.180 2.450 1.410 ;
+        RECT 0.510 1.920 5.795 2.150 ;
     END
   END CLK
   PIN GATE
@@ -77,7 +80,7 @@ MACRO fira_hs333__clkgate_p_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.060 0.480 4.230 2.965 ;
+        RECT 4.060 0.470 4.230 2.965 ;
     END
   END GCLK
   OBS
@@ -88,18 +91,16 @@ MACRO fira_hs333__clkgate_p_x1
         RECT 5.840 0.415 6.010 1.750 ;
         RECT 1.540 0.840 1.710 1.230 ;
         RECT 2.650 0.915 2.820 1.380 ;
-        RECT 4.950 1.050 5.120 1.380 ;
+        RECT 4.950 1.080 5.120 1.410 ;
         RECT 4.400 1.420 4.570 1.750 ;
-        RECT 3.200 1.455 3.370 1.785 ;
+        RECT 3.200 1.475 3.370 1.805 ;
         RECT 5.225 1.580 5.395 2.915 ;
         RECT 2.220 2.055 2.390 2.490 ;
       LAYER met1 ;
         RECT 0.170 0.810 1.770 1.040 ;
-        RECT 0.510 1.180 2.450 1.410 ;
         RECT 2.590 1.180 5.180 1.410 ;
         RECT 1.820 1.550 3.430 1.780 ;
         RECT 4.340 1.550 6.070 1.780 ;
-        RECT 0.510 1.920 5.795 2.150 ;
         RECT 0.170 2.290 2.450 2.520 ;
   END
 END fira_hs333__clkgate_p_x1

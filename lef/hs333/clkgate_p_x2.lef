@@ -14,9 +14,11 @@ MACRO fira_hs333__clkgate_p_x2
     PORT
       LAYER li1 ;
         RECT 1.880 0.910 2.050 1.750 ;
+        RECT 3.080 1.515 3.250 1.845 ;
         RECT 4.050 1.515 4.220 1.845 ;
-        RECT 3.080 1.580 3.250 1.910 ;
         RECT 4.730 1.580 4.900 2.385 ;
+      LAYER met1 ;
+        RECT 1.820 1.550 4.960 1.780 ;
     END
   END CLK
   PIN GATE
@@ -79,7 +81,7 @@ MACRO fira_hs333__clkgate_p_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.040 0.480 6.210 2.965 ;
+        RECT 6.040 0.470 6.210 2.965 ;
     END
   END GCLK
   OBS
@@ -100,7 +102,6 @@ MACRO fira_hs333__clkgate_p_x2
         RECT 2.680 0.440 4.960 0.670 ;
         RECT 0.655 0.810 4.620 1.040 ;
         RECT 0.315 1.180 3.860 1.410 ;
-        RECT 1.820 1.550 4.960 1.780 ;
         RECT 5.640 1.550 6.610 1.780 ;
         RECT 1.545 1.920 5.930 2.150 ;
         RECT 2.680 2.290 4.280 2.520 ;

@@ -13,10 +13,12 @@ MACRO fira_hs333__clkgate_pse_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 6.845 1.440 7.015 1.770 ;
         RECT 1.210 1.475 1.380 1.805 ;
         RECT 6.165 1.515 6.335 1.845 ;
-        RECT 6.845 1.515 7.015 1.845 ;
-        RECT 2.345 1.580 2.515 1.920 ;
+        RECT 2.345 1.580 2.515 1.910 ;
+      LAYER met1 ;
+        RECT 1.150 1.550 7.075 1.780 ;
     END
   END CLK
   PIN GATE
@@ -24,7 +26,7 @@ MACRO fira_hs333__clkgate_pse_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.510 2.055 3.680 2.385 ;
+        RECT 3.510 1.950 3.680 2.385 ;
     END
   END GATE
   PIN SCE
@@ -32,7 +34,7 @@ MACRO fira_hs333__clkgate_pse_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.060 1.515 4.230 1.845 ;
+        RECT 4.060 1.515 4.230 2.120 ;
     END
   END SCE
   PIN VGND
@@ -86,7 +88,7 @@ MACRO fira_hs333__clkgate_pse_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.320 0.480 0.490 2.965 ;
+        RECT 0.320 0.470 0.490 2.965 ;
     END
   END GCLK
   OBS
@@ -99,7 +101,7 @@ MACRO fira_hs333__clkgate_pse_x1
         RECT 7.185 0.415 7.355 0.745 ;
         RECT 6.845 0.840 7.015 1.230 ;
         RECT 5.745 0.975 5.915 1.380 ;
-        RECT 2.960 1.050 3.130 1.380 ;
+        RECT 2.960 1.040 3.130 1.380 ;
         RECT 0.660 1.210 0.830 2.120 ;
         RECT 2.685 1.950 2.855 2.915 ;
         RECT 5.195 1.950 5.365 2.280 ;
@@ -111,7 +113,6 @@ MACRO fira_hs333__clkgate_pse_x1
         RECT 1.490 0.810 7.075 1.040 ;
         RECT 0.600 1.180 2.300 1.410 ;
         RECT 2.900 1.180 5.975 1.410 ;
-        RECT 1.150 1.550 7.075 1.780 ;
         RECT 0.600 1.920 2.915 2.150 ;
         RECT 5.135 1.920 6.735 2.150 ;
         RECT 1.490 2.290 6.395 2.520 ;

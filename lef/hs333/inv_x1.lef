@@ -13,7 +13,7 @@ MACRO fira_hs333__inv_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.600 1.030 0.770 1.360 ;
+        RECT 0.600 1.455 0.770 1.785 ;
     END
   END A
   PIN VGND
@@ -61,7 +61,7 @@ MACRO fira_hs333__inv_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.940 0.480 1.110 2.965 ;
+        RECT 0.940 0.470 1.110 2.965 ;
     END
   END Y
 END fira_hs333__inv_x1

@@ -13,8 +13,10 @@ MACRO fira_hs333__inv_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.215 1.050 1.385 1.380 ;
-        RECT 0.535 1.210 0.705 1.540 ;
+        RECT 0.535 1.455 0.705 1.785 ;
+        RECT 1.215 1.455 1.385 1.785 ;
+      LAYER met1 ;
+        RECT 0.475 1.550 1.445 1.780 ;
     END
   END A
   PIN VGND
@@ -64,12 +66,8 @@ MACRO fira_hs333__inv_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.875 0.480 1.045 2.965 ;
+        RECT 0.875 0.470 1.045 2.965 ;
     END
   END Y
-  OBS
-      LAYER met1 ;
-        RECT 0.475 1.180 1.445 1.410 ;
-  END
 END fira_hs333__inv_x2
 END LIBRARY

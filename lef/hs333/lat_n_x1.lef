@@ -13,7 +13,7 @@ MACRO fira_hs333__lat_n_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.680 1.440 2.850 1.770 ;
+        RECT 2.680 1.475 2.850 2.120 ;
     END
   END D
   PIN GATE_N
@@ -21,7 +21,7 @@ MACRO fira_hs333__lat_n_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.980 2.055 5.150 2.385 ;
+        RECT 4.980 1.950 5.150 2.290 ;
     END
   END GATE_N
   PIN VGND
@@ -84,18 +84,18 @@ MACRO fira_hs333__lat_n_x1
         RECT 5.320 0.415 5.490 2.915 ;
         RECT 1.580 0.840 1.750 1.230 ;
         RECT 2.260 0.900 2.430 1.750 ;
-        RECT 0.610 1.050 0.780 1.380 ;
         RECT 3.230 1.050 3.400 1.380 ;
+        RECT 0.610 1.210 0.780 1.540 ;
+        RECT 4.430 1.420 4.600 1.750 ;
         RECT 1.580 1.440 1.750 1.770 ;
-        RECT 4.430 1.475 4.600 1.805 ;
         RECT 1.160 1.950 1.330 2.310 ;
-        RECT 2.260 1.950 2.430 2.310 ;
+        RECT 2.260 2.055 2.430 2.490 ;
       LAYER met1 ;
         RECT 1.520 0.810 4.320 1.040 ;
         RECT 0.550 1.180 3.460 1.410 ;
         RECT 1.520 1.550 5.550 1.780 ;
         RECT 0.210 1.920 1.390 2.150 ;
-        RECT 2.200 1.920 4.320 2.150 ;
+        RECT 2.200 2.290 4.320 2.520 ;
   END
 END fira_hs333__lat_n_x1
 END LIBRARY

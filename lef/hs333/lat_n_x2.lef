@@ -13,7 +13,7 @@ MACRO fira_hs333__lat_n_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.840 0.915 4.010 1.245 ;
+        RECT 3.840 0.915 4.010 1.380 ;
     END
   END D
   PIN GATE_N
@@ -21,7 +21,7 @@ MACRO fira_hs333__lat_n_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.590 2.055 5.760 2.385 ;
+        RECT 5.590 1.210 5.760 1.540 ;
     END
   END GATE_N
   PIN VGND
@@ -75,7 +75,7 @@ MACRO fira_hs333__lat_n_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.430 0.480 1.600 2.965 ;
+        RECT 1.430 0.470 1.600 2.965 ;
     END
   END Q
   OBS
@@ -85,13 +85,13 @@ MACRO fira_hs333__lat_n_x2
         RECT 4.730 0.415 4.900 2.915 ;
         RECT 5.250 0.415 5.420 2.915 ;
         RECT 2.740 0.840 2.910 1.230 ;
-        RECT 0.540 1.050 0.710 1.380 ;
         RECT 1.090 1.050 1.260 1.380 ;
+        RECT 0.540 1.210 0.710 1.540 ;
         RECT 1.770 1.210 1.940 1.540 ;
         RECT 2.320 1.440 2.490 1.770 ;
         RECT 3.420 1.455 3.590 1.785 ;
-        RECT 4.390 1.580 4.560 1.910 ;
         RECT 2.740 1.950 2.910 2.325 ;
+        RECT 4.390 1.950 4.560 2.280 ;
         RECT 3.420 2.055 3.590 2.490 ;
       LAYER met1 ;
         RECT 2.680 0.810 4.960 1.040 ;

@@ -13,7 +13,7 @@ MACRO fira_hs333__lat_p_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.610 2.055 2.780 2.385 ;
+        RECT 2.610 1.950 2.780 2.310 ;
     END
   END D
   PIN GATE
@@ -21,7 +21,7 @@ MACRO fira_hs333__lat_p_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.360 1.030 4.530 1.360 ;
+        RECT 4.360 1.475 4.530 2.120 ;
     END
   END GATE
   PIN VGND
@@ -86,12 +86,12 @@ MACRO fira_hs333__lat_p_x2
         RECT 4.020 0.415 4.190 2.915 ;
         RECT 2.190 0.840 2.360 1.230 ;
         RECT 1.090 0.975 1.260 1.380 ;
-        RECT 5.590 1.050 5.760 1.380 ;
-        RECT 4.910 1.210 5.080 1.540 ;
+        RECT 4.910 1.050 5.080 1.380 ;
+        RECT 5.590 1.210 5.760 1.540 ;
         RECT 3.160 1.420 3.330 1.750 ;
+        RECT 2.190 1.440 2.360 1.770 ;
         RECT 1.510 1.515 1.680 1.845 ;
-        RECT 2.190 1.515 2.360 1.845 ;
-        RECT 0.540 1.950 0.710 2.280 ;
+        RECT 0.540 1.790 0.710 2.120 ;
         RECT 1.510 2.055 1.680 2.490 ;
       LAYER met1 ;
         RECT 2.130 0.810 3.730 1.040 ;

@@ -13,7 +13,7 @@ MACRO fira_hs333__lat_pqn_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.815 1.455 2.985 1.785 ;
+        RECT 2.820 1.210 2.990 1.770 ;
     END
   END D
   PIN GATE
@@ -21,7 +21,7 @@ MACRO fira_hs333__lat_pqn_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.515 2.055 0.685 2.385 ;
+        RECT 0.520 1.950 0.690 2.290 ;
     END
   END GATE
   PIN VGND
@@ -31,10 +31,10 @@ MACRO fira_hs333__lat_pqn_x1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 6.720 0.085 ;
-        RECT 0.790 0.085 0.960 0.745 ;
-        RECT 2.540 0.085 2.710 0.745 ;
-        RECT 4.620 0.085 4.790 0.745 ;
-        RECT 6.370 0.085 6.540 0.810 ;
+        RECT 0.795 0.085 0.965 0.745 ;
+        RECT 2.545 0.085 2.715 0.745 ;
+        RECT 4.615 0.085 4.785 0.745 ;
+        RECT 6.365 0.085 6.535 0.810 ;
       LAYER met1 ;
         RECT 0.000 -0.245 6.720 0.245 ;
     END
@@ -61,10 +61,10 @@ MACRO fira_hs333__lat_pqn_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 5.755 1.955 5.925 3.245 ;
-        RECT 0.790 2.585 0.960 3.245 ;
-        RECT 2.540 2.585 2.710 3.245 ;
-        RECT 4.620 2.585 4.790 3.245 ;
+        RECT 5.750 1.955 5.920 3.245 ;
+        RECT 0.795 2.585 0.965 3.245 ;
+        RECT 2.545 2.585 2.715 3.245 ;
+        RECT 4.615 2.585 4.785 3.245 ;
         RECT 0.000 3.245 6.720 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.085 6.720 3.575 ;
@@ -75,7 +75,7 @@ MACRO fira_hs333__lat_pqn_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.925 0.480 2.095 2.965 ;
+        RECT 1.930 0.480 2.100 2.965 ;
     END
   END Q
   PIN Q_N
@@ -83,33 +83,33 @@ MACRO fira_hs333__lat_pqn_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.755 0.480 5.925 1.750 ;
-        RECT 6.370 1.580 6.540 2.965 ;
+        RECT 5.750 0.470 5.920 1.750 ;
+        RECT 6.365 1.580 6.535 2.965 ;
+      LAYER met1 ;
+        RECT 5.690 1.550 6.595 1.780 ;
     END
   END Q_N
   OBS
       LAYER li1 ;
-        RECT 0.175 0.415 0.345 2.915 ;
-        RECT 1.405 0.415 1.575 2.915 ;
-        RECT 3.575 0.415 3.745 2.915 ;
-        RECT 5.235 0.415 5.405 2.915 ;
-        RECT 3.235 0.840 3.405 1.230 ;
-        RECT 4.345 0.915 4.515 1.380 ;
-        RECT 1.065 1.050 1.235 1.380 ;
-        RECT 6.095 1.080 6.265 1.410 ;
-        RECT 3.915 1.210 4.085 1.785 ;
-        RECT 2.265 1.475 2.435 1.805 ;
-        RECT 4.895 1.475 5.065 1.805 ;
-        RECT 3.235 1.950 3.405 2.325 ;
-        RECT 3.915 2.055 4.085 2.490 ;
+        RECT 0.180 0.415 0.350 2.915 ;
+        RECT 1.410 0.415 1.580 2.915 ;
+        RECT 3.580 0.415 3.750 2.915 ;
+        RECT 5.230 0.415 5.400 2.915 ;
+        RECT 3.240 0.840 3.410 1.230 ;
+        RECT 4.340 0.935 4.510 1.380 ;
+        RECT 6.090 1.080 6.260 1.410 ;
+        RECT 1.070 1.420 1.240 1.750 ;
+        RECT 2.270 1.475 2.440 2.120 ;
+        RECT 3.920 1.475 4.090 1.805 ;
+        RECT 4.890 1.475 5.060 2.120 ;
+        RECT 3.240 1.580 3.410 2.345 ;
+        RECT 3.920 2.055 4.090 2.490 ;
       LAYER met1 ;
-        RECT 1.345 0.810 3.465 1.040 ;
-        RECT 0.115 1.180 4.145 1.410 ;
-        RECT 4.285 1.180 6.325 1.410 ;
-        RECT 2.205 1.550 5.125 1.780 ;
-        RECT 5.695 1.550 6.600 1.780 ;
-        RECT 0.115 1.920 3.465 2.150 ;
-        RECT 1.345 2.290 4.145 2.520 ;
+        RECT 1.350 0.810 3.470 1.040 ;
+        RECT 4.280 1.180 6.320 1.410 ;
+        RECT 0.120 1.550 4.150 1.780 ;
+        RECT 2.210 1.920 5.120 2.150 ;
+        RECT 1.350 2.290 4.150 2.520 ;
   END
 END fira_hs333__lat_pqn_x1
 END LIBRARY

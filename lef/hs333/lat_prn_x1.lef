@@ -13,7 +13,7 @@ MACRO fira_hs333__lat_prn_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.310 1.440 4.480 1.770 ;
+        RECT 4.315 1.950 4.485 2.310 ;
     END
   END D
   PIN GATE
@@ -21,7 +21,7 @@ MACRO fira_hs333__lat_prn_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.445 1.250 5.615 1.580 ;
+        RECT 5.450 1.040 5.620 1.380 ;
     END
   END GATE
   PIN RESET_B
@@ -29,7 +29,7 @@ MACRO fira_hs333__lat_prn_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.240 1.080 2.410 1.410 ;
+        RECT 2.235 1.950 2.405 2.310 ;
     END
   END RESET_B
   PIN VGND
@@ -39,9 +39,9 @@ MACRO fira_hs333__lat_prn_x1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 6.720 0.085 ;
-        RECT 0.830 0.085 1.000 0.745 ;
-        RECT 1.965 0.085 2.135 0.810 ;
-        RECT 5.720 0.085 5.890 0.745 ;
+        RECT 0.825 0.085 0.995 0.745 ;
+        RECT 1.960 0.085 2.130 0.810 ;
+        RECT 5.725 0.085 5.895 0.745 ;
       LAYER met1 ;
         RECT 0.000 -0.245 6.720 0.245 ;
     END
@@ -68,10 +68,10 @@ MACRO fira_hs333__lat_prn_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.830 2.585 1.000 3.245 ;
-        RECT 2.515 2.585 2.685 3.245 ;
-        RECT 4.585 2.585 4.755 3.245 ;
-        RECT 5.720 2.585 5.890 3.245 ;
+        RECT 0.825 2.585 0.995 3.245 ;
+        RECT 2.510 2.585 2.680 3.245 ;
+        RECT 4.590 2.585 4.760 3.245 ;
+        RECT 5.725 2.585 5.895 3.245 ;
         RECT 0.000 3.245 6.720 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.085 6.720 3.575 ;
@@ -82,35 +82,34 @@ MACRO fira_hs333__lat_prn_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.215 0.480 0.385 2.965 ;
+        RECT 0.210 0.470 0.380 2.965 ;
     END
   END Q
   OBS
       LAYER li1 ;
-        RECT 1.445 0.415 1.615 2.915 ;
-        RECT 2.515 0.415 2.685 0.745 ;
-        RECT 3.550 0.415 3.720 2.915 ;
-        RECT 4.585 0.415 4.755 0.745 ;
-        RECT 5.105 0.415 5.275 2.915 ;
-        RECT 6.335 0.415 6.505 2.915 ;
-        RECT 3.210 0.840 3.380 1.230 ;
-        RECT 3.890 0.900 4.060 1.380 ;
-        RECT 1.105 1.420 1.275 1.750 ;
-        RECT 3.210 1.440 3.380 1.770 ;
-        RECT 0.555 1.475 0.725 1.805 ;
-        RECT 1.965 1.580 2.135 2.915 ;
-        RECT 5.995 1.790 6.165 2.120 ;
-        RECT 2.790 1.950 2.960 2.310 ;
-        RECT 3.890 1.950 4.060 2.310 ;
+        RECT 1.440 0.415 1.610 2.915 ;
+        RECT 2.510 0.415 2.680 0.745 ;
+        RECT 3.555 0.415 3.725 2.915 ;
+        RECT 4.590 0.415 4.760 0.745 ;
+        RECT 5.110 0.415 5.280 2.915 ;
+        RECT 6.340 0.415 6.510 2.915 ;
+        RECT 3.895 0.840 4.065 1.230 ;
+        RECT 3.215 0.900 3.385 1.750 ;
+        RECT 0.550 1.050 0.720 1.380 ;
+        RECT 1.100 1.050 1.270 1.380 ;
+        RECT 2.785 1.440 2.955 1.770 ;
+        RECT 3.895 1.440 4.065 1.770 ;
+        RECT 6.000 1.580 6.170 1.910 ;
+        RECT 3.215 2.055 3.385 2.490 ;
+        RECT 1.960 2.585 2.130 2.915 ;
       LAYER met1 ;
-        RECT 2.455 0.440 4.815 0.670 ;
-        RECT 3.150 0.810 5.335 1.040 ;
-        RECT 3.830 1.180 6.565 1.410 ;
-        RECT 0.495 1.550 2.195 1.780 ;
-        RECT 3.150 1.550 6.565 1.780 ;
-        RECT 1.385 1.920 3.020 2.150 ;
-        RECT 3.830 1.920 6.225 2.150 ;
-        RECT 1.905 2.290 3.780 2.520 ;
+        RECT 2.450 0.440 4.820 0.670 ;
+        RECT 3.835 0.810 6.570 1.040 ;
+        RECT 0.490 1.180 3.785 1.410 ;
+        RECT 1.380 1.550 3.015 1.780 ;
+        RECT 3.155 1.550 6.230 1.780 ;
+        RECT 3.155 2.290 6.570 2.520 ;
+        RECT 1.900 2.660 3.785 2.890 ;
   END
 END fira_hs333__lat_prn_x1
 END LIBRARY

@@ -2,6 +2,7 @@
 // one model for every backend of src/solve. Units: Magic internal units (5 nm).
 #include <algorithm>
 #include <map>
+#include <tuple>
 #include <set>
 #include <sstream>
 
@@ -202,6 +203,48 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
       m.add_or({!tr[a].used, !tr[b].used, l2, r2, up, down, pen});
       pens += pen;
     }
+  // pin access: every signal pin's net has one of its strips over a free met1 track where no other net's
+  // trunk passes the strip's lane, so that a block's router can drop an mcon there (the pin's own met1
+  // is part of the pin). Without it a trunk laid over a one-lane input left no access point.
+  std::vector<std::tuple<BoolVar, size_t, int>> access;  // (chosen, strip, track)
+  for (const auto& pin : c.pins) {
+    if (is_power(pin.net) || !strips_of.count(pin.net)) continue;
+    std::vector<Lit> any;
+    for (size_t i : strips_of.at(pin.net)) {
+      const int lane = st[i].s.item;
+      for (int kk = t.m1_free_lo; kk <= t.m1_free_hi; ++kk) {
+        BoolVar a = m.bool_var("acc_" + pin.net);
+        const U yt = t.track_y(kk);
+        if (st[i].fixed) {
+          if (!(st[i].f0 <= yt - mcon_half && st[i].f1 >= yt + mcon_half)) continue;
+        } else {
+          m.add(LinExpr(y0[i]) <= yt - mcon_half).only_if(a);
+          m.add(LinExpr(y1[i]) >= yt + mcon_half).only_if(a);
+        }
+        for (const T& b : tr) {
+          if (b.net == pin.net) continue;
+          BoolVar below = m.bool_var(), above = m.bool_var(), left = m.bool_var(), right = m.bool_var();
+          m.add(LinExpr(b.t) <= kk - 1).only_if(below);
+          m.add(LinExpr(b.t) >= kk + 1).only_if(above);
+          m.add(LinExpr(b.hi) <= lane - 2).only_if(left);   // two lanes: room for the via's met1 pad
+          m.add(LinExpr(b.lo) >= lane + 2).only_if(right);
+          m.add_or({!a, !b.used, below, above, left, right});
+        }
+        any.push_back(a);
+        access.emplace_back(a, i, kk);
+      }
+    }
+    if (any.empty()) throw Error(c.name + ": pin " + pin.name + " has no strip that can reach a met1 track");
+    m.add_or(any);
+  }
+  // access points of two pins on one track keep two lanes apart (room for both vias' met1 pads)
+  for (size_t x = 0; x < access.size(); ++x)
+    for (size_t y = x + 1; y < access.size(); ++y) {
+      const auto& [ax, sx, kx] = access[x];
+      const auto& [ay, sy, ky] = access[y];
+      if (kx != ky || st[sx].s.net == st[sy].s.net || std::abs(st[sx].s.item - st[sy].s.item) > 1) continue;
+      m.add_or({!ax, !ay});
+    }
   m.minimize(1000 * pens + obj);
   Params p;
   p.time_limit_s = o.time_limit_s;
@@ -228,6 +271,13 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
         s.y0 = std::min(s.y0, yt - mcon_half), s.y1 = std::max(s.y1, yt + mcon_half);
         s.tracks.push_back(trunks[ti].track);
         trunks[ti].first = std::min(trunks[ti].first, s.item), trunks[ti].last = std::max(trunks[ti].last, s.item);
+      }
+    // a pin's strip keeps reaching the free track chosen for its access point (the first one chosen)
+    for (auto& [a, si, kk] : access)
+      if (si == i && res[a]) {
+        U yt = t.track_y(kk);
+        s.y0 = std::min(s.y0, yt - mcon_half), s.y1 = std::max(s.y1, yt + mcon_half);
+        break;
       }
     out.strips.push_back(s);
   }

@@ -164,7 +164,9 @@ std::string lef_macro(const std::string& mag, const std::string& template_path) 
       const std::string& ln = geom::layer_name(shapes[s].layer);
       if (!p.comps.count(comp[s]) || ln.rfind("lef:", 0) != 0) continue;
       const std::string lef = ln.substr(4);
-      if (lef != "li1" && !p.label_layers.count(lef)) continue;  // a signal net's met1 is an obstruction
+      // a pin is its net's li1 and met1 (a router reaches an input through the met1 a cell joins its gate
+      // contacts with, which as an obstruction would cover the li1 under it); met2 stays an obstruction
+      if (lef != "li1" && lef != "met1" && !p.label_layers.count(lef)) continue;
       p.shapes[lef].add(shapes[s].box);
       pin_all[lef].add(shapes[s].box);
     }

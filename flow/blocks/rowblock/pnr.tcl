@@ -1,0 +1,35 @@
+# Place and route of a block on the hs333 row with plain OpenROAD (no Liberty yet: no timing-driven step).
+# Environment: FIRA_TLEF (technology LEF from make_tlef.py), FIRA_LEFS (cell LEFs), FIRA_VERILOG,
+# FIRA_TOP, FIRA_OUT (output folder), FIRA_PLATFORM (flow/platforms/hs333), FIRA_DIE (die side, um).
+set plat $::env(FIRA_PLATFORM)
+set out $::env(FIRA_OUT)
+read_lef $::env(FIRA_TLEF)
+foreach f $::env(FIRA_LEFS) { read_lef $f }
+read_verilog $::env(FIRA_VERILOG)
+link_design $::env(FIRA_TOP)
+# a square die of FIRA_DIE um, the core 6.66 um (two rows) inside it
+set d $::env(FIRA_DIE)
+initialize_floorplan -die_area [list 0 0 $d $d] -core_area [list 6.72 6.66 [expr {$d - 6.72}] [expr {$d - 6.66}]] \
+  -site fira_hs333_site
+source $plat/make_tracks.tcl
+set ::env(TAP_CELL_NAME) fira_hs333__tap_1
+source $plat/tapcell.tcl
+source $plat/pdn.tcl
+pdngen
+place_pins -hor_layers met3 -ver_layers met2
+global_placement -density 0.6 -skip_initial_place
+detailed_placement
+check_placement -verbose
+filler_placement {fira_hs333__fill_8 fira_hs333__fill_4 fira_hs333__fill_2 fira_hs333__fill_1}
+check_placement -verbose
+# signals from met1 up, as the kit's sky130hs platform (li1 stays inside the cells)
+set_global_routing_layer_adjustment met1-met5 0.2
+set_routing_layers -signal met1-met5 -clock met3-met5
+global_route
+set_thread_count [expr {[info exists ::env(FIRA_THREADS)] ? $::env(FIRA_THREADS) : 2}]
+detailed_route -output_drc $out/route_drc.rpt -verbose 1 -droute_end_iter [expr {[info exists ::env(FIRA_DRT_ITERS)] ? $::env(FIRA_DRT_ITERS) : 64}]
+set n [detailed_route_num_drvs]
+puts "FIRA drvs $n"
+write_def $out/$::env(FIRA_TOP).def
+write_verilog $out/$::env(FIRA_TOP).v
+puts "FIRA done"
