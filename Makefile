@@ -17,6 +17,7 @@ include mk/import.mk
 include mk/retarget.mk
 include mk/lef.mk
 include mk/leakage.mk
+include mk/lib.mk
 
 .PHONY: all check
 all: fira $(foreach c,$(HD272),build/hd272/$(c)/extract_rc.verdict build/hd272/$(c)/drc_klayout.verdict) \

@@ -15,5 +15,8 @@ int cmd_mag_roundtrip(const std::vector<std::string>& args, std::ostream& out, s
 int cmd_import(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 int cmd_lef(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
+int cmd_char(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
+int cmd_liberty(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
+int cmd_report(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 
 }  // namespace fira::cli

@@ -20,7 +20,11 @@ const Command kCommands[] = {
      cmd_import},
     {"retarget", "fira retarget --from LIB --to LIB (--cell C | --all) [--solver z3|cpsat] [-o DIR]", cmd_retarget},
     {"lef", "fira lef DIR [--cell C] [--template TPL]       LEF 5.7 of the cells of a built folder", cmd_lef},
-    {"report", "fira report --cell C [--ivc]                  leakage per input vector", nullptr},
+    {"char", "fira char --cell C [--lib L] [--corner K] [-o OUT.char]   characterize on the extracted netlist", cmd_char},
+    {"liberty", "fira liberty --lib L --corner K [-o OUT.lib] RESULT.char...   Liberty from fira char results",
+     cmd_liberty},
+    {"report", "fira report --cell C --ivc [--lib L] [--corner K]   standby leakage per input state, minimum vector",
+     cmd_report},
     {"mag-roundtrip", "fira mag-roundtrip IN.mag OUT.mag             read and write a .mag (debugging)",
      cmd_mag_roundtrip},
 };

@@ -1,0 +1,103 @@
+// Corners, the model library, and subcircuit ports of a SPICE file.
+#include <algorithm>
+#include <cctype>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include "fira/error.h"
+#include "fira/spice.h"
+
+namespace fira::spice {
+
+Corner parse_corner(const std::string& name) {
+  static const std::regex re("(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)");
+  std::smatch m;
+  if (!std::regex_match(name, m, re)) throw Error("corner '" + name + "' is not of the form tt_025C_1v80");
+  Corner c;
+  c.name = name;
+  c.process = m[1];
+  c.temp = std::stod(m[3]) * (m[2].length() ? -1 : 1);
+  c.vdd = std::stod(m[4].str() + "." + m[5].str());
+  return c;
+}
+
+std::string model_library() {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw Error("PDK_ROOT is not set: the sky130A models cannot be found");
+  std::string p = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+  std::ifstream f(p);
+  if (!f) throw Error(p, 0, "cannot read the model library");
+  return p;
+}
+
+static std::string lower(std::string s) {
+  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+SubcktPorts read_subckt(const std::string& path, const std::string& name) {
+  std::ifstream f(path);
+  if (!f) throw Error(path, 0, "cannot read the netlist");
+  // join continuation lines, keeping the first line number of each
+  std::vector<std::pair<int, std::string>> lines;
+  std::string raw;
+  int n = 0;
+  while (std::getline(f, raw)) {
+    ++n;
+    if (!raw.empty() && raw.back() == '\r') raw.pop_back();
+    if (!raw.empty() && raw[0] == '+' && !lines.empty()) lines.back().second += " " + raw.substr(1);
+    else lines.emplace_back(n, raw);
+  }
+  SubcktPorts out;
+  bool in = false;
+  std::set<std::string> nodes;
+  int start = 0;
+  for (const auto& [ln, text] : lines) {
+    std::istringstream is(text);
+    std::vector<std::string> tok;
+    for (std::string t; is >> t;) tok.push_back(t);
+    if (tok.empty() || tok[0][0] == '*') continue;
+    std::string k = lower(tok[0]);
+    if (!in) {
+      if (k == ".subckt" && tok.size() > 1 && tok[1] == name) {
+        in = true;
+        start = ln;
+        out.name = name;
+        for (size_t i = 2; i < tok.size() && tok[i].find('=') == std::string::npos; ++i) out.ports.push_back(tok[i]);
+      }
+      continue;
+    }
+    if (k == ".ends") {
+      std::set<std::string> ports(out.ports.begin(), out.ports.end());
+      for (const auto& nd : nodes)
+        if (!ports.count(nd) && nd != "0") out.internal_nodes.push_back(nd);
+      return out;
+    }
+    char d = static_cast<char>(std::tolower(static_cast<unsigned char>(k[0])));
+    size_t nn = 0;
+    if (d == 'x') {
+      // X name nodes... model params: nodes are the tokens before the first one containing '='
+      // minus the last (the subcircuit or model name)
+      size_t last = tok.size();
+      for (size_t i = 1; i < tok.size(); ++i)
+        if (tok[i].find('=') != std::string::npos) { last = i; break; }
+      nn = last >= 2 ? last - 2 : 0;
+    } else if (d == 'r' || d == 'c' || d == 'l') {
+      nn = 2;
+    } else if (d == 'm') {
+      nn = 4;
+    } else if (d == 'd') {
+      nn = 2;
+    } else {
+      continue;
+    }
+    for (size_t i = 1; i <= nn && i < tok.size(); ++i) nodes.insert(tok[i]);
+  }
+  if (!in) throw Error(path, 0, "no subcircuit '" + name + "'");
+  throw Error(path, start, "subcircuit '" + name + "' has no .ends");
+}
+
+}  // namespace fira::spice
