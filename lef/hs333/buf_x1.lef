@@ -13,7 +13,7 @@ MACRO fira_hs333__buf_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.150 1.475 1.320 1.805 ;
+        RECT 1.150 1.475 1.320 2.120 ;
     END
   END A
   PIN VGND
@@ -61,7 +61,7 @@ MACRO fira_hs333__buf_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.260 0.480 0.430 2.965 ;
+        RECT 0.260 0.470 0.430 2.965 ;
     END
   END X
   OBS

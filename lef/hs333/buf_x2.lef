@@ -13,7 +13,7 @@ MACRO fira_hs333__buf_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.530 1.475 0.700 1.805 ;
+        RECT 0.530 1.475 0.700 2.120 ;
     END
   END A
   PIN VGND

@@ -13,7 +13,7 @@ MACRO fira_hs333__buf_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.030 1.210 3.200 1.545 ;
+        RECT 3.065 0.840 3.235 1.545 ;
     END
   END A
   PIN VGND
@@ -23,9 +23,9 @@ MACRO fira_hs333__buf_x4
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 3.840 0.085 ;
-        RECT 0.295 0.085 0.465 1.070 ;
-        RECT 1.525 0.085 1.695 1.070 ;
-        RECT 2.755 0.085 2.925 0.810 ;
+        RECT 0.265 0.085 0.435 1.070 ;
+        RECT 1.495 0.085 1.665 1.070 ;
+        RECT 2.725 0.085 2.895 0.810 ;
       LAYER met1 ;
         RECT 0.000 -0.245 3.840 0.245 ;
     END
@@ -52,9 +52,9 @@ MACRO fira_hs333__buf_x4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.295 1.955 0.465 3.245 ;
-        RECT 1.525 1.955 1.695 3.245 ;
-        RECT 2.755 1.955 2.925 3.245 ;
+        RECT 0.265 1.955 0.435 3.245 ;
+        RECT 1.495 1.955 1.665 3.245 ;
+        RECT 2.725 1.955 2.895 3.245 ;
         RECT 0.000 3.245 3.840 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.085 3.840 3.575 ;
@@ -65,21 +65,21 @@ MACRO fira_hs333__buf_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.910 0.400 1.080 2.965 ;
-        RECT 2.140 0.400 2.310 2.965 ;
+        RECT 0.880 0.400 1.050 2.965 ;
+        RECT 2.110 0.400 2.280 2.965 ;
       LAYER met1 ;
-        RECT 0.850 2.290 2.370 2.520 ;
+        RECT 0.820 0.810 2.340 1.040 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 3.370 0.480 3.540 2.965 ;
-        RECT 1.250 1.420 1.420 1.750 ;
-        RECT 0.570 1.455 0.740 1.785 ;
-        RECT 1.800 1.455 1.970 1.785 ;
-        RECT 2.480 1.455 2.650 1.785 ;
+        RECT 3.405 0.480 3.575 2.965 ;
+        RECT 0.540 1.455 0.710 1.785 ;
+        RECT 1.220 1.455 1.390 1.785 ;
+        RECT 1.770 1.455 1.940 1.785 ;
+        RECT 2.450 1.455 2.620 1.785 ;
       LAYER met1 ;
-        RECT 0.510 1.550 3.600 1.780 ;
+        RECT 0.480 1.550 3.635 1.780 ;
   END
 END fira_hs333__buf_x4
 END LIBRARY

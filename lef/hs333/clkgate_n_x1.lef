@@ -13,12 +13,13 @@ MACRO fira_hs333__clkgate_n_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.525 1.440 4.695 1.770 ;
-        RECT 1.190 1.475 1.360 1.805 ;
-        RECT 3.845 1.515 4.015 1.845 ;
-        RECT 2.875 1.580 3.045 1.910 ;
+        RECT 1.085 1.295 1.255 2.120 ;
+        RECT 4.550 1.440 4.720 2.120 ;
+        RECT 3.870 1.515 4.040 1.845 ;
+        RECT 2.900 1.835 3.070 2.165 ;
       LAYER met1 ;
-        RECT 1.130 1.550 4.755 1.780 ;
+        RECT 3.810 1.550 4.780 1.780 ;
+        RECT 1.025 1.920 4.780 2.150 ;
     END
   END CLK
   PIN GATE
@@ -26,7 +27,7 @@ MACRO fira_hs333__clkgate_n_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.425 0.975 3.595 2.120 ;
+        RECT 3.450 0.975 3.620 1.380 ;
     END
   END GATE
   PIN VGND
@@ -36,10 +37,10 @@ MACRO fira_hs333__clkgate_n_x1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 6.240 0.085 ;
-        RECT 0.915 0.085 1.085 0.745 ;
-        RECT 2.015 0.085 2.185 0.745 ;
-        RECT 3.150 0.085 3.320 0.745 ;
-        RECT 5.220 0.085 5.390 0.745 ;
+        RECT 0.810 0.085 0.980 0.745 ;
+        RECT 2.040 0.085 2.210 0.745 ;
+        RECT 3.175 0.085 3.345 0.745 ;
+        RECT 5.255 0.085 5.425 0.745 ;
       LAYER met1 ;
         RECT 0.000 -0.245 6.240 0.245 ;
     END
@@ -66,9 +67,9 @@ MACRO fira_hs333__clkgate_n_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.915 2.305 1.085 3.245 ;
-        RECT 3.150 2.585 3.320 3.245 ;
-        RECT 5.220 2.585 5.390 3.245 ;
+        RECT 0.810 2.305 0.980 3.245 ;
+        RECT 3.175 2.585 3.345 3.245 ;
+        RECT 5.255 2.585 5.425 3.245 ;
         RECT 0.000 3.245 6.240 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.085 6.240 3.575 ;
@@ -79,29 +80,29 @@ MACRO fira_hs333__clkgate_n_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.235 0.480 0.405 2.965 ;
+        RECT 0.195 0.480 0.365 2.965 ;
     END
   END GCLK
   OBS
       LAYER li1 ;
-        RECT 1.465 0.415 1.635 0.745 ;
-        RECT 2.535 0.415 2.705 2.975 ;
-        RECT 4.185 0.415 4.355 2.915 ;
-        RECT 5.835 0.415 6.005 2.915 ;
-        RECT 0.575 0.470 0.745 2.120 ;
-        RECT 4.525 0.840 4.695 1.230 ;
-        RECT 1.740 0.935 1.910 1.380 ;
-        RECT 5.495 1.210 5.665 1.540 ;
-        RECT 2.015 1.950 2.185 2.975 ;
-        RECT 4.945 1.950 5.115 2.310 ;
-        RECT 3.845 2.055 4.015 2.490 ;
+        RECT 1.425 0.415 1.595 1.380 ;
+        RECT 2.560 0.415 2.730 2.975 ;
+        RECT 4.210 0.415 4.380 2.915 ;
+        RECT 5.870 0.415 6.040 2.915 ;
+        RECT 4.550 0.470 4.720 1.230 ;
+        RECT 5.530 1.050 5.700 1.380 ;
+        RECT 0.535 1.210 0.705 1.540 ;
+        RECT 2.040 1.210 2.210 2.975 ;
+        RECT 1.700 1.835 1.870 2.490 ;
+        RECT 4.980 1.950 5.150 2.310 ;
+        RECT 3.870 2.055 4.040 2.860 ;
       LAYER met1 ;
-        RECT 0.515 0.440 1.695 0.670 ;
-        RECT 2.475 0.810 4.755 1.040 ;
-        RECT 1.680 1.180 5.725 1.410 ;
-        RECT 0.515 1.920 2.245 2.150 ;
-        RECT 4.885 1.920 6.065 2.150 ;
-        RECT 2.475 2.290 4.075 2.520 ;
+        RECT 2.500 0.440 4.780 0.670 ;
+        RECT 0.475 1.180 2.270 1.410 ;
+        RECT 4.150 1.180 5.760 1.410 ;
+        RECT 4.920 1.920 6.100 2.150 ;
+        RECT 1.640 2.290 4.440 2.520 ;
+        RECT 2.500 2.660 4.100 2.890 ;
   END
 END fira_hs333__clkgate_n_x1
 END LIBRARY

@@ -13,13 +13,13 @@ MACRO fira_hs333__clkgate_p_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.570 0.975 0.740 2.120 ;
-        RECT 2.220 1.210 2.390 1.785 ;
-        RECT 1.540 1.950 1.710 2.385 ;
-        RECT 5.565 1.950 5.735 2.280 ;
+        RECT 5.500 0.910 5.670 1.380 ;
+        RECT 0.570 0.975 0.740 1.380 ;
+        RECT 2.220 1.210 2.390 1.805 ;
+        RECT 1.540 1.580 1.710 2.385 ;
       LAYER met1 ;
-        RECT 0.510 1.180 2.450 1.410 ;
-        RECT 0.510 1.920 5.795 2.150 ;
+        RECT 0.510 1.180 5.730 1.410 ;
+        RECT 1.480 1.550 2.450 1.780 ;
     END
   END CLK
   PIN GATE
@@ -27,7 +27,7 @@ MACRO fira_hs333__clkgate_p_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.120 1.515 1.290 1.845 ;
+        RECT 1.120 1.515 1.290 2.120 ;
     END
   END GATE
   PIN VGND
@@ -88,20 +88,20 @@ MACRO fira_hs333__clkgate_p_x1
         RECT 0.230 0.415 0.400 2.975 ;
         RECT 1.880 0.415 2.050 2.915 ;
         RECT 3.540 0.415 3.710 2.915 ;
-        RECT 5.840 0.415 6.010 1.750 ;
+        RECT 5.840 0.415 6.010 2.120 ;
         RECT 1.540 0.840 1.710 1.230 ;
-        RECT 2.650 0.915 2.820 1.380 ;
-        RECT 4.950 1.080 5.120 1.410 ;
-        RECT 4.400 1.420 4.570 1.750 ;
-        RECT 3.200 1.475 3.370 1.805 ;
-        RECT 5.225 1.580 5.395 2.915 ;
-        RECT 2.220 2.055 2.390 2.490 ;
+        RECT 2.650 0.935 2.820 1.750 ;
+        RECT 4.950 1.450 5.120 1.780 ;
+        RECT 3.200 1.475 3.370 2.120 ;
+        RECT 4.400 1.475 4.570 2.120 ;
+        RECT 5.225 1.950 5.395 2.915 ;
+        RECT 2.220 2.055 2.390 2.860 ;
       LAYER met1 ;
         RECT 0.170 0.810 1.770 1.040 ;
-        RECT 2.590 1.180 5.180 1.410 ;
-        RECT 1.820 1.550 3.430 1.780 ;
-        RECT 4.340 1.550 6.070 1.780 ;
-        RECT 0.170 2.290 2.450 2.520 ;
+        RECT 2.590 1.550 5.180 1.780 ;
+        RECT 1.820 1.920 3.430 2.150 ;
+        RECT 4.340 1.920 6.070 2.150 ;
+        RECT 0.170 2.660 2.450 2.890 ;
   END
 END fira_hs333__clkgate_p_x1
 END LIBRARY

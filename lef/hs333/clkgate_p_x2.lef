@@ -13,9 +13,9 @@ MACRO fira_hs333__clkgate_p_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.880 0.910 2.050 1.750 ;
-        RECT 3.080 1.515 3.250 1.845 ;
+        RECT 1.880 0.470 2.050 1.750 ;
         RECT 4.050 1.515 4.220 1.845 ;
+        RECT 3.080 1.580 3.250 1.910 ;
         RECT 4.730 1.580 4.900 2.385 ;
       LAYER met1 ;
         RECT 1.820 1.550 4.960 1.780 ;
@@ -26,7 +26,7 @@ MACRO fira_hs333__clkgate_p_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.150 1.440 5.320 1.770 ;
+        RECT 5.150 1.210 5.320 1.770 ;
     END
   END GATE
   PIN VGND
@@ -81,7 +81,7 @@ MACRO fira_hs333__clkgate_p_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.040 0.470 6.210 2.965 ;
+        RECT 6.040 0.480 6.210 2.965 ;
     END
   END GCLK
   OBS
@@ -90,21 +90,21 @@ MACRO fira_hs333__clkgate_p_x2
         RECT 2.220 0.415 2.390 2.120 ;
         RECT 2.740 0.415 2.910 2.975 ;
         RECT 4.390 0.415 4.560 2.915 ;
-        RECT 4.730 0.470 4.900 1.230 ;
-        RECT 0.715 0.840 0.885 1.230 ;
+        RECT 4.730 0.840 4.900 1.230 ;
         RECT 3.630 0.975 3.800 1.380 ;
-        RECT 1.330 1.210 1.500 1.780 ;
+        RECT 1.330 1.210 1.500 1.770 ;
         RECT 6.380 1.420 6.550 1.750 ;
         RECT 5.700 1.475 5.870 2.120 ;
         RECT 1.605 1.950 1.775 2.915 ;
-        RECT 4.050 2.055 4.220 2.490 ;
+        RECT 0.715 2.055 0.885 2.490 ;
+        RECT 4.050 2.055 4.220 2.860 ;
       LAYER met1 ;
-        RECT 2.680 0.440 4.960 0.670 ;
-        RECT 0.655 0.810 4.620 1.040 ;
+        RECT 2.680 0.810 4.960 1.040 ;
         RECT 0.315 1.180 3.860 1.410 ;
         RECT 5.640 1.550 6.610 1.780 ;
         RECT 1.545 1.920 5.930 2.150 ;
-        RECT 2.680 2.290 4.280 2.520 ;
+        RECT 0.655 2.290 4.620 2.520 ;
+        RECT 2.680 2.660 4.280 2.890 ;
   END
 END fira_hs333__clkgate_p_x2
 END LIBRARY

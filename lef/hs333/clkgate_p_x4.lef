@@ -14,9 +14,9 @@ MACRO fira_hs333__clkgate_p_x4
     PORT
       LAYER li1 ;
         RECT 5.020 0.910 5.190 1.750 ;
-        RECT 0.705 0.915 0.875 1.380 ;
+        RECT 0.705 0.975 0.875 1.380 ;
         RECT 2.355 1.210 2.525 1.785 ;
-        RECT 1.675 1.580 1.845 2.325 ;
+        RECT 1.675 1.580 1.845 2.385 ;
       LAYER met1 ;
         RECT 0.645 1.180 2.585 1.410 ;
         RECT 1.615 1.550 5.250 1.780 ;
@@ -27,7 +27,7 @@ MACRO fira_hs333__clkgate_p_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.255 1.455 1.425 1.785 ;
+        RECT 1.255 1.515 1.425 2.120 ;
     END
   END GATE
   PIN VGND
@@ -106,16 +106,16 @@ MACRO fira_hs333__clkgate_p_x4
         RECT 7.080 1.210 7.250 1.545 ;
         RECT 7.760 1.210 7.930 1.545 ;
         RECT 5.720 1.475 5.890 2.120 ;
-        RECT 3.335 1.790 3.505 2.120 ;
+        RECT 3.335 1.950 3.505 2.280 ;
         RECT 4.745 1.950 4.915 2.915 ;
-        RECT 2.355 2.055 2.525 2.490 ;
+        RECT 2.355 2.055 2.525 2.860 ;
       LAYER met1 ;
         RECT 0.305 0.810 1.905 1.040 ;
         RECT 2.725 1.180 4.700 1.410 ;
         RECT 5.300 1.180 7.990 1.410 ;
         RECT 1.955 1.920 3.565 2.150 ;
         RECT 4.685 1.920 5.950 2.150 ;
-        RECT 0.305 2.290 2.585 2.520 ;
+        RECT 0.305 2.660 2.585 2.890 ;
   END
 END fira_hs333__clkgate_p_x4
 END LIBRARY

@@ -13,12 +13,12 @@ MACRO fira_hs333__clkgate_pse_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.845 1.440 7.015 1.770 ;
-        RECT 1.210 1.475 1.380 1.805 ;
-        RECT 6.165 1.515 6.335 1.845 ;
-        RECT 2.345 1.580 2.515 1.910 ;
+        RECT 6.265 0.900 6.435 1.750 ;
+        RECT 1.180 1.420 1.350 1.750 ;
+        RECT 6.945 1.440 7.115 1.770 ;
+        RECT 2.315 1.580 2.485 1.910 ;
       LAYER met1 ;
-        RECT 1.150 1.550 7.075 1.780 ;
+        RECT 1.120 1.550 7.175 1.780 ;
     END
   END CLK
   PIN GATE
@@ -26,7 +26,7 @@ MACRO fira_hs333__clkgate_pse_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.510 1.950 3.680 2.385 ;
+        RECT 3.480 2.055 3.650 2.860 ;
     END
   END GATE
   PIN SCE
@@ -34,7 +34,7 @@ MACRO fira_hs333__clkgate_pse_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.060 1.515 4.230 2.120 ;
+        RECT 4.030 1.515 4.200 2.860 ;
     END
   END SCE
   PIN VGND
@@ -44,10 +44,10 @@ MACRO fira_hs333__clkgate_pse_x1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 7.680 0.085 ;
-        RECT 0.935 0.085 1.105 0.745 ;
-        RECT 3.235 0.085 3.405 0.745 ;
-        RECT 4.335 0.085 4.505 0.745 ;
-        RECT 5.470 0.085 5.640 0.745 ;
+        RECT 0.905 0.085 1.075 0.745 ;
+        RECT 3.140 0.085 3.310 0.745 ;
+        RECT 4.370 0.085 4.540 0.745 ;
+        RECT 5.570 0.085 5.740 0.745 ;
       LAYER met1 ;
         RECT 0.000 -0.245 7.680 0.245 ;
     END
@@ -74,10 +74,10 @@ MACRO fira_hs333__clkgate_pse_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.935 2.305 1.105 3.245 ;
-        RECT 2.070 2.585 2.240 3.245 ;
-        RECT 3.235 2.585 3.405 3.245 ;
-        RECT 5.470 2.585 5.640 3.245 ;
+        RECT 0.905 2.305 1.075 3.245 ;
+        RECT 2.040 2.585 2.210 3.245 ;
+        RECT 3.140 2.585 3.310 3.245 ;
+        RECT 5.570 2.585 5.740 3.245 ;
         RECT 0.000 3.245 7.680 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.085 7.680 3.575 ;
@@ -88,35 +88,35 @@ MACRO fira_hs333__clkgate_pse_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.320 0.470 0.490 2.965 ;
+        RECT 0.225 0.470 0.395 2.965 ;
     END
   END GCLK
   OBS
       LAYER li1 ;
-        RECT 1.550 0.415 1.720 2.975 ;
-        RECT 2.070 0.415 2.240 1.380 ;
-        RECT 3.785 0.415 3.955 0.745 ;
-        RECT 4.855 0.415 5.025 2.915 ;
-        RECT 6.505 0.415 6.675 2.915 ;
-        RECT 7.185 0.415 7.355 0.745 ;
-        RECT 6.845 0.840 7.015 1.230 ;
-        RECT 5.745 0.975 5.915 1.380 ;
-        RECT 2.960 1.040 3.130 1.380 ;
-        RECT 0.660 1.210 0.830 2.120 ;
-        RECT 2.685 1.950 2.855 2.915 ;
-        RECT 5.195 1.950 5.365 2.280 ;
-        RECT 6.165 2.055 6.335 2.490 ;
-        RECT 4.335 2.585 4.505 2.915 ;
-        RECT 7.185 2.585 7.355 2.915 ;
+        RECT 1.520 0.415 1.690 2.975 ;
+        RECT 2.040 0.415 2.210 1.380 ;
+        RECT 3.755 0.415 3.925 0.745 ;
+        RECT 4.890 0.415 5.060 2.915 ;
+        RECT 6.605 0.415 6.775 2.915 ;
+        RECT 7.285 0.415 7.455 0.745 ;
+        RECT 6.945 0.840 7.115 1.230 ;
+        RECT 2.865 1.040 3.035 1.380 ;
+        RECT 0.565 1.210 0.735 2.490 ;
+        RECT 5.845 1.210 6.015 1.770 ;
+        RECT 6.265 1.950 6.435 2.310 ;
+        RECT 5.230 2.055 5.400 2.860 ;
+        RECT 2.590 2.320 2.760 2.915 ;
+        RECT 4.370 2.320 4.540 2.915 ;
+        RECT 7.285 2.320 7.455 2.915 ;
       LAYER met1 ;
-        RECT 3.725 0.440 7.415 0.670 ;
-        RECT 1.490 0.810 7.075 1.040 ;
-        RECT 0.600 1.180 2.300 1.410 ;
-        RECT 2.900 1.180 5.975 1.410 ;
-        RECT 0.600 1.920 2.915 2.150 ;
-        RECT 5.135 1.920 6.735 2.150 ;
-        RECT 1.490 2.290 6.395 2.520 ;
-        RECT 4.275 2.660 7.415 2.890 ;
+        RECT 3.695 0.440 7.515 0.670 ;
+        RECT 1.460 0.810 7.175 1.040 ;
+        RECT 0.505 1.180 2.270 1.410 ;
+        RECT 2.805 1.180 6.075 1.410 ;
+        RECT 1.460 1.920 6.495 2.150 ;
+        RECT 0.505 2.290 2.820 2.520 ;
+        RECT 4.310 2.290 7.515 2.520 ;
+        RECT 5.170 2.660 6.835 2.890 ;
   END
 END fira_hs333__clkgate_pse_x1
 END LIBRARY

@@ -13,11 +13,11 @@ MACRO fira_hs333__clkgate_pse_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.110 0.910 3.280 1.380 ;
-        RECT 4.310 0.975 4.480 1.380 ;
-        RECT 7.225 1.050 7.395 1.380 ;
+        RECT 3.175 1.790 3.345 2.120 ;
+        RECT 7.290 1.820 7.460 2.150 ;
+        RECT 4.310 1.835 4.480 2.165 ;
       LAYER met1 ;
-        RECT 3.050 1.180 7.455 1.410 ;
+        RECT 3.115 1.920 7.520 2.150 ;
     END
   END CLK
   PIN GATE
@@ -25,7 +25,7 @@ MACRO fira_hs333__clkgate_pse_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.860 1.515 5.030 2.120 ;
+        RECT 4.925 1.295 5.095 2.860 ;
     END
   END GATE
   PIN SCE
@@ -33,7 +33,7 @@ MACRO fira_hs333__clkgate_pse_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.410 1.950 5.580 2.385 ;
+        RECT 5.475 2.055 5.645 2.860 ;
     END
   END SCE
   PIN VGND
@@ -43,11 +43,11 @@ MACRO fira_hs333__clkgate_pse_x2
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 9.120 0.085 ;
-        RECT 1.055 0.085 1.225 0.745 ;
-        RECT 2.285 0.085 2.455 0.745 ;
+        RECT 0.990 0.085 1.160 0.745 ;
+        RECT 2.220 0.085 2.390 0.745 ;
         RECT 4.585 0.085 4.755 0.745 ;
-        RECT 5.685 0.085 5.855 0.745 ;
-        RECT 8.020 0.085 8.190 0.745 ;
+        RECT 5.815 0.085 5.985 0.745 ;
+        RECT 8.085 0.085 8.255 0.745 ;
       LAYER met1 ;
         RECT 0.000 -0.245 9.120 0.245 ;
     END
@@ -74,11 +74,11 @@ MACRO fira_hs333__clkgate_pse_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 1.055 2.585 1.225 3.245 ;
-        RECT 2.285 2.585 2.455 3.245 ;
+        RECT 0.990 2.585 1.160 3.245 ;
+        RECT 2.220 2.585 2.390 3.245 ;
         RECT 3.450 2.585 3.620 3.245 ;
         RECT 4.585 2.585 4.755 3.245 ;
-        RECT 8.570 2.585 8.740 3.245 ;
+        RECT 8.635 2.585 8.805 3.245 ;
         RECT 0.000 3.245 9.120 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.085 9.120 3.575 ;
@@ -89,39 +89,40 @@ MACRO fira_hs333__clkgate_pse_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.670 0.470 1.840 2.965 ;
+        RECT 1.605 0.480 1.775 2.965 ;
     END
   END GCLK
   OBS
       LAYER li1 ;
-        RECT 0.375 0.415 0.545 2.915 ;
-        RECT 3.450 0.415 3.620 2.120 ;
+        RECT 0.310 0.415 0.480 2.915 ;
+        RECT 3.450 0.415 3.620 0.745 ;
         RECT 3.970 0.415 4.140 2.975 ;
-        RECT 5.135 0.415 5.305 0.745 ;
-        RECT 6.205 0.415 6.375 0.745 ;
-        RECT 6.885 0.415 7.055 2.915 ;
-        RECT 7.500 0.415 7.670 0.745 ;
-        RECT 8.570 0.415 8.740 0.745 ;
-        RECT 0.715 0.840 0.885 1.360 ;
-        RECT 8.295 1.420 8.465 1.750 ;
-        RECT 2.560 1.450 2.730 1.780 ;
-        RECT 1.330 1.475 1.500 2.120 ;
-        RECT 2.010 1.475 2.180 2.120 ;
-        RECT 2.835 1.950 3.005 2.915 ;
-        RECT 6.205 1.950 6.375 2.915 ;
-        RECT 8.020 1.950 8.190 2.915 ;
-        RECT 6.545 2.055 6.715 2.490 ;
-        RECT 5.685 2.585 5.855 2.915 ;
-        RECT 7.500 2.585 7.670 2.915 ;
+        RECT 5.200 0.415 5.370 0.745 ;
+        RECT 6.335 0.415 6.505 0.745 ;
+        RECT 6.950 0.415 7.120 2.915 ;
+        RECT 7.565 0.415 7.735 0.745 ;
+        RECT 8.635 0.415 8.805 0.745 ;
+        RECT 2.835 0.470 3.005 2.915 ;
+        RECT 0.650 0.840 0.820 1.360 ;
+        RECT 2.495 1.210 2.665 1.540 ;
+        RECT 8.360 1.210 8.530 1.540 ;
+        RECT 6.610 1.280 6.780 1.750 ;
+        RECT 1.265 1.420 1.435 1.750 ;
+        RECT 1.945 1.420 2.115 1.750 ;
+        RECT 5.815 2.320 5.985 2.915 ;
+        RECT 7.565 2.320 7.735 2.915 ;
+        RECT 6.335 2.585 6.505 2.915 ;
+        RECT 8.085 2.585 8.255 2.915 ;
       LAYER met1 ;
-        RECT 5.075 0.440 6.435 0.670 ;
-        RECT 7.440 0.440 8.800 0.670 ;
-        RECT 0.655 0.810 7.115 1.040 ;
-        RECT 0.315 1.550 8.525 1.780 ;
-        RECT 1.270 1.920 3.680 2.150 ;
-        RECT 6.145 1.920 8.250 2.150 ;
-        RECT 3.910 2.290 6.775 2.520 ;
-        RECT 5.625 2.660 7.730 2.890 ;
+        RECT 2.775 0.440 3.680 0.670 ;
+        RECT 5.140 0.440 6.565 0.670 ;
+        RECT 7.505 0.440 8.865 0.670 ;
+        RECT 0.590 0.810 7.180 1.040 ;
+        RECT 0.250 1.180 8.590 1.410 ;
+        RECT 1.205 1.550 3.065 1.780 ;
+        RECT 3.910 1.550 6.840 1.780 ;
+        RECT 5.755 2.290 7.795 2.520 ;
+        RECT 6.275 2.660 8.315 2.890 ;
   END
 END fira_hs333__clkgate_pse_x2
 END LIBRARY

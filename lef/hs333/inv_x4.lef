@@ -13,10 +13,10 @@ MACRO fira_hs333__inv_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 0.495 1.420 0.665 1.750 ;
         RECT 2.145 1.420 2.315 1.750 ;
-        RECT 1.045 1.450 1.215 1.780 ;
-        RECT 1.595 1.450 1.765 1.780 ;
-        RECT 0.495 1.455 0.665 1.785 ;
+        RECT 1.045 1.455 1.215 1.785 ;
+        RECT 1.595 1.455 1.765 1.785 ;
       LAYER met1 ;
         RECT 0.435 1.550 2.375 1.780 ;
     END

@@ -13,7 +13,7 @@ MACRO fira_hs333__lat_n_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.680 1.475 2.850 2.120 ;
+        RECT 2.645 1.440 2.815 2.860 ;
     END
   END D
   PIN GATE_N
@@ -21,7 +21,7 @@ MACRO fira_hs333__lat_n_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.980 1.950 5.150 2.290 ;
+        RECT 5.010 1.790 5.180 2.120 ;
     END
   END GATE_N
   PIN VGND
@@ -31,9 +31,9 @@ MACRO fira_hs333__lat_n_x1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 5.760 0.085 ;
-        RECT 0.885 0.085 1.055 0.745 ;
-        RECT 2.955 0.085 3.125 0.745 ;
-        RECT 4.705 0.085 4.875 0.745 ;
+        RECT 0.850 0.085 1.020 0.745 ;
+        RECT 2.985 0.085 3.155 0.745 ;
+        RECT 4.735 0.085 4.905 0.745 ;
       LAYER met1 ;
         RECT 0.000 -0.245 5.760 0.245 ;
     END
@@ -60,9 +60,9 @@ MACRO fira_hs333__lat_n_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.885 2.585 1.055 3.245 ;
-        RECT 2.955 2.585 3.125 3.245 ;
-        RECT 4.705 2.585 4.875 3.245 ;
+        RECT 0.850 2.585 1.020 3.245 ;
+        RECT 2.985 2.585 3.155 3.245 ;
+        RECT 4.735 2.585 4.905 3.245 ;
         RECT 0.000 3.245 5.760 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.085 5.760 3.575 ;
@@ -73,29 +73,30 @@ MACRO fira_hs333__lat_n_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.570 0.480 3.740 2.965 ;
+        RECT 3.600 0.480 3.770 2.965 ;
     END
   END Q
   OBS
       LAYER li1 ;
-        RECT 0.270 0.415 0.440 2.915 ;
-        RECT 1.920 0.415 2.090 2.915 ;
-        RECT 4.090 0.415 4.260 2.915 ;
-        RECT 5.320 0.415 5.490 2.915 ;
-        RECT 1.580 0.840 1.750 1.230 ;
-        RECT 2.260 0.900 2.430 1.750 ;
-        RECT 3.230 1.050 3.400 1.380 ;
-        RECT 0.610 1.210 0.780 1.540 ;
-        RECT 4.430 1.420 4.600 1.750 ;
-        RECT 1.580 1.440 1.750 1.770 ;
-        RECT 1.160 1.950 1.330 2.310 ;
-        RECT 2.260 2.055 2.430 2.490 ;
+        RECT 0.235 0.415 0.405 2.915 ;
+        RECT 1.885 0.415 2.055 2.915 ;
+        RECT 4.120 0.415 4.290 2.915 ;
+        RECT 5.350 0.415 5.520 2.915 ;
+        RECT 1.545 0.840 1.715 1.230 ;
+        RECT 2.225 0.900 2.395 1.750 ;
+        RECT 3.260 1.050 3.430 1.380 ;
+        RECT 0.575 1.210 0.745 1.540 ;
+        RECT 4.460 1.210 4.630 1.750 ;
+        RECT 1.545 1.440 1.715 1.770 ;
+        RECT 1.125 1.950 1.295 2.310 ;
+        RECT 2.225 1.950 2.395 2.310 ;
       LAYER met1 ;
-        RECT 1.520 0.810 4.320 1.040 ;
-        RECT 0.550 1.180 3.460 1.410 ;
-        RECT 1.520 1.550 5.550 1.780 ;
-        RECT 0.210 1.920 1.390 2.150 ;
-        RECT 2.200 2.290 4.320 2.520 ;
+        RECT 1.485 0.810 4.350 1.040 ;
+        RECT 0.515 1.180 3.490 1.410 ;
+        RECT 4.400 1.180 5.580 1.410 ;
+        RECT 1.485 1.550 4.690 1.780 ;
+        RECT 0.175 1.920 1.355 2.150 ;
+        RECT 2.165 1.920 4.350 2.150 ;
   END
 END fira_hs333__lat_n_x1
 END LIBRARY

@@ -13,7 +13,7 @@ MACRO fira_hs333__lat_p_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.160 1.950 1.330 2.310 ;
+        RECT 1.160 1.515 1.330 1.845 ;
     END
   END D
   PIN GATE
@@ -21,7 +21,7 @@ MACRO fira_hs333__lat_p_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.610 1.210 0.780 1.540 ;
+        RECT 0.610 0.975 0.780 1.380 ;
     END
   END GATE
   PIN VGND
@@ -73,7 +73,7 @@ MACRO fira_hs333__lat_p_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.320 0.470 5.490 2.965 ;
+        RECT 5.320 0.480 5.490 2.965 ;
     END
   END Q
   OBS
@@ -84,18 +84,19 @@ MACRO fira_hs333__lat_p_x1
         RECT 4.090 0.415 4.260 2.915 ;
         RECT 1.580 0.840 1.750 1.230 ;
         RECT 2.680 0.975 2.850 1.380 ;
-        RECT 1.580 1.440 1.750 1.770 ;
-        RECT 4.430 1.475 4.600 1.805 ;
-        RECT 4.980 1.475 5.150 2.120 ;
+        RECT 4.430 1.475 4.600 2.120 ;
+        RECT 4.980 1.475 5.150 1.805 ;
         RECT 2.260 1.515 2.430 1.845 ;
+        RECT 1.580 1.580 1.750 2.490 ;
         RECT 3.230 1.580 3.400 1.910 ;
         RECT 2.260 2.055 2.430 2.490 ;
       LAYER met1 ;
         RECT 1.520 0.810 3.800 1.040 ;
         RECT 2.620 1.180 4.320 1.410 ;
-        RECT 0.210 1.550 3.460 1.780 ;
+        RECT 1.520 1.550 3.460 1.780 ;
         RECT 4.370 1.550 5.210 1.780 ;
-        RECT 1.860 1.920 5.210 2.150 ;
+        RECT 1.860 1.920 4.660 2.150 ;
+        RECT 0.210 2.290 1.810 2.520 ;
         RECT 2.200 2.290 3.800 2.520 ;
   END
 END fira_hs333__lat_p_x1

@@ -5,7 +5,7 @@ MACRO fira_hs333__lat_p_x2
   CLASS CORE ;
   FOREIGN fira_hs333__lat_p_x2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.240 BY 3.330 ;
+  SIZE 6.720 BY 3.330 ;
   SYMMETRY X Y ;
   SITE fira_hs333_site ;
   PIN D
@@ -13,7 +13,7 @@ MACRO fira_hs333__lat_p_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.610 1.950 2.780 2.310 ;
+        RECT 2.825 2.055 2.995 2.860 ;
     END
   END D
   PIN GATE
@@ -21,7 +21,7 @@ MACRO fira_hs333__lat_p_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.360 1.475 4.530 2.120 ;
+        RECT 4.640 1.475 4.810 2.120 ;
     END
   END GATE
   PIN VGND
@@ -30,13 +30,13 @@ MACRO fira_hs333__lat_p_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 6.240 0.085 ;
-        RECT 0.815 0.085 0.985 0.745 ;
-        RECT 2.885 0.085 3.055 0.745 ;
-        RECT 4.635 0.085 4.805 0.745 ;
-        RECT 5.865 0.085 6.035 0.810 ;
+        RECT 0.000 -0.085 6.720 0.085 ;
+        RECT 1.020 0.085 1.190 0.745 ;
+        RECT 3.165 0.085 3.335 0.745 ;
+        RECT 4.915 0.085 5.085 0.745 ;
+        RECT 6.145 0.085 6.315 0.810 ;
       LAYER met1 ;
-        RECT 0.000 -0.245 6.240 0.245 ;
+        RECT 0.000 -0.245 6.720 0.245 ;
     END
   END VGND
   PIN VNB
@@ -44,7 +44,7 @@ MACRO fira_hs333__lat_p_x2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 -0.085 6.240 1.370 ;
+        RECT 0.000 -0.085 6.720 1.370 ;
     END
   END VNB
   PIN VPB
@@ -52,7 +52,7 @@ MACRO fira_hs333__lat_p_x2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.660 6.430 3.520 ;
+        RECT -0.190 1.660 6.910 3.520 ;
     END
   END VPB
   PIN VPWR
@@ -61,13 +61,13 @@ MACRO fira_hs333__lat_p_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 5.865 1.955 6.035 3.245 ;
-        RECT 0.815 2.585 0.985 3.245 ;
-        RECT 2.885 2.585 3.055 3.245 ;
-        RECT 4.635 2.585 4.805 3.245 ;
-        RECT 0.000 3.245 6.240 3.415 ;
+        RECT 6.145 1.955 6.315 3.245 ;
+        RECT 1.020 2.585 1.190 3.245 ;
+        RECT 3.165 2.585 3.335 3.245 ;
+        RECT 4.915 2.585 5.085 3.245 ;
+        RECT 0.000 3.245 6.720 3.415 ;
       LAYER met1 ;
-        RECT 0.000 3.085 6.240 3.575 ;
+        RECT 0.000 3.085 6.720 3.575 ;
     END
   END VPWR
   PIN Q
@@ -75,31 +75,30 @@ MACRO fira_hs333__lat_p_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.250 0.480 5.420 2.965 ;
+        RECT 5.530 0.470 5.700 2.965 ;
     END
   END Q
   OBS
       LAYER li1 ;
-        RECT 0.200 0.415 0.370 2.915 ;
-        RECT 1.850 0.415 2.020 2.915 ;
-        RECT 3.500 0.415 3.670 2.915 ;
-        RECT 4.020 0.415 4.190 2.915 ;
-        RECT 2.190 0.840 2.360 1.230 ;
-        RECT 1.090 0.975 1.260 1.380 ;
-        RECT 4.910 1.050 5.080 1.380 ;
-        RECT 5.590 1.210 5.760 1.540 ;
-        RECT 3.160 1.420 3.330 1.750 ;
-        RECT 2.190 1.440 2.360 1.770 ;
-        RECT 1.510 1.515 1.680 1.845 ;
-        RECT 0.540 1.790 0.710 2.120 ;
-        RECT 1.510 2.055 1.680 2.490 ;
+        RECT 0.405 0.415 0.575 2.915 ;
+        RECT 2.065 0.415 2.235 2.915 ;
+        RECT 3.780 0.415 3.950 2.915 ;
+        RECT 4.300 0.415 4.470 2.915 ;
+        RECT 2.405 0.840 2.575 1.230 ;
+        RECT 0.745 0.975 0.915 1.380 ;
+        RECT 1.725 0.975 1.895 1.750 ;
+        RECT 5.870 1.050 6.040 1.380 ;
+        RECT 5.190 1.210 5.360 1.540 ;
+        RECT 1.295 1.515 1.465 1.845 ;
+        RECT 2.405 1.515 2.575 1.845 ;
+        RECT 3.440 1.515 3.610 1.845 ;
+        RECT 1.725 1.950 1.895 2.385 ;
       LAYER met1 ;
-        RECT 2.130 0.810 3.730 1.040 ;
-        RECT 0.140 1.180 1.320 1.410 ;
-        RECT 1.790 1.180 5.820 1.410 ;
-        RECT 1.450 1.550 4.250 1.780 ;
-        RECT 0.480 1.920 2.080 2.150 ;
-        RECT 1.450 2.290 3.730 2.520 ;
+        RECT 2.345 0.810 4.010 1.040 ;
+        RECT 0.685 1.180 6.100 1.410 ;
+        RECT 0.345 1.550 1.525 1.780 ;
+        RECT 1.665 1.550 4.530 1.780 ;
+        RECT 1.665 1.920 4.010 2.150 ;
   END
 END fira_hs333__lat_p_x2
 END LIBRARY

@@ -13,7 +13,7 @@ MACRO fira_hs333__lat_prn_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.315 1.950 4.485 2.310 ;
+        RECT 4.340 1.950 4.510 2.310 ;
     END
   END D
   PIN GATE
@@ -21,7 +21,7 @@ MACRO fira_hs333__lat_prn_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.450 1.040 5.620 1.380 ;
+        RECT 5.475 1.950 5.645 2.280 ;
     END
   END GATE
   PIN RESET_B
@@ -29,7 +29,7 @@ MACRO fira_hs333__lat_prn_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.235 1.950 2.405 2.310 ;
+        RECT 2.210 1.080 2.380 1.410 ;
     END
   END RESET_B
   PIN VGND
@@ -39,9 +39,9 @@ MACRO fira_hs333__lat_prn_x1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 6.720 0.085 ;
-        RECT 0.825 0.085 0.995 0.745 ;
-        RECT 1.960 0.085 2.130 0.810 ;
-        RECT 5.725 0.085 5.895 0.745 ;
+        RECT 0.800 0.085 0.970 0.745 ;
+        RECT 1.935 0.085 2.105 0.810 ;
+        RECT 5.750 0.085 5.920 0.745 ;
       LAYER met1 ;
         RECT 0.000 -0.245 6.720 0.245 ;
     END
@@ -68,10 +68,10 @@ MACRO fira_hs333__lat_prn_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.825 2.585 0.995 3.245 ;
-        RECT 2.510 2.585 2.680 3.245 ;
-        RECT 4.590 2.585 4.760 3.245 ;
-        RECT 5.725 2.585 5.895 3.245 ;
+        RECT 0.800 2.585 0.970 3.245 ;
+        RECT 2.485 2.585 2.655 3.245 ;
+        RECT 4.615 2.585 4.785 3.245 ;
+        RECT 5.750 2.585 5.920 3.245 ;
         RECT 0.000 3.245 6.720 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.085 6.720 3.575 ;
@@ -82,34 +82,35 @@ MACRO fira_hs333__lat_prn_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.210 0.470 0.380 2.965 ;
+        RECT 0.185 0.480 0.355 2.965 ;
     END
   END Q
   OBS
       LAYER li1 ;
-        RECT 1.440 0.415 1.610 2.915 ;
-        RECT 2.510 0.415 2.680 0.745 ;
-        RECT 3.555 0.415 3.725 2.915 ;
-        RECT 4.590 0.415 4.760 0.745 ;
-        RECT 5.110 0.415 5.280 2.915 ;
-        RECT 6.340 0.415 6.510 2.915 ;
-        RECT 3.895 0.840 4.065 1.230 ;
-        RECT 3.215 0.900 3.385 1.750 ;
-        RECT 0.550 1.050 0.720 1.380 ;
-        RECT 1.100 1.050 1.270 1.380 ;
-        RECT 2.785 1.440 2.955 1.770 ;
-        RECT 3.895 1.440 4.065 1.770 ;
-        RECT 6.000 1.580 6.170 1.910 ;
-        RECT 3.215 2.055 3.385 2.490 ;
-        RECT 1.960 2.585 2.130 2.915 ;
+        RECT 1.415 0.415 1.585 2.915 ;
+        RECT 2.485 0.415 2.655 0.745 ;
+        RECT 3.580 0.415 3.750 2.915 ;
+        RECT 4.615 0.415 4.785 0.745 ;
+        RECT 5.135 0.415 5.305 2.915 ;
+        RECT 6.365 0.415 6.535 2.915 ;
+        RECT 3.920 0.840 4.090 1.230 ;
+        RECT 3.240 1.210 3.410 1.770 ;
+        RECT 6.025 1.210 6.195 1.540 ;
+        RECT 3.920 1.440 4.090 1.770 ;
+        RECT 0.525 1.475 0.695 1.805 ;
+        RECT 1.075 1.475 1.245 1.805 ;
+        RECT 1.935 1.580 2.105 2.915 ;
+        RECT 2.760 1.950 2.930 2.310 ;
+        RECT 3.240 2.055 3.410 2.860 ;
       LAYER met1 ;
-        RECT 2.450 0.440 4.820 0.670 ;
-        RECT 3.835 0.810 6.570 1.040 ;
-        RECT 0.490 1.180 3.785 1.410 ;
-        RECT 1.380 1.550 3.015 1.780 ;
-        RECT 3.155 1.550 6.230 1.780 ;
-        RECT 3.155 2.290 6.570 2.520 ;
-        RECT 1.900 2.660 3.785 2.890 ;
+        RECT 2.425 0.440 4.845 0.670 ;
+        RECT 3.860 0.810 6.595 1.040 ;
+        RECT 3.180 1.180 6.255 1.410 ;
+        RECT 0.465 1.550 2.165 1.780 ;
+        RECT 3.180 1.550 4.150 1.780 ;
+        RECT 1.355 1.920 2.990 2.150 ;
+        RECT 1.875 2.290 3.810 2.520 ;
+        RECT 3.180 2.660 6.595 2.890 ;
   END
 END fira_hs333__lat_prn_x1
 END LIBRARY

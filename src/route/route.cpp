@@ -229,6 +229,15 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
           m.add(LinExpr(b.hi) <= lane - 2).only_if(left);   // two lanes: room for the via's met1 pad
           m.add(LinExpr(b.lo) >= lane + 2).only_if(right);
           m.add_or({!a, !b.used, below, above, left, right});
+          // nor over the lane on a track next to it: between two trunks one track apart on either side
+          // there is room for an mcon's met1 pad in one orientation only, and a block's router may choose
+          // the other (the pad's long side across the track, 0.13 um each side plus met1.2 0.14 um)
+          BoolVar below2 = m.bool_var(), above2 = m.bool_var(), left1 = m.bool_var(), right1 = m.bool_var();
+          m.add(LinExpr(b.t) <= kk - 2).only_if(below2);
+          m.add(LinExpr(b.t) >= kk + 2).only_if(above2);
+          m.add(LinExpr(b.hi) <= lane - 1).only_if(left1);
+          m.add(LinExpr(b.lo) >= lane + 1).only_if(right1);
+          m.add_or({!a, !b.used, below2, above2, left1, right1});
         }
         any.push_back(a);
         access.emplace_back(a, i, kk);
@@ -242,8 +251,11 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
     for (size_t y = x + 1; y < access.size(); ++y) {
       const auto& [ax, sx, kx] = access[x];
       const auto& [ay, sy, ky] = access[y];
-      if (kx != ky || st[sx].s.net == st[sy].s.net || std::abs(st[sx].s.item - st[sy].s.item) > 1) continue;
-      m.add_or({!ax, !ay});
+      if (st[sx].s.net == st[sy].s.net) continue;
+      const int dl = std::abs(st[sx].s.item - st[sy].s.item), dk = std::abs(kx - ky);
+      // one track: two lanes apart; tracks next to each other: not in one lane (the pads would be
+      // 0.37 - 0.26 um apart)
+      if ((dk == 0 && dl <= 1) || (dk == 1 && dl == 0)) m.add_or({!ax, !ay});
     }
   m.minimize(1000 * pens + obj);
   Params p;
