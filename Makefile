@@ -17,6 +17,7 @@ include mk/import.mk
 include mk/retarget.mk
 include mk/lef.mk
 include mk/leakage.mk
+include mk/rowblock.mk
 
 .PHONY: all check
 all: fira $(foreach c,$(HD272),build/hd272/$(c)/extract_rc.verdict build/hd272/$(c)/drc_klayout.verdict) \
@@ -92,6 +93,9 @@ CHECK_VERDICTS += $(RT_SIM_VERDICTS)
 CHECK_VERDICTS += $(foreach c,$(ROW_SRC),build/draw/$(c).verdict)
 # the hs333 row cells (tap, fills) and their negative test
 CHECK_VERDICTS += $(RT_OUT)/rowcells.verdict $(foreach c,$(ROW_CELLS),$(RT_OUT)/$(c)/check.verdict) $(RT_OUT)/neg_rowcells.verdict
+
+# the row block: PnR on the hs333 platform, DRC and LVS of the routed block, their negative test, the platform
+CHECK_VERDICTS += $(ROWBLOCK_VERDICTS)
 
 check: $(CHECK_VERDICTS)
 	@python3 tests/table.py hd272 $(HD272) || true

@@ -21,6 +21,7 @@ global_placement -density 0.6 -skip_initial_place
 detailed_placement
 check_placement -verbose
 filler_placement {fira_hs333__fill_8 fira_hs333__fill_4 fira_hs333__fill_2 fira_hs333__fill_1}
+global_connect
 check_placement -verbose
 # signals from met1 up, as the kit's sky130hs platform (li1 stays inside the cells)
 set_global_routing_layer_adjustment met1-met5 0.2
@@ -30,6 +31,13 @@ set_thread_count [expr {[info exists ::env(FIRA_THREADS)] ? $::env(FIRA_THREADS)
 detailed_route -output_drc $out/route_drc.rpt -verbose 1 -droute_end_iter [expr {[info exists ::env(FIRA_DRT_ITERS)] ? $::env(FIRA_DRT_ITERS) : 64}]
 set n [detailed_route_num_drvs]
 puts "FIRA drvs $n"
+report_design_area
 write_def $out/$::env(FIRA_TOP).def
 write_verilog $out/$::env(FIRA_TOP).v
+# for LVS: with the power nets, without the cells that hold no device (taps and fills: Magic's netlist of
+# the block has no instance of them either)
+set nodev {}
+foreach m [[ord::get_db] getLibs] { foreach c [$m getMasters] {
+  if {[regexp {^fira_hs333__(tap|fill)_[0-9]+$} [$c getName]]} { lappend nodev [$c getName] } } }
+write_verilog -include_pwr_gnd -remove_cells $nodev $out/$::env(FIRA_TOP).pwr.v
 puts "FIRA done"

@@ -6,7 +6,8 @@ add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VGND$} -groun
 add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VNB$}
 global_connect
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
-define_pdn_grid -name {grid} -voltage_domains {CORE}
+# -pins: the top straps are the block's VDD and VSS pins (labels for the block's LVS)
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met5}
 add_pdn_stripe -grid {grid} -layer {met1} -width {0.49} -pitch {6.66} -offset {0} -followpins
 add_pdn_stripe -grid {grid} -layer {met4} -width {1.600} -pitch {27.140} -offset {13.570}
 add_pdn_stripe -grid {grid} -layer {met5} -width {1.600} -pitch {27.200} -offset {13.600}
