@@ -98,6 +98,9 @@ CHECK_VERDICTS += $(RT_OUT)/rowcells.verdict $(foreach c,$(ROW_CELLS),$(RT_OUT)/
 # the row block: PnR on the hs333 platform, DRC and LVS of the routed block, their negative test, the platform
 CHECK_VERDICTS += $(ROWBLOCK_VERDICTS)
 
+# Liberty: equal to committed, read by OpenSTA and yosys, re-simulated, damaged copies caught (mk/lib.mk)
+CHECK_VERDICTS += $(LIB_VERDICTS)
+
 check: $(CHECK_VERDICTS)
 	@python3 tests/table.py hd272 $(HD272) || true
 	@tests/report.sh $(CHECK_VERDICTS)

@@ -107,3 +107,22 @@ build/lib/datasheets.verdict: $(foreach l,hd272 hs333,lib/$(l)/fira_$(l)__tt_025
 	@tests/lib/datasheets.sh > build/lib/datasheets.log 2>&1; \
 	  v=$$(grep -E '^(PASS|FAIL) ' build/lib/datasheets.log | tail -n 1); echo "$${v:-FAIL datasheets no verdict}" > $@
 LIB_VERDICTS += build/lib/datasheets.verdict
+
+# Verilog models with the specify values of the tt Liberty (verilog/mklib.py --liberty) into build/verilog/<lib>,
+# and the hs333 extracted cells simulated against those timed models (timing checks armed with real values)
+verilog_cells = $(if $(filter hd272,$(1)),$(LIB_HD272),$(filter-out tie_x1,$(RT_CELLS)))
+build/verilog/%/models.verdict: lib/%/fira_%__tt_025C_1v80.lib verilog/mklib.py char/liberty.py $(wildcard verilog/*.v)
+	@mkdir -p $(dir $@)
+	@python3 verilog/mklib.py --lib $* --liberty $< -o build/verilog/$* $(call verilog_cells,$*) > $(@:.verdict=.log) 2>&1; \
+	  left=$$(grep -l 'PLACEHOLDER values' $(foreach c,$(call verilog_cells,$*),build/verilog/$*/fira_$*__$(c).v) 2>/dev/null | wc -l); \
+	  kept=$$(grep -ho 'placeholder kept: .*' build/verilog/$*/fira_$*__*.v | sort -u | tr '\n' ';'); \
+	  if [ -s build/verilog/$*/fira_$*.v ] && [ $$left -eq 0 ]; then \
+	    echo "PASS verilog_timed $* $(words $(call verilog_cells,$*)) models with Liberty specify values ($${kept:-none kept})" > $@; \
+	  else echo "FAIL verilog_timed $* $$left models still hold placeholders (see $(@:.verdict=.log))" > $@; fi
+build/sim/timed_hs333_tt.verdict: build/verilog/hs333/models.verdict $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict) char/simcheck.py char/vectors.tbl
+	@mkdir -p build/sim
+	@python3 char/simcheck.py --lib hs333 --corner tt_025C_1v80 --verdict $@ --label sim_hs333_timed \
+	  --model 'build/verilog/hs333/fira_hs333__{cell}.v' --workdir 'build/sim/timed/{lib}/{corner}' \
+	  --netlist '$(RT_OUT)/{cell}/rc/fira_{lib}__{cell}.rc.spice' $(filter-out tie_x1,$(RT_CELLS)) > build/sim/timed_hs333_tt.log 2>&1 || true
+	@test -s $@ || echo "FAIL sim_hs333_timed no verdict (see build/sim/timed_hs333_tt.log)" > $@
+LIB_VERDICTS += build/verilog/hd272/models.verdict build/verilog/hs333/models.verdict build/sim/timed_hs333_tt.verdict

@@ -124,6 +124,7 @@ void Runner::load() {
 void Runner::simulate(const Stim& s, const std::map<std::string, double>& loads, const std::string& what,
                       double tmax) {
   try {
+    sess_.command("destroy all");  // earlier plots would pile up and slow every later command
     for (const auto& c : alter_commands(s)) sess_.command(c);
     for (const auto& p : fam_.outputs)
       sess_.command("alter c_" + lower(p) + " = " + num(loads.count(p) ? loads.at(p) : kNominalLoad));
@@ -473,6 +474,7 @@ void Runner::leakage() {
         }
       try {
         for (const auto& c : cmds) sess_.command(c);
+        sess_.command("destroy all");
         if (!cmds.empty()) sess_.command("reset");
         for (const auto& [p, v] : in)
           sess_.command("alter @v_" + lower(p) + "[pwl] = [ 0 " + num(v ? vdd_ : 0) + " 1 " + num(v ? vdd_ : 0) + " ]");
