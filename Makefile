@@ -93,6 +93,11 @@ CHECK_VERDICTS += $(foreach c,$(ROW_SRC),build/draw/$(c).verdict)
 # the hs333 row cells (tap, fills) and their negative test
 CHECK_VERDICTS += $(RT_OUT)/rowcells.verdict $(foreach c,$(ROW_CELLS),$(RT_OUT)/$(c)/check.verdict) $(RT_OUT)/neg_rowcells.verdict
 
+# issue 9: kit-copy XOR of the hs333 cells, seeded damage of hd272 and hs333 cells, the hs333 LEF damage
+# (mk/ci.mk; it also times every recipe for the stage table)
+include mk/ci.mk
+CHECK_VERDICTS += $(CI_VERDICTS)
+
 check: $(CHECK_VERDICTS)
 	@python3 tests/table.py hd272 $(HD272) || true
 	@tests/report.sh $(CHECK_VERDICTS)

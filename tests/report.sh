@@ -19,5 +19,8 @@ for f in "$@"; do
 done
 echo "stage timing (s, summed over the verdicts of each check; ngspice sessions counted once):"
 for k in $(printf '%s\n' "${!tsum[@]}" | sort); do printf '  %-16s %8.1f  (%d)\n' "$k" "${tsum[$k]}" "${tn[$k]}"; done
+# wall time per stage of this run (recipe log of tests/timed_sh.sh), and the seed of the seeded damage
+[ -n "${FIRA_TIMING_LOG:-}" ] && python3 "$(dirname "$0")/stages.py" "$FIRA_TIMING_LOG" "$(dirname "$FIRA_TIMING_LOG")/start"
+[ -n "${FIRA_SEED:-}" ] && echo "seeded damage: FIRA_SEED=$FIRA_SEED (replay: make check FIRA_SEED=$FIRA_SEED)"
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]

@@ -51,6 +51,15 @@ def orientations(regs, w, h):
         yield name, [r.transformed(t) for r in regs]
 
 
+def kit_regions(kly, kc, kb, dbu):
+    """The kit cell's layers in our database unit (the hs GDS stores 0.001 as 0.0009999999999999998)."""
+    regs = shapes(kly, kc, kb)
+    mag = kly.dbu / dbu
+    if abs(mag - 1) < 1e-9:
+        return regs
+    return [r.transformed(kdb.ICplxTrans(mag)) for r in regs]
+
+
 def load(path):
     ly = kdb.Layout()
     ly.read(path)
@@ -86,8 +95,7 @@ def main():
             same = by_size.get(key, [])
             hit = None
             for kname, kly, kc, kb in same:
-                kregs = [r.scaled_and_snapped(0, kly.dbu / ly.dbu, 1, 0, kly.dbu / ly.dbu, 1)
-                         if kly.dbu != ly.dbu else r for r in shapes(kly, kc, kb)]
+                kregs = kit_regions(kly, kc, kb, ly.dbu)
                 for oname, oregs in orientations(kregs, b.width(), b.height()):
                     if all((a ^ k).is_empty() for a, k in zip(mine, oregs)):
                         hit = f"{kname} ({oname})"
