@@ -44,13 +44,13 @@ build/neg/neg_xor.verdict: $(foreach c,$(HD272),build/hd272/$(c)/prep.verdict) t
 	@t0=$$(date +%s.%N); if tests/neg_xor.sh hd272 $(foreach c,$(HD272),build/hd272/$(c)/fira_hd272__$(c).gds) \
 	  > build/neg/neg_xor.log 2>&1; then v="PASS neg_xor hd272 kit copies caught"; \
 	  else v="FAIL neg_xor hd272 (see build/neg/neg_xor.log)"; fi; \
-	  echo "$$v ($$(grep -m1 -o 'FIRA_SEED=[0-9]*' build/neg/neg_xor.log)) $(ci_time)" > $@
+	  echo "$$v ($$(grep -m1 -o 'FIRA_SEED=[0-9]*' build/neg/neg_xor.log | head -n 1)) $(ci_time)" > $@
 build/neg/neg_xor_hs333.verdict: $(RT_OUT)/retarget.verdict $(RT_OUT)/rowcells.verdict tests/neg_xor.sh tests/xor_kit.py FORCE
 	@mkdir -p build/neg
 	@t0=$$(date +%s.%N); if tests/neg_xor.sh hs333 $(foreach c,$(HS333_ALL),$(RT_OUT)/$(c).gds) \
 	  > build/neg/neg_xor_hs333.log 2>&1; then v="PASS neg_xor hs333 kit copies caught"; \
 	  else v="FAIL neg_xor hs333 (see build/neg/neg_xor_hs333.log)"; fi; \
-	  echo "$$v ($$(grep -m1 -o 'FIRA_SEED=[0-9]*' build/neg/neg_xor_hs333.log)) $(ci_time)" > $@
+	  echo "$$v ($$(grep -m1 -o 'FIRA_SEED=[0-9]*' build/neg/neg_xor_hs333.log | head -n 1)) $(ci_time)" > $@
 
 # ---------------------------------------------------------------- seeded damage
 SEEDED_DAMAGES := spacing contact swap cut
@@ -74,7 +74,7 @@ build/seeded/selftest_$(1)_%.verdict: $(3) $(SEEDED_TOOLS)
 	  if [ $$$$rc -eq 1 ] && [ $$$$ok -eq 0 ] && [ $$$$miss -ge 2 ]; then \
 	    v="PASS seeded_selftest $(1) $$*: on the good cell every expected catch is a MISS ($$$$miss) and the run fails"; \
 	  else v="FAIL seeded_selftest $(1) $$*: exit $$$$rc, $$$$ok caught, $$$$miss missed on the good cell (see build/seeded/selftest_$(1)_$$*.log)"; fi; \
-	  echo "$$$$v $$$$(grep -m1 -o 'FIRA_SEED=[0-9]*' build/seeded/selftest_$(1)_$$*.log) $$$$(awk -v a=$$$$t0 -v b=$$$$(date +%s.%N) 'BEGIN{printf "%.1fs", b-a}')" > $$@
+	  echo "$$$$v $$$$(grep -m1 -o 'FIRA_SEED=[0-9]*' build/seeded/selftest_$(1)_$$*.log | head -n 1) $$$$(awk -v a=$$$$t0 -v b=$$$$(date +%s.%N) 'BEGIN{printf "%.1fs", b-a}')" > $$@
 endef
 $(eval $(call seeded_rules,hd272,$(HD272),$(SEEDED_HD272_DEPS)))
 $(eval $(call seeded_rules,hs333,$(HS333_ALL),$(SEEDED_HS333_DEPS)))
