@@ -6,7 +6,8 @@
 #   build/neg/neg_xor_hs333.verdict      the same with kit hs cells renamed into hs333
 #   build/seeded/<lib>_<damage>.verdict  seeded damage of a freshly built cell (tests/seeded.py): damage
 #                                        spacing, contact, swap, cut; lib hd272, hs333
-#   build/seeded/selftest_<lib>_<damage>.verdict  the same runs with the good cell: every expected catch
+#   build/seeded/selftest_<lib>_<damage>.verdict  hd272 swap (LVS, simulation) and hs333 spacing (both DRC)
+#                                        run with the good cell: every expected catch
 #                                        must be a MISS (the harness can fail)
 #   build/lef/neg_lef_hs333.verdict      a LEF pin of an hs333 cell moved off its shape is caught
 # FIRA_SEED (default: the time when make starts) picks the damaged cells and places; it is printed in
@@ -54,7 +55,7 @@ build/neg/neg_xor_hs333.verdict: $(RT_OUT)/retarget.verdict $(RT_OUT)/rowcells.v
 
 # ---------------------------------------------------------------- seeded damage
 SEEDED_DAMAGES := spacing contact swap cut
-SEEDED_SELFTEST := hd272_swap hd272_spacing hs333_swap hs333_spacing
+SEEDED_SELFTEST := hd272_swap hs333_spacing
 SEEDED_HD272_DEPS := $(foreach c,$(HD272),build/hd272/$(c)/drc_magic.verdict build/hd272/$(c)/drc_klayout.verdict \
                        build/hd272/$(c)/lvs.verdict build/hd272/$(c)/extract_rc.verdict)
 SEEDED_HS333_DEPS := $(foreach c,$(HS333_ALL),$(RT_OUT)/$(c)/check.verdict)

@@ -28,7 +28,8 @@ links libz3 and z3++.h. No named package had to be replaced so far.
 | `fira retarget` | deterministic: CP-SAT runs on one worker with a deterministic time limit (`--time-limit`, default 4 per model), so two runs give byte-identical cells whatever the machine's load (checked: two runs of the 19 cells, one under load, identical; 99 s for the 19 on one core). All twelve plain cells retargeted onto hs333 (`--all`, CP-SAT or z3): each clean in Magic full DRC (between hs333 taps and in a 3-row abutment array with taps, every rule counted), the KLayout deck, LVS against `cells/hs333/*.cdl`, and its extracted RC netlist matches the Verilog model at tt and ss; `--balance rise-fall` not implemented; the five leakage variants do not retarget yet (no feasible track assignment) |
 | hs333 row cells (issue 6) | **all twelve built into `build/hs333/`**: tap_1 and fill_1/2/4/8 drawn by `cells/hs333/rowcells.py`; inv_x1/2/4, buf_x1/2/4 and tie_x1 retargeted by `fira retarget` from drawn hd272 sources (`cells/hd272/<cell>.mag`, not in the hd272 library). Each clean in Magic full DRC between hs333 taps and in the array and in the KLayout deck; LVS against `cells/hs333/<cell>.cdl` (tap and fills: their power nets, `<cell>.power`); inv and buf simulated extracted at both corners; tie_x1 by a DC test under load (`char/tie_dc.py`); negative test `tests/retarget/neg_rowcells.sh`. Widths against the kit hs cells: tap_1 1 (1), inv_x1 3 (3), buf_x1 4 (4), **tie_x1 4 against conb_1's 3**. LEF of all 24 hs333 cells committed in `lef/hs333/` (regenerated and compared, read back by OpenROAD after a technology LEF derived at build time from the kit's sky130hs one with our SITE and the well layers, `flow/platforms/hs333/make_tlef.py` into `build/hs333/`). Platform and row block: not yet |
 | `fira lef` | `lef/hd272/` for all twelve cells; read back by OpenROAD and compared with the layout; committed equals regenerated |
-| kit-copy XOR | every hd272 cell differs from every same-size hd and hs kit cell in four orientations |
+| kit-copy XOR (`tests/xor_kit.py`) | every hd272 cell differs from every same-size hd and hs kit cell in four orientations (R0, MX, MY, R180) on diffusion, tap, poly, li1 and met1. The hs333 cells, checked the same way in one KLayout run (`build/xor/hs333.verdict`): the 20 with devices and tap_1 differ; **fill_1/2/4/8 FAIL: each equals sky130_fd_sc_hs__fill_1/2/4/8 (R0)**; a power-only filler on the kit's rails (li1 0.17 um, mcon, met1 0.48 um, nothing else on the compared layers) is the kit's filler on these layers. Not waived: `make check` reports it as 1 failed until the fillers or the statement of work change. Negative test `tests/neg_xor.sh hd272|hs333`: a seeded kit cell renamed into the set, and one mirrored (MY), must each be named a copy |
+| seeded damage (issue 9 item 5, `tests/seeded.py`, `mk/ci.mk`) | for hd272 and hs333, a cell chosen by `FIRA_SEED` (default: the time; printed in each log and at the end of `make check`; `make check FIRA_SEED=N` replays) gets one damage each: spacing (met1 0.07 um or li1 0.085 um beside a shape: Magic DRC must report met1.2/li.3 and KLayout m1.2/li.3), the only contact of a node (polycont, diff contact or mcon whose removal adds a net in the extraction: LVS), two inputs swapped (a pair that changes the Verilog model's outputs on the vectors: LVS and the extracted simulation with a vector mismatch), an inner node cut (a met1/li1 rect whose removal leaves every gate of a non-pin net floating: LVS and the extracted simulation), a LEF pin moved 0.1 um (`tests/lef/neg_lef.sh`, hd272 and hs333). Candidates that would not change the circuit are skipped and logged; a self-test runs the same pipeline on the good cell (hd272 swap, hs333 spacing) and must see every expectation MISS |
 | report, Liberty, platform, block | not started |
 | Verilog delays | placeholders until the Liberty exists |
 
@@ -43,7 +44,7 @@ and `reports/leakage_hd272.md`.
 KLayout DRC, LVS and RC extraction of every cell, simulation of every hand CDL and every extracted netlist
 against the models at both corners, the C++ unit tests, the rule-trace and template checks with their own
 negative test, and the negative tests above. `tests/table.py` prints the per-cell table with each check's
-verdict and time, and the time summed per stage.
+verdict and time, and the time summed per stage. At the end `tests/report.sh` prints the wall time of each stage of this run and the total (`tests/stages.py`: every recipe line runs through `tests/timed_sh.sh`, which logs its start and end to `build/timing/events.log`).
 
 Why the KLayout check builds its arrays itself: the shipped GDS is what a block's stream-out places, so
 the tap wrapper and the abutment array are made from it by reference in KLayout. Magic, when it flattens
