@@ -101,6 +101,11 @@ CHECK_VERDICTS += $(ROWBLOCK_VERDICTS)
 # Liberty: equal to committed, read by OpenSTA and yosys, re-simulated, damaged copies caught (mk/lib.mk)
 CHECK_VERDICTS += $(LIB_VERDICTS)
 
+# issue 9: kit-copy XOR of the hs333 cells, seeded damage of hd272 and hs333 cells, the hs333 LEF damage
+# (mk/ci.mk; it also times every recipe for the stage table)
+include mk/ci.mk
+CHECK_VERDICTS += $(CI_VERDICTS)
+
 check: $(CHECK_VERDICTS)
 	@python3 tests/table.py hd272 $(HD272) || true
 	@tests/report.sh $(CHECK_VERDICTS)
