@@ -8,8 +8,10 @@ geometry is drawn here and written to Magic as a Tcl script, then saved as .mag.
 writes DIR/<cell>.mag and DIR/<cell>.gds (top cell fira_hs333__<cell>), as fira retarget writes the logic
 cells there; every file goes to a temporary name first and is renamed when complete.
 
-All coordinates are Magic internal units (5 nm, magscale 1 2).  Every cell has the template's frame: li1
-and met1 rails on both row edges with one mcon per site, the n-well band and the p-well below it.
+All coordinates are Magic internal units (5 nm, magscale 1 2).  Every cell has the template's frame: met1
+rails on both row edges, the n-well band and the p-well below it; tap_1 also the li1 rails under them with
+one mcon per site.  The fillers have no li1 and no mcon (nothing in them needs li1, and so no filler of ours
+equals the kit's sky130_fd_sc_hs fillers on the compared layers).
 tap_1 adds a p-tap (psubdiff) on VGND in the p-well and an n-tap (nsubdiff) on VPWR in the n-well, each
 strapped to its rail with li1; its implants are mask hints over the cell's width (PSDM over the p-tap,
 NSDM over the n-tap: the opposite of a logic cell's bands), each 0.38 um short of the well boundary.
@@ -72,12 +74,16 @@ SDM_SP = 76        # nsdm.2/psdm.2 0.38: the tap's implants keep it, corner to c
 CELLS = {"tap_1": 1, "fill_1": 1, "fill_2": 2, "fill_4": 4, "fill_8": 8}
 
 
-def frame(W):
-    """(layer, rect) of the frame every row cell has."""
+def frame(W, li=True):
+    """(layer, rect) of the frame every row cell has. li=False (the fillers): the met1 rails and wells
+    only. A filler carries no device, so it needs no li1 rail under its met1 rail nor the cuts between
+    them; the neighbours' li1 rails simply end at its edges (0.48 um apart at least, li.3 is 0.17)."""
     s = [("nwell", (-NWELL_X, NWELL_Y[0], W + NWELL_X, NWELL_Y[1])),
          ("pwell", (0, PWELL_Y[0], W, PWELL_Y[1])),
-         ("locali", (0, LI_VGND[0], W, LI_VGND[1])), ("locali", (0, LI_VPWR[0], W, LI_VPWR[1])),
          ("metal1", (0, M1_VGND[0], W, M1_VGND[1])), ("metal1", (0, M1_VPWR[0], W, M1_VPWR[1]))]
+    if not li:
+        return s
+    s += [("locali", (0, LI_VGND[0], W, LI_VGND[1])), ("locali", (0, LI_VPWR[0], W, LI_VPWR[1]))]
     x = MCON_X0
     while x + MCON <= W:
         for yc in (0, H):
@@ -117,7 +123,7 @@ def tap(W):
 def tcl(cell):
     n = CELLS[cell]
     W = n * SITE
-    shapes = frame(W) + (tap(W) if cell.startswith("tap") else [])
+    shapes = frame(W, li=cell.startswith("tap")) + (tap(W) if cell.startswith("tap") else [])
     out = ["tech unlock *", "snap internal", f"load {cell}"]
     for layer, r in shapes:
         out += ["box %d %d %d %d" % r, f"paint {layer}"]
