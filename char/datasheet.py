@@ -167,7 +167,7 @@ def datasheet(lib, cell, libs):
           f"(0.005 pF x drive {drive(cell)}).", ""]
     o += ["| | |", "|---|---|", f"| area | {float(tt.attrs['area']):.3f} um^2 |"]
     kit = KIT_HD.get(cell)
-    if lib == "hd272" and kit:
+    if kit:
         ka = kit_area(kit)
         o.append(f"| sky130_fd_sc_hd__{kit} area | {fmt(ka, ' um^2')} |")
     o += ["", "## Pins", "", "| pin | direction | capacitance (pF) | min pulse width (ns) |", "|---|---|---|---|"]
@@ -211,7 +211,7 @@ def datasheet(lib, cell, libs):
         plain = PLAIN.get(cell)
         pl = libs[("tt_025C_1v80", lib)].get(f"fira_{lib}__{plain}") if plain else None
         plain_states = {canon(w): v for w, v in leak_states(pl)} if pl else {}
-        kc = kit_char(kit) if (lib == "hd272" and kit) else None
+        kc = kit_char(kit) if kit else None
         kit_states = {canon(when_of(p)): v for v, p in kc["leak"]} if kc else {}
         o += ["", "## Standby leakage per state (pW, tt)", ""]
         hdr = "| state | this cell |"
@@ -285,7 +285,7 @@ def compare(libs):
         o += [f"## {lib} against {kitname}", "",
               "| cell | area um^2 | CLK/GATE cap fF | D cap fF | clock->out rise/fall ns | energy rise/fall fJ | "
               "leakage pW | kit cell | area | CLK/GATE cap | D cap | clock->out rise/fall | energy rise/fall | leakage |",
-              "|" + "---|" * 15]
+              "|" + "---|" * 14]
         for name in sorted(cells):
             cell = name.split("__", 1)[1]
             fam = family(cell)

@@ -60,8 +60,6 @@ build/lib/neg_lib.verdict: build/lib/hs333/fira_hs333__tt_025C_1v80.lib build/li
 
 LIB_VERDICTS := $(foreach f,$(LIB_FILES:.lib=),build/lib/$(f).equal.verdict build/lib/$(f).read.verdict) \
                 $(foreach l,hd272 hs333,build/lib/$(l)/fira_$(l)__tt_025C_1v80.spot.verdict) build/lib/neg_lib.verdict
-lib-check: $(LIB_VERDICTS)
-	@cat $^
 
 # ---------------------------------------------------------------------------- kit comparison, datasheets
 # the nearest sky130_fd_sc_hd cells, characterized by the same fira char on the kit's schematic netlist
@@ -111,7 +109,7 @@ LIB_VERDICTS += build/lib/datasheets.verdict
 # Verilog models with the specify values of the tt Liberty (verilog/mklib.py --liberty) into build/verilog/<lib>,
 # and the hs333 extracted cells simulated against those timed models (timing checks armed with real values)
 verilog_cells = $(if $(filter hd272,$(1)),$(LIB_HD272),$(filter-out tie_x1,$(RT_CELLS)))
-build/verilog/%/models.verdict: lib/%/fira_%__tt_025C_1v80.lib verilog/mklib.py char/liberty.py $(wildcard verilog/*.v)
+build/verilog/%/models.verdict: lib/$$*/fira_$$*__tt_025C_1v80.lib verilog/mklib.py char/liberty.py $(wildcard verilog/*.v)
 	@mkdir -p $(dir $@)
 	@python3 verilog/mklib.py --lib $* --liberty $< -o build/verilog/$* $(call verilog_cells,$*) > $(@:.verdict=.log) 2>&1; \
 	  left=$$(grep -l 'PLACEHOLDER values' $(foreach c,$(call verilog_cells,$*),build/verilog/$*/fira_$*__$(c).v) 2>/dev/null | wc -l); \
@@ -126,3 +124,6 @@ build/sim/timed_hs333_tt.verdict: build/verilog/hs333/models.verdict $(foreach c
 	  --netlist '$(RT_OUT)/{cell}/rc/fira_{lib}__{cell}.rc.spice' $(filter-out tie_x1,$(RT_CELLS)) > build/sim/timed_hs333_tt.log 2>&1 || true
 	@test -s $@ || echo "FAIL sim_hs333_timed no verdict (see build/sim/timed_hs333_tt.log)" > $@
 LIB_VERDICTS += build/verilog/hd272/models.verdict build/verilog/hs333/models.verdict build/sim/timed_hs333_tt.verdict
+
+lib-check: $(LIB_VERDICTS)
+	@cat $^

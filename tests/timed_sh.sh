@@ -8,5 +8,6 @@ case ${1:-} in --fira-target=*) tgt=${1#--fira-target=}; shift ;; esac
 t0=$(date +%s.%N)
 /bin/bash "$@"
 rc=$?
+mkdir -p "$(dirname "$FIRA_TIMING_LOG")" 2>/dev/null
 printf '%s %s %d %s\n' "$t0" "$(date +%s.%N)" "$rc" "$tgt" >> "$FIRA_TIMING_LOG"
 exit $rc

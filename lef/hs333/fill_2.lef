@@ -13,8 +13,6 @@ MACRO fira_hs333__fill_2
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 0.960 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.245 0.960 0.245 ;
     END
@@ -40,8 +38,6 @@ MACRO fira_hs333__fill_2
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.245 0.960 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.085 0.960 3.575 ;
     END

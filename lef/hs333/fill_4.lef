@@ -13,8 +13,6 @@ MACRO fira_hs333__fill_4
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 1.920 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.245 1.920 0.245 ;
     END
@@ -40,8 +38,6 @@ MACRO fira_hs333__fill_4
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.245 1.920 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.085 1.920 3.575 ;
     END

@@ -1,0 +1,52 @@
+# fira_hd272__lat_p_x2
+
+D latch, transparent while GATE=1, Q = D.
+
+![layout of fira_hd272__lat_p_x2](../../build/datasheets/hd272/lat_p_x2.png)
+
+*(picture rendered by KLayout at build time: `make datasheets`; not committed)*
+
+All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hd272/` (ngspice on the Magic-extracted netlist with R and C), at input slew 0.1 ns and load 0.01 pF (0.005 pF x drive 2).
+
+| | |
+|---|---|
+| area | 15.010 um^2 |
+| sky130_fd_sc_hd__dlxtp_1 area | 15.014 um^2 |
+
+## Pins
+
+| pin | direction | capacitance (pF) | min pulse width (ns) |
+|---|---|---|---|
+| D | input | 0.00180 | - |
+| GATE | input | 0.00172 | high 0.150 |
+| Q | output | - | - |
+
+## Delay and energy
+
+| arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
+|---|---|---|---|---|---|---|---|
+| D->Q | combinational | 0.225 | 0.514 | 0.097 | 0.127 | 23.46/25.86 | 0.360/0.850 |
+| GATE->Q | rising_edge | 0.374 | 0.518 | 0.097 | 0.126 | 35.10/32.65 | 0.608/0.869 |
+
+Clock output GATE->Q: rise/fall = 0.72 (rise 0.374 ns, fall 0.518 ns).
+
+## Setup and hold (ns, related and constrained slew 0.1 ns)
+
+| pin | to | type | rise | fall |
+|---|---|---|---|---|
+| D | GATE | setup_falling | -0.035 | 0.355 |
+| D | GATE | hold_falling | 0.049 | -0.330 |
+
+## Standby leakage per state (pW, tt)
+
+| state | this cell | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
+|---|---|---|
+| !D&!GATE&!Q | 13.65 | 9.98 |
+| !D&!GATE&Q | 8.66 | 5.92 |
+| !D&GATE&!Q | 13.65 | 9.94 |
+| D&!GATE&!Q | 13.70 | 12.51 |
+| D&!GATE&Q | 8.66 | 8.40 |
+| D&GATE&Q | 8.66 | 8.38 |
+
+mean 11.16 pW, worst 13.70 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+At ss: mean 15.19 pW.

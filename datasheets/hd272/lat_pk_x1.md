@@ -1,0 +1,61 @@
+# fira_hd272__lat_pk_x1
+
+D latch, transparent while GATE=1, Q = D; sleepy keeper: with SLEEP=1 (GATE held at 0) the
+
+![layout of fira_hd272__lat_pk_x1](../../build/datasheets/hd272/lat_pk_x1.png)
+
+*(picture rendered by KLayout at build time: `make datasheets`; not committed)*
+
+All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hd272/` (ngspice on the Magic-extracted netlist with R and C), at input slew 0.1 ns and load 0.005 pF (0.005 pF x drive 1).
+
+| | |
+|---|---|
+| area | 41.290 um^2 |
+| sky130_fd_sc_hd__dlxtp_1 area | 15.014 um^2 |
+
+## Pins
+
+| pin | direction | capacitance (pF) | min pulse width (ns) |
+|---|---|---|---|
+| D | input | 0.00154 | - |
+| GATE | input | 0.00456 | high 0.191 |
+| SLEEP | input | 0.00611 | - |
+| Q | output | - | - |
+
+## Delay and energy
+
+| arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
+|---|---|---|---|---|---|---|---|
+| D->Q | combinational | 0.419 | 0.653 | 0.345 | 0.266 | 31.24/24.46 | 0.667/1.109 |
+| GATE->Q | rising_edge | 0.421 | 0.687 | 0.349 | 0.267 | 31.69/22.99 | 0.676/1.175 |
+
+Clock output GATE->Q: rise/fall = 0.61 (rise 0.421 ns, fall 0.687 ns).
+
+## Setup and hold (ns, related and constrained slew 0.1 ns)
+
+| pin | to | type | rise | fall |
+|---|---|---|---|---|
+| D | GATE | setup_falling | 0.208 | 0.460 |
+| D | GATE | hold_falling | -0.204 | -0.451 |
+
+## Standby leakage per state (pW, tt)
+
+| state | this cell | lat_p_x1 | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
+|---|---|---|---|
+| !D&!GATE&!SLEEP&!Q | 5.37 | - | - |
+| !D&!GATE&!SLEEP&Q | 3.05 | - | - |
+| !D&!GATE&SLEEP&!Q | 1.39 | - | - |
+| !D&!GATE&SLEEP&Q | 1.49 | - | - |
+| !D&GATE&!SLEEP&!Q | 9.37 | - | - |
+| D&!GATE&!SLEEP&!Q | 5.40 | - | - |
+| D&!GATE&!SLEEP&Q | 6.95 | - | - |
+| D&!GATE&SLEEP&!Q | 1.39 | - | - |
+| D&!GATE&SLEEP&Q | 1.49 | - | - |
+| D&GATE&!SLEEP&Q | 14.85 | - | - |
+
+mean 5.08 pW, worst 14.85 pW; lat_p_x1: mean 9.73 pW, worst 10.98 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+At ss: mean 22.84 pW.
+
+## Delay cost of sleepy keeper
+
+GATE->Q against lat_p_x1: rise 0.421 vs 0.369 ns (+14 %), fall 0.687 vs 0.435 ns (+58 %); area 41.29 vs 13.76 um^2.

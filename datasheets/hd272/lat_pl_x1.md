@@ -1,0 +1,56 @@
+# fira_hd272__lat_pl_x1
+
+D latch, transparent while GATE=1, Q = D (LECTOR version of lat_p_x1; same function).
+
+![layout of fira_hd272__lat_pl_x1](../../build/datasheets/hd272/lat_pl_x1.png)
+
+*(picture rendered by KLayout at build time: `make datasheets`; not committed)*
+
+All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hd272/` (ngspice on the Magic-extracted netlist with R and C), at input slew 0.1 ns and load 0.005 pF (0.005 pF x drive 1).
+
+| | |
+|---|---|
+| area | 20.020 um^2 |
+| sky130_fd_sc_hd__dlxtp_1 area | 15.014 um^2 |
+
+## Pins
+
+| pin | direction | capacitance (pF) | min pulse width (ns) |
+|---|---|---|---|
+| D | input | 0.00173 | - |
+| GATE | input | 0.00454 | high 0.191 |
+| Q | output | - | - |
+
+## Delay and energy
+
+| arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
+|---|---|---|---|---|---|---|---|
+| D->Q | combinational | 0.209 | 0.427 | 0.095 | 0.103 | 17.57/25.08 | 0.329/0.678 |
+| GATE->Q | rising_edge | 0.195 | 0.514 | 0.095 | 0.107 | 18.43/23.78 | 0.297/1.075 |
+
+Clock output GATE->Q: rise/fall = 0.38 (rise 0.195 ns, fall 0.514 ns).
+
+## Setup and hold (ns, related and constrained slew 0.1 ns)
+
+| pin | to | type | rise | fall |
+|---|---|---|---|---|
+| D | GATE | setup_falling | 0.234 | 0.195 |
+| D | GATE | hold_falling | -0.154 | -0.163 |
+
+## Standby leakage per state (pW, tt)
+
+| state | this cell | lat_p_x1 | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
+|---|---|---|---|
+| !D&!GATE&!Q | 3.02 | 10.93 | 9.98 |
+| !D&!GATE&Q | 4.45 | 8.52 | 5.92 |
+| !D&GATE&!Q | 3.16 | 10.93 | 9.94 |
+| D&!GATE&!Q | 3.06 | 10.98 | 12.51 |
+| D&!GATE&Q | 4.45 | 8.51 | 8.40 |
+| D&GATE&Q | 4.59 | 8.52 | 8.38 |
+
+mean 3.79 pW, worst 4.59 pW; lat_p_x1: mean 9.73 pW, worst 10.98 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+At ss: mean 19.12 pW.
+
+## Delay cost of LECTOR
+
+GATE->Q against lat_p_x1: rise 0.195 vs 0.369 ns (-47 %), fall 0.514 vs 0.435 ns (+18 %); area 20.02 vs 13.76 um^2.

@@ -1,0 +1,55 @@
+# fira_hd272__lat_pqn_x1
+
+D latch, transparent while GATE=1, Q = D, Q_N = NOT Q.
+
+![layout of fira_hd272__lat_pqn_x1](../../build/datasheets/hd272/lat_pqn_x1.png)
+
+*(picture rendered by KLayout at build time: `make datasheets`; not committed)*
+
+All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hd272/` (ngspice on the Magic-extracted netlist with R and C), at input slew 0.1 ns and load 0.005 pF (0.005 pF x drive 1).
+
+| | |
+|---|---|
+| area | 17.520 um^2 |
+| sky130_fd_sc_hd__dlxbp_1 area | 18.768 um^2 |
+
+## Pins
+
+| pin | direction | capacitance (pF) | min pulse width (ns) |
+|---|---|---|---|
+| D | input | 0.00169 | - |
+| GATE | input | 0.00190 | high 0.156 |
+| Q | output | - | - |
+| Q_N | output | - | - |
+
+## Delay and energy
+
+| arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
+|---|---|---|---|---|---|---|---|
+| D->Q | combinational | 0.201 | 0.443 | 0.090 | 0.112 | 25.42/29.90 | 0.321/0.731 |
+| GATE->Q | rising_edge | 0.364 | 0.439 | 0.090 | 0.112 | 38.49/37.72 | 0.595/0.739 |
+| D->Q_N | combinational | 0.546 | 0.334 | 0.089 | 0.069 | 29.87/25.38 | 0.913/0.561 |
+| GATE->Q_N | rising_edge | 0.542 | 0.498 | 0.090 | 0.069 | 37.69/38.46 | 0.921/0.836 |
+
+Clock output GATE->Q: rise/fall = 0.83 (rise 0.364 ns, fall 0.439 ns).
+
+## Setup and hold (ns, related and constrained slew 0.1 ns)
+
+| pin | to | type | rise | fall |
+|---|---|---|---|---|
+| D | GATE | setup_falling | -0.051 | 0.302 |
+| D | GATE | hold_falling | 0.070 | -0.281 |
+
+## Standby leakage per state (pW, tt)
+
+| state | this cell | sky130_fd_sc_hd__dlxbp_1 (same bench, kit netlist) |
+|---|---|---|
+| !D&!GATE&!Q&Q_N | 11.08 | 12.81 |
+| !D&!GATE&Q&!Q_N | 11.24 | 8.71 |
+| !D&GATE&!Q&Q_N | 11.08 | 12.77 |
+| D&!GATE&!Q&Q_N | 11.13 | 15.34 |
+| D&!GATE&Q&!Q_N | 11.23 | 11.19 |
+| D&GATE&Q&!Q_N | 11.23 | 11.19 |
+
+mean 11.17 pW, worst 11.24 pW; sky130_fd_sc_hd__dlxbp_1: mean 12.00 pW, worst 15.34 pW.
+At ss: mean 18.57 pW.

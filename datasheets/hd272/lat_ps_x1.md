@@ -1,0 +1,56 @@
+# fira_hd272__lat_ps_x1
+
+D latch, transparent while GATE=1, Q = D (stack-forced lat_p_x1; same function).
+
+![layout of fira_hd272__lat_ps_x1](../../build/datasheets/hd272/lat_ps_x1.png)
+
+*(picture rendered by KLayout at build time: `make datasheets`; not committed)*
+
+All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hd272/` (ngspice on the Magic-extracted netlist with R and C), at input slew 0.1 ns and load 0.005 pF (0.005 pF x drive 1).
+
+| | |
+|---|---|
+| area | 27.530 um^2 |
+| sky130_fd_sc_hd__dlxtp_1 area | 15.014 um^2 |
+
+## Pins
+
+| pin | direction | capacitance (pF) | min pulse width (ns) |
+|---|---|---|---|
+| D | input | 0.00349 | - |
+| GATE | input | 0.00359 | high 0.366 |
+| Q | output | - | - |
+
+## Delay and energy
+
+| arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
+|---|---|---|---|---|---|---|---|
+| D->Q | combinational | 0.576 | 1.017 | 0.194 | 0.194 | 29.44/36.49 | 0.982/1.567 |
+| GATE->Q | rising_edge | 0.985 | 1.009 | 0.194 | 0.188 | 52.30/48.40 | 1.677/1.586 |
+
+Clock output GATE->Q: rise/fall = 0.98 (rise 0.985 ns, fall 1.009 ns).
+
+## Setup and hold (ns, related and constrained slew 0.1 ns)
+
+| pin | to | type | rise | fall |
+|---|---|---|---|---|
+| D | GATE | setup_falling | -0.194 | 0.662 |
+| D | GATE | hold_falling | 0.220 | -0.638 |
+
+## Standby leakage per state (pW, tt)
+
+| state | this cell | lat_p_x1 | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
+|---|---|---|---|
+| !D&!GATE&!Q | 10.86 | 10.93 | 9.98 |
+| !D&!GATE&Q | 6.81 | 8.52 | 5.92 |
+| !D&GATE&!Q | 10.86 | 10.93 | 9.94 |
+| D&!GATE&!Q | 10.86 | 10.98 | 12.51 |
+| D&!GATE&Q | 6.81 | 8.51 | 8.40 |
+| D&GATE&Q | 8.27 | 8.52 | 8.38 |
+
+mean 9.08 pW, worst 10.86 pW; lat_p_x1: mean 9.73 pW, worst 10.98 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+At ss: mean 18.03 pW.
+
+## Delay cost of stack forcing
+
+GATE->Q against lat_p_x1: rise 0.985 vs 0.369 ns (+167 %), fall 1.009 vs 0.435 ns (+132 %); area 27.53 vs 13.76 um^2.

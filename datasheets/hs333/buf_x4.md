@@ -1,0 +1,39 @@
+# fira_hs333__buf_x4
+
+buffer, X = A.
+
+![layout of fira_hs333__buf_x4](../../build/datasheets/hs333/buf_x4.png)
+
+*(picture rendered by KLayout at build time: `make datasheets`; not committed)*
+
+All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (ngspice on the Magic-extracted netlist with R and C), at input slew 0.1 ns and load 0.02 pF (0.005 pF x drive 4).
+
+| | |
+|---|---|
+| area | 12.790 um^2 |
+| sky130_fd_sc_hd__buf_4 area | 7.507 um^2 |
+
+## Pins
+
+| pin | direction | capacitance (pF) | min pulse width (ns) |
+|---|---|---|---|
+| A | input | 0.00267 | - |
+| X | output | - | - |
+
+## Delay and energy
+
+| arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
+|---|---|---|---|---|---|---|---|
+| A->X | combinational | 0.173 | 0.204 | 0.085 | 0.060 | 27.60/31.19 | 0.244/0.280 |
+
+Clock output A->X: rise/fall = 0.85 (rise 0.173 ns, fall 0.204 ns).
+
+## Standby leakage per state (pW, tt)
+
+| state | this cell |
+|---|---|
+| !A&!X | 10.99 |
+| A&X | 3.50 |
+
+mean 7.25 pW, worst 10.99 pW.
+At ss: mean 18.21 pW.

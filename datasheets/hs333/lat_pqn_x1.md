@@ -1,0 +1,55 @@
+# fira_hs333__lat_pqn_x1
+
+D latch, transparent while GATE=1, Q = D, Q_N = NOT Q.
+
+![layout of fira_hs333__lat_pqn_x1](../../build/datasheets/hs333/lat_pqn_x1.png)
+
+*(picture rendered by KLayout at build time: `make datasheets`; not committed)*
+
+All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (ngspice on the Magic-extracted netlist with R and C), at input slew 0.1 ns and load 0.005 pF (0.005 pF x drive 1).
+
+| | |
+|---|---|
+| area | 23.980 um^2 |
+| sky130_fd_sc_hd__dlxbp_1 area | 18.768 um^2 |
+
+## Pins
+
+| pin | direction | capacitance (pF) | min pulse width (ns) |
+|---|---|---|---|
+| D | input | 0.00186 | - |
+| GATE | input | 0.00197 | high 0.162 |
+| Q | output | - | - |
+| Q_N | output | - | - |
+
+## Delay and energy
+
+| arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
+|---|---|---|---|---|---|---|---|
+| D->Q | combinational | 0.215 | 0.456 | 0.100 | 0.114 | 26.39/31.51 | 0.345/0.759 |
+| GATE->Q | rising_edge | 0.392 | 0.445 | 0.100 | 0.113 | 39.95/39.17 | 0.641/0.755 |
+| D->Q_N | combinational | 0.563 | 0.348 | 0.090 | 0.071 | 31.59/26.51 | 0.945/0.587 |
+| GATE->Q_N | rising_edge | 0.551 | 0.527 | 0.090 | 0.071 | 39.18/40.07 | 0.942/0.886 |
+
+Clock output GATE->Q: rise/fall = 0.88 (rise 0.392 ns, fall 0.445 ns).
+
+## Setup and hold (ns, related and constrained slew 0.1 ns)
+
+| pin | to | type | rise | fall |
+|---|---|---|---|---|
+| D | GATE | setup_falling | -0.053 | 0.307 |
+| D | GATE | hold_falling | 0.070 | -0.285 |
+
+## Standby leakage per state (pW, tt)
+
+| state | this cell | sky130_fd_sc_hd__dlxbp_1 (same bench, kit netlist) |
+|---|---|---|
+| !D&!GATE&!Q&Q_N | 11.12 | 12.81 |
+| !D&!GATE&Q&!Q_N | 11.27 | 8.71 |
+| !D&GATE&!Q&Q_N | 11.12 | 12.77 |
+| D&!GATE&!Q&Q_N | 11.17 | 15.34 |
+| D&!GATE&Q&!Q_N | 11.27 | 11.19 |
+| D&GATE&Q&!Q_N | 11.27 | 11.19 |
+
+mean 11.20 pW, worst 11.27 pW; sky130_fd_sc_hd__dlxbp_1: mean 12.00 pW, worst 15.34 pW.
+At ss: mean 21.03 pW.
