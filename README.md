@@ -28,10 +28,12 @@ links libz3 and z3++.h. No named package had to be replaced so far.
 | `fira retarget` | deterministic: CP-SAT runs on one worker with a deterministic time limit (`--time-limit`, default 4 per model), so two runs give byte-identical cells whatever the machine's load (checked: two runs of the 19 cells, one under load, identical; 99 s for the 19 on one core). All twelve plain cells retargeted onto hs333 (`--all`, CP-SAT or z3): each clean in Magic full DRC (between hs333 taps and in a 3-row abutment array with taps, every rule counted), the KLayout deck, LVS against `cells/hs333/*.cdl`, and its extracted RC netlist matches the Verilog model at tt and ss; `--balance rise-fall` not implemented; the five leakage variants do not retarget yet (no feasible track assignment) |
 | hs333 row cells (issue 6) | **all twelve built into `build/hs333/`**: tap_1 and fill_1/2/4/8 drawn by `cells/hs333/rowcells.py`; inv_x1/2/4, buf_x1/2/4 and tie_x1 retargeted by `fira retarget` from drawn hd272 sources (`cells/hd272/<cell>.mag`, not in the hd272 library). Each clean in Magic full DRC between hs333 taps and in the array and in the KLayout deck; LVS against `cells/hs333/<cell>.cdl` (tap and fills: their power nets, `<cell>.power`); inv and buf simulated extracted at both corners; tie_x1 by a DC test under load (`char/tie_dc.py`); negative test `tests/retarget/neg_rowcells.sh`. Widths against the kit hs cells: tap_1 1 (1), inv_x1 3 (3), buf_x1 4 (4), **tie_x1 4 against conb_1's 3**. LEF of all 24 hs333 cells committed in `lef/hs333/` (regenerated and compared, read back by OpenROAD after a technology LEF derived at build time from the kit's sky130hs one with our SITE and the well layers, `flow/platforms/hs333/make_tlef.py` into `build/hs333/`). Platform and row block (issue 6): `make rowblock` (in `make check`) places and routes the hand structural `flow/blocks/rowblock/rowblock.v` (20 cells: every hs333 cell with logic, one of each latch and clock-gate family) with plain OpenROAD on `flow/platforms/hs333` (0 DRVs, 297 um^2 of cells, 14 % utilization of a 60 um die, 3.6 s on 2 threads), streams it out with our cells' GDS (`flow/scripts/def2gds.py`), and signs it off (`flow/scripts/block_signoff.sh`): Magic full DRC 0, kit KLayout deck 0, netgen LVS against OpenROAD's post-route netlist over the hand CDLs: match; negative test `tests/block/neg_block.sh` (deleted met1 wire, swapped connection, met1 spacing). The router keeps other nets' met1 off the tracks next to each pin's access point (`src/route/route.cpp`), which made lat_p_x2 one site wider (14) and lat_pqn_x1 one (15). `flow/platforms/hs333/config.mk` for the flow scripts (PLATFORM_DIR), checked with OpenROAD by `tests/block/platform_config.sh`; the flow scripts' synthesis and timing wait for the hs333 Liberty (set ROWBLOCK_NETLIST to the synthesized netlist then) |
 | `fira lef` | `lef/hd272/` for all twelve cells; read back by OpenROAD and compared with the layout; committed equals regenerated |
-| kit-copy XOR (`tests/xor_kit.py`) | every hd272 cell differs from every same-size hd and hs kit cell in four orientations (R0, MX, MY, R180) on diffusion, tap, poly, li1 and met1. The hs333 cells, checked the same way in one KLayout run (`build/xor/hs333.verdict`): the 20 with devices and tap_1 differ; **fill_1/2/4/8 FAIL: each equals sky130_fd_sc_hs__fill_1/2/4/8 (R0)**; a power-only filler on the kit's rails (li1 0.17 um, mcon, met1 0.48 um, nothing else on the compared layers) is the kit's filler on these layers. Not waived: `make check` reports it as 1 failed until the fillers or the statement of work change. Negative test `tests/neg_xor.sh hd272|hs333`: a seeded kit cell renamed into the set, and one mirrored (MY), must each be named a copy |
+| kit-copy XOR (`tests/xor_kit.py`) | every hd272 cell differs from every same-size hd and hs kit cell in four orientations (R0, MX, MY, R180) on diffusion, tap, poly, li1 and met1. The hs333 cells, checked the same way in one KLayout run (`build/xor/hs333.verdict`): all 24 differ. The first run found fill_1/2/4/8 equal to sky130_fd_sc_hs__fill_1/2/4/8 (R0): a filler with li1 and met1 rails and the rail mcons is the kit's filler on these layers. Our fillers now carry the met1 rails and wells only (a filler needs no li1; `cells/hs333/rowcells.py`), and differ. Negative test `tests/neg_xor.sh hd272|hs333`: a seeded kit cell renamed into the set, and one mirrored (MY), must each be named a copy |
 | seeded damage (issue 9 item 5, `tests/seeded.py`, `mk/ci.mk`) | for hd272 and hs333, a cell chosen by `FIRA_SEED` (default: the time; printed in each log and at the end of `make check`; `make check FIRA_SEED=N` replays) gets one damage each: spacing (met1 0.07 um or li1 0.085 um beside a shape: Magic DRC must report met1.2/li.3 and KLayout m1.2/li.3), the only contact of a node (polycont, diff contact or mcon whose removal adds a net in the extraction: LVS), two inputs swapped (a pair that changes the Verilog model's outputs on the vectors: LVS and the extracted simulation with a vector mismatch), an inner node cut (a met1/li1 rect whose removal leaves every gate of a non-pin net floating: LVS and the extracted simulation), a LEF pin moved 0.1 um (`tests/lef/neg_lef.sh`, hd272 and hs333). Candidates that would not change the circuit are skipped and logged; a self-test runs the same pipeline on the good cell (hd272 swap, hs333 spacing) and must see every expectation MISS |
-| report, Liberty, platform, block | not started |
-| Verilog delays | placeholders until the Liberty exists |
+| Liberty (issue 7): `fira char`, `fira liberty`, `make lib` (`char/README.md`) | `lib/hd272/` and `lib/hs333/` at tt_025C_1v80 and ss_100C_1v60, all 41 cells, from ngspice on the extracted RC netlists (C++ on libngspice, one session per cell and corner; families as data in `char/families.txt`). NLDM 5x5 delay, transition and internal-energy tables, pin caps, input-pin energy, setup/hold 3x3, min pulse widths, leakage per state with `when`, clock-gating attributes and statetables. Last full run: 82 cell-corners, 2501 s CPU (20.8 min on 2 cores; `python3 bench/char_times.py build/char`). A second run gave byte-identical files. `make check`: committed equals regenerated, OpenSTA and yosys read each with no warning, one arc per cell re-simulated at 0.1 ns / 0.005 pF x drive within 10 % (seen: within 1 %), bad input refused (no netlist, a cut output, no convergence, a missing or truncated result), damaged copies caught (`tests/lib/neg_lib.sh`) |
+| `fira report --cell C --ivc` | every input state and stored value in one ngspice session (write sequence, then an operating point with every internal node set by `.nodeset`); per-state current and power, the minimum-leakage state, and the minimum-leakage input vector over stored values, with its saving against the worst and the mean state |
+| datasheets, comparison (`make datasheets`, `make compare`) | `datasheets/<lib>/<cell>.md` for the 41 cells (picture rendered by KLayout into build/), `reports/compare.md`: hd272 against sky130_fd_sc_hd characterized by the same benches on the kit's netlist, hs333 against the sky130_fd_sc_hs Liberty. Our clock gates' CLK pin capacitance is about 3x the kit's (7-9 fF against 2.5 fF for dlclkp_1) |
+| Verilog delays | `verilog/mklib.py --liberty` fills the specify values of `build/verilog/<lib>/` from the tt Liberty (recovery/removal of RESET_B and the sleep checks keep placeholders: no Liberty arc); the hs333 extracted cells pass their vectors against these timed models |
 
 `make check` also runs the leakage sweep of the five variants at both corners (every state must hold its
 value and the supply currents balance; whether a target is met is stated, not a verdict), the
