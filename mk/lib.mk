@@ -15,6 +15,11 @@ lib_time = $$(awk -v a=$$t0 -v b=$$(date +%s.%N) 'BEGIN{printf "%.1fs", b-a}')
 char_dep_hd272 = build/hd272/$(1)/extract_rc.verdict
 char_dep_hs333 = $(if $(filter $(ROW_CELLS),$(1)),$(RT_OUT)/rowcells.verdict,$(RT_OUT)/$(1)/check.verdict)
 
+# the fira binary as a file: cmake (the phony fira) relinks it only when a source changed, so a result is
+# redone after a change of the engine and not otherwise
+$(FIRA_CPP)/fira: | fira
+	@test -x $@
+
 define CHAR_RULE
 build/char/$(1)/$(2)/$(3).char: $(call char_dep_$(1),$(3)) char/families.txt lef/$(1)/$(3).lef $(FIRA_CPP)/fira | fira
 	@mkdir -p build/char/$(1)/$(2)

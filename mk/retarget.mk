@@ -79,3 +79,14 @@ check-hs333: $(foreach c,$(RT_CELLS) $(ROW_CELLS),$(RT_OUT)/$(c)/check.verdict)
 
 retarget-test: fira
 	@cd $(FIRA_CPP) && ctest -R retarget --output-on-failure
+
+# clock outputs balanced: every hs333 clock gate's extracted CLK->GCLK rise and fall within 10 % at tt, and
+# the proof that a GCLK pull-up one finger short fails that check (fira retarget --balance-check)
+RT_CLOCK := $(filter clkgate_%,$(RT_CELLS))
+$(RT_OUT)/balance.verdict: $(foreach c,$(RT_CLOCK),$(RT_OUT)/$(c)/check.verdict) tests/retarget/balance_check.sh
+	@tests/retarget/balance_check.sh $(RT_OUT) $(RT_CLOCK) > $(RT_OUT)/balance.log 2>&1; \
+	  v=$$(grep -E '^(PASS|FAIL) ' $(RT_OUT)/balance.log | tail -n 1); echo "$${v:-FAIL balance no verdict}" > $@
+$(RT_OUT)/proof_balance.verdict: $(RT_OUT)/retarget.verdict tests/retarget/proof_balance.sh
+	@tests/retarget/proof_balance.sh clkgate_p_x4 > $(RT_OUT)/proof_balance.log 2>&1; \
+	  v=$$(grep -E '^(PASS|FAIL) ' $(RT_OUT)/proof_balance.log | tail -n 1); echo "$${v:-FAIL proof_balance no verdict}" > $@
+RT_BALANCE_VERDICTS := $(RT_OUT)/balance.verdict $(RT_OUT)/proof_balance.verdict

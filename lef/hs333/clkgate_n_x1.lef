@@ -5,7 +5,7 @@ MACRO fira_hs333__clkgate_n_x1
   CLASS CORE ;
   FOREIGN fira_hs333__clkgate_n_x1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.240 BY 3.330 ;
+  SIZE 6.720 BY 3.330 ;
   SYMMETRY X Y ;
   SITE fira_hs333_site ;
   PIN CLK
@@ -13,13 +13,12 @@ MACRO fira_hs333__clkgate_n_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.085 1.295 1.255 2.120 ;
-        RECT 4.550 1.440 4.720 2.120 ;
-        RECT 3.870 1.515 4.040 1.845 ;
-        RECT 2.900 1.835 3.070 2.165 ;
+        RECT 4.235 1.440 4.405 1.770 ;
+        RECT 0.655 1.580 0.825 2.165 ;
+        RECT 3.200 1.580 3.370 2.165 ;
+        RECT 4.915 1.580 5.085 2.310 ;
       LAYER met1 ;
-        RECT 3.810 1.550 4.780 1.780 ;
-        RECT 1.025 1.920 4.780 2.150 ;
+        RECT 0.595 1.550 5.145 1.780 ;
     END
   END CLK
   PIN GATE
@@ -27,7 +26,7 @@ MACRO fira_hs333__clkgate_n_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.450 0.975 3.620 1.380 ;
+        RECT 3.815 0.470 3.985 1.230 ;
     END
   END GATE
   PIN VGND
@@ -36,13 +35,13 @@ MACRO fira_hs333__clkgate_n_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 6.240 0.085 ;
-        RECT 0.810 0.085 0.980 0.745 ;
-        RECT 2.040 0.085 2.210 0.745 ;
-        RECT 3.175 0.085 3.345 0.745 ;
-        RECT 5.255 0.085 5.425 0.745 ;
+        RECT 0.000 -0.085 6.720 0.085 ;
+        RECT 0.930 0.085 1.100 0.745 ;
+        RECT 2.245 0.085 2.415 0.745 ;
+        RECT 3.475 0.085 3.645 0.745 ;
+        RECT 5.620 0.085 5.790 0.745 ;
       LAYER met1 ;
-        RECT 0.000 -0.245 6.240 0.245 ;
+        RECT 0.000 -0.245 6.720 0.245 ;
     END
   END VGND
   PIN VNB
@@ -50,7 +49,7 @@ MACRO fira_hs333__clkgate_n_x1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 -0.085 6.240 1.370 ;
+        RECT 0.000 -0.085 6.720 1.370 ;
     END
   END VNB
   PIN VPB
@@ -58,7 +57,7 @@ MACRO fira_hs333__clkgate_n_x1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.660 6.430 3.520 ;
+        RECT -0.190 1.660 6.910 3.520 ;
     END
   END VPB
   PIN VPWR
@@ -67,12 +66,12 @@ MACRO fira_hs333__clkgate_n_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.810 2.305 0.980 3.245 ;
-        RECT 3.175 2.585 3.345 3.245 ;
-        RECT 5.255 2.585 5.425 3.245 ;
-        RECT 0.000 3.245 6.240 3.415 ;
+        RECT 0.930 2.585 1.100 3.245 ;
+        RECT 3.475 2.585 3.645 3.245 ;
+        RECT 5.620 2.585 5.790 3.245 ;
+        RECT 0.000 3.245 6.720 3.415 ;
       LAYER met1 ;
-        RECT 0.000 3.085 6.240 3.575 ;
+        RECT 0.000 3.085 6.720 3.575 ;
     END
   END VPWR
   PIN GCLK
@@ -80,29 +79,30 @@ MACRO fira_hs333__clkgate_n_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.195 0.480 0.365 2.965 ;
+        RECT 1.545 0.435 1.715 2.915 ;
     END
   END GCLK
   OBS
       LAYER li1 ;
-        RECT 1.425 0.415 1.595 1.380 ;
-        RECT 2.560 0.415 2.730 2.975 ;
-        RECT 4.210 0.415 4.380 2.915 ;
-        RECT 5.870 0.415 6.040 2.915 ;
-        RECT 4.550 0.470 4.720 1.230 ;
-        RECT 5.530 1.050 5.700 1.380 ;
-        RECT 0.535 1.210 0.705 1.540 ;
-        RECT 2.040 1.210 2.210 2.975 ;
-        RECT 1.700 1.835 1.870 2.490 ;
-        RECT 4.980 1.950 5.150 2.310 ;
-        RECT 3.870 2.055 4.040 2.860 ;
+        RECT 0.315 0.415 0.485 2.975 ;
+        RECT 2.860 0.415 3.030 2.490 ;
+        RECT 4.575 0.415 4.745 2.915 ;
+        RECT 6.235 0.415 6.405 2.915 ;
+        RECT 4.915 0.900 5.085 1.380 ;
+        RECT 1.205 1.295 1.375 2.120 ;
+        RECT 2.520 1.295 2.690 2.120 ;
+        RECT 5.345 1.440 5.515 1.770 ;
+        RECT 1.885 1.835 2.055 2.490 ;
+        RECT 5.895 1.950 6.065 2.310 ;
+        RECT 4.235 2.055 4.405 2.860 ;
+        RECT 2.245 2.305 2.415 2.975 ;
       LAYER met1 ;
-        RECT 2.500 0.440 4.780 0.670 ;
-        RECT 0.475 1.180 2.270 1.410 ;
-        RECT 4.150 1.180 5.760 1.410 ;
-        RECT 4.920 1.920 6.100 2.150 ;
-        RECT 1.640 2.290 4.440 2.520 ;
-        RECT 2.500 2.660 4.100 2.890 ;
+        RECT 0.255 1.180 5.145 1.410 ;
+        RECT 5.285 1.550 6.465 1.780 ;
+        RECT 1.145 1.920 2.115 2.150 ;
+        RECT 2.460 1.920 6.125 2.150 ;
+        RECT 1.825 2.290 3.090 2.520 ;
+        RECT 0.255 2.660 4.465 2.890 ;
   END
 END fira_hs333__clkgate_n_x1
 END LIBRARY

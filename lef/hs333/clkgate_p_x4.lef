@@ -5,7 +5,7 @@ MACRO fira_hs333__clkgate_p_x4
   CLASS CORE ;
   FOREIGN fira_hs333__clkgate_p_x4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 8.640 BY 3.330 ;
+  SIZE 8.160 BY 3.330 ;
   SYMMETRY X Y ;
   SITE fira_hs333_site ;
   PIN CLK
@@ -13,13 +13,12 @@ MACRO fira_hs333__clkgate_p_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.020 0.910 5.190 1.750 ;
-        RECT 0.705 0.975 0.875 1.380 ;
-        RECT 2.355 1.210 2.525 1.785 ;
-        RECT 1.675 1.580 1.845 2.385 ;
+        RECT 2.890 0.910 3.060 1.750 ;
+        RECT 5.060 1.515 5.230 1.845 ;
+        RECT 5.740 1.580 5.910 2.385 ;
+        RECT 6.875 1.580 7.045 1.910 ;
       LAYER met1 ;
-        RECT 0.645 1.180 2.585 1.410 ;
-        RECT 1.615 1.550 5.250 1.780 ;
+        RECT 2.830 1.550 7.105 1.780 ;
     END
   END CLK
   PIN GATE
@@ -27,7 +26,7 @@ MACRO fira_hs333__clkgate_p_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.255 1.515 1.425 2.120 ;
+        RECT 7.425 1.040 7.595 1.380 ;
     END
   END GATE
   PIN VGND
@@ -36,14 +35,13 @@ MACRO fira_hs333__clkgate_p_x4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 8.640 0.085 ;
-        RECT 0.980 0.085 1.150 0.745 ;
-        RECT 3.060 0.085 3.230 0.745 ;
-        RECT 4.195 0.085 4.365 0.745 ;
-        RECT 6.060 0.085 6.230 1.070 ;
-        RECT 7.420 0.085 7.590 1.070 ;
+        RECT 0.000 -0.085 8.160 0.085 ;
+        RECT 0.835 0.085 1.005 1.070 ;
+        RECT 2.065 0.085 2.235 0.745 ;
+        RECT 4.365 0.085 4.535 0.745 ;
+        RECT 7.150 0.085 7.320 0.745 ;
       LAYER met1 ;
-        RECT 0.000 -0.245 8.640 0.245 ;
+        RECT 0.000 -0.245 8.160 0.245 ;
     END
   END VGND
   PIN VNB
@@ -51,7 +49,7 @@ MACRO fira_hs333__clkgate_p_x4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 -0.085 8.640 1.370 ;
+        RECT 0.000 -0.085 8.160 1.370 ;
     END
   END VNB
   PIN VPB
@@ -59,7 +57,7 @@ MACRO fira_hs333__clkgate_p_x4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.660 8.830 3.520 ;
+        RECT -0.190 1.660 8.350 3.520 ;
     END
   END VPB
   PIN VPWR
@@ -68,15 +66,14 @@ MACRO fira_hs333__clkgate_p_x4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 6.740 1.955 6.910 3.245 ;
-        RECT 8.100 1.955 8.270 3.245 ;
-        RECT 0.980 2.585 1.150 3.245 ;
-        RECT 3.060 2.585 3.230 3.245 ;
-        RECT 4.195 2.585 4.365 3.245 ;
-        RECT 5.360 2.585 5.530 3.245 ;
-        RECT 0.000 3.245 8.640 3.415 ;
+        RECT 0.835 2.205 1.005 3.245 ;
+        RECT 2.065 2.585 2.235 3.245 ;
+        RECT 3.230 2.585 3.400 3.245 ;
+        RECT 4.365 2.585 4.535 3.245 ;
+        RECT 7.150 2.585 7.320 3.245 ;
+        RECT 0.000 3.245 8.160 3.415 ;
       LAYER met1 ;
-        RECT 0.000 3.085 8.640 3.575 ;
+        RECT 0.000 3.085 8.160 3.575 ;
     END
   END VPWR
   PIN GCLK
@@ -84,38 +81,40 @@ MACRO fira_hs333__clkgate_p_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.740 0.400 6.910 1.750 ;
-        RECT 8.100 0.400 8.270 1.750 ;
-        RECT 6.060 1.580 6.230 2.965 ;
-        RECT 7.420 1.955 7.590 2.965 ;
+        RECT 0.285 0.400 0.455 1.070 ;
+        RECT 1.450 0.400 1.620 2.875 ;
       LAYER met1 ;
-        RECT 6.000 1.550 8.330 1.780 ;
-        RECT 6.000 2.290 7.650 2.520 ;
+        RECT 0.225 0.810 1.680 1.040 ;
     END
   END GCLK
   OBS
       LAYER li1 ;
-        RECT 0.365 0.415 0.535 2.975 ;
-        RECT 2.015 0.415 2.185 2.915 ;
-        RECT 3.675 0.415 3.845 2.915 ;
-        RECT 5.360 0.415 5.530 2.120 ;
-        RECT 1.675 0.840 1.845 1.230 ;
-        RECT 2.785 0.915 2.955 1.380 ;
-        RECT 4.470 1.210 4.640 1.780 ;
-        RECT 6.400 1.210 6.570 1.545 ;
-        RECT 7.080 1.210 7.250 1.545 ;
-        RECT 7.760 1.210 7.930 1.545 ;
-        RECT 5.720 1.475 5.890 2.120 ;
-        RECT 3.335 1.950 3.505 2.280 ;
-        RECT 4.745 1.950 4.915 2.915 ;
-        RECT 2.355 2.055 2.525 2.860 ;
+        RECT 3.230 0.415 3.400 2.120 ;
+        RECT 3.750 0.415 3.920 2.915 ;
+        RECT 5.400 0.415 5.570 2.915 ;
+        RECT 6.015 0.415 6.185 0.745 ;
+        RECT 6.535 0.415 6.705 2.975 ;
+        RECT 7.700 0.415 7.870 0.745 ;
+        RECT 4.640 0.975 4.810 1.380 ;
+        RECT 5.740 0.975 5.910 1.380 ;
+        RECT 2.340 1.210 2.510 1.780 ;
+        RECT 0.560 1.420 0.730 1.750 ;
+        RECT 1.110 1.420 1.280 1.750 ;
+        RECT 1.790 1.580 1.960 2.120 ;
+        RECT 2.615 1.950 2.785 2.915 ;
+        RECT 4.090 1.950 4.260 2.280 ;
+        RECT 5.060 2.055 5.230 2.490 ;
+        RECT 6.015 2.585 6.185 2.915 ;
+        RECT 7.700 2.585 7.870 2.915 ;
       LAYER met1 ;
-        RECT 0.305 0.810 1.905 1.040 ;
-        RECT 2.725 1.180 4.700 1.410 ;
-        RECT 5.300 1.180 7.990 1.410 ;
-        RECT 1.955 1.920 3.565 2.150 ;
-        RECT 4.685 1.920 5.950 2.150 ;
-        RECT 0.305 2.660 2.585 2.890 ;
+        RECT 5.955 0.440 7.930 0.670 ;
+        RECT 2.280 1.180 4.870 1.410 ;
+        RECT 5.680 1.180 6.765 1.410 ;
+        RECT 0.500 1.550 2.020 1.780 ;
+        RECT 1.730 1.920 3.460 2.150 ;
+        RECT 4.030 1.920 5.630 2.150 ;
+        RECT 5.000 2.290 6.765 2.520 ;
+        RECT 5.955 2.660 7.930 2.890 ;
   END
 END fira_hs333__clkgate_p_x4
 END LIBRARY

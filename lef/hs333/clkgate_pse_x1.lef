@@ -13,12 +13,13 @@ MACRO fira_hs333__clkgate_pse_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.265 0.900 6.435 1.750 ;
-        RECT 1.180 1.420 1.350 1.750 ;
-        RECT 6.945 1.440 7.115 1.770 ;
-        RECT 2.315 1.580 2.485 1.910 ;
+        RECT 4.545 1.295 4.715 2.120 ;
+        RECT 1.760 1.440 1.930 1.770 ;
+        RECT 2.440 1.515 2.610 1.845 ;
+        RECT 6.910 1.950 7.080 2.280 ;
       LAYER met1 ;
-        RECT 1.120 1.550 7.175 1.780 ;
+        RECT 1.700 1.550 4.775 1.780 ;
+        RECT 4.485 1.920 7.140 2.150 ;
     END
   END CLK
   PIN GATE
@@ -26,7 +27,7 @@ MACRO fira_hs333__clkgate_pse_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.480 2.055 3.650 2.860 ;
+        RECT 0.595 1.210 0.765 1.540 ;
     END
   END GATE
   PIN SCE
@@ -34,7 +35,7 @@ MACRO fira_hs333__clkgate_pse_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.030 1.515 4.200 2.860 ;
+        RECT 1.145 1.950 1.315 2.310 ;
     END
   END SCE
   PIN VGND
@@ -44,10 +45,10 @@ MACRO fira_hs333__clkgate_pse_x1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 7.680 0.085 ;
-        RECT 0.905 0.085 1.075 0.745 ;
-        RECT 3.140 0.085 3.310 0.745 ;
-        RECT 4.370 0.085 4.540 0.745 ;
-        RECT 5.570 0.085 5.740 0.745 ;
+        RECT 0.870 0.085 1.040 0.745 ;
+        RECT 3.135 0.085 3.305 0.745 ;
+        RECT 4.270 0.085 4.440 0.745 ;
+        RECT 6.020 0.085 6.190 0.745 ;
       LAYER met1 ;
         RECT 0.000 -0.245 7.680 0.245 ;
     END
@@ -74,10 +75,11 @@ MACRO fira_hs333__clkgate_pse_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.905 2.305 1.075 3.245 ;
-        RECT 2.040 2.585 2.210 3.245 ;
-        RECT 3.140 2.585 3.310 3.245 ;
-        RECT 5.570 2.585 5.740 3.245 ;
+        RECT 0.320 2.585 0.490 3.245 ;
+        RECT 3.135 2.585 3.305 3.245 ;
+        RECT 4.270 2.585 4.440 3.245 ;
+        RECT 6.020 2.585 6.190 3.245 ;
+        RECT 7.185 2.585 7.355 3.245 ;
         RECT 0.000 3.245 7.680 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.085 7.680 3.575 ;
@@ -88,35 +90,31 @@ MACRO fira_hs333__clkgate_pse_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.225 0.470 0.395 2.965 ;
+        RECT 5.405 0.470 5.575 2.970 ;
     END
   END GCLK
   OBS
       LAYER li1 ;
-        RECT 1.520 0.415 1.690 2.975 ;
-        RECT 2.040 0.415 2.210 1.380 ;
-        RECT 3.755 0.415 3.925 0.745 ;
-        RECT 4.890 0.415 5.060 2.915 ;
-        RECT 6.605 0.415 6.775 2.915 ;
-        RECT 7.285 0.415 7.455 0.745 ;
-        RECT 6.945 0.840 7.115 1.230 ;
-        RECT 2.865 1.040 3.035 1.380 ;
-        RECT 0.565 1.210 0.735 2.490 ;
-        RECT 5.845 1.210 6.015 1.770 ;
-        RECT 6.265 1.950 6.435 2.310 ;
-        RECT 5.230 2.055 5.400 2.860 ;
-        RECT 2.590 2.320 2.760 2.915 ;
-        RECT 4.370 2.320 4.540 2.915 ;
-        RECT 7.285 2.320 7.455 2.915 ;
+        RECT 0.320 0.415 0.490 0.745 ;
+        RECT 1.420 0.415 1.590 0.745 ;
+        RECT 2.100 0.415 2.270 2.915 ;
+        RECT 3.655 0.415 3.825 2.915 ;
+        RECT 4.885 0.415 5.055 2.975 ;
+        RECT 7.185 0.415 7.355 1.750 ;
+        RECT 1.760 0.840 1.930 1.230 ;
+        RECT 2.860 0.975 3.030 1.380 ;
+        RECT 6.295 1.050 6.465 1.380 ;
+        RECT 5.745 1.580 5.915 1.920 ;
+        RECT 6.570 1.580 6.740 2.915 ;
+        RECT 3.995 1.835 4.165 2.165 ;
+        RECT 2.440 2.055 2.610 2.490 ;
       LAYER met1 ;
-        RECT 3.695 0.440 7.515 0.670 ;
-        RECT 1.460 0.810 7.175 1.040 ;
-        RECT 0.505 1.180 2.270 1.410 ;
-        RECT 2.805 1.180 6.075 1.410 ;
-        RECT 1.460 1.920 6.495 2.150 ;
-        RECT 0.505 2.290 2.820 2.520 ;
-        RECT 4.310 2.290 7.515 2.520 ;
-        RECT 5.170 2.660 6.835 2.890 ;
+        RECT 0.260 0.440 1.650 0.670 ;
+        RECT 1.700 0.810 5.115 1.040 ;
+        RECT 2.800 1.180 6.525 1.410 ;
+        RECT 5.685 1.550 7.415 1.780 ;
+        RECT 2.040 1.920 4.225 2.150 ;
+        RECT 2.380 2.290 5.115 2.520 ;
   END
 END fira_hs333__clkgate_pse_x1
 END LIBRARY

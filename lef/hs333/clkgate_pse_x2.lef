@@ -5,7 +5,7 @@ MACRO fira_hs333__clkgate_pse_x2
   CLASS CORE ;
   FOREIGN fira_hs333__clkgate_pse_x2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 9.120 BY 3.330 ;
+  SIZE 7.680 BY 3.330 ;
   SYMMETRY X Y ;
   SITE fira_hs333_site ;
   PIN CLK
@@ -13,11 +13,12 @@ MACRO fira_hs333__clkgate_pse_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.175 1.790 3.345 2.120 ;
-        RECT 7.290 1.820 7.460 2.150 ;
-        RECT 4.310 1.835 4.480 2.165 ;
+        RECT 1.795 0.905 1.965 1.750 ;
+        RECT 3.965 1.515 4.135 1.845 ;
+        RECT 4.645 1.580 4.815 2.385 ;
+        RECT 5.780 1.580 5.950 1.910 ;
       LAYER met1 ;
-        RECT 3.115 1.920 7.520 2.150 ;
+        RECT 1.735 1.550 6.010 1.780 ;
     END
   END CLK
   PIN GATE
@@ -25,7 +26,7 @@ MACRO fira_hs333__clkgate_pse_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.925 1.295 5.095 2.860 ;
+        RECT 6.330 1.040 6.500 1.380 ;
     END
   END GATE
   PIN SCE
@@ -33,7 +34,7 @@ MACRO fira_hs333__clkgate_pse_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.475 2.055 5.645 2.860 ;
+        RECT 6.880 1.950 7.050 2.280 ;
     END
   END SCE
   PIN VGND
@@ -42,14 +43,13 @@ MACRO fira_hs333__clkgate_pse_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 9.120 0.085 ;
-        RECT 0.990 0.085 1.160 0.745 ;
-        RECT 2.220 0.085 2.390 0.745 ;
-        RECT 4.585 0.085 4.755 0.745 ;
-        RECT 5.815 0.085 5.985 0.745 ;
-        RECT 8.085 0.085 8.255 0.745 ;
+        RECT 0.000 -0.085 7.680 0.085 ;
+        RECT 0.970 0.085 1.140 0.745 ;
+        RECT 3.270 0.085 3.440 0.745 ;
+        RECT 6.055 0.085 6.225 0.745 ;
+        RECT 7.155 0.085 7.325 0.745 ;
       LAYER met1 ;
-        RECT 0.000 -0.245 9.120 0.245 ;
+        RECT 0.000 -0.245 7.680 0.245 ;
     END
   END VGND
   PIN VNB
@@ -57,7 +57,7 @@ MACRO fira_hs333__clkgate_pse_x2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 -0.085 9.120 1.370 ;
+        RECT 0.000 -0.085 7.680 1.370 ;
     END
   END VNB
   PIN VPB
@@ -65,7 +65,7 @@ MACRO fira_hs333__clkgate_pse_x2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.660 9.310 3.520 ;
+        RECT -0.190 1.660 7.870 3.520 ;
     END
   END VPB
   PIN VPWR
@@ -74,14 +74,13 @@ MACRO fira_hs333__clkgate_pse_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.990 2.585 1.160 3.245 ;
-        RECT 2.220 2.585 2.390 3.245 ;
-        RECT 3.450 2.585 3.620 3.245 ;
-        RECT 4.585 2.585 4.755 3.245 ;
-        RECT 8.635 2.585 8.805 3.245 ;
-        RECT 0.000 3.245 9.120 3.415 ;
+        RECT 0.970 2.585 1.140 3.245 ;
+        RECT 2.135 2.585 2.305 3.245 ;
+        RECT 3.270 2.585 3.440 3.245 ;
+        RECT 6.055 2.585 6.225 3.245 ;
+        RECT 0.000 3.245 7.680 3.415 ;
       LAYER met1 ;
-        RECT 0.000 3.085 9.120 3.575 ;
+        RECT 0.000 3.085 7.680 3.575 ;
     END
   END VPWR
   PIN GCLK
@@ -89,40 +88,34 @@ MACRO fira_hs333__clkgate_pse_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.605 0.480 1.775 2.965 ;
+        RECT 0.355 0.455 0.525 2.820 ;
     END
   END GCLK
   OBS
       LAYER li1 ;
-        RECT 0.310 0.415 0.480 2.915 ;
-        RECT 3.450 0.415 3.620 0.745 ;
-        RECT 3.970 0.415 4.140 2.975 ;
-        RECT 5.200 0.415 5.370 0.745 ;
-        RECT 6.335 0.415 6.505 0.745 ;
-        RECT 6.950 0.415 7.120 2.915 ;
-        RECT 7.565 0.415 7.735 0.745 ;
-        RECT 8.635 0.415 8.805 0.745 ;
-        RECT 2.835 0.470 3.005 2.915 ;
-        RECT 0.650 0.840 0.820 1.360 ;
-        RECT 2.495 1.210 2.665 1.540 ;
-        RECT 8.360 1.210 8.530 1.540 ;
-        RECT 6.610 1.280 6.780 1.750 ;
-        RECT 1.265 1.420 1.435 1.750 ;
-        RECT 1.945 1.420 2.115 1.750 ;
-        RECT 5.815 2.320 5.985 2.915 ;
-        RECT 7.565 2.320 7.735 2.915 ;
-        RECT 6.335 2.585 6.505 2.915 ;
-        RECT 8.085 2.585 8.255 2.915 ;
+        RECT 2.135 0.415 2.305 2.120 ;
+        RECT 2.655 0.415 2.825 2.915 ;
+        RECT 4.305 0.415 4.475 2.915 ;
+        RECT 4.920 0.415 5.090 0.745 ;
+        RECT 5.440 0.415 5.610 2.975 ;
+        RECT 6.605 0.415 6.775 0.745 ;
+        RECT 3.545 0.975 3.715 1.380 ;
+        RECT 4.645 0.975 4.815 1.380 ;
+        RECT 1.245 1.210 1.415 1.775 ;
+        RECT 0.695 1.525 0.865 2.120 ;
+        RECT 1.520 1.950 1.690 2.915 ;
+        RECT 2.995 1.950 3.165 2.280 ;
+        RECT 3.965 2.055 4.135 2.490 ;
+        RECT 4.920 2.585 5.090 2.915 ;
+        RECT 7.155 2.585 7.325 2.915 ;
       LAYER met1 ;
-        RECT 2.775 0.440 3.680 0.670 ;
-        RECT 5.140 0.440 6.565 0.670 ;
-        RECT 7.505 0.440 8.865 0.670 ;
-        RECT 0.590 0.810 7.180 1.040 ;
-        RECT 0.250 1.180 8.590 1.410 ;
-        RECT 1.205 1.550 3.065 1.780 ;
-        RECT 3.910 1.550 6.840 1.780 ;
-        RECT 5.755 2.290 7.795 2.520 ;
-        RECT 6.275 2.660 8.315 2.890 ;
+        RECT 4.860 0.440 6.835 0.670 ;
+        RECT 1.185 1.180 3.775 1.410 ;
+        RECT 4.585 1.180 5.670 1.410 ;
+        RECT 0.635 1.920 2.365 2.150 ;
+        RECT 2.935 1.920 4.535 2.150 ;
+        RECT 3.905 2.290 5.670 2.520 ;
+        RECT 4.860 2.660 7.385 2.890 ;
   END
 END fira_hs333__clkgate_pse_x2
 END LIBRARY

@@ -25,7 +25,7 @@ links libz3 and z3++.h. No named package had to be replaced so far.
 | negative tests `tests/neg_*.sh` | DRC (Magic and KLayout), LVS (pin swap, W change), RC extraction, simulation, bad input (missing .mag, truncated .mag, missing CDL): each must catch its damaged copy |
 | C++ engine `src/` | build, geometry, .mag reader/writer, solver interface (CP-SAT and z3), rule tables (`rules/`) traced to sky130A.tech, templates (`templates/`) |
 | `fira import` | every hd272 cell imports to a symbolic cell equal to its hand CDL (own comparison, and netgen as cross-check); hand-written cases and kit cells in `tests/cases/`; ten bad-input cases; `make bench-import` |
-| `fira retarget` | deterministic: CP-SAT runs on one worker with a deterministic time limit (`--time-limit`, default 4 per model), so two runs give byte-identical cells whatever the machine's load (checked: two runs of the 19 cells, one under load, identical; 99 s for the 19 on one core). All twelve plain cells retargeted onto hs333 (`--all`, CP-SAT or z3): each clean in Magic full DRC (between hs333 taps and in a 3-row abutment array with taps, every rule counted), the KLayout deck, LVS against `cells/hs333/*.cdl`, and its extracted RC netlist matches the Verilog model at tt and ss; `--balance rise-fall` not implemented; the five leakage variants do not retarget yet (no feasible track assignment) |
+| `fira retarget` | deterministic: CP-SAT runs on one worker with a deterministic time limit (`--time-limit`, default 4 per model), so two runs give byte-identical cells whatever the machine's load (checked: two runs of the 19 cells, one under load, identical; 99 s for the 19 on one core). All twelve plain cells retargeted onto hs333 (`--all`, CP-SAT or z3): each clean in Magic full DRC (between hs333 taps and in a 3-row abutment array with taps, every rule counted), the KLayout deck, LVS against `cells/hs333/*.cdl`, and its extracted RC netlist matches the Verilog model at tt and ss; `--balance rise-fall` (clock gates): extract with R and C, simulate CLK->GCLK at tt (0.1 ns, 0.005 pF x drive), narrow the faster side of the GCLK driver (widen the slower one once the faster is at 0.42 um a finger), secant steps, up to 6 tries, iterations and sizes to `<out>/<cell>.balance`; the sizes accepted are written into `cells/hs333/<cell>.cdl` and every later retarget builds them (measured |rise/fall - 1|: p_x1 4.1 %, p_x2 6.0 %, p_x4 3.3 %, pse_x1 2.0 %, pse_x2 5.5 %, n_x1 0.9 %; target 5 % missed on the two x2 cells). `make check` measures every clock gate (`tests/retarget/balance_check.sh`, fails above 10 %) and proves a GCLK pull-up one finger short fails `--balance-check` (`tests/retarget/proof_balance.sh`); the five leakage variants do not retarget yet (no feasible track assignment) |
 | hs333 row cells (issue 6) | **all twelve built into `build/hs333/`**: tap_1 and fill_1/2/4/8 drawn by `cells/hs333/rowcells.py`; inv_x1/2/4, buf_x1/2/4 and tie_x1 retargeted by `fira retarget` from drawn hd272 sources (`cells/hd272/<cell>.mag`, not in the hd272 library). Each clean in Magic full DRC between hs333 taps and in the array and in the KLayout deck; LVS against `cells/hs333/<cell>.cdl` (tap and fills: their power nets, `<cell>.power`); inv and buf simulated extracted at both corners; tie_x1 by a DC test under load (`char/tie_dc.py`); negative test `tests/retarget/neg_rowcells.sh`. Widths against the kit hs cells: tap_1 1 (1), inv_x1 3 (3), buf_x1 4 (4), **tie_x1 4 against conb_1's 3**. LEF of all 24 hs333 cells committed in `lef/hs333/` (regenerated and compared, read back by OpenROAD after a technology LEF derived at build time from the kit's sky130hs one with our SITE and the well layers, `flow/platforms/hs333/make_tlef.py` into `build/hs333/`). Platform and row block (issue 6): `make rowblock` (in `make check`) places and routes the hand structural `flow/blocks/rowblock/rowblock.v` (20 cells: every hs333 cell with logic, one of each latch and clock-gate family) with plain OpenROAD on `flow/platforms/hs333` (0 DRVs, 297 um^2 of cells, 14 % utilization of a 60 um die, 3.6 s on 2 threads), streams it out with our cells' GDS (`flow/scripts/def2gds.py`), and signs it off (`flow/scripts/block_signoff.sh`): Magic full DRC 0, kit KLayout deck 0, netgen LVS against OpenROAD's post-route netlist over the hand CDLs: match; negative test `tests/block/neg_block.sh` (deleted met1 wire, swapped connection, met1 spacing). The router keeps other nets' met1 off the tracks next to each pin's access point (`src/route/route.cpp`), which made lat_p_x2 one site wider (14) and lat_pqn_x1 one (15). `flow/platforms/hs333/config.mk` for the flow scripts (PLATFORM_DIR), checked with OpenROAD by `tests/block/platform_config.sh`; the flow scripts' synthesis and timing wait for the hs333 Liberty (set ROWBLOCK_NETLIST to the synthesized netlist then) |
 | `fira lef` | `lef/hd272/` for all twelve cells; read back by OpenROAD and compared with the layout; committed equals regenerated |
 | kit-copy XOR (`tests/xor_kit.py`) | every hd272 cell differs from every same-size hd and hs kit cell in four orientations (R0, MX, MY, R180) on diffusion, tap, poly, li1 and met1. The hs333 cells, checked the same way in one KLayout run (`build/xor/hs333.verdict`): all 24 differ. The first run found fill_1/2/4/8 equal to sky130_fd_sc_hs__fill_1/2/4/8 (R0): a filler with li1 and met1 rails and the rail mcons is the kit's filler on these layers. Our fillers now carry the met1 rails and wells only (a filler needs no li1; `cells/hs333/rowcells.py`), and differ. Negative test `tests/neg_xor.sh hd272|hs333`: a seeded kit cell renamed into the set, and one mirrored (MY), must each be named a copy |

@@ -17,7 +17,7 @@ All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (
 
 | pin | direction | capacitance (pF) | min pulse width (ns) |
 |---|---|---|---|
-| CLK | input | 0.00779 | high 0.115/low 0.168 |
+| CLK | input | 0.00821 | high 0.156/low 0.162 |
 | GATE | input | 0.00196 | - |
 | GCLK | output | - | - |
 
@@ -25,27 +25,27 @@ All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (
 
 | arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
 |---|---|---|---|---|---|---|---|
-| CLK->GCLK | combinational | 0.164 | 0.198 | 0.092 | 0.061 | 7.69/24.52 | 0.248/0.299 |
+| CLK->GCLK | combinational | 0.204 | 0.196 | 0.146 | 0.067 | 5.20/24.76 | 0.311/0.304 |
 
-Clock output CLK->GCLK: rise/fall = 0.83 (rise 0.164 ns, fall 0.198 ns).
+Clock output CLK->GCLK: rise/fall = 1.04 (rise 0.204 ns, fall 0.196 ns).
 
 ## Setup and hold (ns, related and constrained slew 0.1 ns)
 
 | pin | to | type | rise | fall |
 |---|---|---|---|---|
-| GATE | CLK | setup_rising | 0.072 | 0.337 |
-| GATE | CLK | hold_rising | -0.067 | -0.329 |
+| GATE | CLK | setup_rising | 0.071 | 0.337 |
+| GATE | CLK | hold_rising | -0.067 | -0.333 |
 
 ## Standby leakage per state (pW, tt)
 
 | state | this cell | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
 |---|---|---|
-| !CLK&!GATE&!GCLK | 6.93 | 8.33 |
-| !CLK&GATE&!GCLK | 7.13 | 9.97 |
-| CLK&!GATE&!GCLK | 9.49 | 8.36 |
-| CLK&!GATE&GCLK | 15.14 | 12.61 |
-| CLK&GATE&!GCLK | 9.54 | 8.39 |
-| CLK&GATE&GCLK | 15.13 | 12.61 |
+| !CLK&!GATE&!GCLK | 6.83 | 8.33 |
+| !CLK&GATE&!GCLK | 7.03 | 9.97 |
+| CLK&!GATE&!GCLK | 9.40 | 8.36 |
+| CLK&!GATE&GCLK | 15.05 | 12.61 |
+| CLK&GATE&!GCLK | 9.44 | 8.39 |
+| CLK&GATE&GCLK | 15.05 | 12.61 |
 
-mean 10.56 pW, worst 15.14 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
-At ss: mean 17.43 pW.
+mean 10.46 pW, worst 15.05 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
+At ss: mean 15.79 pW.

@@ -10,42 +10,42 @@ All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (
 
 | | |
 |---|---|
-| area | 23.980 um^2 |
+| area | 20.780 um^2 |
 | sky130_fd_sc_hd__dlclkp_2 area | 18.768 um^2 |
 
 ## Pins
 
 | pin | direction | capacitance (pF) | min pulse width (ns) |
 |---|---|---|---|
-| CLK | input | 0.00732 | high 0.139/low 0.226 |
-| GATE | input | 0.00193 | - |
+| CLK | input | 0.00752 | high 0.127/low 0.162 |
+| GATE | input | 0.00196 | - |
 | GCLK | output | - | - |
 
 ## Delay and energy
 
 | arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
 |---|---|---|---|---|---|---|---|
-| CLK->GCLK | combinational | 0.205 | 0.276 | 0.090 | 0.074 | 13.07/32.71 | 0.323/0.429 |
+| CLK->GCLK | combinational | 0.219 | 0.206 | 0.158 | 0.067 | 8.67/24.74 | 0.327/0.310 |
 
-Clock output CLK->GCLK: rise/fall = 0.74 (rise 0.205 ns, fall 0.276 ns).
+Clock output CLK->GCLK: rise/fall = 1.06 (rise 0.219 ns, fall 0.206 ns).
 
 ## Setup and hold (ns, related and constrained slew 0.1 ns)
 
 | pin | to | type | rise | fall |
 |---|---|---|---|---|
-| GATE | CLK | setup_rising | 0.086 | 0.362 |
-| GATE | CLK | hold_rising | -0.083 | -0.354 |
+| GATE | CLK | setup_rising | 0.071 | 0.328 |
+| GATE | CLK | hold_rising | -0.067 | -0.325 |
 
 ## Standby leakage per state (pW, tt)
 
 | state | this cell | sky130_fd_sc_hd__dlclkp_2 (same bench, kit netlist) |
 |---|---|---|
-| !CLK&!GATE&!GCLK | 9.62 | 11.05 |
-| !CLK&GATE&!GCLK | 9.82 | 12.70 |
-| CLK&!GATE&!GCLK | 12.18 | 11.08 |
-| CLK&!GATE&GCLK | 15.25 | 12.83 |
-| CLK&GATE&!GCLK | 12.24 | 11.12 |
-| CLK&GATE&GCLK | 15.25 | 12.83 |
+| !CLK&!GATE&!GCLK | 6.89 | 11.05 |
+| !CLK&GATE&!GCLK | 7.09 | 12.70 |
+| CLK&!GATE&!GCLK | 9.46 | 11.08 |
+| CLK&!GATE&GCLK | 15.29 | 12.83 |
+| CLK&GATE&!GCLK | 9.51 | 11.12 |
+| CLK&GATE&GCLK | 15.29 | 12.83 |
 
-mean 12.39 pW, worst 15.25 pW; sky130_fd_sc_hd__dlclkp_2: mean 11.94 pW, worst 12.83 pW.
-At ss: mean 18.15 pW.
+mean 10.59 pW, worst 15.29 pW; sky130_fd_sc_hd__dlclkp_2: mean 11.94 pW, worst 12.83 pW.
+At ss: mean 18.17 pW.

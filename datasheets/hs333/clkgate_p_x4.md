@@ -10,42 +10,42 @@ All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (
 
 | | |
 |---|---|
-| area | 28.770 um^2 |
+| area | 27.170 um^2 |
 | sky130_fd_sc_hd__dlclkp_4 area | 21.270 um^2 |
 
 ## Pins
 
 | pin | direction | capacitance (pF) | min pulse width (ns) |
 |---|---|---|---|
-| CLK | input | 0.00783 | high 0.185/low 0.314 |
-| GATE | input | 0.00196 | - |
+| CLK | input | 0.00764 | high 0.162/low 0.226 |
+| GATE | input | 0.00170 | - |
 | GCLK | output | - | - |
 
 ## Delay and energy
 
 | arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
 |---|---|---|---|---|---|---|---|
-| CLK->GCLK | combinational | 0.249 | 0.356 | 0.105 | 0.099 | 28.43/42.93 | 0.399/0.556 |
+| CLK->GCLK | combinational | 0.284 | 0.274 | 0.180 | 0.078 | 17.57/35.15 | 0.437/0.422 |
 
-Clock output CLK->GCLK: rise/fall = 0.70 (rise 0.249 ns, fall 0.356 ns).
+Clock output CLK->GCLK: rise/fall = 1.04 (rise 0.284 ns, fall 0.274 ns).
 
 ## Setup and hold (ns, related and constrained slew 0.1 ns)
 
 | pin | to | type | rise | fall |
 |---|---|---|---|---|
-| GATE | CLK | setup_rising | 0.070 | 0.323 |
-| GATE | CLK | hold_rising | -0.067 | -0.320 |
+| GATE | CLK | setup_rising | 0.091 | 0.363 |
+| GATE | CLK | hold_rising | -0.087 | -0.356 |
 
 ## Standby leakage per state (pW, tt)
 
 | state | this cell | sky130_fd_sc_hd__dlclkp_4 (same bench, kit netlist) |
 |---|---|---|
-| !CLK&!GATE&!GCLK | 15.07 | 16.53 |
-| !CLK&GATE&!GCLK | 15.26 | 18.26 |
-| CLK&!GATE&!GCLK | 17.63 | 16.69 |
-| CLK&!GATE&GCLK | 15.78 | 13.53 |
-| CLK&GATE&!GCLK | 17.68 | 16.74 |
-| CLK&GATE&GCLK | 15.77 | 13.53 |
+| !CLK&!GATE&!GCLK | 9.50 | 16.53 |
+| !CLK&GATE&!GCLK | 9.71 | 18.26 |
+| CLK&!GATE&!GCLK | 12.07 | 16.69 |
+| CLK&!GATE&GCLK | 15.75 | 13.53 |
+| CLK&GATE&!GCLK | 12.12 | 16.74 |
+| CLK&GATE&GCLK | 15.75 | 13.53 |
 
-mean 16.20 pW, worst 17.68 pW; sky130_fd_sc_hd__dlclkp_4: mean 15.88 pW, worst 18.26 pW.
-At ss: mean 24.75 pW.
+mean 12.48 pW, worst 15.75 pW; sky130_fd_sc_hd__dlclkp_4: mean 15.88 pW, worst 18.26 pW.
+At ss: mean 22.77 pW.
