@@ -46,7 +46,7 @@ lib: $(foreach f,$(LIB_FILES),build/lib/$(f))
 
 # per Liberty: committed equals regenerated, OpenSTA and yosys read it, re-simulation of one arc per cell
 build/lib/%.equal.verdict: build/lib/%.lib tests/lib/lib_equal.sh
-	@tests/lib/lib_equal.sh lib/$*.lib build/lib/$*.lib > $@
+	@tests/lib/lib_equal.sh lib/$*.lib build/lib/$*.lib > $@ || true
 
 build/lib/%.read.verdict: build/lib/%.lib tests/lib/read_lib.sh
 	@t0=$$(date +%s.%N); tests/lib/read_lib.sh build/lib/$*.lib build/lib/$*.read > build/lib/$*.read.log 2>&1; \
@@ -107,6 +107,7 @@ LIB_VERDICTS += build/lib/bad_char.verdict
 
 # every cell of each Liberty has a committed datasheet that names its current area
 build/lib/datasheets.verdict: $(foreach l,hd272 hs333,lib/$(l)/fira_$(l)__tt_025C_1v80.lib) tests/lib/datasheets.sh
+	@mkdir -p build/lib
 	@tests/lib/datasheets.sh > build/lib/datasheets.log 2>&1; \
 	  v=$$(grep -E '^(PASS|FAIL) ' build/lib/datasheets.log | tail -n 1); echo "$${v:-FAIL datasheets no verdict}" > $@
 LIB_VERDICTS += build/lib/datasheets.verdict
