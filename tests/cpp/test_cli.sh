@@ -1,10 +1,12 @@
 #!/usr/bin/env bash
-# The fira executable: --version, help, exit status 2 for what is not implemented, mag-roundtrip.
+# The fira executable: --version, help, exit status 2 for usage errors, mag-roundtrip.
 fira=$1; fail=0; tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
 check() { if eval "$2"; then echo "ok   $1"; else echo "FAIL $1"; fail=1; fi; }
 check version '"$fira" --version | grep -q "^fira [0-9]"'
 check help '"$fira" help | grep -q "mag-roundtrip"'
-check retarget_not_yet '"$fira" retarget --all --balance rise-fall 2>"$tmp/e"; [ $? -eq 2 ] && grep -q "not implemented yet" "$tmp/e"'
+check balance_usage '"$fira" retarget --all --balance fall-rise 2>"$tmp/e"; [ $? -eq 2 ] && grep -q "takes rise-fall" "$tmp/e"'
+check report_usage '"$fira" report --cell lat_p_x1 2>"$tmp/e"; [ $? -eq 2 ] && grep -q "usage: fira report" "$tmp/e"'
+check char_usage '"$fira" char 2>"$tmp/e"; [ $? -eq 2 ] && grep -q "usage: fira char" "$tmp/e"'
 check import_usage '"$fira" import 2>"$tmp/e"; [ $? -eq 2 ] && grep -q "usage: fira import" "$tmp/e"'
 check import_cell '"$fira" import "$(ls cells/hd272/*.mag | head -1)" --rules rules/hd272.tbl -o "$tmp/c.sym" >"$tmp/o" && [ -s "$tmp/c.sym" ] && grep -q "^fira import: wrote $tmp/c.sym" "$tmp/o" && grep -qE "^[a-z0-9_]+: [0-9]+ devices \([0-9]+ fingers\), [0-9]+ nets, [0-9]+ pins$" "$tmp/o"'
 check fuzz_regressions '(for f in tests/cases/fuzz/*.mag; do "$fira" mag-roundtrip "$f" "$tmp/f.mag" >/dev/null || exit 1; done)'

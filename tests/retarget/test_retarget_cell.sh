@@ -29,6 +29,8 @@ awk '/^<< locali >>/{on=1; print; next} /^<< /{on=0}
     "$tmp/a/$CELL.mag" > "$tmp/bad/$CELL.mag"
 check drc_catches_li_notch "! $HERE/check_cell.sh $tmp/bad $CELL > /dev/null 2>&1 && grep -q '^FAIL' $tmp/bad/$CELL/drc_magic.verdict"
 check unknown_cell "! $FIRA retarget --cell no_such_cell -o $tmp/c > /dev/null 2> $tmp/c.err && grep -q no_such_cell $tmp/c.err && [ -z \"\$(ls -A $tmp/c)\" ]"
-check balance_not_yet "$FIRA retarget --cell $CELL --balance rise-fall -o $tmp/d 2> $tmp/d.err; [ \$? -eq 2 ] && grep -q 'not implemented yet' $tmp/d.err"
+check balance_usage "$FIRA retarget --cell $CELL --balance fall-rise -o $tmp/d 2> $tmp/d.err; [ \$? -eq 2 ] && grep -q 'takes rise-fall' $tmp/d.err"
+# a cell with no clock output is built as without --balance (its balance column is '-')
+check balance_not_clock "$FIRA retarget --cell $CELL --balance rise-fall -o $tmp/f > $tmp/f.out 2> $tmp/f.err && grep -qE '^$CELL .* -\$' $tmp/f.out && [ ! -e $tmp/f/$CELL.balance ]"
 check needs_cell "$FIRA retarget -o $tmp/e 2> /dev/null; [ \$? -eq 2 ]"
 exit $fail
