@@ -51,4 +51,9 @@ struct SubcktPorts {
 };
 SubcktPorts read_subckt(const std::string& path, const std::string& name);
 
+// The netlist with the element lines of every subcircuit sorted by their text after the element name
+// (continuations joined). Magic writes the same extraction in a different order from run to run, and
+// ngspice's results depend on the order in the last digits; sorted, a netlist gives the same numbers.
+std::string canonical(const std::string& path);
+
 }  // namespace fira::spice

@@ -1,6 +1,9 @@
 // Characterization of one cell at one corner: delay tables, pin capacitance and input energy,
 // setup/hold/pulse-width searches, and leakage per state, all in one ngspice session.
 #include <chrono>
+#include <filesystem>
+#include <fstream>
+#include <unistd.h>
 #include <sys/resource.h>
 #include <cmath>
 #include <set>
@@ -71,6 +74,7 @@ class Runner {
   std::vector<double> loads_;
   std::vector<double> slews_ = kSlews;
   std::vector<std::string> nodes_;  // internal nodes of x0, as ngspice names them
+  std::string canon_;               // the canonical copy of the netlist (removed once loaded)
 };
 
 void Runner::load() {
@@ -79,7 +83,15 @@ void Runner::load() {
   std::vector<std::string> deck;
   deck.push_back("* fira char " + job_.cell + " " + job_.corner);
   deck.push_back(".lib \"" + spice::model_library() + "\" " + corner_.process);
-  deck.push_back(".include \"" + job_.netlist + "\"");
+  // the netlist with its elements in a canonical order, so the numbers do not depend on Magic's order
+  canon_ = (std::filesystem::temp_directory_path() /
+            ("fira_char_" + std::to_string(::getpid()) + "_" + job_.cell + ".spice")).string();
+  {
+    std::ofstream c(canon_);
+    c << spice::canonical(job_.netlist);
+    if (!c) fail("netlist", "cannot write " + canon_);
+  }
+  deck.push_back(".include \"" + canon_ + "\"");
   deck.push_back(".temp " + num(corner_.temp));
   deck.push_back(".option noinit gmin=1e-15 itl1=2000");  // default gmin 1e-12 S adds 1.8 pA per junction
   std::string x = "x0";
@@ -117,7 +129,13 @@ void Runner::load() {
   deck.push_back(".end");
   auto t0 = Clock::now();
   sess_.command("set num_threads=1");  // one core per cell: make runs cells side by side
-  sess_.load(deck);
+  try {
+    sess_.load(deck);
+  } catch (...) {
+    std::filesystem::remove(canon_);
+    throw;
+  }
+  std::filesystem::remove(canon_);
   r_.seconds["load"] += std::chrono::duration<double>(Clock::now() - t0).count();
 }
 

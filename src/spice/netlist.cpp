@@ -100,4 +100,39 @@ SubcktPorts read_subckt(const std::string& path, const std::string& name) {
   throw Error(path, start, "subcircuit '" + name + "' has no .ends");
 }
 
+std::string canonical(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw Error(path, 0, "cannot read the netlist");
+  std::vector<std::string> lines;
+  for (std::string raw; std::getline(f, raw);) {
+    if (!raw.empty() && raw.back() == '\r') raw.pop_back();
+    if (!raw.empty() && raw[0] == '+' && !lines.empty()) lines.back() += " " + raw.substr(1);
+    else lines.push_back(raw);
+  }
+  std::string out;
+  std::vector<std::pair<std::string, std::string>> body;  // (text after the name, whole line)
+  bool in = false;
+  for (const auto& l : lines) {
+    std::string k = lower(l.substr(0, l.find_first_of(" \t")));
+    if (!in) {
+      out += l + "\n";
+      in = k == ".subckt";
+      continue;
+    }
+    if (k == ".ends") {
+      std::sort(body.begin(), body.end());
+      for (const auto& [key, line] : body) out += line + "\n";
+      body.clear();
+      out += l + "\n";
+      in = false;
+      continue;
+    }
+    if (l.empty() || l[0] == '*') continue;  // comments inside a subcircuit carry no meaning
+    auto sp = l.find_first_of(" \t");
+    body.push_back({sp == std::string::npos ? l : l.substr(sp), l});
+  }
+  if (in) throw Error(path, 0, "a subcircuit has no .ends");
+  return out;
+}
+
 }  // namespace fira::spice
