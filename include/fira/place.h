@@ -11,6 +11,7 @@
 // Lengths are Magic internal units of the template (5 nm) from here on.
 #pragma once
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -85,6 +86,14 @@ struct Options {
   int threads = 1;
   int break_weight = 10;  // objective: break_weight * breaks + split_weight * split gates
   int split_weight = 2;   //            + sum of net spans (in columns)
+  // Routability (all off by default; fira retarget turns them on when the first placement does not
+  // route, so cells that route as placed keep their layout):
+  bool no_cross = false;  // no split column whose two gate nets are the other row's diffusion nets on one
+                          // side (p gate = n slot net and n gate = p slot net): li1 strips in one lane
+                          // cannot cross, so the two pads could never reach that slot
+  int density = 0;        // > 0: at most this many routed nets cross any cut between two positions
+  std::set<std::string> pins;  // pin nets (set by place(); density counts them as routed)
+  int extra_positions = 0;  // positions beyond max(#p, #n) fingers (room for fingers alone in a column)
 };
 
 // Throws fira::Error naming the cell when a device cannot be placed on the row.

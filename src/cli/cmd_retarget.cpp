@@ -34,6 +34,7 @@ struct Row {
   long long sites = 0;
   double width_um = 0, solve_s = 0, total_s = 0;
   bool ok = false;
+  int attempt = 0;
 };
 
 double since(std::chrono::steady_clock::time_point t) {
@@ -61,16 +62,44 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   po.keep_folds = a.keep_folds;
   po.time_limit_s = a.time_limit;
   po.threads = a.threads;
-  place::Placement p = place::place(c, t, rt, po);
-  if (a.stages) {
-    std::ofstream s(a.out + "/" + cell + ".stages.txt");
-    s << place::format(p) << "place seconds " << p.seconds << "\n";
-  }
   route::Options ro;
   ro.backend = po.backend;
   ro.time_limit_s = a.time_limit;
   ro.threads = a.threads;
-  route::Routing r = route::route(p, c, t, rt, ro);
+  // Attempts: the plain order model first (every cell that routes so keeps its layout), then with the
+  // routability constraints of place::Options (no crossing pads, net density within the free met1 tracks,
+  // room for lone fingers), each tighter than the one before. Deterministic: a fixed list.
+  struct Attempt {
+    bool no_cross;
+    int density, extra;
+    double time_scale;
+  };
+  const int tracks = t.m1_free_hi - t.m1_free_lo + 1;
+  const std::vector<Attempt> attempts{{false, 0, 0, 1}, {true, tracks, 0, 3}, {true, tracks - 1, 2, 3},
+                                      {true, tracks - 2, 4, 3}};
+  place::Placement p;
+  route::Routing r;
+  std::string errors;
+  bool done = false;
+  for (size_t k = 0; k < attempts.size() && !done; ++k) {
+    place::Options pk = po;
+    pk.no_cross = attempts[k].no_cross, pk.density = attempts[k].density, pk.extra_positions = attempts[k].extra;
+    pk.time_limit_s = a.time_limit * attempts[k].time_scale;
+    try {
+      p = place::place(c, t, rt, pk);
+      if (a.stages) {
+        std::ofstream s(a.out + "/" + cell + ".stages.txt", k ? std::ios::app : std::ios::trunc);
+        s << "attempt " << k + 1 << "\n" << place::format(p) << "place seconds " << p.seconds << "\n";
+      }
+      r = route::route(p, c, t, rt, ro);
+      done = true;
+      row.attempt = int(k) + 1;
+    } catch (const Error& e) {
+      errors += std::string(errors.empty() ? "" : "; ") + "attempt " + std::to_string(k + 1) + ": " + e.what();
+      if (a.stages) std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "failed: " << e.what() << "\n";
+    }
+  }
+  if (!done) throw Error(cell + ": no placement routes (" + errors + ")");
   if (a.stages) {
     std::ofstream s(a.out + "/" + cell + ".stages.txt", std::ios::app);
     s << route::format(r) << "route seconds " << r.seconds << "\n";
@@ -103,7 +132,7 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   row.ok = true;
   out << cell << ": " << row.sites << " sites (" << fmt(row.width_um) << " um), " << p.fingers.size() << " fingers in "
       << p.columns.size() << " columns, " << p.breaks << " breaks, " << r.trunks.size() << " met1 trunks, "
-      << r.penalties << " route penalties; " << a.solver << " " << row.status << " " << fmt(row.solve_s) << " s, "
+      << r.penalties << " route penalties, attempt " << row.attempt << "; " << a.solver << " " << row.status << " " << fmt(row.solve_s) << " s, "
       << g.x_constraints << " x constraints; " << fmt(row.total_s) << " s -> " << mag << "\n";
   return row;
 }

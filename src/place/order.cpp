@@ -28,7 +28,7 @@ OrderResult order_columns(const std::vector<Finger>& F, const Options& o, SplitO
   using namespace solve;
   std::vector<int> rows[2];  // finger indices per row (0: p, 1: n)
   for (size_t i = 0; i < F.size(); ++i) rows[F[i].row == 'n'].push_back(int(i));
-  const int K = int(std::max(rows[0].size(), rows[1].size()));
+  const int K = int(std::max(rows[0].size(), rows[1].size())) + std::max(0, o.extra_positions);
   OrderResult out;
   if (K == 0) throw Error("no fingers to place");
   std::map<std::string, int> id;
@@ -85,11 +85,26 @@ OrderResult order_columns(const std::vector<Finger>& F, const Options& o, SplitO
       m.add(LinExpr(R[r][k]) == L[r][k + 1]).only_if(share[k]).only_if(has[r][k]).only_if(has[r][k + 1]);
     obj += Value(o.break_weight) * (LinExpr(1) - LinExpr(share[k]));
   }
+  // no crossing pads: a split column's p gate net is not the n slot net while its n gate net is the p slot
+  // net on the same side (see Options::no_cross)
+  if (o.no_cross) {
+    auto ne = [&](Var x, Var y) {  // a literal that forces x != y
+      BoolVar d = m.bool_var(), lt = m.bool_var(), gt = m.bool_var();
+      m.add(LinExpr(x) <= LinExpr(y) - 1).only_if(lt);
+      m.add(LinExpr(x) >= LinExpr(y) + 1).only_if(gt);
+      m.add_or({!d, lt, gt});
+      return d;
+    };
+    for (int k = 0; k < K; ++k)
+      for (auto* side : {L, R})
+        m.add_or({same[size_t(k)], !has[0][k], !has[1][k], ne(side[0][k], G[1][k]), ne(side[1][k], G[0][k])});
+  }
   // net spans over positions
   std::vector<LinExpr> pos(F.size());
   for (size_t f = 0; f < F.size(); ++f)
     for (int k = 1; k < K; ++k) pos[f] += Value(k) * LinExpr(a[f][k]);
   std::map<std::string, std::vector<int>> touch;
+  std::vector<LinExpr> cross;  // per cut: routed nets crossing it
   for (size_t f = 0; f < F.size(); ++f)
     for (const auto* n : {&F[f].g, &F[f].left, &F[f].right})
       if (!is_power(*n)) touch[*n].push_back(int(f));
@@ -106,7 +121,27 @@ OrderResult order_columns(const std::vector<Finger>& F, const Options& o, SplitO
       most = std::max(most, cnt);
     }
     m.add(LinExpr(hi) - LinExpr(lo) >= most - 1);
+    // density: nets that need met1 (not a lone internal node between two fingers of one row)
+    if (o.density > 0 && K > 1) {
+      int gates = 0, diffs = 0, rows_seen = 0;
+      for (int f : fs) {
+        gates += F[size_t(f)].g == n;
+        diffs += (F[size_t(f)].left == n) + (F[size_t(f)].right == n);
+        rows_seen |= F[size_t(f)].row == 'n' ? 2 : 1;
+      }
+      bool internal = gates == 0 && diffs == 2 && rows_seen != 3 && !o.pins.count(n);
+      if (!internal)
+        for (int k = 0; k + 1 < K; ++k) {
+          BoolVar x = m.bool_var(), before = m.bool_var(), after = m.bool_var();
+          m.add(LinExpr(lo) >= k + 1).only_if(before);
+          m.add(LinExpr(hi) <= k).only_if(after);
+          m.add_or({x, before, after});
+          cross.resize(size_t(K - 1));
+          cross[size_t(k)] += x;
+        }
+    }
   }
+  for (auto& c : cross) m.add(c <= o.density);
   // bounds that the model implies but the solver would have to discover: each row needs at least
   // as many islands as its diffusion graph (nets as nodes, fingers as edges) needs trails
   int lb = 0;

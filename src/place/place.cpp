@@ -101,7 +101,9 @@ Placement place(const symbolic::Cell& c, const Template& t, const rules::Table& 
     const Ctx& c = *static_cast<const Ctx*>(v);
     return (c.p1 - pf.w - c.hi_gap) - (c.n0 + nf.w + c.lo_gap) >= c.need;
   };
-  OrderResult r = order_columns(out.fingers, o, split_ok, &ctx);
+  Options oo = o;
+  for (const auto& pin : c.pins) oo.pins.insert(pin.net);
+  OrderResult r = order_columns(out.fingers, oo, split_ok, &ctx);
   out.order_status = r.status;
   out.objective = r.objective;
   out.seconds += r.seconds;
@@ -110,6 +112,26 @@ Placement place(const symbolic::Cell& c, const Template& t, const rules::Table& 
   out.columns = r.columns;
   out.splits = r.splits;
   out.shared = r.shared;
+  // empty positions (Options::extra_positions) leave no column; the gap across one shares diffusion
+  // only where the nets on both sides meet
+  for (size_t k = 0; k < out.columns.size();) {
+    if (out.columns[k].p >= 0 || out.columns[k].n >= 0) {
+      ++k;
+      continue;
+    }
+    out.columns.erase(out.columns.begin() + long(k));
+    if (out.shared.empty()) continue;
+    size_t g = std::min(k, out.shared.size() - 1);
+    out.shared.erase(out.shared.begin() + long(g));
+    if (k > 0 && k < out.columns.size()) {
+      bool ok = true;
+      for (int row = 0; row < 2; ++row) {
+        int a = row ? out.columns[k - 1].n : out.columns[k - 1].p, b = row ? out.columns[k].n : out.columns[k].p;
+        if (a >= 0 && b >= 0 && out.fingers[size_t(a)].right != out.fingers[size_t(b)].left) ok = false;
+      }
+      out.shared[k - 1] = ok;
+    }
+  }
   for (bool s : r.shared) out.breaks += s ? 0 : 1;
   return out;
 }
