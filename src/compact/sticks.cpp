@@ -3,6 +3,7 @@
 // contact cuts, the diffusion around them (licon.5a, licon.5c) and towards both gates, with a step
 // of poly.7 next to a finger wider than the slot; per strip: li1 and its mcon; per met1 net: its
 // track from first to last lane; the li1 and met1 rails.
+#include <algorithm>
 #include <map>
 
 #include "fira/compact.h"
@@ -43,6 +44,7 @@ Problem sticks(const place::Placement& P, const route::Routing& RT, const place:
     if (f.row == 'p') y1 = t.diff_p_ymax, y0 = y1 - f.w;
     else y0 = t.diff_n_ymin, y1 = y0 + f.w;
   };
+  auto hl = [&](int f) { return P.fingers[size_t(f)].l > 0 ? P.fingers[size_t(f)].l / 2 : gl; };  // half gate length
   auto isl = [&](int f) { return "island" + std::to_string(island.at(f)); };
   std::map<std::pair<int, char>, const route::Strip*> pad_of;  // (lane, row g/u/l)
   for (const auto& s : RT.strips)
@@ -51,13 +53,15 @@ Problem sticks(const place::Placement& P, const route::Routing& RT, const place:
     const auto& it = RT.items[size_t(i)];
     if (it.kind == Kind::kGate) {
       const bool split = !it.gnet_n.empty();
-      U lo = 1 << 30, hi = -(1 << 30);
+      U lo = 1 << 30, hi = -(1 << 30), cl = 0;
+      for (int fi : {P.columns[size_t(it.column)].p, P.columns[size_t(it.column)].n})
+        if (fi >= 0) cl = std::max(cl, hl(fi));
       for (int fi : {P.columns[size_t(it.column)].p, P.columns[size_t(it.column)].n}) {
         if (fi < 0) continue;
         const auto& f = P.fingers[size_t(fi)];
         U y0, y1;
         fy(f, y0, y1);
-        add(f.row == 'p' ? t.type_p : t.type_n, isl(fi), {i, -gl}, {i, gl}, y0, y1);
+        add(f.row == 'p' ? t.type_p : t.type_n, isl(fi), {i, -hl(fi)}, {i, hl(fi)}, y0, y1);
         if (split) lo = 1 << 30, hi = -(1 << 30);
         lo = std::min(lo, y0 - endcap), hi = std::max(hi, y1 + endcap);
         auto pd = pad_of.find({i, split ? (f.row == 'p' ? 'u' : 'l') : 'g'});
@@ -69,9 +73,9 @@ Problem sticks(const place::Placement& P, const route::Routing& RT, const place:
             add("polycont", f.g, {i, -ch}, {i, ch}, y - ch, y + ch);
           }
         }
-        if (split) add("poly", f.g, {i, -gl}, {i, gl}, lo, hi);
+        if (split) add("poly", f.g, {i, -hl(fi)}, {i, hl(fi)}, lo, hi);
       }
-      if (!split) add("poly", it.gnet, {i, -gl}, {i, gl}, lo, hi);
+      if (!split) add("poly", it.gnet, {i, -cl}, {i, cl}, lo, hi);
       continue;
     }
     if (it.kind != Kind::kSlot) continue;
@@ -82,17 +86,18 @@ Problem sticks(const place::Placement& P, const route::Routing& RT, const place:
       // lanes of the gates on either side
       int gL = ra->left >= 0 ? gate_of.at(col_of.at(ra->left)) : -1;
       int gR = ra->right >= 0 ? gate_of.at(col_of.at(ra->right)) : -1;
+      const U lh = ra->left >= 0 ? hl(ra->left) : gl, rh = ra->right >= 0 ? hl(ra->right) : gl;
       if (ra->contact) {
         add(dp, net, {i, -(ch + denc)}, {i, ch + denc}, ra->d0, ra->d1);
         for (U y : ra->cuts) add(prow ? "pdiffc" : "ndiffc", ra->net, {i, -ch}, {i, ch}, y, y + cut);
-        if (gL >= 0) add(dp, net, {gL, gl}, {i, 0}, ra->d0, ra->d1);
-        if (gR >= 0) add(dp, net, {i, 0}, {gR, -gl}, ra->d0, ra->d1);
+        if (gL >= 0) add(dp, net, {gL, lh}, {i, 0}, ra->d0, ra->d1);
+        if (gR >= 0) add(dp, net, {i, 0}, {gR, -rh}, ra->d0, ra->d1);
       } else if (gL >= 0 && gR >= 0) {
-        add(dp, net, {gL, gl}, {gR, -gl}, ra->d0, ra->d1, sd);
+        add(dp, net, {gL, lh}, {gR, -rh}, ra->d0, ra->d1, sd);
       } else if (gL >= 0) {
-        add(dp, net, {gL, gl}, {gL, gl + sd}, ra->d0, ra->d1);
+        add(dp, net, {gL, lh}, {gL, lh + sd}, ra->d0, ra->d1);
       } else {
-        add(dp, net, {gR, -gl - sd}, {gR, -gl}, ra->d0, ra->d1);
+        add(dp, net, {gR, -rh - sd}, {gR, -rh}, ra->d0, ra->d1);
       }
       // a finger wider than the slot keeps poly.7 of its full width past its gate
       for (int side = 0; side < 2; ++side) {
@@ -101,8 +106,8 @@ Problem sticks(const place::Placement& P, const route::Routing& RT, const place:
         U y0, y1;
         fy(P.fingers[size_t(f)], y0, y1);
         if (y1 - y0 <= ra->d1 - ra->d0) continue;
-        if (side) add(dp, net, {g, -gl - sd}, {g, -gl}, y0, y1);
-        else add(dp, net, {g, gl}, {g, gl + sd}, y0, y1);
+        if (side) add(dp, net, {g, -rh - sd}, {g, -rh}, y0, y1);
+        else add(dp, net, {g, lh}, {g, lh + sd}, y0, y1);
       }
     }
   }

@@ -28,7 +28,17 @@ OrderResult order_columns(const std::vector<Finger>& F, const Options& o, SplitO
   using namespace solve;
   std::vector<int> rows[2];  // finger indices per row (0: p, 1: n)
   for (size_t i = 0; i < F.size(); ++i) rows[F[i].row == 'n'].push_back(int(i));
-  const int K = int(std::max(rows[0].size(), rows[1].size())) + std::max(0, o.extra_positions);
+  // positions: fingers of different gate lengths never share one, so each length needs its own
+  int K = 0;
+  {
+    std::map<U, int> per[2];
+    for (size_t i = 0; i < F.size(); ++i) ++per[F[i].row == 'n'][F[i].l];
+    for (int r = 0; r < 2; ++r)
+      for (auto& [l, n] : per[r]) K += std::max(n, per[1 - r].count(l) ? per[1 - r][l] : 0) * (r == 0 ? 1 : 0);
+    for (auto& [l, n] : per[1])
+      if (!per[0].count(l)) K += n;
+  }
+  K += std::max(0, o.extra_positions);
   OrderResult out;
   if (K == 0) throw Error("no fingers to place");
   std::map<std::string, int> id;
@@ -73,6 +83,11 @@ OrderResult order_columns(const std::vector<Finger>& F, const Options& o, SplitO
     for (int nf : rows[1])
       if (F[size_t(pf)].g != F[size_t(nf)].g && split_ok && !split_ok(F[size_t(pf)], F[size_t(nf)], ctx))
         for (int k = 0; k < K; ++k) m.add_or({!a[size_t(pf)][k], !a[size_t(nf)][k]});
+  // fingers of different gate lengths never share a column (one poly width a column)
+  for (int pf : rows[0])
+    for (int nf : rows[1])
+      if (F[size_t(pf)].l != F[size_t(nf)].l)
+        for (int k = 0; k < K; ++k) m.add_or({!a[size_t(pf)][k], !a[size_t(nf)][k]});
   LinExpr obj;
   std::vector<BoolVar> share, same;
   for (int k = 0; k < K; ++k) {
@@ -96,8 +111,29 @@ OrderResult order_columns(const std::vector<Finger>& F, const Options& o, SplitO
       return d;
     };
     for (int k = 0; k < K; ++k)
-      for (auto* side : {L, R})
+      for (auto* side : {L, R}) {
         m.add_or({same[size_t(k)], !has[0][k], !has[1][k], ne(side[0][k], G[1][k]), ne(side[1][k], G[0][k])});
+      }
+    // keepers: VGND on the p row or VPWR on the n row runs on li1 through its slot to its rail, so the
+    // other row has no diffusion of another net in that slot
+    for (int r = 0; r < 2; ++r) {
+      const char* pw = r == 0 ? "VGND" : "VPWR";
+      if (!id.count(pw)) continue;
+      Var X = m.int_var(id[pw], id[pw]);
+      auto eq = [&](Var v) {
+        BoolVar e = m.bool_var();
+        m.add(LinExpr(v) == LinExpr(X)).only_if(e);
+        return e;
+      };
+      const int o2 = 1 - r;
+      for (int k = 0; k < K; ++k) {
+        // right side of position k: the other row's finger at k, and at k + 1 when the gap is shared
+        m.add_or({!has[r][k], ne(R[r][k], X), !has[o2][k], eq(R[o2][k])});
+        if (k + 1 < K) m.add_or({!has[r][k], ne(R[r][k], X), !share[size_t(k)], !has[o2][k + 1], eq(L[o2][k + 1])});
+        m.add_or({!has[r][k], ne(L[r][k], X), !has[o2][k], eq(L[o2][k])});
+        if (k > 0) m.add_or({!has[r][k], ne(L[r][k], X), !share[size_t(k - 1)], !has[o2][k - 1], eq(R[o2][k - 1])});
+      }
+    }
   }
   // net spans over positions
   std::vector<LinExpr> pos(F.size());

@@ -34,6 +34,10 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
     Strip s;
     U f0, f1;
     bool fixed;
+    bool offrow = false;  // VGND on the p row or VPWR on the n row (keepers): li1 to its rail through the
+                          // lane, or met1 to a strip on the rail
+    bool railside = false;  // a power strip on its own rail, of a net that has off-row strips: its far end
+                            // may grow to a met1 track
   };
   std::vector<S> st;
   auto mk = [](int item, const std::string& net, char row) {
@@ -49,8 +53,13 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
     auto part = [&](const RowAt& ra, char row) -> S {
       U f0 = ra.cuts.front() - li_enc, f1 = ra.cuts.back() + cut + li_enc;
       bool fixed = is_power(ra.net);
-      if ((ra.net == "VPWR" && row != 'p') || (ra.net == "VGND" && row != 'n') || ra.net == "VPB" || ra.net == "VNB")
+      if (ra.net == "VPB" || ra.net == "VNB")
         throw Error(c.name + ": net " + ra.net + " on the " + std::string(1, row) + " row cannot reach its rail");
+      if ((ra.net == "VPWR" && row != 'p') || (ra.net == "VGND" && row != 'n')) {
+        S x{mk(i, ra.net, row), f0, f1, false};
+        x.offrow = true;
+        return x;
+      }
       if (ra.net == "VPWR") f1 = t.vpwr_li[0];
       if (ra.net == "VGND") f0 = t.vgnd_li[1];
       return {mk(i, ra.net, row), f0, f1, fixed};
@@ -58,7 +67,9 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
     bool pc = it.p.contact, nc = it.n.contact;
     if (pc && nc && it.p.net == it.n.net) {
       S a = part(it.p, 'p'), b = part(it.n, 'n');
-      st.push_back({mk(i, a.s.net, 'b'), b.f0, a.f1, a.fixed});
+      if (a.s.net == "VGND") a.f0 = b.f0 = t.vgnd_li[1];  // both rows on one power net: li1 to its rail
+      if (a.s.net == "VPWR") a.f1 = t.vpwr_li[0];
+      st.push_back({mk(i, a.s.net, 'b'), b.f0, a.f1, is_power(a.s.net)});
     } else {
       if (pc) st.push_back(part(it.p, 'p'));
       if (nc) st.push_back(part(it.n, 'n'));
@@ -75,12 +86,19 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
   std::vector<T> tr;
   std::map<std::string, std::vector<size_t>> strips_of;
   for (size_t i = 0; i < st.size(); ++i) strips_of[st[i].s.net].push_back(i);
+  std::set<std::string> offrow_nets;
+  for (const auto& x : st)
+    if (x.offrow) offrow_nets.insert(x.s.net);
+  for (auto& x : st)
+    if (x.fixed && offrow_nets.count(x.s.net)) x.fixed = false, x.railside = true;
   std::vector<std::vector<std::pair<size_t, BoolVar>>> on(st.size());  // strip -> (trunk, connects)
+  std::map<size_t, BoolVar> torail;  // off-row strip -> runs on li1 to its rail
   LinExpr obj, pens;
   for (auto& [n, ss] : strips_of) {
     std::set<int> ls;
     for (size_t i : ss) ls.insert(st[i].s.item);
-    if (ls.size() < 2 || is_power(n)) continue;
+    if (ls.size() < 2 || (is_power(n) && !offrow_nets.count(n))) continue;
+    const bool pw = is_power(n);
     size_t first = tr.size();
     for (int j = 0; j < std::max(1, o.trunks); ++j) {
       tr.push_back({n, m.int_var(t.m1_free_lo, t.m1_free_hi, "t_" + n), m.int_var(0, NL - 1), m.int_var(0, NL - 1),
@@ -99,6 +117,12 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
         cnt += c;
       }
       m.add(cnt >= 2).only_if(x.used);  // a used trunk joins two strips at least
+      if (pw) {  // a power net's trunk joins a strip on its rail
+        std::vector<Lit> rail{!x.used};
+        for (size_t q = 0; q < ss.size(); ++q)
+          if (st[ss[q]].railside) rail.push_back(on[ss[q]].back().second);
+        m.add_or(rail);
+      }
       if (j > 0) {  // joined to an earlier trunk through a strip on both, on another track
         LinExpr join;
         for (size_t i : ss) {
@@ -116,9 +140,14 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
         }
       }
     }
-    for (size_t i : ss) {  // every strip of the net reaches a trunk
+    for (size_t i : ss) {  // every strip of the net reaches a trunk (an off-row strip: or its rail)
+      if (st[i].railside) continue;
       std::vector<Lit> any;
       for (auto& [ti, c] : on[i]) any.push_back(c);
+      if (st[i].offrow) {
+        torail[i] = m.bool_var("torail_" + n);
+        any.push_back(torail[i]);
+      }
       m.add_or(any);
     }
   }
@@ -129,8 +158,25 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
       y0.push_back(m.int_var(x.f0, x.f0)), y1.push_back(m.int_var(x.f1, x.f1)), pad.push_back({});
       continue;
     }
-    y0.push_back(m.int_var(lo_lim, hi_lim, "y0_" + x.s.net));
-    y1.push_back(m.int_var(lo_lim, hi_lim, "y1_" + x.s.net));
+    if (x.railside) {  // the rail end stays, the other may grow to a track
+      if (x.s.net == "VGND") y0.push_back(m.int_var(x.f0, x.f0)), y1.push_back(m.int_var(x.f1, hi_lim));
+      else y0.push_back(m.int_var(lo_lim, x.f0)), y1.push_back(m.int_var(x.f1, x.f1));
+    } else if (x.offrow) {  // may run to its rail
+      y0.push_back(m.int_var(x.s.net == "VGND" ? t.vgnd_li[1] : lo_lim, hi_lim, "y0_" + x.s.net));
+      y1.push_back(m.int_var(lo_lim, x.s.net == "VPWR" ? t.vpwr_li[0] : hi_lim, "y1_" + x.s.net));
+      auto tr2 = torail.find(i);
+      if (tr2 == torail.end()) throw Error(c.name + ": strip of " + x.s.net + " in lane " + std::to_string(x.s.item) + " has no way to its rail");
+      if (x.s.net == "VGND") {
+        m.add(LinExpr(y0.back()) == t.vgnd_li[1]).only_if(tr2->second);
+        m.add(LinExpr(y0.back()) >= lo_lim).only_if(!tr2->second);
+      } else {
+        m.add(LinExpr(y1.back()) == t.vpwr_li[0]).only_if(tr2->second);
+        m.add(LinExpr(y1.back()) <= hi_lim).only_if(!tr2->second);
+      }
+    } else {
+      y0.push_back(m.int_var(lo_lim, hi_lim, "y0_" + x.s.net));
+      y1.push_back(m.int_var(lo_lim, hi_lim, "y1_" + x.s.net));
+    }
     if (is_pad(x.s.row)) {
       const Item& it = items[size_t(x.s.item)];
       U lo = it.band_lo, hi = it.band_hi, endcap = r.dbu("poly.8", k);
@@ -265,6 +311,10 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
     Strip s = st[i].s;
     if (is_pad(s.row)) s.pad_y = res[pad[i]], s.y0 = s.pad_y - pad_li, s.y1 = s.pad_y + pad_li;
     else s.y0 = st[i].f0, s.y1 = st[i].f1;
+    if (torail.count(i) && res[torail.at(i)]) {
+      if (s.net == "VGND") s.y0 = t.vgnd_li[1];
+      else s.y1 = t.vpwr_li[0];
+    }
     for (auto& [ti, c] : on[i])
       if (res[c]) {
         U yt = t.track_y(trunks[ti].track);
