@@ -101,6 +101,9 @@ Netlist to_netlist(const Cell& c);
 Netlist merge_parallel(const Netlist& n);
 // "" when a and b (merged first) are the same circuit with pins matched by name, else the reason.
 std::string compare(const Netlist& a, const Netlist& b);
+// Device names of a mapped to those of b, the same circuit (pins by name, model and L equal) whose widths
+// may differ; throws fira::Error when there is none. Both are merged first by the caller if needed.
+std::map<std::string, std::string> match_devices(const Netlist& a, const Netlist& b);
 // SPICE subcircuit of a symbolic cell, one X line per finger (for netgen).
 std::string to_spice(const Cell& c, const std::string& subckt);
 

@@ -27,6 +27,7 @@ struct Args {
   bool all = false, keep_folds = false, stages = false, gds = true;
   double time_limit = 4;   // per model: CP-SAT deterministic time (z3: seconds)
   int threads = 1;
+  int attempt = 0;          // 0: every attempt in turn until one routes; k: attempt k only
 };
 
 struct Row {
@@ -47,6 +48,35 @@ std::string fmt(double v, int p = 2) {
   return o.str();
 }
 
+// The sizes the designer accepts on the target row: when cells/<to>/<cell>.cdl exists, every device takes
+// its width and length from there (matched by connectivity, symbolic::match_devices; the fold count stays,
+// the width is spread over the fingers on the 5 nm grid). Returns the number of devices changed.
+int resize(symbolic::Cell& c, const Args& a, const std::string& cell) {
+  const std::string path = "cells/" + a.to + "/" + cell + ".cdl";
+  if (!std::filesystem::exists(path)) return 0;
+  symbolic::Netlist want = symbolic::merge_parallel(symbolic::read_subckt(path, "fira_" + a.to + "__" + cell));
+  symbolic::Netlist have = symbolic::merge_parallel(symbolic::to_netlist(c));
+  auto map = symbolic::match_devices(have, want);
+  std::map<std::string, const symbolic::NlDevice*> by;
+  for (const auto& d : want.devices) by[d.name] = &d;
+  int n = 0;
+  for (auto& d : c.devices) {
+    auto it = map.find(d.name);
+    if (it == map.end()) throw Error(cell + ": device " + d.name + " has no counterpart in " + path);
+    const symbolic::NlDevice& t = *by.at(it->second);
+    if (t.w == d.w() && t.l == d.l) continue;
+    ++n;
+    const symbolic::Nm grid = 5, k = symbolic::Nm(d.fingers.size()), units = t.w / grid;
+    if (t.w % grid) throw Error(path + ": device " + t.name + " w is off the 5 nm grid");
+    for (symbolic::Nm i = 0; i < k; ++i) {
+      d.fingers[size_t(i)].w = (units / k + (i < units % k ? 1 : 0)) * grid;
+      d.fingers[size_t(i)].l = t.l;
+    }
+    d.l = t.l;
+  }
+  return n;
+}
+
 Row one(const Args& a, const std::string& cell, const place::Template& t, const rules::Table& rt, std::ostream& out) {
   namespace fs = std::filesystem;
   auto t0 = std::chrono::steady_clock::now();
@@ -57,6 +87,7 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   import::Options io;
   io.rules = "rules/" + a.from + ".tbl";
   symbolic::Cell c = import::import_cell(src, io);
+  const int resized = resize(c, a, cell);
   place::Options po;
   po.backend = solve::backend_from_name(a.solver);
   po.keep_folds = a.keep_folds;
@@ -81,7 +112,10 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   route::Routing r;
   std::string errors;
   bool done = false;
+  if (a.attempt < 0 || a.attempt > int(attempts.size()))
+    throw Error("--attempt " + std::to_string(a.attempt) + ": give 1.." + std::to_string(attempts.size()) + " (0: all in turn)");
   for (size_t k = 0; k < attempts.size() && !done; ++k) {
+    if (a.attempt && int(k) + 1 != a.attempt) continue;
     place::Options pk = po;
     pk.no_cross = attempts[k].no_cross, pk.density = attempts[k].density, pk.extra_positions = attempts[k].extra;
     pk.time_limit_s = a.time_limit * attempts[k].time_scale;
@@ -132,7 +166,7 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   row.ok = true;
   out << cell << ": " << row.sites << " sites (" << fmt(row.width_um) << " um), " << p.fingers.size() << " fingers in "
       << p.columns.size() << " columns, " << p.breaks << " breaks, " << r.trunks.size() << " met1 trunks, "
-      << r.penalties << " route penalties, attempt " << row.attempt << "; " << a.solver << " " << row.status << " " << fmt(row.solve_s) << " s, "
+      << r.penalties << " route penalties, attempt " << row.attempt << (resized ? ", " + std::to_string(resized) + " devices resized" : std::string()) << "; " << a.solver << " " << row.status << " " << fmt(row.solve_s) << " s, "
       << g.x_constraints << " x constraints; " << fmt(row.total_s) << " s -> " << mag << "\n";
   return row;
 }
@@ -142,7 +176,7 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
 int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
   const char* usage =
       "usage: fira retarget [--from hd272] [--to hs333] (--cell C ... | --all) [--solver cpsat|z3|z3-smt]"
-      " [--keep-folds] [-o DIR] [--time-limit S] [--threads N] [--stages] [--no-gds]\n";
+      " [--keep-folds] [-o DIR] [--time-limit S] [--threads N] [--attempt K] [--stages] [--no-gds]\n";
   Args a;
   for (size_t i = 0; i < args.size(); ++i) {
     const std::string& s = args[i];
@@ -159,6 +193,7 @@ int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::o
     else if (s == "-o") a.out = value();
     else if (s == "--time-limit") a.time_limit = std::stod(value());
     else if (s == "--threads") a.threads = std::stoi(value());
+    else if (s == "--attempt") a.attempt = std::stoi(value());
     else if (s == "--stages") a.stages = true;
     else if (s == "--no-gds") a.gds = false;
     else if (s == "--balance") {
