@@ -6,7 +6,7 @@
 #   make retarget-test         the retarget ctests (stages, lat_p_x1 end to end)
 # Variables: RT_SOLVER (cpsat | z3), RT_ARGS (e.g. --keep-folds), RT_CELLS (default: every cell of
 # cells/hd272/cells.txt that has an hs333 hand CDL, cells/hs333/<cell>.cdl: a cell joins the hs333 library
-# when the designer writes the sizes it accepts there; the leakage variants have none yet).
+# when the designer writes the sizes it accepts there, and fira retarget takes those sizes).
 RT_SOLVER ?= cpsat
 RT_ARGS   ?=
 RT_OUT    := build/hs333
@@ -18,15 +18,28 @@ RT_FIRA   := build/bin/fira
 
 .PHONY: retarget-hs333 check-hs333 retarget-test
 
-# one run for the whole library; the verdict names the cells that failed
-$(RT_OUT)/retarget.verdict: fira $(wildcard cells/hd272/*.mag) templates/hs333.tpl rules/hs333.tbl
+# the leakage variants take the retarget's routability attempts (several order models, a minute or more
+# each), so each runs as its own fira process beside one run for every other cell; all write into
+# $(RT_OUT), their logs are joined into retarget.log, and the verdict names the cells that failed
+RT_VARIANTS := $(filter lat_ps_x1 clkgate_ps_x1 lat_pl_x1 clkgate_pl_x1 lat_pk_x1,$(RT_CELLS))
+RT_PLAIN    := $(filter-out $(RT_VARIANTS),$(RT_CELLS))
+$(RT_OUT)/retarget.verdict: fira $(wildcard cells/hd272/*.mag) $(wildcard cells/hs333/*.cdl) templates/hs333.tpl rules/hs333.tbl
 	@mkdir -p $(RT_OUT)
-	@$(RT_FIRA) retarget --from hd272 --to hs333 $(foreach c,$(RT_CELLS),--cell $(c)) --solver $(RT_SOLVER) \
-	  $(RT_ARGS) -o $(RT_OUT) > $(RT_OUT)/retarget.log 2>&1; rc=$$?; \
-	  line=$$(grep -E '^[0-9]+ retargeted' $(RT_OUT)/retarget.log); \
-	  if [ $$rc -eq 0 ]; then echo "PASS retarget hs333 $(RT_SOLVER): $$line" > $@; \
-	  else echo "FAIL retarget hs333 $(RT_SOLVER): $${line:-fira exited $$rc} (see $(RT_OUT)/retarget.log)" > $@; fi
-	@sed -n '/^cell /,$$p' $(RT_OUT)/retarget.log
+	@rm -f $(RT_OUT)/retarget_*.log $(RT_OUT)/retarget_*.rc; \
+	  for g in plain $(RT_VARIANTS); do \
+	    if [ $$g = plain ]; then cs="$(RT_PLAIN)"; else cs=$$g; fi; \
+	    ( $(RT_FIRA) retarget --from hd272 --to hs333 $$(for c in $$cs; do echo --cell $$c; done) --solver $(RT_SOLVER) \
+	        $(RT_ARGS) -o $(RT_OUT) > $(RT_OUT)/retarget_$$g.log 2>&1; echo $$? > $(RT_OUT)/retarget_$$g.rc ) & \
+	  done; wait; \
+	  cat $(foreach g,plain $(RT_VARIANTS),$(RT_OUT)/retarget_$(g).log) > $(RT_OUT)/retarget.log; \
+	  rc=$$(cat $(RT_OUT)/retarget_*.rc | sort -n | tail -n 1); \
+	  ok=$$(grep -hE '^[0-9]+ retargeted' $(RT_OUT)/retarget_*.log | awk '{s += $$1} END {print s + 0}'); \
+	  bad=$$(grep -hE '^[0-9]+ retargeted' $(RT_OUT)/retarget_*.log | awk '{s += $$3} END {print s + 0}'); \
+	  failed=$$(grep -h ': FAILED$$' $(RT_OUT)/retarget_*.log | sed 's/^\[[0-9/]*\] //; s/: FAILED//' | tr '\n' ' '); \
+	  line="$$ok retargeted, $$bad failed$${failed:+ ($$failed)}"; \
+	  if [ "$$rc" = 0 ] && [ $$ok -eq $(words $(RT_CELLS)) ]; then echo "PASS retarget hs333 $(RT_SOLVER): $$line" > $@; \
+	  else echo "FAIL retarget hs333 $(RT_SOLVER): $$line, fira exited $$rc (see $(RT_OUT)/retarget.log)" > $@; fi
+	@grep -h -E '^[a-z_0-9]+ +[0-9-]+ +[0-9.-]+ +[a-z0-9-]+ ' $(RT_OUT)/retarget.log | sed '1i cell               sites       um  solver             status  solve s  total s'
 	@cat $@
 
 retarget-hs333: $(RT_OUT)/retarget.verdict
@@ -79,3 +92,28 @@ check-hs333: $(foreach c,$(RT_CELLS) $(ROW_CELLS),$(RT_OUT)/$(c)/check.verdict)
 
 retarget-test: fira
 	@cd $(FIRA_CPP) && ctest -R retarget --output-on-failure
+
+# proofs on the retargeted leakage variants (as mk/leakage.mk does for hd272): the sleepy-keeper transient
+# proof on the extracted hs333 lat_pk_x1 at both corners (stated levels char/leakage/lat_pk_x1.hs333.swing)
+# and its negative test (tests/neg_leakage.sh sleepy on the hs333 extraction); the LECTOR LVS proof on the
+# retargeted lat_pl_x1 (tests/retarget/proof_lector_lvs.sh)
+build/proof/sleepy_keeper_hs333_%.verdict: $(RT_OUT)/lat_pk_x1/check.verdict char/leakage/sleepy_keeper.py char/leakage/lat_pk_x1.hs333.swing
+	@mkdir -p build/proof
+	@python3 char/leakage/sleepy_keeper.py --lib hs333 --corner $* --workdir build/leakage/proof_sk_hs333 \
+	  --swing char/leakage/lat_pk_x1.hs333.swing \
+	  --netlist $(RT_OUT)/lat_pk_x1/rc/fira_hs333__lat_pk_x1.rc.spice > build/proof/sleepy_keeper_hs333_$*.log 2>&1; \
+	grep -E '^(PASS|FAIL) ' build/proof/sleepy_keeper_hs333_$*.log | tail -n 1 | sed 's/^\(PASS\|FAIL\) proof_sleepy_keeper/\1 proof_sleepy_keeper_hs333/' > $@; \
+	test -s $@ || echo "FAIL proof_sleepy_keeper_hs333 $* no verdict (see build/proof/sleepy_keeper_hs333_$*.log)" > $@
+build/neg/neg_sleepy_hs333.verdict: $(RT_OUT)/lat_pk_x1/check.verdict tests/neg_leakage.sh char/leakage/sleepy_keeper.py
+	@mkdir -p build/neg
+	@if FIRA_PK_RC=$(RT_OUT)/lat_pk_x1/rc/fira_hs333__lat_pk_x1.rc.spice FIRA_PK_LIB=hs333 FIRA_NEG_TAG=hs333 \
+	    FIRA_PK_SWING=char/leakage/lat_pk_x1.hs333.swing tests/neg_leakage.sh sleepy > build/neg/neg_sleepy_hs333.log 2>&1; \
+	  then echo "PASS neg_sleepy_hs333 damaged hs333 lat_pk_x1 and an unmeetable stated swing caught" > $@; \
+	  else echo "FAIL neg_sleepy_hs333 (see build/neg/neg_sleepy_hs333.log)" > $@; fi
+build/proof/lector_lvs_hs333.verdict: $(RT_OUT)/lat_pl_x1/check.verdict cells/hs333/lat_pl_x1.cdl tests/cases/hs333_lat_pl_x1_lct_self.cdl tests/retarget/proof_lector_lvs.sh tests/retarget/check_cell.sh
+	@mkdir -p build/proof
+	@tests/retarget/proof_lector_lvs.sh $(RT_OUT) > build/proof/lector_lvs_hs333.log 2>&1; \
+	grep -E '^(PASS|FAIL) ' build/proof/lector_lvs_hs333.log | tail -n 1 > $@; \
+	test -s $@ || echo "FAIL proof_lector_lvs_hs333 no verdict (see build/proof/lector_lvs_hs333.log)" > $@
+RT_PROOF_VERDICTS := $(if $(filter lat_pk_x1,$(RT_CELLS)),$(foreach k,tt_025C_1v80 ss_100C_1v60,build/proof/sleepy_keeper_hs333_$(k).verdict) build/neg/neg_sleepy_hs333.verdict) \
+                     $(if $(filter lat_pl_x1,$(RT_CELLS)),build/proof/lector_lvs_hs333.verdict)

@@ -13,9 +13,10 @@
 set -u
 WHAT=${1:-all}
 REPO=$(cd "$(dirname "$0")/.." && pwd)
-S=$REPO/build/_neg/leakage_$WHAT
+S=$REPO/build/_neg/leakage_$WHAT${FIRA_NEG_TAG:+_$FIRA_NEG_TAG}   # FIRA_NEG_TAG: a scratch folder of its own
 rm -rf "$S"; mkdir -p "$S/cells/hd272"
-RC=$REPO/build/hd272/lat_pk_x1/fira_hd272__lat_pk_x1.rc.spice
+RC=${FIRA_PK_RC:-$REPO/build/hd272/lat_pk_x1/fira_hd272__lat_pk_x1.rc.spice}   # FIRA_PK_RC: another extraction (hs333)
+SWING=${FIRA_PK_SWING:-}   # FIRA_PK_SWING: the stated levels that go with it; FIRA_PK_LIB: its library (hd272)
 bad=0
 if [ "$WHAT" != sweep ]; then
 [ -s "$RC" ] || { echo "FAIL no extracted netlist $RC"; exit 1; }
@@ -25,7 +26,7 @@ awk '$1 ~ /^X/ && $6 ~ /nfet/ && $3 ~ /^GATE(\.|$)/ && $2 !~ /^VGND/ && $4 !~ /^
      { print }' "$RC" > "$S/pk_clock_on.spice"
 if cmp -s "$RC" "$S/pk_clock_on.spice"; then echo "FAIL 1: no D-path clock nfet found to damage"; bad=1
 else
-  out=$(python3 "$REPO/char/leakage/sleepy_keeper.py" --corner tt_025C_1v80 --netlist "$S/pk_clock_on.spice" \
+  out=$(python3 "$REPO/char/leakage/sleepy_keeper.py" --lib "${FIRA_PK_LIB:-hd272}" --corner tt_025C_1v80 --netlist "$S/pk_clock_on.spice" ${SWING:+--swing "$SWING"} \
         --workdir "$S/sk1" 2>"$S/sk1.log" | tail -n 1)
   echo "1: $out"
   [[ $out == FAIL* ]] || { echo "NOT CAUGHT 1: D-path clock nfet tied on"; bad=1; }
@@ -33,7 +34,7 @@ fi
 
 # 2: a stated swing the cell cannot meet
 printf 'tt_025C_1v80 q1_min 2.50 q0_max -0.50\n' > "$S/impossible.swing"
-out=$(python3 "$REPO/char/leakage/sleepy_keeper.py" --corner tt_025C_1v80 --netlist "$RC" --swing "$S/impossible.swing" \
+out=$(python3 "$REPO/char/leakage/sleepy_keeper.py" --lib "${FIRA_PK_LIB:-hd272}" --corner tt_025C_1v80 --netlist "$RC" --swing "$S/impossible.swing" \
       --workdir "$S/sk2" 2>"$S/sk2.log" | tail -n 1)
 echo "2: $out"
 [[ $out == FAIL* ]] || { echo "NOT CAUGHT 2: impossible stated swing"; bad=1; }

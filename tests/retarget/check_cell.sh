@@ -117,7 +117,7 @@ if [ ! -f "$REPO/cells/$LIB/$CELL.power" ]; then
   if [ -s "$W/rc/$TOP.rc.spice" ]; then echo "PASS extract_rc $CELL $TOP.rc.spice" > "$W/extract_rc.verdict"
   else echo "FAIL extract_rc $CELL no netlist (see $W/extract_rc.log)" > "$W/extract_rc.verdict"; fi
 fi
-CDL=$REPO/cells/$LIB/$CELL.cdl
+CDL=${FIRA_CDL:-$REPO/cells/$LIB/$CELL.cdl}   # FIRA_CDL: another schematic (the LECTOR proof)
 POWER=$REPO/cells/$LIB/$CELL.power
 if [ -f "$POWER" ]; then
   python3 "$REPO/tests/retarget/power_lvs.py" "$W/$TOP.ext" "$POWER" "$CELL" > "$W/lvs.verdict" 2> "$W/lvs.log"
