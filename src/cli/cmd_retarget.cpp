@@ -129,6 +129,13 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
       done = true;
       row.attempt = int(k) + 1;
     } catch (const Error& e) {
+      // only a placement that does not route is worth another attempt; any other error is the cell's
+      const std::string w = e.what();
+      bool routability = false;
+      for (const char* m : {"infeasible track assignment", "order model", "no room for the poly contact",
+                            "can reach a met1 track", "has no way to its rail", "placement shares diffusion"})
+        routability |= w.find(m) != std::string::npos;
+      if (!routability) throw;
       errors += std::string(errors.empty() ? "" : "; ") + "attempt " + std::to_string(k + 1) + ": " + e.what();
       if (a.stages) std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "failed: " << e.what() << "\n";
     }
