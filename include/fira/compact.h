@@ -40,6 +40,10 @@ struct Problem {
   std::string cell;
   int items = 0;  // lanes; 0 is the left edge, items-1 the right edge
   std::vector<SymRect> rects;
+  // poly contacts keep their NPC (Magic grows it cif.NPC.grow around each) cif.NPC.bridge apart, also
+  // across the cell edge: Magic's NPC generation can leave a notch below that spacing between poly
+  // contacts that are near each other in x and offset in y (the kit deck's npc.2)
+  bool npc_apart = false;
 };
 
 struct Shape {

@@ -1,13 +1,17 @@
 // fira retarget [--from hd272] [--to hs333] (--cell C ... | --all) [--solver cpsat|z3|z3-smt] [--keep-folds]
-//               [-o DIR] [--time-limit S] [--stages] [--no-gds]
+//               [-o DIR] [--time-limit S] [--threads N] [--attempt K] [--jobs N] [--stages] [--no-gds]
 // Staged: import (symbolic) -> place -> route -> compact -> layout (.mag, GDS by Magic). One progress
 // line per cell, a summary table at the end. Nothing is left in DIR for a cell that fails.
+#include <atomic>
 #include <chrono>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iomanip>
 #include <ostream>
+#include <sstream>
+#include <thread>
 
 #include "fira/cli.h"
 #include "fira/compact.h"
@@ -27,6 +31,7 @@ struct Args {
   bool all = false, keep_folds = false, stages = false, gds = true;
   double time_limit = 4;   // per model: CP-SAT deterministic time (z3: seconds)
   int threads = 1;
+  int jobs = 1;             // cells retargeted at once (threads)
   int attempt = 0;          // 0: every attempt in turn until one routes; k: attempt k only
 };
 
@@ -97,9 +102,10 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   ro.backend = po.backend;
   ro.time_limit_s = a.time_limit;
   ro.threads = a.threads;
-  // Attempts: the plain order model first (every cell that routes so keeps its layout), then with the
-  // routability constraints of place::Options (no crossing pads, net density within the free met1 tracks,
-  // room for lone fingers), each tighter than the one before. Deterministic: a fixed list.
+  // Attempts: the plain order model first (a cell that routes so keeps its layout), else each of the
+  // routability attempts (place::Options: no crossing pads, net density within the free met1 tracks, room
+  // for lone fingers, each tighter than the one before; their compaction also keeps poly contacts' NPC
+  // apart) and the narrowest result (the first of equals). Deterministic: a fixed list.
   struct Attempt {
     bool no_cross;
     int density, extra;
@@ -110,30 +116,42 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
                                       {true, tracks - 2, 4, 3}};
   place::Placement p;
   route::Routing r;
+  compact::Result g;
   std::string errors;
   bool done = false;
   if (a.attempt < 0 || a.attempt > int(attempts.size()))
     throw Error("--attempt " + std::to_string(a.attempt) + ": give 1.." + std::to_string(attempts.size()) + " (0: all in turn)");
-  for (size_t k = 0; k < attempts.size() && !done; ++k) {
+  for (size_t k = 0; k < attempts.size() && !(done && row.attempt == 1); ++k) {
     if (a.attempt && int(k) + 1 != a.attempt) continue;
     place::Options pk = po;
     pk.no_cross = attempts[k].no_cross, pk.density = attempts[k].density, pk.extra_positions = attempts[k].extra;
     pk.time_limit_s = a.time_limit * attempts[k].time_scale;
     try {
-      p = place::place(c, t, rt, pk);
+      place::Placement pp = place::place(c, t, rt, pk);
       if (a.stages) {
         std::ofstream s(a.out + "/" + cell + ".stages.txt", k ? std::ios::app : std::ios::trunc);
-        s << "attempt " << k + 1 << "\n" << place::format(p) << "place seconds " << p.seconds << "\n";
+        s << "attempt " << k + 1 << "\n" << place::format(pp) << "place seconds " << pp.seconds << "\n";
       }
-      r = route::route(p, c, t, rt, ro);
+      route::Routing rr = route::route(pp, c, t, rt, ro);
+      if (a.stages) {
+        std::ofstream s(a.out + "/" + cell + ".stages.txt", std::ios::app);
+        s << route::format(rr) << "route seconds " << rr.seconds << "\n";
+      }
+      compact::Problem prob = compact::sticks(pp, rr, t, rt);
+      // FIRA_NPC_ALL=1 (experiment): NPC spacing on every cell, not only on those of a later attempt
+      prob.npc_apart = k > 0 || std::getenv("FIRA_NPC_ALL");
+      compact::Result gg = compact::compact(prob, rt, t.site, t.units_per_um);
+      if (a.stages)
+        std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "attempt " << k + 1 << " width " << gg.width << "\n";
+      if (!done || gg.width < g.width) p = pp, r = rr, g = gg, row.attempt = int(k) + 1;
       done = true;
-      row.attempt = int(k) + 1;
     } catch (const Error& e) {
       // only a placement that does not route is worth another attempt; any other error is the cell's
       const std::string w = e.what();
       bool routability = false;
       for (const char* m : {"infeasible track assignment", "order model", "no room for the poly contact",
-                            "can reach a met1 track", "has no way to its rail", "placement shares diffusion"})
+                            "can reach a met1 track", "has no way to its rail", "placement shares diffusion",
+                            "compaction:", " in y: ", "short between", " overlaps "})
         routability |= w.find(m) != std::string::npos;
       if (!routability) throw;
       errors += std::string(errors.empty() ? "" : "; ") + "attempt " + std::to_string(k + 1) + ": " + e.what();
@@ -141,12 +159,6 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
     }
   }
   if (!done) throw Error(cell + ": no placement routes (" + errors + ")");
-  if (a.stages) {
-    std::ofstream s(a.out + "/" + cell + ".stages.txt", std::ios::app);
-    s << route::format(r) << "route seconds " << r.seconds << "\n";
-  }
-  compact::Problem prob = compact::sticks(p, r, t, rt);
-  compact::Result g = compact::compact(prob, rt, t.site, t.units_per_um);
   const std::string top = "fira_" + a.to + "__" + cell;
   magic::Layout L = layout::build(cell, g, r, c, t);
   const std::string mag = a.out + "/" + cell + ".mag", gds = a.out + "/" + cell + ".gds";
@@ -183,7 +195,7 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
 int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
   const char* usage =
       "usage: fira retarget [--from hd272] [--to hs333] (--cell C ... | --all) [--solver cpsat|z3|z3-smt]"
-      " [--keep-folds] [-o DIR] [--time-limit S] [--threads N] [--attempt K] [--stages] [--no-gds]\n";
+      " [--keep-folds] [-o DIR] [--time-limit S] [--threads N] [--attempt K] [--jobs N] [--stages] [--no-gds]\n";
   Args a;
   for (size_t i = 0; i < args.size(); ++i) {
     const std::string& s = args[i];
@@ -201,6 +213,7 @@ int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::o
     else if (s == "--time-limit") a.time_limit = std::stod(value());
     else if (s == "--threads") a.threads = std::stoi(value());
     else if (s == "--attempt") a.attempt = std::stoi(value());
+    else if (s == "--jobs") a.jobs = std::stoi(value());
     else if (s == "--stages") a.stages = true;
     else if (s == "--no-gds") a.gds = false;
     else if (s == "--balance") {
@@ -229,20 +242,39 @@ int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::o
   place::Template t = place::Template::load("templates/" + a.to + ".tpl");
   rules::Table rt = rules::Table::load(t.rules);
   std::filesystem::create_directories(a.out);
-  std::vector<Row> rows;
   auto t0 = std::chrono::steady_clock::now();
-  for (size_t i = 0; i < a.cells.size(); ++i) {
-    out << "[" << i + 1 << "/" << a.cells.size() << "] " << std::flush;
+  // cells are independent: --jobs N runs N at a time (each model still on its own deterministic worker),
+  // and their lines are printed in the order of the cells
+  std::vector<Row> rows(a.cells.size());
+  std::vector<std::string> outs(a.cells.size()), errs(a.cells.size());
+  auto run = [&](size_t i, std::ostream& o, std::ostream& e) {
+    o << "[" << i + 1 << "/" << a.cells.size() << "] " << std::flush;
     try {
-      rows.push_back(one(a, a.cells[i], t, rt, out));
-    } catch (const std::exception& e) {
-      out << a.cells[i] << ": FAILED\n" << std::flush;
-      err << "fira retarget: " << e.what() << "\n";
+      rows[i] = one(a, a.cells[i], t, rt, o);
+    } catch (const std::exception& ex) {
+      o << a.cells[i] << ": FAILED\n" << std::flush;
+      e << "fira retarget: " << ex.what() << "\n";
       Row bad;
       bad.cell = a.cells[i], bad.solver = a.solver, bad.status = "error";
-      rows.push_back(bad);
+      rows[i] = bad;
     }
-    out << std::flush;
+    o << std::flush;
+  };
+  if (a.jobs <= 1) {
+    for (size_t i = 0; i < a.cells.size(); ++i) run(i, out, err);
+  } else {
+    std::atomic<size_t> next{0};
+    std::vector<std::thread> pool;
+    for (int w = 0; w < a.jobs; ++w)
+      pool.emplace_back([&]() {
+        for (size_t i; (i = next++) < a.cells.size();) {
+          std::ostringstream o, e;
+          run(i, o, e);
+          outs[i] = o.str(), errs[i] = e.str();
+        }
+      });
+    for (auto& th : pool) th.join();
+    for (size_t i = 0; i < a.cells.size(); ++i) out << outs[i], err << errs[i];
   }
   int failed = 0;
   out << "\n" << std::left << std::setw(18) << "cell" << std::right << std::setw(6) << "sites" << std::setw(9)

@@ -68,6 +68,15 @@ U spacing(const std::string& a, const std::string& b, const rules::Table& r, U k
 }
 
 Result compact(const Problem& P, const rules::Table& r, U site, U k) {
+  const U npc = P.npc_apart ? 2 * r.dbu("cif.NPC.grow", k) + r.dbu("cif.NPC.bridge", k) : 0;
+  auto space = [&](const std::string& a, const std::string& b, std::string* rule) {
+    U s = spacing(a, b, r, k, rule);
+    if (npc && cls(a) == "pc" && cls(b) == "pc" && npc > s) {
+      s = npc;
+      if (rule) *rule = "cif.NPC.bridge";
+    }
+    return s;
+  };
   auto t0 = std::chrono::steady_clock::now();
   const auto& R = P.rects;
   const int N = P.items;
@@ -92,6 +101,7 @@ Result compact(const Problem& P, const rules::Table& r, U site, U k) {
     if (s.x1.item != s.x0.item || s.min_w > 0) need(s.x0.item, s.x0.off, s.x1.item, s.x1.off, std::max<U>(s.min_w, 0));
     if (s.rail) continue;
     U m = edge_margin(cls(s.paint), r, k);
+    if (npc && cls(s.paint) == "pc") m = std::max(m, (npc + 1) / 2);
     need(0, 0, s.x0.item, s.x0.off, m);
     need(s.x1.item, s.x1.off, N - 1, 0, m);
   }
@@ -100,9 +110,10 @@ Result compact(const Problem& P, const rules::Table& r, U site, U k) {
     for (size_t j = i + 1; j < R.size(); ++j) {
       const SymRect &a = R[i], &b = R[j];
       std::string rule;
-      U s = spacing(a.paint, b.paint, r, k, &rule);
+      U s = space(a.paint, b.paint, &rule);
       if (s == 0) continue;
       U gx = gap(lx(a.x0), lx(a.x1), lx(b.x0), lx(b.x1)), gy = gap(a.y0, a.y1, b.y0, b.y1);
+      if (gx <= 0) s = spacing(a.paint, b.paint, r, k, &rule);  // one lane (NPC merges there: see Problem)
       bool same = cls(a.paint) == cls(b.paint);
       if (gx <= 0 && gy <= 0) {  // joined by design
         if (same && a.net != b.net)
@@ -147,7 +158,7 @@ Result compact(const Problem& P, const rules::Table& r, U site, U k) {
   for (auto [i, j] : ycheck) {
     const auto &a = out.shapes[i].box, &b = out.shapes[j].box;
     std::string rule;
-    U s = spacing(R[i].paint, R[j].paint, r, k, &rule);
+    U s = spacing(R[i].paint, R[j].paint, r, k, &rule);  // pairs of one lane
     ++out.y_checks;
     if (gap(a.x0, a.x1, b.x0, b.x1) < s && gap(a.y0, a.y1, b.y0, b.y1) < s)
       throw Error(P.cell + ": " + rule + " in y: " + name(R[i]) + " and " + name(R[j]));

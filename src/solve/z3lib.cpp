@@ -74,6 +74,23 @@ Result solve_z3lib(const Model& m, const Params& p) {
     out.values.clear();
     out.status = Status::kUnknown;
   }
+  if (out.status == Status::kUnknown && m.has_objective()) {
+    // the optimiser found no model in time: a plain satisfiability check of the same constraints (no
+    // objective) often does; its model is a feasible, not an optimal, answer
+    z3::solver sv(ctx);
+    for (const auto& f : opt.assertions()) sv.add(f);
+    z3::params sp(ctx);
+    sp.set("timeout", unsigned(p.time_limit_s * 1000));
+    sv.set(sp);
+    z3::check_result r2 = sv.check();
+    if (r2 == z3::unsat) {
+      out.status = Status::kInfeasible;
+    } else if (r2 == z3::sat) {
+      z3::model mod = sv.get_model();
+      for (auto& v : x) out.values.push_back(Value(mod.eval(v, true).get_numeral_int64()));
+      out.status = Status::kFeasible;
+    }
+  }
   return out;
 }
 

@@ -15,7 +15,9 @@ FAIL, 2 on a usage error (missing tech file or table).
 
 Checks, per table line:
   * the statement is found in the place the line names (the drc section, or a cifoutput style / layer
-    block) exactly once after whitespace normalisation; zero or several matches are errors;
+    block) exactly once after whitespace normalisation; zero matches are an error, and so are several
+    unless the place is a cifoutput block and every one holds the same value (NPC's `bridge 270 270` is
+    written twice in its layer block);
   * the value the statement holds (see VALUE_INDEX), converted from nm (nm^2 for areas) to um (um2),
     equals the table value, and the unit is the one the statement kind gives (um or um2);
   * for a drc statement, the rule name (the key before any "@qualifier") is one of the rule names in the
@@ -268,7 +270,7 @@ def check_table(t, stmts, all_names):
             hint = f" (nearest: line {near[0].line}: {near[0].text})" if near else ""
             t.err(e.line, e.key, f"statement not found in {e.place}{hint}")
             continue
-        if len(hits) > 1:
+        if len(hits) > 1 and not (e.place.startswith("cif:") and len({stmt_value(h, e.index) for h in hits}) == 1):
             t.err(e.line, e.key, f"statement found {len(hits)} times in {e.place} (tech lines "
                   f"{', '.join(str(h.line) for h in hits)}); disambiguate by place")
             continue
