@@ -90,6 +90,8 @@ CHECK_VERDICTS += $(RT_OUT)/retarget.verdict $(foreach c,$(RT_CELLS),$(RT_OUT)/$
 CHECK_VERDICTS += $(RT_SIM_VERDICTS)
 # the proofs on the retargeted leakage variants (sleepy keeper, LECTOR LVS) and the sleepy proof's negative test
 CHECK_VERDICTS += $(RT_PROOF_VERDICTS)
+# fira retarget --all with each solver, and bad input to fira retarget
+CHECK_VERDICTS += $(RT_TEST_VERDICTS)
 # the drawn hd272 sources of the hs333 row cells reproduce from draw.py too
 CHECK_VERDICTS += $(foreach c,$(ROW_SRC),build/draw/$(c).verdict)
 # the hs333 row cells (tap, fills) and their negative test

@@ -117,3 +117,26 @@ build/proof/lector_lvs_hs333.verdict: $(RT_OUT)/lat_pl_x1/check.verdict cells/hs
 	test -s $@ || echo "FAIL proof_lector_lvs_hs333 no verdict (see build/proof/lector_lvs_hs333.log)" > $@
 RT_PROOF_VERDICTS := $(if $(filter lat_pk_x1,$(RT_CELLS)),$(foreach k,tt_025C_1v80 ss_100C_1v60,build/proof/sleepy_keeper_hs333_$(k).verdict) build/neg/neg_sleepy_hs333.verdict) \
                      $(if $(filter lat_pl_x1,$(RT_CELLS)),build/proof/lector_lvs_hs333.verdict)
+
+# fira retarget with each solver (tests/retarget/all_solvers.sh): --all with CP-SAT, whose cells must equal
+# the signed-off build/hs333 ones byte for byte; z3 (wall-clock time limits) on the twelve plain cells, each
+# of which must pass DRC, KLayout and LVS.  z3 does not retarget the five leakage variants within its time
+# limits (its order and routing models end 'unknown'; see README), so they are not in its run.
+RT_Z3_CELLS := $(filter-out $(RT_VARIANTS),$(shell awk '!/^\#/ && NF {print $$1}' cells/hd272/cells.txt))
+build/retarget/all_cpsat.verdict: $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict) tests/retarget/all_solvers.sh
+	@mkdir -p build/retarget
+	@tests/retarget/all_solvers.sh cpsat build/retarget/all_cpsat $(RT_OUT) > build/retarget/all_cpsat.log 2>&1; \
+	  grep -E '^(PASS|FAIL) ' build/retarget/all_cpsat.log | tail -n 1 > $@; \
+	  test -s $@ || echo "FAIL retarget_all_cpsat no verdict (see build/retarget/all_cpsat.log)" > $@
+build/retarget/all_z3.verdict: $(RT_OUT)/rowcells.verdict tests/retarget/all_solvers.sh tests/retarget/check_cell.sh
+	@mkdir -p build/retarget
+	@tests/retarget/all_solvers.sh z3 build/retarget/all_z3 - $(RT_Z3_CELLS) > build/retarget/all_z3.log 2>&1; \
+	  grep -E '^(PASS|FAIL) ' build/retarget/all_z3.log | tail -n 1 > $@; \
+	  test -s $@ || echo "FAIL retarget_all_z3 no verdict (see build/retarget/all_z3.log)" > $@
+# bad input to fira retarget (tests/retarget/bad_input.sh)
+build/retarget/bad_input.verdict: fira tests/retarget/bad_input.sh
+	@mkdir -p build/retarget
+	@tests/retarget/bad_input.sh > build/retarget/bad_input.log 2>&1; \
+	  grep -E '^(PASS|FAIL) ' build/retarget/bad_input.log | tail -n 1 > $@; \
+	  test -s $@ || echo "FAIL retarget_bad_input no verdict (see build/retarget/bad_input.log)" > $@
+RT_TEST_VERDICTS := build/retarget/all_cpsat.verdict build/retarget/all_z3.verdict build/retarget/bad_input.verdict

@@ -1,0 +1,58 @@
+#!/bin/bash
+# fira retarget --all with one solver, and every result sign-off clean.
+#   usage: tests/retarget/all_solvers.sh SOLVER OUT [REF|-] [CELL ...]
+# Runs `fira retarget --all --solver SOLVER --jobs 6 -o OUT` (the cells of cells/hd272/cells.txt), or with
+# CELLs given `--cell CELL ...` instead of --all.  Then:
+#  - with REF (a folder of cells that passed tests/retarget/check_cell.sh, build/hs333 for cpsat): each
+#    OUT/<cell>.mag must be byte-identical to REF/<cell>.mag and REF/<cell>/ must hold PASS verdicts of
+#    Magic DRC, KLayout and LVS (the same solver, deterministic: a second run equals the signed-off one);
+#  - without REF (z3, whose time limit is wall clock, so its cells differ from the CP-SAT ones): each cell
+#    is checked by check_cell.sh in OUT (Magic full DRC between taps and in the array, the kit KLayout
+#    deck, netgen LVS against cells/hs333/<cell>.cdl).
+# One verdict line; exit 0 when every cell retargets and is clean.
+set -u
+REPO=$(cd "$(dirname "$0")/../.." && pwd)
+SOLVER=${1:?usage: $0 SOLVER OUT [REF|-] [CELL ...]}
+OUT=${2:?usage: $0 SOLVER OUT [REF|-] [CELL ...]}
+REF=${3:-}
+[ "$REF" = - ] && REF=
+shift 3 2>/dev/null || shift $#
+ONLY="$*"
+TAG=$SOLVER${ONLY:+_cells}
+T0=$(date +%s.%N)
+el() { awk -v a="$T0" -v b="$(date +%s.%N)" 'BEGIN{printf "%.1fs", b-a}'; }
+cd "$REPO"
+rm -rf "$OUT"; mkdir -p "$OUT"
+if [ -n "$ONLY" ]; then
+  cells=$ONLY
+  build/bin/fira retarget $(for c in $cells; do echo --cell $c; done) --solver "$SOLVER" --jobs 6 -o "$OUT" > "$OUT/retarget.log" 2>&1
+else
+  cells=$(awk '!/^#/ && NF {print $1}' cells/hd272/cells.txt)
+  build/bin/fira retarget --all --solver "$SOLVER" --jobs 6 -o "$OUT" > "$OUT/retarget.log" 2>&1
+fi
+rc=$?
+n=$(echo $cells | wc -w)
+summary=$(grep -E '^[0-9]+ retargeted' "$OUT/retarget.log")
+if [ $rc -ne 0 ]; then
+  echo "FAIL retarget_all_$TAG fira exited $rc: ${summary:-no summary} $(grep -h ': FAILED$' "$OUT/retarget.log" | tr '\n' ' ') (see $OUT/retarget.log) $(el)"; exit 1
+fi
+bad=""
+if [ -n "$REF" ]; then
+  for c in $cells; do
+    cmp -s "$OUT/$c.mag" "$REF/$c.mag" || { bad="$bad $c(differs from $REF)"; continue; }
+    for v in drc_magic drc_klayout lvs; do
+      grep -q '^PASS' "$REF/$c/$v.verdict" 2>/dev/null || bad="$bad $c($v not PASS in $REF)"
+    done
+  done
+  what="byte-identical to the signed-off $REF cells"
+else
+  printf '%s\n' $cells | xargs -P 6 -I{} sh -c "tests/retarget/check_cell.sh '$OUT' {} > /dev/null 2>&1"
+  for c in $cells; do
+    for v in drc_magic drc_klayout lvs; do
+      grep -q '^PASS' "$OUT/$c/$v.verdict" 2>/dev/null || bad="$bad $c($(cat "$OUT/$c/$v.verdict" 2>/dev/null | cut -c1-80 || echo "no $v verdict"))"
+    done
+  done
+  what="Magic DRC, KLayout and LVS clean"
+fi
+if [ -z "$bad" ]; then echo "PASS retarget_all_$TAG $summary; all $n $what $(el)"; exit 0; fi
+echo "FAIL retarget_all_$TAG $summary; not clean:$bad $(el)"; exit 1

@@ -11,11 +11,11 @@ executable when that module exists. Dependencies are found in `cmake/FiraDeps.cm
 | magic | `fira/magic.h` | `.mag` reader and writer: header, paint sections (`rect`, `tri`), `rlabel`/`flabel` with `port` lines, `use` with `array`/`timestamp`/`transform`/`box`, properties. Elements keep their line numbers; errors are `fira::Error` "file:line: what was expected". Writing goes through a temporary file renamed on success. `flatten()` resolves subcells (`$PDKPATH`, or the parent's folder) into one `LayerMap` in 5 nm units |
 | solve | `fira/solve.h` | one model (int and bool variables, linear constraints, enforcement literals for implications and reification, clauses, all-different, linear objective, time limit) and three backends: OR-Tools CP-SAT, z3 through libz3 (`z3++.h`), z3 through SMT-LIB2 and the `z3` binary (the only z3 route when built with `FIRA_NO_LIBZ3`) |
 | cli | `fira/cli.h` | the `fira` executable: subcommand table, `--version`, `help`, `mag-roundtrip IN OUT`, `import`, `retarget`, `lef`; `report` and `retarget --balance` exit 2 "not implemented yet" |
-| symbolic | `fira/symbolic.h` | the symbolic cell (devices of fingers, diffusion islands, nets, pins with tracks) and its text format (`src/symbolic/FORMAT.md`); device netlists: CDL/SPICE subcircuit reader, SPICE writer, parallel merging, comparison with pins fixed by name (backtracking isomorphism) |
+| symbolic | `fira/symbolic.h` | device correspondence of two netlists of one circuit (`match_devices`, for the target CDL's sizes); the symbolic cell (devices of fingers, diffusion islands, nets, pins with tracks) and its text format (`src/symbolic/FORMAT.md`); device netlists: CDL/SPICE subcircuit reader, SPICE writer, parallel merging, comparison with pins fixed by name (backtracking isomorphism) |
 | import | `fira/import.h` | `fira import CELL.mag --rules T.tbl [-o OUT.sym] [--spice OUT.spice]`: checks its rules' traces, flattens, nets through contacts (stacked contacts included), transistors as gate paint crossed by diffusion, islands, labels to nets, pins on the template's tracks; default output `build/symbolic/<library>/<cell>.sym`. `bench/import_bench.cpp` is built here |
 | rules | `rules/rules.h` | the traced rule table (`rules/README.md`) |
-| place | `fira/place.h` | retarget stage 1: fold counts, then order and orientation of every p and n finger (split-gate columns allowed) as one model for `solve` (cpsat or z3) |
-| route | `fira/route.h` | stage 2: li1 lane per net, poly contact heights, up to two met1 trunks per net on the template's tracks 1..7, by `solve` |
+| place | `fira/place.h` | retarget stage 1: fold counts, then order and orientation of every p and n finger (split-gate columns allowed; fingers of different L never share a column) as one model for `solve` (cpsat or z3), with optional routability constraints (no crossing pads, net density, extra positions) |
+| route | `fira/route.h` | stage 2: li1 lane per net, poly contact heights, up to two met1 trunks per net on the template's tracks 1..7, by `solve`; a keeper's power on the other row (VGND on the p row, VPWR on the n row) runs on li1 to its rail through a free slot or on met1 to a rail strip |
 | compact | `fira/compact.h` | stage 3: x constraint graph of the rule table's spacings, longest path in LEMON, width rounded up to whole sites; y is checked, not moved (template and tracks fix it) |
 | layout | `fira/layout.h` | stage 4: geometry to `.mag` (rails, wells, full-width implant bands as MASKHINTS, FIXED_BBOX) and GDS through Magic |
 | views | `fira/views.h` | `fira lef`: LEF 5.7 of the cells of a built folder |
