@@ -22,7 +22,7 @@ path in LEMON for x, width rounded up to whole 0.48 um sites, y pass checking th
 | `test_retarget_cell.sh FIRA [CELL] [SOLVER]` | ctest `retarget_lat_p_x1`: retarget, byte-identical .mag on a second run, check_cell.sh passes, a pin swap fails LVS, an li1 notch fails DRC, unknown cell (no output left), `--balance` not yet (exit 2), no cell (exit 2) |
 
 | `bad_input.sh [FIRA]` | unknown cell, truncated and garbage source .mag, a template too small for a device, a single met1 track (infeasible track assignment): each exits non-zero naming the cell and the cause, and leaves nothing of the cell in the output folder; a control run with good inputs must pass |
-| `all_solvers.sh SOLVER OUT [REF\|-] [CELL ...]` | `--all` (or the CELLs) with one solver; with REF each result must be byte-identical to the signed-off REF cell (CP-SAT, against build/hs333), else each must pass `check_cell.sh` (z3, on the twelve plain cells) |
+| `all_solvers.sh SOLVER OUT [REF\|-] [CELL ...]` | `--all` (or the CELLs) with one solver; with REF each result must be byte-identical to the signed-off REF cell (CP-SAT, against build/hs333), else each must pass Magic DRC and LVS of `check_cell.sh` (z3, on the twelve plain cells; KLayout verdicts stated, not required: z3 cells can hold an npc.2 notch of Magic's NPC output) |
 | `proof_lector_lvs.sh [DIR]` | LECTOR proof on the retargeted hs333 lat_pl_x1: LVS against `tests/cases/hs333_lat_pl_x1_lct_self.cdl` (one LCT gate on its own source) must fail, against the good CDL pass |
 
 Routability attempts (`src/cli/cmd_retarget.cpp`): the plain order model first; when its placement does not
