@@ -128,9 +128,10 @@ build/retarget/all_cpsat.verdict: $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.v
 	@tests/retarget/all_solvers.sh cpsat build/retarget/all_cpsat $(RT_OUT) > build/retarget/all_cpsat.log 2>&1; \
 	  grep -E '^(PASS|FAIL) ' build/retarget/all_cpsat.log | tail -n 1 > $@; \
 	  test -s $@ || echo "FAIL retarget_all_cpsat no verdict (see build/retarget/all_cpsat.log)" > $@
-build/retarget/all_z3.verdict: $(RT_OUT)/rowcells.verdict tests/retarget/all_solvers.sh tests/retarget/check_cell.sh
+# z3's limit is wall-clock time: three cells at once with 20 s a model, after the hs333 checks (less load)
+build/retarget/all_z3.verdict: $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict) tests/retarget/all_solvers.sh tests/retarget/check_cell.sh
 	@mkdir -p build/retarget
-	@tests/retarget/all_solvers.sh z3 build/retarget/all_z3 - $(RT_Z3_CELLS) > build/retarget/all_z3.log 2>&1; \
+	@JOBS=3 TIME_LIMIT=20 tests/retarget/all_solvers.sh z3 build/retarget/all_z3 - $(RT_Z3_CELLS) > build/retarget/all_z3.log 2>&1; \
 	  grep -E '^(PASS|FAIL) ' build/retarget/all_z3.log | tail -n 1 > $@; \
 	  test -s $@ || echo "FAIL retarget_all_z3 no verdict (see build/retarget/all_z3.log)" > $@
 # bad input to fira retarget (tests/retarget/bad_input.sh)

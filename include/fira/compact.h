@@ -67,6 +67,12 @@ U spacing(const std::string& a, const std::string& b, const rules::Table& r, U u
 // graph has a positive cycle, two nets touch, or a pair breaks a spacing in y.
 Result compact(const Problem& p, const rules::Table& r, U site, U units_per_um);
 
+// Whether Magic's NPC of the compacted cell (each poly contact grown cif.NPC.grow, gaps up to
+// 2 * cif.NPC.close closed) would hold a gap or notch narrower than cif.NPC.bridge (the kit deck's npc.2)
+// that its closing leaves open: a gap of exactly 0.265 um on the 5 nm grid.  Approximate (Magic's bridge
+// and its cut around diffusion contacts are not modelled); fira retarget then compacts with npc_apart.
+bool npc_notch(const Result& g, const rules::Table& r, U units_per_um);
+
 // The rectangles of a placed and routed cell on its template.
 Problem sticks(const place::Placement& p, const route::Routing& rt, const place::Template& t, const rules::Table& r);
 

@@ -6,6 +6,7 @@
 #include <string>
 
 #include "fira/compact.h"
+#include "fira/geom.h"
 #include "fira/magic.h"
 #include "fira/symbolic.h"
 
@@ -19,5 +20,11 @@ magic::Layout build(const std::string& name, const compact::Result& g, const rou
 // GDS of a .mag through Magic (batch, $PDK_ROOT's sky130A.magicrc), top cell `top`; the .mag is
 // copied to a scratch folder as <top>.mag first. Throws fira::Error when Magic writes nothing.
 void write_gds(const std::string& mag, const std::string& top, const std::string& gds);
+
+// The boundaries of one GDS layer/datatype (every structure, no references followed) as a region in nm.
+geom::Region read_gds_layer(const std::string& gds, int layer, int datatype);
+
+// Gaps and notches of a region (nm) narrower than `space` nm: whether closing by space/2 adds area.
+bool has_gap_below(const geom::Region& r, long space);
 
 }  // namespace fira::layout

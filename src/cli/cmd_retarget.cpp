@@ -104,8 +104,7 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   ro.threads = a.threads;
   // Attempts: the plain order model first (a cell that routes so keeps its layout), else each of the
   // routability attempts (place::Options: no crossing pads, net density within the free met1 tracks, room
-  // for lone fingers, each tighter than the one before; their compaction also keeps poly contacts' NPC
-  // apart) and the narrowest result (the first of equals). Deterministic: a fixed list.
+  // for lone fingers, each tighter than the one before) and the narrowest result (the first of equals). Deterministic: a fixed list.
   struct Attempt {
     bool no_cross;
     int density, extra;
@@ -114,9 +113,11 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   const int tracks = t.m1_free_hi - t.m1_free_lo + 1;
   const std::vector<Attempt> attempts{{false, 0, 0, 1}, {true, tracks, 0, 3}, {true, tracks - 1, 2, 3},
                                       {true, tracks - 2, 4, 3}};
+  const std::string top = "fira_" + a.to + "__" + cell;
   place::Placement p;
   route::Routing r;
   compact::Result g;
+  compact::Problem prob;  // of the chosen attempt
   std::string errors;
   bool done = false;
   if (a.attempt < 0 || a.attempt > int(attempts.size()))
@@ -137,13 +138,37 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
         std::ofstream s(a.out + "/" + cell + ".stages.txt", std::ios::app);
         s << route::format(rr) << "route seconds " << rr.seconds << "\n";
       }
-      compact::Problem prob = compact::sticks(pp, rr, t, rt);
-      // FIRA_NPC_ALL=1 (experiment): NPC spacing on every cell, not only on those of a later attempt
-      prob.npc_apart = k > 0 || std::getenv("FIRA_NPC_ALL");
-      compact::Result gg = compact::compact(prob, rt, t.site, t.units_per_um);
+      compact::Problem pr = compact::sticks(pp, rr, t, rt);
+      // FIRA_NPC_ALL=1 (experiment): NPC spacing on every cell, not only where compact::npc_notch finds a notch
+      pr.npc_apart = std::getenv("FIRA_NPC_ALL") != nullptr;
+      compact::Result gg = compact::compact(pr, rt, t.site, t.units_per_um);
+      if (!pr.npc_apart && compact::npc_notch(gg, rt, t.units_per_um)) {  // Magic's NPC would break npc.2
+        pr.npc_apart = true;
+        gg = compact::compact(pr, rt, t.site, t.units_per_um);
+        if (a.stages) std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "npc notch: compacted with npc_apart\n";
+      }
       if (a.stages)
         std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "attempt " << k + 1 << " width " << gg.width << "\n";
-      if (!done || gg.width < g.width) p = pp, r = rr, g = gg, row.attempt = int(k) + 1;
+      if (a.gds && !pr.npc_apart) {  // Magic's own NPC of this attempt (see below), so that the choice sees it
+        const std::string tm = a.out + "/." + cell + ".try.mag", tg = a.out + "/." + cell + ".try.gds";
+        magic::write(layout::build(cell, gg, rr, c, t), tm);
+        bool notch = false;
+        try {
+          layout::write_gds(tm, top, tg);
+          notch = layout::has_gap_below(layout::read_gds_layer(tg, 95, 20), long(rt.dbu("cif.NPC.bridge", 1000)));
+        } catch (...) {
+          fs::remove(tm);
+          throw;
+        }
+        fs::remove(tm), fs::remove(tg);
+        if (notch) {
+          pr.npc_apart = true;
+          gg = compact::compact(pr, rt, t.site, t.units_per_um);
+          if (a.stages)
+            std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "attempt " << k + 1 << " npc notch in the GDS: width " << gg.width << "\n";
+        }
+      }
+      if (!done || gg.width < g.width) p = pp, r = rr, g = gg, prob = pr, row.attempt = int(k) + 1;
       done = true;
     } catch (const Error& e) {
       // only a placement that does not route is worth another attempt; any other error is the cell's
@@ -159,16 +184,30 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
     }
   }
   if (!done) throw Error(cell + ": no placement routes (" + errors + ")");
-  const std::string top = "fira_" + a.to + "__" + cell;
-  magic::Layout L = layout::build(cell, g, r, c, t);
   const std::string mag = a.out + "/" + cell + ".mag", gds = a.out + "/" + cell + ".gds";
   const std::string part = a.out + "/." + cell + ".part.mag";
-  magic::write(L, part);
-  try {
-    if (a.gds) layout::write_gds(part, top, gds + ".part");
-  } catch (...) {
-    fs::remove(part);
-    throw;
+  // Magic writes NPC around the poly contacts; where its NPC holds a gap or notch below npc.2 (the
+  // estimate compact::npc_notch does not model Magic's bridges), compact again with npc_apart
+  for (int pass = 0;; ++pass) {
+    magic::Layout L = layout::build(cell, g, r, c, t);
+    magic::write(L, part);
+    if (!a.gds) break;
+    try {
+      layout::write_gds(part, top, gds + ".part");
+    } catch (...) {
+      fs::remove(part);
+      throw;
+    }
+    const bool notch = layout::has_gap_below(layout::read_gds_layer(gds + ".part", 95, 20), long(rt.dbu("cif.NPC.bridge", 1000)));
+    if (!notch) break;
+    fs::remove(gds + ".part");
+    if (prob.npc_apart || pass > 0) {
+      fs::remove(part);
+      throw Error(cell + ": Magic's NPC (GDS 95/20) holds a gap below cif.NPC.bridge even with poly contacts apart");
+    }
+    prob.npc_apart = true;
+    g = compact::compact(prob, rt, t.site, t.units_per_um);
+    if (a.stages) std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "npc notch in the GDS: compacted with npc_apart, width " << g.width << "\n";
   }
   fs::rename(part, mag);
   if (a.gds) fs::rename(gds + ".part", gds);

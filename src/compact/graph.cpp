@@ -167,4 +167,18 @@ Result compact(const Problem& P, const rules::Table& r, U site, U k) {
   return out;
 }
 
+bool npc_notch(const Result& g, const rules::Table& r, U k) {
+  // in half units, so that a closing by half the npc spacing is whole
+  const geom::Coord grow = geom::Coord(2 * r.dbu("cif.NPC.grow", k)), close = geom::Coord(2 * r.dbu("cif.NPC.close", k)),
+                    space = geom::Coord(r.dbu("cif.NPC.bridge", k));
+  geom::Region m;
+  for (const auto& s : g.shapes)
+    if (s.paint == "polycont")
+      m.add(geom::Rect(2 * s.box.x0, 2 * s.box.y0, 2 * s.box.x1, 2 * s.box.y1).bloated(grow));
+  if (m.area() == 0) return false;
+  geom::Region magic = m.bloated(close).shrunk(close);             // what Magic writes (approximately)
+  geom::Region closed = magic.bloated(space - 1).shrunk(space - 1);  // fills every gap below npc.2
+  return closed.area() != magic.area();
+}
+
 }  // namespace fira::compact

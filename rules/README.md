@@ -2,7 +2,7 @@
 
 `hd272.tbl` and `hs333.tbl` hold every design-rule value that FIRA's layout generation uses, each with
 its trace to the sky130A Magic tech file `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`.  Both rows are
-the same process, so both tables hold the same rules (98 each); they differ in their `@library` line and
+the same process, so both tables hold the same rules (99 each); they differ in their `@library` line and
 in the aliases, which only hd272 carries (for `cells/hd272/draw.py`).  The numbers of the rows
 themselves (height, site, rails, wells, tracks) are in `templates/`.
 
