@@ -67,6 +67,10 @@ struct Options {
   double time_limit_s = 10;
   int threads = 1;
   int trunks = 2;  // met1 wires a net may use (more than one: a dogleg through a strip)
+  // the two poly contacts of a split gate never end with their NPC (grown cif.NPC.grow each) more than
+  // Magic closes (2 * cif.NPC.close) but less than cif.NPC.bridge apart (fira retarget sets it when Magic's
+  // NPC in the GDS holds such a gap)
+  bool npc_window = false;
 };
 
 struct Routing {

@@ -201,9 +201,14 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
     const bool notch = layout::has_gap_below(layout::read_gds_layer(gds + ".part", 95, 20), long(rt.dbu("cif.NPC.bridge", 1000)));
     if (!notch) break;
     fs::remove(gds + ".part");
-    if (prob.npc_apart || pass > 0) {
+    if (pass > 1 || (prob.npc_apart && ro.npc_window)) {
       fs::remove(part);
       throw Error(cell + ": Magic's NPC (GDS 95/20) holds a gap below cif.NPC.bridge even with poly contacts apart");
+    }
+    if (prob.npc_apart) {  // the gap is between the two pads of a split gate (one lane): route them again
+      ro.npc_window = true;
+      r = route::route(p, c, t, rt, ro);
+      prob = compact::sticks(p, r, t, rt);
     }
     prob.npc_apart = true;
     g = compact::compact(prob, rt, t.site, t.units_per_um);

@@ -215,8 +215,16 @@ Routing route(const place::Placement& P, const symbolic::Cell& c, const place::T
       if (d == 0) {  // one lane: the p (upper) strip above the n (lower) strip
         size_t pi = st[i].s.row == 'p' || st[i].s.row == 'u' ? i : j, ni = pi == i ? j : i;
         m.add(LinExpr(y0[pi]) >= LinExpr(y1[ni]) + li_sp);
-        if (st[i].s.row == 'u' || st[i].s.row == 'l')  // split gate: the two pads poly.2 apart
+        if (st[i].s.row == 'u' || st[i].s.row == 'l') {  // split gate: the two pads poly.2 apart
           m.add(LinExpr(pad[pi]) >= LinExpr(pad[ni]) + 2 * pad_poly + poly_sp);
+          if (o.npc_window) {  // and their NPC merged by Magic or npc.2 apart
+            const U pc = 2 * pc_half, grow = r.dbu("cif.NPC.grow", k);
+            BoolVar near = m.bool_var(), far = m.bool_var();
+            m.add(LinExpr(pad[pi]) - LinExpr(pad[ni]) <= pc + 2 * grow + 2 * r.dbu("cif.NPC.close", k)).only_if(near);
+            m.add(LinExpr(pad[pi]) - LinExpr(pad[ni]) >= pc + 2 * grow + r.dbu("cif.NPC.bridge", k)).only_if(far);
+            m.add_or({near, far});
+          }
+        }
       } else if (d == 1) {
         // what each strip covers whatever the solver does: a conflict there is a fixed penalty
         auto must = [&](size_t q) -> std::pair<U, U> {
