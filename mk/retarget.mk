@@ -120,7 +120,7 @@ RT_PROOF_VERDICTS := $(if $(filter lat_pk_x1,$(RT_CELLS)),$(foreach k,tt_025C_1v
 
 # fira retarget with each solver (tests/retarget/all_solvers.sh): --all with CP-SAT, whose cells must equal
 # the signed-off build/hs333 ones byte for byte; z3 (wall-clock time limits) on the twelve plain cells, each
-# of which must pass Magic DRC and LVS (KLayout stated: see all_solvers.sh).  z3 does not retarget the five leakage variants within its time
+# of which must pass Magic DRC, the KLayout deck and LVS.  z3 does not retarget the five leakage variants within its time
 # limits (its order and routing models end 'unknown'; see README), so they are not in its run.
 RT_Z3_CELLS := $(filter-out $(RT_VARIANTS),$(shell awk '!/^\#/ && NF {print $$1}' cells/hd272/cells.txt))
 build/retarget/all_cpsat.verdict: $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict) tests/retarget/all_solvers.sh

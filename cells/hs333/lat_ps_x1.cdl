@@ -4,7 +4,7 @@
 * (XNa XNb XNg XNh 0.42 -> 0.6, XPa XPb XPe XPf 0.64 -> 0.84, XNc XNd 0.55 -> 0.75): with the hd272 sizes
 * the extracted hs333 cell reached only 1.12 V (Q rising) 2 ns after GATE opened at ss_100C_1v60, below the
 * 80 % level of the sign-off simulation (the hand CDL reaches 1.6 V; the wiring's R and C cost it); with
-* these sizes it reaches 1.38 V (hd272: 1.41 V).  Every other device keeps its hd272 size.
+* these sizes it reaches 1.42 V (hd272: 1.41 V).  Every other device keeps its hd272 size.
 .SUBCKT fira_hs333__lat_ps_x1 D GATE VGND VNB VPB VPWR Q
 *.PININFO D:I GATE:I VGND:I VNB:I VPB:I VPWR:I Q:O
 XPj gn_p1 GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -25,7 +25,7 @@ links libz3 and z3++.h. No named package had to be replaced so far.
 | negative tests `tests/neg_*.sh` | DRC (Magic and KLayout), LVS (pin swap, W change), RC extraction, simulation, bad input (missing .mag, truncated .mag, missing CDL): each must catch its damaged copy |
 | C++ engine `src/` | build, geometry, .mag reader/writer, solver interface (CP-SAT and z3), rule tables (`rules/`) traced to sky130A.tech, templates (`templates/`) |
 | `fira import` | every hd272 cell imports to a symbolic cell equal to its hand CDL (own comparison, and netgen as cross-check); hand-written cases and kit cells in `tests/cases/`; ten bad-input cases; `make bench-import` |
-| `fira retarget` | deterministic: CP-SAT runs on one worker with a deterministic time limit (`--time-limit`, default 4 per model), so two runs give byte-identical cells whatever the machine's load (checked: two runs of the 19 cells, one under load, identical; 99 s for the 19 on one core). All twelve plain cells retargeted onto hs333 (`--all`, CP-SAT or z3): each clean in Magic full DRC (between hs333 taps and in a 3-row abutment array with taps, every rule counted), the KLayout deck, LVS against `cells/hs333/*.cdl`, and its extracted RC netlist matches the Verilog model at tt and ss; `--balance rise-fall` not implemented. **The five leakage variants retarget too** (issue 5): when the plain placement does not route, fira tries routability attempts (no crossing pads at split columns, met1 net density within the free tracks, room for lone fingers; keepers' off-row power on li1 through an empty slot or on met1 to a rail strip; per-finger gate length; poly contacts' NPC kept apart where Magic's NPC in the written GDS would hold a gap below npc.2) and keeps the narrowest; each is clean in the same hs333 sign-off and simulated extracted at tt and ss, and the sleepy-keeper proof (with its negative test) and the LECTOR LVS proof run on the hs333 cells too. Widths in 0.48 um sites: lat_ps_x1 24, lat_pl_x1 15, lat_pk_x1 27 (dlxtp_1: 16), clkgate_ps_x1 33, clkgate_pl_x1 20 (dlclkp_1: 14): only lat_pl_x1 beats its kit cell. `fira retarget` takes each device's size from the target row's hand CDL (`cells/hs333/<cell>.cdl`); hs333 lat_ps_x1 and clkgate_pl_x1 accept wider m-stage devices than hd272 (their extracted simulation missed the 2 ns steps at ss with the hd272 sizes: see their CDL headers). z3 retargets the twelve plain cells but not the five variants within its time limits (its routing models end 'unknown'); `make check` runs CP-SAT `--all` (byte-identical to the signed-off cells) and z3 on the plain cells (Magic DRC and LVS required; the KLayout deck finds npc.2 notches in some z3 cells, stated, open), and a bad-input test (`tests/retarget/bad_input.sh`) |
+| `fira retarget` | deterministic: CP-SAT runs on one worker with a deterministic time limit (`--time-limit`, default 4 per model), so two runs give byte-identical cells whatever the machine's load (checked: two runs of the 19 cells, one under load, identical; 99 s for the 19 on one core). All twelve plain cells retargeted onto hs333 (`--all`, CP-SAT or z3): each clean in Magic full DRC (between hs333 taps and in a 3-row abutment array with taps, every rule counted), the KLayout deck, LVS against `cells/hs333/*.cdl`, and its extracted RC netlist matches the Verilog model at tt and ss; `--balance rise-fall` not implemented. **The five leakage variants retarget too** (issue 5): when the plain placement does not route, fira tries routability attempts (no crossing pads at split columns, met1 net density within the free tracks, room for lone fingers; keepers' off-row power on li1 through an empty slot or on met1 to a rail strip; per-finger gate length; poly contacts' NPC kept apart where Magic's NPC in the written GDS would hold a gap below npc.2) and keeps the narrowest; each is clean in the same hs333 sign-off and simulated extracted at tt and ss, and the sleepy-keeper proof (with its negative test) and the LECTOR LVS proof run on the hs333 cells too. Widths in 0.48 um sites: lat_ps_x1 24, lat_pl_x1 15, lat_pk_x1 27 (dlxtp_1: 16), clkgate_ps_x1 33, clkgate_pl_x1 20 (dlclkp_1: 14): only lat_pl_x1 beats its kit cell. `fira retarget` takes each device's size from the target row's hand CDL (`cells/hs333/<cell>.cdl`); hs333 lat_ps_x1 and clkgate_pl_x1 accept wider m-stage devices than hd272 (their extracted simulation missed the 2 ns steps at ss with the hd272 sizes: see their CDL headers). z3 retargets the twelve plain cells but not the five variants within its time limits (its routing models end 'unknown'); `make check` runs CP-SAT `--all` (byte-identical to the signed-off cells) and z3 on the plain cells (Magic DRC, KLayout, LVS), and a bad-input test (`tests/retarget/bad_input.sh`) |
 | hs333 row cells (issue 6) | **all twelve built into `build/hs333/`**: tap_1 and fill_1/2/4/8 drawn by `cells/hs333/rowcells.py`; inv_x1/2/4, buf_x1/2/4 and tie_x1 retargeted by `fira retarget` from drawn hd272 sources (`cells/hd272/<cell>.mag`, not in the hd272 library). Each clean in Magic full DRC between hs333 taps and in the array and in the KLayout deck; LVS against `cells/hs333/<cell>.cdl` (tap and fills: their power nets, `<cell>.power`); inv and buf simulated extracted at both corners; tie_x1 by a DC test under load (`char/tie_dc.py`); negative test `tests/retarget/neg_rowcells.sh`. Widths against the kit hs cells: tap_1 1 (1), inv_x1 3 (3), buf_x1 4 (4), **tie_x1 4 against conb_1's 3**. LEF of all 24 hs333 cells committed in `lef/hs333/` (regenerated and compared, read back by OpenROAD after a technology LEF derived at build time from the kit's sky130hs one with our SITE and the well layers, `flow/platforms/hs333/make_tlef.py` into `build/hs333/`). Platform and row block: not yet |
 | `fira lef` | `lef/hd272/` for all twelve cells; read back by OpenROAD and compared with the layout; committed equals regenerated |
 | kit-copy XOR | every hd272 cell differs from every same-size hd and hs kit cell in four orientations |

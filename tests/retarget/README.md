@@ -22,15 +22,17 @@ path in LEMON for x, width rounded up to whole 0.48 um sites, y pass checking th
 | `test_retarget_cell.sh FIRA [CELL] [SOLVER]` | ctest `retarget_lat_p_x1`: retarget, byte-identical .mag on a second run, check_cell.sh passes, a pin swap fails LVS, an li1 notch fails DRC, unknown cell (no output left), `--balance` not yet (exit 2), no cell (exit 2) |
 
 | `bad_input.sh [FIRA]` | unknown cell, truncated and garbage source .mag, a template too small for a device, a single met1 track (infeasible track assignment): each exits non-zero naming the cell and the cause, and leaves nothing of the cell in the output folder; a control run with good inputs must pass |
-| `all_solvers.sh SOLVER OUT [REF\|-] [CELL ...]` | `--all` (or the CELLs) with one solver; with REF each result must be byte-identical to the signed-off REF cell (CP-SAT, against build/hs333), else each must pass Magic DRC and LVS of `check_cell.sh` (z3, on the twelve plain cells; KLayout verdicts stated, not required: z3 cells can hold an npc.2 notch of Magic's NPC output) |
+| `all_solvers.sh SOLVER OUT [REF\|-] [CELL ...]` | `--all` (or the CELLs) with one solver; with REF each result must be byte-identical to the signed-off REF cell (CP-SAT, against build/hs333), else each must pass `check_cell.sh` (Magic DRC, KLayout, LVS; z3, on the twelve plain cells) |
 | `proof_lector_lvs.sh [DIR]` | LECTOR proof on the retargeted hs333 lat_pl_x1: LVS against `tests/cases/hs333_lat_pl_x1_lct_self.cdl` (one LCT gate on its own source) must fail, against the good CDL pass |
 
 Routability attempts (`src/cli/cmd_retarget.cpp`): the plain order model first; when its placement does not
 route, attempts 2..4 with `place::Options` no_cross (no split column whose two pads would have to cross
 the slot beside them; no keeper slot with VGND on the p row over VPWR on the n row, and a keeper's
 off-row power slot keeps the other row free), density (routed nets crossing a cut at most 7, 6, 5) and
-extra positions (0, 2, 4), and compaction with `Problem::npc_apart`; all of them are tried and the narrowest
-kept.  `--attempt K` runs one only, `--jobs N` retargets N cells at once (results are the same).
+extra positions (0, 2, 4), all of them are tried and the narrowest kept.  Every attempt's GDS is read back (NPC, 95/20):
+where Magic's NPC holds a gap or notch below npc.2 (0.27 um; Magic's DRC does not check it, the kit deck
+does), the cell is compacted again with `Problem::npc_apart` (poly contacts' NPC 0.27 apart across lanes),
+and if the gap is between a split gate's two pads, routed again with `route::Options::npc_window`.  `--attempt K` runs one only, `--jobs N` retargets N cells at once (results are the same).
 
 Not yet: `--balance rise-fall`; z3 does not retarget the five leakage variants within its time limits. With a time limit reached (10 s per model by default) the
 status column says `feasible`, and the result may then differ between runs.
