@@ -6,7 +6,7 @@
 #   make retarget-test         the retarget ctests (stages, lat_p_x1 end to end)
 # Variables: RT_SOLVER (cpsat | z3), RT_ARGS (e.g. --keep-folds), RT_CELLS (default: every cell of
 # cells/hd272/cells.txt that has an hs333 hand CDL, cells/hs333/<cell>.cdl: a cell joins the hs333 library
-# when the designer writes the sizes it accepts there; the leakage variants have none yet).
+# when the designer writes the sizes it accepts there, and fira retarget takes those sizes).
 RT_SOLVER ?= cpsat
 RT_ARGS   ?=
 RT_OUT    := build/hs333
@@ -18,15 +18,28 @@ RT_FIRA   := build/bin/fira
 
 .PHONY: retarget-hs333 check-hs333 retarget-test
 
-# one run for the whole library; the verdict names the cells that failed
-$(RT_OUT)/retarget.verdict: fira $(wildcard cells/hd272/*.mag) templates/hs333.tpl rules/hs333.tbl
+# the leakage variants take the retarget's routability attempts (several order models, a minute or more
+# each), so each runs as its own fira process beside one run for every other cell; all write into
+# $(RT_OUT), their logs are joined into retarget.log, and the verdict names the cells that failed
+RT_VARIANTS := $(filter lat_ps_x1 clkgate_ps_x1 lat_pl_x1 clkgate_pl_x1 lat_pk_x1,$(RT_CELLS))
+RT_PLAIN    := $(filter-out $(RT_VARIANTS),$(RT_CELLS))
+$(RT_OUT)/retarget.verdict: fira $(wildcard cells/hd272/*.mag) $(wildcard cells/hs333/*.cdl) templates/hs333.tpl rules/hs333.tbl
 	@mkdir -p $(RT_OUT)
-	@$(RT_FIRA) retarget --from hd272 --to hs333 $(foreach c,$(RT_CELLS),--cell $(c)) --solver $(RT_SOLVER) \
-	  $(RT_ARGS) -o $(RT_OUT) > $(RT_OUT)/retarget.log 2>&1; rc=$$?; \
-	  line=$$(grep -E '^[0-9]+ retargeted' $(RT_OUT)/retarget.log); \
-	  if [ $$rc -eq 0 ]; then echo "PASS retarget hs333 $(RT_SOLVER): $$line" > $@; \
-	  else echo "FAIL retarget hs333 $(RT_SOLVER): $${line:-fira exited $$rc} (see $(RT_OUT)/retarget.log)" > $@; fi
-	@sed -n '/^cell /,$$p' $(RT_OUT)/retarget.log
+	@rm -f $(RT_OUT)/retarget_*.log $(RT_OUT)/retarget_*.rc; \
+	  for g in plain $(RT_VARIANTS); do \
+	    if [ $$g = plain ]; then cs="$(RT_PLAIN)"; else cs=$$g; fi; \
+	    ( $(RT_FIRA) retarget --from hd272 --to hs333 $$(for c in $$cs; do echo --cell $$c; done) --solver $(RT_SOLVER) \
+	        $(RT_ARGS) -o $(RT_OUT) > $(RT_OUT)/retarget_$$g.log 2>&1; echo $$? > $(RT_OUT)/retarget_$$g.rc ) & \
+	  done; wait; \
+	  cat $(foreach g,plain $(RT_VARIANTS),$(RT_OUT)/retarget_$(g).log) > $(RT_OUT)/retarget.log; \
+	  rc=$$(cat $(RT_OUT)/retarget_*.rc | sort -n | tail -n 1); \
+	  ok=$$(grep -hE '^[0-9]+ retargeted' $(RT_OUT)/retarget_*.log | awk '{s += $$1} END {print s + 0}'); \
+	  bad=$$(grep -hE '^[0-9]+ retargeted' $(RT_OUT)/retarget_*.log | awk '{s += $$3} END {print s + 0}'); \
+	  failed=$$(grep -h ': FAILED$$' $(RT_OUT)/retarget_*.log | sed 's/^\[[0-9/]*\] //; s/: FAILED//' | tr '\n' ' '); \
+	  line="$$ok retargeted, $$bad failed$${failed:+ ($$failed)}"; \
+	  if [ "$$rc" = 0 ] && [ $$ok -eq $(words $(RT_CELLS)) ]; then echo "PASS retarget hs333 $(RT_SOLVER): $$line" > $@; \
+	  else echo "FAIL retarget hs333 $(RT_SOLVER): $$line, fira exited $$rc (see $(RT_OUT)/retarget.log)" > $@; fi
+	@grep -h -E '^[a-z_0-9]+ +[0-9-]+ +[0-9.-]+ +[a-z0-9-]+ ' $(RT_OUT)/retarget.log | sed '1i cell               sites       um  solver             status  solve s  total s'
 	@cat $@
 
 retarget-hs333: $(RT_OUT)/retarget.verdict
@@ -90,3 +103,51 @@ $(RT_OUT)/proof_balance.verdict: $(RT_OUT)/retarget.verdict tests/retarget/proof
 	@tests/retarget/proof_balance.sh clkgate_p_x4 > $(RT_OUT)/proof_balance.log 2>&1; \
 	  v=$$(grep -E '^(PASS|FAIL) ' $(RT_OUT)/proof_balance.log | tail -n 1); echo "$${v:-FAIL proof_balance no verdict}" > $@
 RT_BALANCE_VERDICTS := $(RT_OUT)/balance.verdict $(RT_OUT)/proof_balance.verdict
+# proofs on the retargeted leakage variants (as mk/leakage.mk does for hd272): the sleepy-keeper transient
+# proof on the extracted hs333 lat_pk_x1 at both corners (stated levels char/leakage/lat_pk_x1.hs333.swing)
+# and its negative test (tests/neg_leakage.sh sleepy on the hs333 extraction); the LECTOR LVS proof on the
+# retargeted lat_pl_x1 (tests/retarget/proof_lector_lvs.sh)
+build/proof/sleepy_keeper_hs333_%.verdict: $(RT_OUT)/lat_pk_x1/check.verdict char/leakage/sleepy_keeper.py char/leakage/lat_pk_x1.hs333.swing
+	@mkdir -p build/proof
+	@python3 char/leakage/sleepy_keeper.py --lib hs333 --corner $* --workdir build/leakage/proof_sk_hs333 \
+	  --swing char/leakage/lat_pk_x1.hs333.swing \
+	  --netlist $(RT_OUT)/lat_pk_x1/rc/fira_hs333__lat_pk_x1.rc.spice > build/proof/sleepy_keeper_hs333_$*.log 2>&1; \
+	grep -E '^(PASS|FAIL) ' build/proof/sleepy_keeper_hs333_$*.log | tail -n 1 | sed 's/^\(PASS\|FAIL\) proof_sleepy_keeper/\1 proof_sleepy_keeper_hs333/' > $@; \
+	test -s $@ || echo "FAIL proof_sleepy_keeper_hs333 $* no verdict (see build/proof/sleepy_keeper_hs333_$*.log)" > $@
+build/neg/neg_sleepy_hs333.verdict: $(RT_OUT)/lat_pk_x1/check.verdict tests/neg_leakage.sh char/leakage/sleepy_keeper.py
+	@mkdir -p build/neg
+	@if FIRA_PK_RC=$(RT_OUT)/lat_pk_x1/rc/fira_hs333__lat_pk_x1.rc.spice FIRA_PK_LIB=hs333 FIRA_NEG_TAG=hs333 \
+	    FIRA_PK_SWING=char/leakage/lat_pk_x1.hs333.swing tests/neg_leakage.sh sleepy > build/neg/neg_sleepy_hs333.log 2>&1; \
+	  then echo "PASS neg_sleepy_hs333 damaged hs333 lat_pk_x1 and an unmeetable stated swing caught" > $@; \
+	  else echo "FAIL neg_sleepy_hs333 (see build/neg/neg_sleepy_hs333.log)" > $@; fi
+build/proof/lector_lvs_hs333.verdict: $(RT_OUT)/lat_pl_x1/check.verdict cells/hs333/lat_pl_x1.cdl tests/cases/hs333_lat_pl_x1_lct_self.cdl tests/retarget/proof_lector_lvs.sh tests/retarget/check_cell.sh
+	@mkdir -p build/proof
+	@tests/retarget/proof_lector_lvs.sh $(RT_OUT) > build/proof/lector_lvs_hs333.log 2>&1; \
+	grep -E '^(PASS|FAIL) ' build/proof/lector_lvs_hs333.log | tail -n 1 > $@; \
+	test -s $@ || echo "FAIL proof_lector_lvs_hs333 no verdict (see build/proof/lector_lvs_hs333.log)" > $@
+RT_PROOF_VERDICTS := $(if $(filter lat_pk_x1,$(RT_CELLS)),$(foreach k,tt_025C_1v80 ss_100C_1v60,build/proof/sleepy_keeper_hs333_$(k).verdict) build/neg/neg_sleepy_hs333.verdict) \
+                     $(if $(filter lat_pl_x1,$(RT_CELLS)),build/proof/lector_lvs_hs333.verdict)
+
+# fira retarget with each solver (tests/retarget/all_solvers.sh): --all with CP-SAT, whose cells must equal
+# the signed-off build/hs333 ones byte for byte; z3 (wall-clock time limits) on the twelve plain cells, each
+# of which must pass Magic DRC, the KLayout deck and LVS.  z3 does not retarget the five leakage variants within its time
+# limits (its order and routing models end 'unknown'; see README), so they are not in its run.
+RT_Z3_CELLS := $(filter-out $(RT_VARIANTS),$(shell awk '!/^\#/ && NF {print $$1}' cells/hd272/cells.txt))
+build/retarget/all_cpsat.verdict: $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict) tests/retarget/all_solvers.sh
+	@mkdir -p build/retarget
+	@tests/retarget/all_solvers.sh cpsat build/retarget/all_cpsat $(RT_OUT) > build/retarget/all_cpsat.log 2>&1; \
+	  grep -E '^(PASS|FAIL) ' build/retarget/all_cpsat.log | tail -n 1 > $@; \
+	  test -s $@ || echo "FAIL retarget_all_cpsat no verdict (see build/retarget/all_cpsat.log)" > $@
+# z3's limit is wall-clock time: three cells at once with 20 s a model, after the hs333 checks (less load)
+build/retarget/all_z3.verdict: $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict) tests/retarget/all_solvers.sh tests/retarget/check_cell.sh
+	@mkdir -p build/retarget
+	@JOBS=3 TIME_LIMIT=20 tests/retarget/all_solvers.sh z3 build/retarget/all_z3 - $(RT_Z3_CELLS) > build/retarget/all_z3.log 2>&1; \
+	  grep -E '^(PASS|FAIL) ' build/retarget/all_z3.log | tail -n 1 > $@; \
+	  test -s $@ || echo "FAIL retarget_all_z3 no verdict (see build/retarget/all_z3.log)" > $@
+# bad input to fira retarget (tests/retarget/bad_input.sh)
+build/retarget/bad_input.verdict: fira tests/retarget/bad_input.sh
+	@mkdir -p build/retarget
+	@tests/retarget/bad_input.sh > build/retarget/bad_input.log 2>&1; \
+	  grep -E '^(PASS|FAIL) ' build/retarget/bad_input.log | tail -n 1 > $@; \
+	  test -s $@ || echo "FAIL retarget_bad_input no verdict (see build/retarget/bad_input.log)" > $@
+RT_TEST_VERDICTS := build/retarget/all_cpsat.verdict build/retarget/all_z3.verdict build/retarget/bad_input.verdict

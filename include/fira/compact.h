@@ -40,6 +40,10 @@ struct Problem {
   std::string cell;
   int items = 0;  // lanes; 0 is the left edge, items-1 the right edge
   std::vector<SymRect> rects;
+  // poly contacts keep their NPC (Magic grows it cif.NPC.grow around each) cif.NPC.bridge apart, also
+  // across the cell edge: Magic's NPC generation can leave a notch below that spacing between poly
+  // contacts that are near each other in x and offset in y (the kit deck's npc.2)
+  bool npc_apart = false;
 };
 
 struct Shape {
@@ -62,6 +66,12 @@ U spacing(const std::string& a, const std::string& b, const rules::Table& r, U u
 // The x pass (LEMON) and the y pass. Throws fira::Error naming the cell and the rectangles when the
 // graph has a positive cycle, two nets touch, or a pair breaks a spacing in y.
 Result compact(const Problem& p, const rules::Table& r, U site, U units_per_um);
+
+// Whether Magic's NPC of the compacted cell (each poly contact grown cif.NPC.grow, gaps up to
+// 2 * cif.NPC.close closed) would hold a gap or notch narrower than cif.NPC.bridge (the kit deck's npc.2)
+// that its closing leaves open: a gap of exactly 0.265 um on the 5 nm grid.  Approximate (Magic's bridge
+// and its cut around diffusion contacts are not modelled); fira retarget then compacts with npc_apart.
+bool npc_notch(const Result& g, const rules::Table& r, U units_per_um);
 
 // The rectangles of a placed and routed cell on its template.
 Problem sticks(const place::Placement& p, const route::Routing& rt, const place::Template& t, const rules::Table& r);

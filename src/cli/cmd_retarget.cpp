@@ -1,15 +1,19 @@
 // fira retarget [--from hd272] [--to hs333] (--cell C ... | --all) [--solver cpsat|z3|z3-smt] [--keep-folds]
-//               [-o DIR] [--time-limit S] [--stages] [--no-gds]
+//               [-o DIR] [--time-limit S] [--threads N] [--attempt K] [--jobs N] [--stages] [--no-gds]
 // Staged: import (symbolic) -> place -> route -> compact -> layout (.mag, GDS by Magic). One progress
 // line per cell, a summary table at the end. Nothing is left in DIR for a cell that fails.
+#include <atomic>
 #include <chrono>
 #include <cmath>
 #include <sstream>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iomanip>
 #include <ostream>
+#include <sstream>
+#include <thread>
 
 #include "fira/balance.h"
 #include "fira/cli.h"
@@ -33,6 +37,8 @@ struct Args {
   balance::Options bo;
   double time_limit = 4;   // per model: CP-SAT deterministic time (z3: seconds)
   int threads = 1;
+  int jobs = 1;             // cells retargeted at once (threads)
+  int attempt = 0;          // 0: every attempt in turn until one routes; k: attempt k only
 };
 
 struct Row {
@@ -40,6 +46,7 @@ struct Row {
   long long sites = 0;
   double width_um = 0, solve_s = 0, total_s = 0;
   bool ok = false;
+  int attempt = 0;
 };
 
 double since(std::chrono::steady_clock::time_point t) {
@@ -52,6 +59,35 @@ std::string fmt(double v, int p = 2) {
   return o.str();
 }
 
+// The sizes the designer accepts on the target row: when cells/<to>/<cell>.cdl exists, every device takes
+// its width and length from there (matched by connectivity, symbolic::match_devices; the fold count stays,
+// the width is spread over the fingers on the 5 nm grid). Returns the number of devices changed.
+int resize(symbolic::Cell& c, const Args& a, const std::string& cell) {
+  const std::string path = "cells/" + a.to + "/" + cell + ".cdl";
+  if (!std::filesystem::exists(path)) return 0;
+  symbolic::Netlist want = symbolic::merge_parallel(symbolic::read_subckt(path, "fira_" + a.to + "__" + cell));
+  symbolic::Netlist have = symbolic::merge_parallel(symbolic::to_netlist(c));
+  auto map = symbolic::match_devices(have, want);
+  std::map<std::string, const symbolic::NlDevice*> by;
+  for (const auto& d : want.devices) by[d.name] = &d;
+  int n = 0;
+  for (auto& d : c.devices) {
+    auto it = map.find(d.name);
+    if (it == map.end()) throw Error(cell + ": device " + d.name + " has no counterpart in " + path);
+    const symbolic::NlDevice& t = *by.at(it->second);
+    if (t.w == d.w() && t.l == d.l) continue;
+    ++n;
+    const symbolic::Nm grid = 5, k = symbolic::Nm(d.fingers.size()), units = t.w / grid;
+    if (t.w % grid) throw Error(path + ": device " + t.name + " w is off the 5 nm grid");
+    for (symbolic::Nm i = 0; i < k; ++i) {
+      d.fingers[size_t(i)].w = (units / k + (i < units % k ? 1 : 0)) * grid;
+      d.fingers[size_t(i)].l = t.l;
+    }
+    d.l = t.l;
+  }
+  return n;
+}
+
 Row one(const Args& a, const std::string& cell, const place::Template& t, const rules::Table& rt, std::ostream& out) {
   namespace fs = std::filesystem;
   auto t0 = std::chrono::steady_clock::now();
@@ -62,57 +98,139 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   import::Options io;
   io.rules = "rules/" + a.from + ".tbl";
   symbolic::Cell c = import::import_cell(src, io);
+  const int resized = resize(c, a, cell);
   place::Options po;
   po.backend = solve::backend_from_name(a.solver);
   po.keep_folds = a.keep_folds;
   po.time_limit_s = a.time_limit;
   po.threads = a.threads;
+  route::Options ro;
+  ro.backend = po.backend;
+  ro.time_limit_s = a.time_limit;
+  ro.threads = a.threads;
+  // Attempts: the plain order model first (a cell that routes so keeps its layout), else each of the
+  // routability attempts (place::Options: no crossing pads, net density within the free met1 tracks, room
+  // for lone fingers, each tighter than the one before) and the narrowest result (the first of equals). Deterministic: a fixed list.
+  struct Attempt {
+    bool no_cross;
+    int density, extra;
+    double time_scale;
+  };
+  const int tracks = t.m1_free_hi - t.m1_free_lo + 1;
+  const std::vector<Attempt> attempts{{false, 0, 0, 1}, {true, tracks, 0, 3}, {true, tracks - 1, 2, 3},
+                                      {true, tracks - 2, 4, 3}};
   const std::string top = "fira_" + a.to + "__" + cell;
-  const std::string mag = a.out + "/" + cell + ".mag", gds = a.out + "/" + cell + ".gds";
-  const std::string part = a.out + "/." + cell + ".part.mag";
   place::Placement p;
   route::Routing r;
   compact::Result g;
-  // place, route, compact, and write the layout to the temporary .part.mag
-  auto build = [&](const symbolic::Cell& cc) {
-    p = place::place(cc, t, rt, po);
-    if (a.stages) {
-      std::ofstream s(a.out + "/" + cell + ".stages.txt");
-      s << place::format(p) << "place seconds " << p.seconds << "\n";
+  compact::Problem prob;  // of the chosen attempt
+  const std::string mag = a.out + "/" + cell + ".mag", gds = a.out + "/" + cell + ".gds";
+  const std::string part = a.out + "/." + cell + ".part.mag";
+  if (a.attempt < 0 || a.attempt > int(attempts.size()))
+    throw Error("--attempt " + std::to_string(a.attempt) + ": give 1.." + std::to_string(attempts.size()) + " (0: all in turn)");
+  // place, route and compact the current c (every attempt, the narrowest kept); write part and gds.part
+  auto build = [&]() {
+    std::string errors;
+    bool done = false;
+    row.attempt = 0;
+    ro.npc_window = false;
+    for (size_t k = 0; k < attempts.size() && !(done && row.attempt == 1); ++k) {
+      if (a.attempt && int(k) + 1 != a.attempt) continue;
+      place::Options pk = po;
+      pk.no_cross = attempts[k].no_cross, pk.density = attempts[k].density, pk.extra_positions = attempts[k].extra;
+      pk.time_limit_s = a.time_limit * attempts[k].time_scale;
+      try {
+        place::Placement pp = place::place(c, t, rt, pk);
+        if (a.stages) {
+          std::ofstream s(a.out + "/" + cell + ".stages.txt", k ? std::ios::app : std::ios::trunc);
+          s << "attempt " << k + 1 << "\n" << place::format(pp) << "place seconds " << pp.seconds << "\n";
+        }
+        route::Routing rr = route::route(pp, c, t, rt, ro);
+        if (a.stages) {
+          std::ofstream s(a.out + "/" + cell + ".stages.txt", std::ios::app);
+          s << route::format(rr) << "route seconds " << rr.seconds << "\n";
+        }
+        compact::Problem pr = compact::sticks(pp, rr, t, rt);
+        // FIRA_NPC_ALL=1 (experiment): NPC spacing on every cell, not only where compact::npc_notch finds a notch
+        pr.npc_apart = std::getenv("FIRA_NPC_ALL") != nullptr;
+        compact::Result gg = compact::compact(pr, rt, t.site, t.units_per_um);
+        if (!pr.npc_apart && compact::npc_notch(gg, rt, t.units_per_um)) {  // Magic's NPC would break npc.2
+          pr.npc_apart = true;
+          gg = compact::compact(pr, rt, t.site, t.units_per_um);
+          if (a.stages) std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "npc notch: compacted with npc_apart\n";
+        }
+        if (a.stages)
+          std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "attempt " << k + 1 << " width " << gg.width << "\n";
+        if (a.gds && !pr.npc_apart) {  // Magic's own NPC of this attempt (see below), so that the choice sees it
+          const std::string tm = a.out + "/." + cell + ".try.mag", tg = a.out + "/." + cell + ".try.gds";
+          magic::write(layout::build(cell, gg, rr, c, t), tm);
+          bool notch = false;
+          try {
+            layout::write_gds(tm, top, tg);
+            notch = layout::has_gap_below(layout::read_gds_layer(tg, 95, 20), long(rt.dbu("cif.NPC.bridge", 1000)));
+          } catch (...) {
+            fs::remove(tm);
+            throw;
+          }
+          fs::remove(tm), fs::remove(tg);
+          if (notch) {
+            pr.npc_apart = true;
+            gg = compact::compact(pr, rt, t.site, t.units_per_um);
+            if (a.stages)
+              std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "attempt " << k + 1 << " npc notch in the GDS: width " << gg.width << "\n";
+          }
+        }
+        if (!done || gg.width < g.width) p = pp, r = rr, g = gg, prob = pr, row.attempt = int(k) + 1;
+        done = true;
+      } catch (const Error& e) {
+        // only a placement that does not route is worth another attempt; any other error is the cell's
+        const std::string w = e.what();
+        bool routability = false;
+        for (const char* m : {"infeasible track assignment", "order model", "no room for the poly contact",
+                              "can reach a met1 track", "has no way to its rail", "placement shares diffusion",
+                              "compaction:", " in y: ", "short between", " overlaps "})
+          routability |= w.find(m) != std::string::npos;
+        if (!routability) throw;
+        errors += std::string(errors.empty() ? "" : "; ") + "attempt " + std::to_string(k + 1) + ": " + e.what();
+        if (a.stages) std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "failed: " << e.what() << "\n";
+      }
     }
-    route::Options ro;
-    ro.backend = po.backend;
-    ro.time_limit_s = a.time_limit;
-    ro.threads = a.threads;
-    r = route::route(p, cc, t, rt, ro);
-    if (a.stages) {
-      std::ofstream s(a.out + "/" + cell + ".stages.txt", std::ios::app);
-      s << route::format(r) << "route seconds " << r.seconds << "\n";
+    if (!done) throw Error(cell + ": no placement routes (" + errors + ")");
+    // Magic writes NPC around the poly contacts; where its NPC holds a gap or notch below npc.2 (the
+    // estimate compact::npc_notch does not model Magic's bridges), compact again with npc_apart
+    for (int pass = 0;; ++pass) {
+      magic::Layout L = layout::build(cell, g, r, c, t);
+      magic::write(L, part);
+      if (!a.gds) break;
+      try {
+        layout::write_gds(part, top, gds + ".part");
+      } catch (...) {
+        fs::remove(part);
+        throw;
+      }
+      const bool notch = layout::has_gap_below(layout::read_gds_layer(gds + ".part", 95, 20), long(rt.dbu("cif.NPC.bridge", 1000)));
+      if (!notch) break;
+      fs::remove(gds + ".part");
+      if (pass > 1 || (prob.npc_apart && ro.npc_window)) {
+        fs::remove(part);
+        throw Error(cell + ": Magic's NPC (GDS 95/20) holds a gap below cif.NPC.bridge even with poly contacts apart");
+      }
+      if (prob.npc_apart) {  // the gap is between the two pads of a split gate (one lane): route them again
+        ro.npc_window = true;
+        r = route::route(p, c, t, rt, ro);
+        prob = compact::sticks(p, r, t, rt);
+      }
+      prob.npc_apart = true;
+      g = compact::compact(prob, rt, t.site, t.units_per_um);
+      if (a.stages) std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "npc notch in the GDS: compacted with npc_apart, width " << g.width << "\n";
     }
-    compact::Problem prob = compact::sticks(p, r, t, rt);
-    g = compact::compact(prob, rt, t.site, t.units_per_um);
-    magic::Layout L = layout::build(cell, g, r, cc, t);
-    magic::write(L, part);
   };
-  // a clock gate's output driver: the sizes the designer accepted in the hand CDL (cells/<to>/<cell>.cdl,
-  // written from an earlier --balance run) replace the source's
   const bool is_clock = balance::applies(cell, a.bo);
-  const std::string cdl = "cells/" + a.to + "/" + cell + ".cdl";
-  if (is_clock && fs::exists(cdl)) {
-    symbolic::Netlist n = symbolic::read_subckt(cdl, top);
-    for (char row : {'p', 'n'}) {
-      symbolic::Nm w = 0;
-      for (const auto& d : n.devices)
-        if ((d.d == "GCLK" || d.s == "GCLK") && (d.model.find("pfet") != std::string::npos) == (row == 'p')) w += d.w;
-      auto drv = balance::driver(c, "GCLK", row);
-      if (w > 0 && w != drv.width) balance::set_width(c, drv, w, 420);
-    }
-  }
   const bool clock = (a.balance || a.balance_check || a.shrink_pullup) && is_clock;
   if (clock && a.shrink_pullup)
     balance::remove_fingers(c, balance::driver(c, "GCLK", 'p'), a.shrink_pullup);
   if (!clock) {
-    build(c);
+    build();
   } else {
     // balance: build, extract, simulate the clock arc; widen the slower side's driver by the delay ratio
     const std::string work = a.out + "/." + cell + ".balance";
@@ -126,11 +244,12 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
     std::vector<std::pair<double, double>> seen;  // (width of the side being widened, its delay ratio)
     char side = 0;
     for (int k = 1; k <= iters; ++k) {
-      build(c);
+      build();
       try {
         m = balance::measure(part, cell, a.bo, work);
       } catch (...) {
         std::filesystem::remove(part);
+        std::filesystem::remove(gds + ".part");
         throw;
       }
       auto up = balance::driver(c, m.to, 'p'), dn = balance::driver(c, m.to, 'n');
@@ -167,7 +286,7 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
     std::error_code ec;
     std::filesystem::remove_all(work, ec);
     c = best;
-    if (a.balance && best_k != iters && best_err > a.bo.target) build(c);  // the best try was not the last built
+    if (a.balance && best_k != iters && best_err > a.bo.target) build();  // the best try was not the last built
     else if (a.balance && best_err <= a.bo.target) {}                       // stopped on the best: it is built
     auto up = balance::driver(c, "GCLK", 'p'), dn = balance::driver(c, "GCLK", 'n');
     double final_err = best_err;
@@ -178,15 +297,10 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
     row.balance = fmt(final_err * 100, 1) + "%";
     if (final_err > a.bo.tolerance) {
       std::filesystem::remove(part);
+      std::filesystem::remove(gds + ".part");
       throw Error(cell + ": clock output |rise/fall - 1| " + row.balance + " is not within " +
                   fmt(a.bo.tolerance * 100, 0) + " % (see " + a.out + "/" + cell + ".balance)");
     }
-  }
-  try {
-    if (a.gds) layout::write_gds(part, top, gds + ".part");
-  } catch (...) {
-    fs::remove(part);
-    throw;
   }
   fs::rename(part, mag);
   if (a.gds) fs::rename(gds + ".part", gds);
@@ -203,7 +317,7 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   row.ok = true;
   out << cell << ": " << row.sites << " sites (" << fmt(row.width_um) << " um), " << p.fingers.size() << " fingers in "
       << p.columns.size() << " columns, " << p.breaks << " breaks, " << r.trunks.size() << " met1 trunks, "
-      << r.penalties << " route penalties; " << a.solver << " " << row.status << " " << fmt(row.solve_s) << " s, "
+      << r.penalties << " route penalties, attempt " << row.attempt << (resized ? ", " + std::to_string(resized) + " devices resized" : std::string()) << "; " << a.solver << " " << row.status << " " << fmt(row.solve_s) << " s, "
       << g.x_constraints << " x constraints; " << fmt(row.total_s) << " s -> " << mag << "\n";
   return row;
 }
@@ -213,10 +327,10 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
 int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
   const char* usage =
       "usage: fira retarget [--from hd272] [--to hs333] (--cell C ... | --all) [--solver cpsat|z3|z3-smt]"
-      " [--keep-folds] [-o DIR] [--time-limit S] [--threads N] [--stages] [--no-gds]\n"
+      " [--keep-folds] [-o DIR] [--time-limit S] [--threads N] [--attempt K] [--jobs N] [--stages] [--no-gds]\n"
       "       [--balance rise-fall] [--balance-check] [--balance-load PF_PER_DRIVE] [--shrink-pullup N]\n"
       "  --balance rise-fall: clock gates: extract, simulate CLK->GCLK at tt (0.1 ns, 0.005 pF x drive) and\n"
-      "    widen the slower side of the GCLK driver until rise and fall agree within 5 % (fails above 10 %);\n"
+      "    narrow the faster side of the GCLK driver until rise and fall agree within 5 % (fails above 10 %);\n"
       "    the iterations and sizes go to DIR/<cell>.balance. --balance-check: measure only, fail above 10 %.\n";
   Args a;
   for (size_t i = 0; i < args.size(); ++i) {
@@ -234,6 +348,8 @@ int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::o
     else if (s == "-o") a.out = value();
     else if (s == "--time-limit") a.time_limit = std::stod(value());
     else if (s == "--threads") a.threads = std::stoi(value());
+    else if (s == "--attempt") a.attempt = std::stoi(value());
+    else if (s == "--jobs") a.jobs = std::stoi(value());
     else if (s == "--stages") a.stages = true;
     else if (s == "--no-gds") a.gds = false;
     else if (s == "--balance") {
@@ -268,20 +384,39 @@ int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::o
   place::Template t = place::Template::load("templates/" + a.to + ".tpl");
   rules::Table rt = rules::Table::load(t.rules);
   std::filesystem::create_directories(a.out);
-  std::vector<Row> rows;
   auto t0 = std::chrono::steady_clock::now();
-  for (size_t i = 0; i < a.cells.size(); ++i) {
-    out << "[" << i + 1 << "/" << a.cells.size() << "] " << std::flush;
+  // cells are independent: --jobs N runs N at a time (each model still on its own deterministic worker),
+  // and their lines are printed in the order of the cells
+  std::vector<Row> rows(a.cells.size());
+  std::vector<std::string> outs(a.cells.size()), errs(a.cells.size());
+  auto run = [&](size_t i, std::ostream& o, std::ostream& e) {
+    o << "[" << i + 1 << "/" << a.cells.size() << "] " << std::flush;
     try {
-      rows.push_back(one(a, a.cells[i], t, rt, out));
-    } catch (const std::exception& e) {
-      out << a.cells[i] << ": FAILED\n" << std::flush;
-      err << "fira retarget: " << e.what() << "\n";
+      rows[i] = one(a, a.cells[i], t, rt, o);
+    } catch (const std::exception& ex) {
+      o << a.cells[i] << ": FAILED\n" << std::flush;
+      e << "fira retarget: " << ex.what() << "\n";
       Row bad;
       bad.cell = a.cells[i], bad.solver = a.solver, bad.status = "error";
-      rows.push_back(bad);
+      rows[i] = bad;
     }
-    out << std::flush;
+    o << std::flush;
+  };
+  if (a.jobs <= 1) {
+    for (size_t i = 0; i < a.cells.size(); ++i) run(i, out, err);
+  } else {
+    std::atomic<size_t> next{0};
+    std::vector<std::thread> pool;
+    for (int w = 0; w < a.jobs; ++w)
+      pool.emplace_back([&]() {
+        for (size_t i; (i = next++) < a.cells.size();) {
+          std::ostringstream o, e;
+          run(i, o, e);
+          outs[i] = o.str(), errs[i] = e.str();
+        }
+      });
+    for (auto& th : pool) th.join();
+    for (size_t i = 0; i < a.cells.size(); ++i) out << outs[i], err << errs[i];
   }
   int failed = 0;
   out << "\n" << std::left << std::setw(18) << "cell" << std::right << std::setw(6) << "sites" << std::setw(9)
