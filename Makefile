@@ -19,6 +19,7 @@ include mk/lef.mk
 include mk/leakage.mk
 include mk/lib.mk
 include mk/rowblock.mk
+include mk/regbank.mk
 
 .PHONY: all check
 all: fira $(foreach c,$(HD272),build/hd272/$(c)/extract_rc.verdict build/hd272/$(c)/drc_klayout.verdict) \
@@ -97,6 +98,9 @@ CHECK_VERDICTS += $(RT_OUT)/rowcells.verdict $(foreach c,$(ROW_CELLS),$(RT_OUT)/
 
 # the row block: PnR on the hs333 platform, DRC and LVS of the routed block, their negative test, the platform
 CHECK_VERDICTS += $(ROWBLOCK_VERDICTS)
+# the 16-bit register bank (issue 8): synthesis, PnR with CTS, sign-off, STA at both corners, gate-level
+# simulation, negative tests, the kit's sky130hs run for comparison, the flow's wall time (mk/regbank.mk)
+CHECK_VERDICTS += $(RG_VERDICTS) $(RG)/flow.verdict
 
 # Liberty: equal to committed, read by OpenSTA and yosys, re-simulated, damaged copies caught (mk/lib.mk)
 CHECK_VERDICTS += $(LIB_VERDICTS)

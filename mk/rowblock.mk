@@ -7,11 +7,17 @@
 #   build/rowblock/neg.verdict         a deleted met1 wire, a swapped netlist connection and a met1 spacing
 #                                      error are each caught (tests/block/neg_block.sh)
 #   build/rowblock/platform.verdict    flow/platforms/hs333/config.mk as the flow scripts use it
-# The netlist: ROWBLOCK_NETLIST, the hand structural flow/blocks/rowblock/rowblock.v until the hs333 Liberty
-# exists; a synthesized netlist (yosys with lib/hs333/fira_hs333__tt_025C_1v80.lib, e.g. the flow scripts'
-# synthesis through flow/platforms/hs333/config.mk) replaces it by setting ROWBLOCK_NETLIST, nothing else.
+#   build/rowblock/synth.verdict       yosys (flow/scripts/synth.tcl) of flow/blocks/rowblock/rowblock_rtl.v to
+#                                      lib/hs333/fira_hs333__tt_025C_1v80.lib only: every cell fira_hs333__*,
+#                                      every hs333 cell with logic present
+#   build/rowblock/sta_{tt,ss}.verdict OpenSTA (flow/scripts/sta_block.tcl) on the routed netlist with the
+#                                      OpenRCX SPEF, each Liberty corner, at ROWBLOCK_PERIOD
+# The netlist: ROWBLOCK_NETLIST, the synthesized one; the hand structural flow/blocks/rowblock/rowblock.v (the
+# block before the Liberty existed) still places and routes with ROWBLOCK_NETLIST=flow/blocks/rowblock/rowblock.v
+# (STA runs on it the same way).
 # Routing effort is kept small for CI (2 cores): ROWBLOCK_THREADS, ROWBLOCK_ITERS.
-ROWBLOCK_NETLIST ?= flow/blocks/rowblock/rowblock.v
+ROWBLOCK_NETLIST ?= build/rowblock/syn/rowblock.syn.v
+ROWBLOCK_PERIOD  ?= 10
 ROWBLOCK_TOP     ?= rowblock
 ROWBLOCK_DIE     ?= 60
 ROWBLOCK_THREADS ?= 2
@@ -20,7 +26,7 @@ RB               := build/rowblock
 HS333_MERGED_LEF := build/hs333/fira_hs333_merged.lef
 HS333_LEFS       := $(sort $(wildcard lef/hs333/*.lef))
 HS333_PLATFORM   := $(wildcard flow/platforms/hs333/*.tcl flow/platforms/hs333/*.py flow/platforms/hs333/*.map)
-ROWBLOCK_VERDICTS := $(RB)/pnr.verdict $(RB)/sign/drc_magic.verdict $(RB)/sign/drc_klayout.verdict \
+ROWBLOCK_VERDICTS := $(RB)/synth.verdict $(RB)/sta_tt.verdict $(RB)/sta_ss.verdict $(RB)/pnr.verdict $(RB)/sign/drc_magic.verdict $(RB)/sign/drc_klayout.verdict \
                      $(RB)/sign/lvs.verdict $(RB)/neg.verdict $(RB)/platform.verdict
 rb_time = $$(awk -v a=$$t0 -v b=$$(date +%s.%N) 'BEGIN{printf "%.1fs", b-a}')
 
@@ -39,7 +45,7 @@ $(RB)/pnr.verdict: $(HS333_TLEF) $(HS333_LEFS) $(ROWBLOCK_NETLIST) flow/blocks/r
 	@rm -f $(RB)/$(ROWBLOCK_TOP).def $(RB)/$(ROWBLOCK_TOP).v $(RB)/$(ROWBLOCK_TOP).pwr.v
 	@t0=$$(date +%s.%N); FIRA_DRT_ITERS=$(ROWBLOCK_ITERS) FIRA_THREADS=$(ROWBLOCK_THREADS) FIRA_TLEF=$(HS333_TLEF) \
 	  FIRA_LEFS="$(HS333_LEFS)" FIRA_VERILOG=$(ROWBLOCK_NETLIST) FIRA_TOP=$(ROWBLOCK_TOP) FIRA_OUT=$(RB) \
-	  FIRA_PLATFORM=flow/platforms/hs333 FIRA_DIE=$(ROWBLOCK_DIE) \
+	  FIRA_PLATFORM=flow/platforms/hs333 FIRA_DIE=$(ROWBLOCK_DIE) FIRA_RCX=$(FLOW_HOME)/platforms/sky130hs/rcx_patterns.rules \
 	  openroad -exit -no_init flow/blocks/rowblock/pnr.tcl > $(RB)/pnr.log 2>&1; \
 	  drv=$$(sed -n 's/^FIRA drvs //p' $(RB)/pnr.log); util=$$(grep -o '[0-9.]*% utilization' $(RB)/pnr.log | tail -n 1); \
 	  area=$$(grep -o 'Design area [0-9.]* um^2' $(RB)/pnr.log | tail -n 1); \
@@ -78,3 +84,45 @@ $(RB)/platform.verdict: $(HS333_TLEF) $(HS333_MERGED_LEF) flow/platforms/hs333/c
 	@t0=$$(date +%s.%N); tests/block/platform_config.sh $(RB)/platform > $(RB)/platform.log 2>&1; \
 	  v=$$(grep -E '^(PASS|FAIL) ' $(RB)/platform.log | tail -n 1); \
 	  echo "$${v:-FAIL platform_config hs333 no verdict (see $(RB)/platform.log)} $(rb_time)" > $@
+
+# synthesis of the row block's RTL to the hs333 Liberty alone
+RB_LIB := lib/hs333/fira_hs333__tt_025C_1v80.lib
+RB_LOGIC_CELLS := $(RT_CELLS)
+$(RB)/syn/rowblock.syn.v: $(RB)/synth.verdict ;
+$(RB)/synth.verdict: flow/blocks/rowblock/rowblock_rtl.v flow/scripts/synth.tcl flow/platforms/hs333/cells_latch_hs333.v $(RB_LIB)
+	@mkdir -p $(RB)/syn; rm -f $(RB)/syn/rowblock.syn.v
+	@t0=$$(date +%s.%N); SYN_RTL=flow/blocks/rowblock/rowblock_rtl.v SYN_TOP=rowblock SYN_LIB=$(RB_LIB) \
+	  SYN_LATCH=flow/platforms/hs333/cells_latch_hs333.v SYN_TIE="fira_hs333__tie_x1 HI fira_hs333__tie_x1 LO" \
+	  SYN_OUT=$(RB)/syn/rowblock.syn.v yosys -c flow/scripts/synth.tcl > $(RB)/syn/synth.log 2>&1; rc=$$?; \
+	  cells=$$(awk '/cells$$/{f=1;next} f&&NF==3{print $$3} f&&NF!=3{exit}' $(RB)/syn/rowblock.syn.v.stat 2>/dev/null); \
+	  other=$$(for c in $$cells; do case $$c in fira_hs333__*) ;; *) printf '%s ' $$c;; esac; done); \
+	  miss=$$(for c in $(filter-out clkgate_p_x2 clkgate_p_x4 clkgate_pse_x2 lat_n_x2,$(RB_LOGIC_CELLS)); do \
+	    echo "$$cells" | grep -qx "fira_hs333__$$c" || printf '%s ' $$c; done); \
+	  if [ $$rc -ne 0 ] || [ ! -s $(RB)/syn/rowblock.syn.v ]; then v="FAIL synth_rowblock yosys failed (see $(RB)/syn/synth.log)"; \
+	  elif [ -z "$$cells" ]; then v="FAIL synth_rowblock no cell statistics"; \
+	  elif [ -n "$$other" ]; then v="FAIL synth_rowblock cells not of hs333: $$other"; \
+	  elif [ -n "$$miss" ]; then v="FAIL synth_rowblock cells missing: $$miss"; \
+	  else v="PASS synth_rowblock $$(awk '/cells$$/{print $$1; exit}' $(RB)/syn/rowblock.syn.v.stat) cells, every one fira_hs333__*, each row cell with logic and one of each latch and clock-gate family"; fi; \
+	  echo "$$v $(rb_time)" > $@
+	@cat $@
+
+# OpenSTA on the routed row block, both corners (the routed netlist with OpenRCX parasitics)
+define RB_STA
+	@t0=$$(date +%s.%N); STA_LIB=$(1) STA_NETLIST=$(RB)/$(ROWBLOCK_TOP).v STA_TOP=$(ROWBLOCK_TOP) \
+	  STA_SDC=flow/blocks/rowblock/rowblock.sdc STA_SPEF=$(RB)/$(ROWBLOCK_TOP).spef FIRA_PERIOD=$(ROWBLOCK_PERIOD) \
+	  STA_ACTIVITY=0.1 sta -no_init -no_splash -exit flow/scripts/sta_block.tcl > $(3:.verdict=.log) 2>&1; \
+	  k() { sed -n "s/^FIRA $$1 //p" $(3:.verdict=.log) | tail -n 1; }; \
+	  su=$$(k setup_slack); ho=$$(k hold_slack); warn=$$(grep -cE '^(Warning|Error)' $(3:.verdict=.log)); \
+	  sum="setup $$su ns, hold $$ho ns at $(ROWBLOCK_PERIOD) ns, clock latency spread $$(k latency_spread) ns, power $$(k power_total) W; OpenRCX SPEF"; \
+	  if [ -z "$$su" ] || [ -z "$$ho" ]; then v="FAIL sta_rowblock $(2) no result (see $(3:.verdict=.log))"; \
+	  elif [ "$$warn" -ne 0 ]; then v="FAIL sta_rowblock $(2) $$warn warnings or errors (see $(3:.verdict=.log))"; \
+	  elif awk -v a="$$su" -v b="$$ho" 'BEGIN{exit !(a+0 >= 0 && b+0 >= 0)}'; then v="PASS sta_rowblock $(2) $$sum"; \
+	  else v="FAIL sta_rowblock $(2) negative slack: $$sum"; fi; \
+	  echo "$$v $(rb_time)" > $(3)
+endef
+$(RB)/sta_tt.verdict: $(RB)/pnr.verdict flow/scripts/sta_block.tcl flow/blocks/rowblock/rowblock.sdc $(RB_LIB)
+	$(call RB_STA,$(RB_LIB),tt_025C_1v80,$@)
+	@cat $@
+$(RB)/sta_ss.verdict: $(RB)/pnr.verdict flow/scripts/sta_block.tcl flow/blocks/rowblock/rowblock.sdc lib/hs333/fira_hs333__ss_100C_1v60.lib
+	$(call RB_STA,lib/hs333/fira_hs333__ss_100C_1v60.lib,ss_100C_1v60,$@)
+	@cat $@

@@ -58,6 +58,7 @@ PWELL_Y = [um(v) for v in T["pwell.y"]]
 NSDM_YMIN = um(T["implant.nsdm.ymin"][0])
 PSDM_YMAX = um(T["implant.psdm.ymax"][0])
 BOUND = um(T["implant.boundary"][0])
+HVTP_Y = [um(v) for v in T["hvtp.y"]]
 SITE_NAME = T["site.name"][0]
 
 # rules (sky130A.tech names; values in rules/hs333.tbl)
@@ -141,12 +142,16 @@ def tcl(cell):
 
 
 def hints(cell, W):
-    """Mask hints: areaid.standardc over every cell; implants of a tap: PSDM over the p-tap, NSDM over the n-tap, each over the cell's width
+    """Mask hints: areaid.standardc and HVTP over every cell; implants of a tap: PSDM over the p-tap, NSDM over the n-tap, each over the cell's width
     and 0.38 um (nsdm.2, psdm.2) short of the well boundary, where a logic neighbour's band of the same
     implant ends or starts: they would otherwise touch corner to corner."""
     # areaid.standardc over the cell (Magic makes STDCELL from standard-cell transistors, which these
     # cells have none of)
     h = {"STDCELL": (0, 0, W, H)}
+    # HVTP over the n-well band and the cell's width, as every logic cell has it (hvtp.y) and as the kit's
+    # sky130_fd_sc_hd fill and tap cells do: without it, a logic cell's band meets the band of the cell
+    # diagonally across the shared VPWR rail corner to corner beside a filler (hvtp.1/hvtp.2 in a block)
+    h["HVTP"] = (0, HVTP_Y[0], W, HVTP_Y[1])
     if cell.startswith("tap"):
         h.update(PSDM=(0, NSDM_YMIN, W, BOUND - SDM_SP), NSDM=(0, BOUND + SDM_SP, W, PSDM_YMAX))
     return h

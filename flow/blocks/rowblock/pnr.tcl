@@ -1,6 +1,8 @@
-# Place and route of a block on the hs333 row with plain OpenROAD (no Liberty yet: no timing-driven step).
+# Place and route of a block on the hs333 row with plain OpenROAD (no timing-driven step: the row block is a
+# cell-coverage test), then OpenRCX parasitics of the routed wires for OpenSTA (FIRA_RCX, optional).
 # Environment: FIRA_TLEF (technology LEF from make_tlef.py), FIRA_LEFS (cell LEFs), FIRA_VERILOG,
-# FIRA_TOP, FIRA_OUT (output folder), FIRA_PLATFORM (flow/platforms/hs333), FIRA_DIE (die side, um).
+# FIRA_TOP, FIRA_OUT (output folder), FIRA_PLATFORM (flow/platforms/hs333), FIRA_DIE (die side, um),
+# FIRA_RCX (OpenRCX rules: the kit's sky130hs rcx_patterns.rules, same metal stack).
 set plat $::env(FIRA_PLATFORM)
 set out $::env(FIRA_OUT)
 read_lef $::env(FIRA_TLEF)
@@ -40,4 +42,9 @@ set nodev {}
 foreach m [[ord::get_db] getLibs] { foreach c [$m getMasters] {
   if {[regexp {^fira_hs333__(tap|fill)_[0-9]+$} [$c getName]]} { lappend nodev [$c getName] } } }
 write_verilog -include_pwr_gnd -remove_cells $nodev $out/$::env(FIRA_TOP).pwr.v
+if {[info exists ::env(FIRA_RCX)]} {
+  define_process_corner -ext_model_index 0 X
+  extract_parasitics -ext_model_file $::env(FIRA_RCX)
+  write_spef $out/$::env(FIRA_TOP).spef
+}
 puts "FIRA done"

@@ -7,8 +7,13 @@ Reads $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef (never copied into 
 writes it with the project's own SITE added, its name, size and symmetry from templates/hs333.tpl (site.name,
 site.width, row.height, site.symmetry), and the well layers nwell and pwell (MASTERSLICE, as the kit's hd
 technology LEF has them) where the kit's file lacks them: our cells' VPB and VNB pins are on the wells.
-Every layer, via and rule of the kit's file is kept as it is.  The
-output goes to a temporary name and is renamed when complete.
+Every layer and rule of the kit's file is kept as it is; one change to its vias: the met3 pad of each
+DEFAULT met3-met4 via (M3M4_PR*) is widened along met3's direction to the met3 minimum area (met3.6,
+0.24 um^2; AREA 0.24 in the file).  With the kit's pads (0.38 x 0.32 um) OpenROAD's detailed router left
+met3 landings of met2-met4 stacks (a via2 pad and a via3 pad 0.24 um apart, 0.19 um^2) below the minimum
+area while reporting 0 violations: 55 Magic met3.6 boxes and 15 KLayout m3.6 items in the routed regbank16.
+A pad that meets the area alone makes every landing that holds it meet it.  The output goes to a temporary
+name and is renamed when complete.
 """
 import argparse
 import os
@@ -27,6 +32,35 @@ def template(path):
             k, _, v = line.partition("=")
             t[k.strip()] = v.split()
     return t
+
+
+MET3_AREA = 0.24   # met3.6 (sky130A.tech), AREA of LAYER met3 in the kit's file
+GRID = 0.005
+
+
+def widen_met3_pads(text):
+    """Widen the met3 RECT of every DEFAULT M3M4_PR* via along x (met3 is horizontal) until its area is at
+    least MET3_AREA; returns the text and the number of vias changed."""
+    n = 0
+
+    def via(m):
+        nonlocal n
+        body = m.group(0)
+
+        def rect(r):
+            nonlocal n
+            x0, y0, x1, y1 = (float(v) for v in r.group(2).split())
+            h = y1 - y0
+            if (x1 - x0) * h >= MET3_AREA:
+                return r.group(0)
+            half = GRID * int(-(-(MET3_AREA / h / 2) // GRID))   # ceil to the grid
+            while 2 * half * h < MET3_AREA + 0.001:   # a margin over the rule, not equality
+                half += GRID
+            n += 1
+            return f"{r.group(1)}RECT {-half:.3f} {y0:.3f} {half:.3f} {y1:.3f} ; # widened to met3.6 by make_tlef.py"
+        return re.sub(r"(LAYER met3 ;\s*\n\s*)RECT ([-0-9. ]+) ;", rect, body)
+    text = re.sub(r"^VIA M3M4_PR\w* DEFAULT\n.*?^END M3M4_PR\w*\n", via, text, flags=re.M | re.S)
+    return text, n
 
 
 def main():
@@ -56,6 +90,9 @@ def main():
     if wells:
         wells = "\n# the wells our cells' VPB and VNB pins are on (added by make_tlef.py)" + wells
     out = kit[:m.end()] + site + wells + kit[m.end():]
+    out, nvia = widen_met3_pads(out)
+    if nvia == 0:
+        sys.exit(f"{a.kit}: no DEFAULT M3M4_PR via with a met3 pad to widen")
     os.makedirs(os.path.dirname(a.o), exist_ok=True)
     with open(a.o + ".tmp", "w") as f:
         f.write(out)

@@ -1,0 +1,92 @@
+# Place, clock-tree synthesis and route of a synthesized block with plain OpenROAD, on the hs333 platform or
+# (for the comparison) on the kit's sky130hs one; then OpenRCX parasitics of the routed block.
+# Environment:
+#   FIRA_TLEF FIRA_LEFS   technology LEF, cell LEFs         FIRA_LIB   Liberty (tt) for placement and CTS
+#   FIRA_VERILOG FIRA_TOP the synthesized netlist, its top  FIRA_SDC   constraints
+#   FIRA_PLATFORM         folder with make_tracks.tcl, tapcell.tcl, pdn.tcl, setRC.tcl
+#   FIRA_SITE FIRA_TAP FIRA_FILLS   row site, tap cell, fill cells (largest first)
+#   FIRA_BUFS             CTS buffers (smallest first; the last is the root buffer)
+#   FIRA_PORTBUF          buffer put on every input and output port
+#   FIRA_UTIL             core utilization in percent      FIRA_OUT   output folder
+#   FIRA_RCX              OpenRCX rules file               FIRA_NODEV regexp of cells without devices (LVS netlist)
+#   FIRA_THREADS FIRA_DRT_ITERS FIRA_LAYERS (routing layers, met1-met5 unless set), FIRA_LAYER_ADJ
+set plat $::env(FIRA_PLATFORM)
+set out $::env(FIRA_OUT)
+set top $::env(FIRA_TOP)
+set t0 [clock milliseconds]
+proc stamp {what} { puts [format "FIRA step %-12s %.1fs" $what [expr {([clock milliseconds] - $::t0) / 1000.0}]] }
+read_lef $::env(FIRA_TLEF)
+foreach f $::env(FIRA_LEFS) { read_lef $f }
+read_liberty $::env(FIRA_LIB)
+read_verilog $::env(FIRA_VERILOG)
+link_design $top
+read_sdc $::env(FIRA_SDC)
+source $plat/setRC.tcl
+set_thread_count $::env(FIRA_THREADS)
+
+# floorplan: a square core at FIRA_UTIL percent, two rows of margin (the rowblock's style)
+initialize_floorplan -utilization $::env(FIRA_UTIL) -aspect_ratio 1 -core_space 6.66 -site $::env(FIRA_SITE)
+source $plat/make_tracks.tcl
+set ::env(TAP_CELL_NAME) $::env(FIRA_TAP)
+source $plat/tapcell.tcl
+source $plat/pdn.tcl
+pdngen
+place_pins -hor_layers met3 -ver_layers met2
+stamp floorplan
+
+global_placement -density 0.6 -skip_initial_place
+buffer_ports -buffer_cell $::env(FIRA_PORTBUF)
+estimate_parasitics -placement
+repair_design
+detailed_placement
+stamp place
+
+# clock trees from the library's own buffers
+clock_tree_synthesis -buf_list $::env(FIRA_BUFS) -root_buf [lindex $::env(FIRA_BUFS) end] -sink_clustering_enable
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+repair_clock_nets
+detailed_placement
+estimate_parasitics -placement
+repair_timing -hold -hold_margin 0.05
+detailed_placement
+check_placement -verbose
+report_clock_skew
+stamp cts
+
+filler_placement $::env(FIRA_FILLS)
+global_connect
+check_placement -verbose
+# signals and clocks on met1-met5 (FIRA_LAYERS), as the row block (met1-met3 alone did not route: global
+# routing congestion at 25 % to 40 % utilization); the met3 minimum area of via stacks: make_tlef.py
+set lay [expr {[info exists ::env(FIRA_LAYERS)] ? $::env(FIRA_LAYERS) : "met1-met5"}]
+set_global_routing_layer_adjustment $lay [expr {[info exists ::env(FIRA_LAYER_ADJ)] ? $::env(FIRA_LAYER_ADJ) : 0.2}]
+set_routing_layers -signal $lay -clock $lay
+global_route
+detailed_route -output_drc $out/route_drc.rpt -verbose 1 -droute_end_iter $::env(FIRA_DRT_ITERS)
+set n [detailed_route_num_drvs]
+puts "FIRA drvs $n"
+stamp route
+
+# parasitics of the routed wires: OpenRCX with the kit's sky130 pattern rules (same metal stack)
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FIRA_RCX)
+write_spef $out/$top.spef
+stamp rcx
+report_design_area
+set core [[ord::get_db_block] getCoreArea]
+puts [format "FIRA core_area %.2f" [expr {[$core dx] * [$core dy] / 1e6}]]
+write_def $out/$top.def
+set nodev {}
+foreach m [[ord::get_db] getLibs] { foreach c [$m getMasters] {
+  if {[regexp $::env(FIRA_NODEV) [$c getName]]} { lappend nodev [$c getName] } } }
+set nlog 0; set ntap 0; set nbuf 0
+foreach i [[ord::get_db_block] getInsts] {
+  set m [[$i getMaster] getName]
+  if {[regexp $::env(FIRA_NODEV) $m]} { incr ntap } else { incr nlog }
+}
+puts "FIRA cells $nlog (without $ntap taps and fills)"
+# $top.v for timing and simulation, $top.pwr.v (with power) for LVS: both without taps and fills
+write_verilog -remove_cells $nodev $out/$top.v
+write_verilog -include_pwr_gnd -remove_cells $nodev $out/$top.pwr.v
+puts "FIRA done"

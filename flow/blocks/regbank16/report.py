@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""reports/regbank.md: regbank16 on the hs333 row (ours, tt and ss) beside the same RTL on the kit's sky130hs
+platform with its own cells (tt), from the logs of one `make regbank` run (every number is read from
+them: pnr.log's FIRA lines, sta_<corner>.log's FIRA lines, the synthesis statistics).
+
+    report.py --ours build/regbank --kit build/regbank/kit --period 5 --activity 0.1 -o reports/regbank.md
+"""
+import argparse
+import pathlib
+import re
+import sys
+
+
+def fira(path):
+    d = {}
+    try:
+        for line in open(path):
+            m = re.match(r"FIRA (\S+) (.*)$", line.rstrip())
+            if m:
+                d[m.group(1)] = m.group(2)
+    except OSError:
+        pass
+    return d
+
+
+def synth_cells(stat):
+    out = []
+    try:
+        f = False
+        for line in open(stat):
+            w = line.split()
+            if line.rstrip().endswith("cells"):
+                f = True
+                continue
+            if f:
+                if len(w) != 3:
+                    break
+                out.append(f"{w[0]} {w[2]}")
+    except OSError:
+        pass
+    return out
+
+
+def col(folder, corner):
+    p = fira(folder / "pnr.log")
+    s = fira(folder / f"sta_{corner}.log")
+    area = re.search(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", open(folder / "pnr.log").read()) \
+        if (folder / "pnr.log").exists() else None
+    pw = s.get("power_total")
+    return {
+        "core area (um^2)": p.get("core_area", "-"),
+        "cell area (um^2), utilization": f"{area.group(1)}, {area.group(2)} %" if area else "-",
+        "cells (without taps and fills)": p.get("cells", "-").split()[0] if p.get("cells") else "-",
+        "worst skew, report_clock_skew (ns)": s.get("skew_setup", "-"),
+        "clock latency spread over all sinks (ns)": s.get("latency_spread", "-"),
+        "setup slack at the stated period (ns)": s.get("setup_slack", "-"),
+        "hold slack (ns)": s.get("hold_slack", "-"),
+        "minimum clock period (ns)": s.get("min_period", "-"),
+        "total power (mW)": f"{float(pw) * 1e3:.4f}" if pw else "-",
+    }
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--ours", required=True)
+    ap.add_argument("--kit", required=True)
+    ap.add_argument("--period", required=True)
+    ap.add_argument("--activity", required=True)
+    ap.add_argument("-o", required=True)
+    a = ap.parse_args()
+    ours, kit = pathlib.Path(a.ours), pathlib.Path(a.kit)
+    cols = [("FIRA hs333, tt_025C_1v80", col(ours, "tt")), ("FIRA hs333, ss_100C_1v60", col(ours, "ss")),
+            ("kit sky130hs, tt_025C_1v80", col(kit, "tt"))]
+    if all(c[1]["minimum clock period (ns)"] == "-" for c in cols):
+        sys.exit("report.py: no STA results (run make regbank first)")
+    rows = list(cols[0][1])
+    out = ["# regbank16: FIRA hs333 against the kit's sky130hs",
+           "",
+           "Written by `make regbank-report` (flow/blocks/regbank16/report.py) from the logs of one `make regbank` run;",
+           "every number is measured by the tools named here, none is typed in.",
+           "",
+           "The same RTL (`flow/blocks/regbank16/regbank16.v`: 16 one-bit registers, each a lat_n/lat_p master-slave",
+           "pair clocked through its own positive clock gate on `clk`; a 16-bit shadow register on `clk2` through one",
+           "scan-enable clock gate) is synthesized by yosys to one Liberty (ours: `lib/hs333`; the kit's:",
+           "`$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`), placed, clock-tree synthesized",
+           "and routed by the same script (`flow/blocks/regbank16/pnr.tcl`: "
+           f"utilization target, port buffers, CTS with each library's buffers, hold repair, met1-met5), its parasitics",
+           "extracted by OpenRCX with the kit's sky130 rules (`rcx_patterns.rules`), and timed by OpenSTA",
+           f"(`flow/blocks/regbank16/sta.tcl`) at a stated period of {a.period} ns on both clocks (input and output",
+           f"delays 20 % of the period), power at input activity {a.activity}. The kit's platform ships only tt",
+           "Liberty for sky130_fd_sc_hs, so its column is tt only; ours is given at both corners (same routed",
+           "netlist and SPEF, the ss column only swaps the Liberty).",
+           "",
+           "The kit's clock gates are dlclkp_1 and sdlclkp_1 and its latches dlxtn_1/dlxtp_1 (the platform's latch",
+           "map); ours are clkgate_p_x1, clkgate_pse_x1, lat_n_x1, lat_p_x1. Minimum clock period: the",
+           "smallest period at which the worst setup slack is not negative, by bisection in OpenSTA with the",
+           "SDC's I/O delays scaling with the period. Skew: `report_clock_skew -setup` (between the launching",
+           "and capturing latches of a timed path: here within each register's master-slave pair), and the",
+           "spread of the clock network latency over every sink of a clock (`report_clock_latency`), the worst",
+           "over both clocks.",
+           "",
+           "| | " + " | ".join(c[0] for c in cols) + " |",
+           "|---|" + "---|" * len(cols)]
+    for r in rows:
+        out.append(f"| {r} | " + " | ".join(c[1][r] for c in cols) + " |")
+    out += ["", "Synthesized cells (yosys, before port buffers and clock trees):", ""]
+    for name, folder in (("FIRA hs333", ours), ("kit sky130hs", kit)):
+        out.append(f"- {name}: " + ", ".join(synth_cells(folder / "regbank16.syn.v.stat")))
+    out.append("")
+    pathlib.Path(a.o).parent.mkdir(parents=True, exist_ok=True)
+    open(a.o, "w").write("\n".join(out))
+
+
+if __name__ == "__main__":
+    main()
