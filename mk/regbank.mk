@@ -83,8 +83,8 @@ define RG_PNR
 	  echo "$$v $(rg_time)" > $(1)/pnr.verdict
 endef
 
-$(RG)/pnr.verdict: $(RG)/synth.verdict $(HS333_TLEF) $(HS333_LEFS) $(HS333_PLATFORM)
-	$(call RG_PNR,$(RG),FIRA_TLEF=$(HS333_TLEF) FIRA_LEFS="$(HS333_LEFS)" FIRA_LIB=$(RG_LIB) FIRA_PLATFORM=flow/platforms/hs333 \
+$(RG)/pnr.verdict: $(RG)/synth.verdict $(RG_LIBSS) $(HS333_TLEF) $(HS333_LEFS) $(HS333_PLATFORM)
+	$(call RG_PNR,$(RG),FIRA_TLEF=$(HS333_TLEF) FIRA_LEFS="$(HS333_LEFS)" FIRA_LIB=$(RG_LIB) FIRA_LIB_SS=$(RG_LIBSS) FIRA_PLATFORM=flow/platforms/hs333 \
 	  FIRA_SITE=fira_hs333_site FIRA_TAP=fira_hs333__tap_1 \
 	  FIRA_FILLS="fira_hs333__fill_8 fira_hs333__fill_4 fira_hs333__fill_2 fira_hs333__fill_1" \
 	  FIRA_BUFS="fira_hs333__buf_x1 fira_hs333__buf_x2 fira_hs333__buf_x4" FIRA_PORTBUF=fira_hs333__buf_x1 \

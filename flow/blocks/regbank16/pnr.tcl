@@ -2,6 +2,7 @@
 # (for the comparison) on the kit's sky130hs one; then OpenRCX parasitics of the routed block.
 # Environment:
 #   FIRA_TLEF FIRA_LEFS   technology LEF, cell LEFs         FIRA_LIB   Liberty (tt) for placement and CTS
+#   FIRA_LIB_SS           optional slow-corner Liberty (hold repair at both corners)
 #   FIRA_VERILOG FIRA_TOP the synthesized netlist, its top  FIRA_SDC   constraints
 #   FIRA_PLATFORM         folder with make_tracks.tcl, tapcell.tcl, pdn.tcl, setRC.tcl
 #   FIRA_SITE FIRA_TAP FIRA_FILLS   row site, tap cell, fill cells (largest first)
@@ -17,7 +18,14 @@ set t0 [clock milliseconds]
 proc stamp {what} { puts [format "FIRA step %-12s %.1fs" $what [expr {([clock milliseconds] - $::t0) / 1000.0}]] }
 read_lef $::env(FIRA_TLEF)
 foreach f $::env(FIRA_LEFS) { read_lef $f }
-read_liberty $::env(FIRA_LIB)
+# FIRA_LIB_SS (optional): a second corner, so that hold repair holds at both
+if {[info exists ::env(FIRA_LIB_SS)]} {
+  define_corners tt ss
+  read_liberty -corner tt $::env(FIRA_LIB)
+  read_liberty -corner ss $::env(FIRA_LIB_SS)
+} else {
+  read_liberty $::env(FIRA_LIB)
+}
 read_verilog $::env(FIRA_VERILOG)
 link_design $top
 read_sdc $::env(FIRA_SDC)
@@ -42,7 +50,10 @@ detailed_placement
 stamp place
 
 # clock trees from the library's own buffers
-clock_tree_synthesis -buf_list $::env(FIRA_BUFS) -root_buf [lindex $::env(FIRA_BUFS) end] -sink_clustering_enable
+# (no non-default rule on the clock nets and no dummy loads: a 35 % run did not route globally with the
+# doubled clock spacing)
+clock_tree_synthesis -buf_list $::env(FIRA_BUFS) -root_buf [lindex $::env(FIRA_BUFS) end] -sink_clustering_enable \
+  -apply_ndr none -dont_use_dummy_load
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 repair_clock_nets
@@ -62,7 +73,7 @@ check_placement -verbose
 set lay [expr {[info exists ::env(FIRA_LAYERS)] ? $::env(FIRA_LAYERS) : "met1-met5"}]
 set_global_routing_layer_adjustment $lay [expr {[info exists ::env(FIRA_LAYER_ADJ)] ? $::env(FIRA_LAYER_ADJ) : 0.2}]
 set_routing_layers -signal $lay -clock $lay
-global_route
+global_route -congestion_report_file $out/congestion.rpt
 detailed_route -output_drc $out/route_drc.rpt -verbose 1 -droute_end_iter $::env(FIRA_DRT_ITERS)
 set n [detailed_route_num_drvs]
 puts "FIRA drvs $n"

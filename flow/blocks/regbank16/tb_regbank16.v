@@ -56,12 +56,14 @@ module tb_regbank16;
         end
         // hold: data changes while the clock is high (master closed) and low (slave closed): q holds
         we = 16'hffff; d = ~expq;
-        #1 clk = 1'b1; #0.4 d = expq;       // d back to the old value 0.4 ns after the edge
-        #3 d = 16'h0f0f;                    // and toggles while the clock is high
-        #1 clk = 1'b0; #1 d = 16'hf0f0;     // and while it is low (slave closed)
+        // d back to the old value 1 ns after the edge (the SDC's input delay at 5 ns, where OpenSTA checks
+        // the hold of d against the gated clock's insertion delay)
+        #1 clk = 1'b1; #1 d = expq;
+        #2 d = 16'h0f0f;                    // and toggles while the clock is high
+        #2 clk = 1'b0; #1 d = 16'hf0f0;     // and while it is low (slave closed)
         #1 check(q, ~expq, "hold after edge");
         expq = ~expq;
-        #3 we = 16'h0000; d = 16'h1234;
+        #2 we = 16'h0000; d = 16'h1234;
         cycle;
         check(q, expq, "hold, gated off again");
         // shadow register (clk2 domain): capture, hold with cap=0, scan enable forces the capture
