@@ -15,6 +15,7 @@
 #                         connection -> LVS FAIL, met1 spacing -> both DRC FAIL)
 #   neg_sim.verdict       the testbench on the routed netlist with one register's clock-gate enable tied to 0
 #                         (tests/regbank/tie_enable.py) must FAIL
+#   (pnr: an ODB warning fails it, except LEFPARS-2007 on NAMESCASESENSITIVE, which the kit's technology LEF holds)
 #   kit.verdict           the same RTL through the same scripts on $(FLOW_HOME)/platforms/sky130hs (its own
 #                         cells, LEF, Liberty tt, taps and fills), STA at tt
 #   flow.verdict          every verdict above PASS; the wall time of the whole flow (synthesis start to the
@@ -74,7 +75,7 @@ define RG_PNR
 	  FIRA_PERIOD=$(REGBANK_PERIOD) FIRA_VERILOG=$(1)/regbank16.syn.v FIRA_TOP=regbank16 FIRA_SDC=$(RG_DIR)/regbank16.sdc \
 	  FIRA_OUT=$(1) FIRA_RCX=$(RG_RCX) $(2) openroad -exit -no_init $(RG_DIR)/pnr.tcl > $(1)/pnr.log 2>&1; \
 	  drv=$$(sed -n 's/^FIRA drvs //p' $(1)/pnr.log); n186=$$(grep -c 'ODB-0186' $(1)/pnr.log); \
-	  nodb=$$(grep -c 'WARNING ODB' $(1)/pnr.log); \
+	  nodb=$$(grep 'WARNING ODB' $(1)/pnr.log | grep -vc 'LEFPARS-2007): NAMESCASESENSITIVE'); \
 	  if ! grep -q '^FIRA done' $(1)/pnr.log; then v="FAIL pnr_regbank $(3) OpenROAD did not finish (see $(1)/pnr.log)"; \
 	  elif [ "$$n186" -ne 0 ] || [ "$$nodb" -ne 0 ]; then v="FAIL pnr_regbank $(3) $$nodb ODB warnings ($$n186 ODB-0186)"; \
 	  elif [ "$$drv" != 0 ]; then v="FAIL pnr_regbank $(3) $$drv DRVs after detailed routing (see $(1)/route_drc.rpt)"; \
@@ -151,14 +152,13 @@ $(RG)/kit.verdict: $(RGK)/synth.verdict $(RGK)/pnr.verdict $(RGK)/sta_tt.verdict
 
 # ----------------------------------------------------------------------------------------- simulation
 RG_MODELS := build/verilog/hs333/fira_hs333.v
-define RG_SIM
-	@mkdir -p $(dir $(2)); rm -f $(2).vvp
-	@iverilog -gspecify -o $(2).vvp -s tb_regbank16 $(RG_DIR)/tb_regbank16.v $(1) $(RG_MODELS) > $(2).log 2>&1; \
-	  vvp -n $(2).vvp >> $(2).log 2>&1; true
-endef
+# one shell command: compile $(1) with the testbench and the models, run it, log into $(2).log
+RG_SIM = mkdir -p $(dir $(2)); rm -f $(2).vvp; \
+  iverilog -gspecify -o $(2).vvp -s tb_regbank16 $(RG_DIR)/tb_regbank16.v $(1) $(RG_MODELS) > $(2).log 2>&1; \
+  vvp -n $(2).vvp >> $(2).log 2>&1
 $(RG)/sim.verdict: $(RG)/pnr.verdict $(RG_DIR)/tb_regbank16.v build/verilog/hs333/models.verdict
-	@t0=$$(date +%s.%N); $(call RG_SIM,$(RG)/regbank16.v,$(RG)/sim/routed)
-	@t0=$$(date +%s.%N); r=$$(grep -E '^TB (PASS|FAIL)' $(RG)/sim/routed.log | tail -n 1); \
+	@$(call RG_SIM,$(RG)/regbank16.v,$(RG)/sim/routed); true
+	@r=$$(grep -E '^TB (PASS|FAIL)' $(RG)/sim/routed.log | tail -n 1); \
 	  case "$$r" in "TB PASS"*) v="PASS sim_regbank routed netlist with the timed hs333 models (iverilog -gspecify): $${r#TB PASS }: load, hold, gated off, shadow capture and scan enable";; \
 	  *) v="FAIL sim_regbank $${r:-no testbench result} (see $(RG)/sim/routed.log)";; esac; echo "$$v" > $@
 	@cat $@

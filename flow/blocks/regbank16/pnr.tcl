@@ -91,12 +91,16 @@ write_def $out/$top.def
 set nodev {}
 foreach m [[ord::get_db] getLibs] { foreach c [$m getMasters] {
   if {[regexp $::env(FIRA_NODEV) [$c getName]]} { lappend nodev [$c getName] } } }
-set nlog 0; set ntap 0; set nbuf 0
+set nlog 0; set ntap 0; set a 0.0
 foreach i [[ord::get_db_block] getInsts] {
   set m [[$i getMaster] getName]
-  if {[regexp $::env(FIRA_NODEV) $m]} { incr ntap } else { incr nlog }
+  if {[regexp $::env(FIRA_NODEV) $m]} { incr ntap } else {
+    incr nlog
+    set a [expr {$a + [[$i getMaster] getWidth] * [[$i getMaster] getHeight]}]
+  }
 }
 puts "FIRA cells $nlog (without $ntap taps and fills)"
+puts [format "FIRA cell_area %.2f" [expr {$a / 1e6}]]
 # $top.v for timing and simulation, $top.pwr.v (with power) for LVS: both without taps and fills
 write_verilog -remove_cells $nodev $out/$top.v
 write_verilog -include_pwr_gnd -remove_cells $nodev $out/$top.pwr.v

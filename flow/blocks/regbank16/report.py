@@ -49,7 +49,8 @@ def col(folder, corner):
     pw = s.get("power_total")
     return {
         "core area (um^2)": p.get("core_area", "-"),
-        "cell area (um^2), utilization": f"{area.group(1)}, {area.group(2)} %" if area else "-",
+        "cell area without taps and fills (um^2)": p.get("cell_area", "-"),
+        "area with taps and fills, utilization (report_design_area)": f"{area.group(1)} um^2, {area.group(2)} %" if area else "-",
         "cells (without taps and fills)": p.get("cells", "-").split()[0] if p.get("cells") else "-",
         "worst skew, report_clock_skew (ns)": s.get("skew_setup", "-"),
         "clock latency spread over all sinks (ns)": s.get("latency_spread", "-"),
@@ -84,9 +85,9 @@ def main():
            "scan-enable clock gate) is synthesized by yosys to one Liberty (ours: `lib/hs333`; the kit's:",
            "`$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`), placed, clock-tree synthesized",
            "and routed by the same script (`flow/blocks/regbank16/pnr.tcl`: "
-           f"utilization target, port buffers, CTS with each library's buffers, hold repair, met1-met5), its parasitics",
+           f"core sized for the synthesized cells at REGBANK_UTIL (40 %) utilization, port buffers, CTS with each library's buffers, hold repair at tt and, for ours, ss, met1-met5), its parasitics",
            "extracted by OpenRCX with the kit's sky130 rules (`rcx_patterns.rules`), and timed by OpenSTA",
-           f"(`flow/blocks/regbank16/sta.tcl`) at a stated period of {a.period} ns on both clocks (input and output",
+           f"(`flow/scripts/sta_block.tcl`) at a stated period of {a.period} ns on both clocks (input and output",
            f"delays 20 % of the period), power at input activity {a.activity}. The kit's platform ships only tt",
            "Liberty for sky130_fd_sc_hs, so its column is tt only; ours is given at both corners (same routed",
            "netlist and SPEF, the ss column only swaps the Liberty).",
