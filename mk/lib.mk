@@ -102,6 +102,7 @@ LIB_VERDICTS += build/lib/bad_char.verdict
 
 # every cell of each Liberty has a committed datasheet that names its current area
 build/lib/datasheets.verdict: $(foreach l,hd272 hs333,lib/$(l)/fira_$(l)__tt_025C_1v80.lib) tests/lib/datasheets.sh
+	@mkdir -p build/lib
 	@tests/lib/datasheets.sh > build/lib/datasheets.log 2>&1; \
 	  v=$$(grep -E '^(PASS|FAIL) ' build/lib/datasheets.log | tail -n 1); echo "$${v:-FAIL datasheets no verdict}" > $@
 LIB_VERDICTS += build/lib/datasheets.verdict
