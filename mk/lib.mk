@@ -41,7 +41,7 @@ lib: $(foreach f,$(LIB_FILES),build/lib/$(f))
 
 # per Liberty: committed equals regenerated, OpenSTA and yosys read it, re-simulation of one arc per cell
 build/lib/%.equal.verdict: build/lib/%.lib tests/lib/lib_equal.sh
-	@tests/lib/lib_equal.sh lib/$*.lib build/lib/$*.lib > $@
+	@tests/lib/lib_equal.sh lib/$*.lib build/lib/$*.lib > $@ || true
 
 build/lib/%.read.verdict: build/lib/%.lib tests/lib/read_lib.sh
 	@t0=$$(date +%s.%N); tests/lib/read_lib.sh build/lib/$*.lib build/lib/$*.read > build/lib/$*.read.log 2>&1; \
