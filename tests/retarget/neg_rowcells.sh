@@ -3,7 +3,7 @@
 # must fail, the good copies must pass (control).
 #   1. tap_1 without its n-tap contacts: the n-well is no longer tied to VPWR, power LVS must FAIL and
 #      Magic DRC must FAIL (nwell.4: an n-well with no metal-connected n-tap)
-#   2. fill_1 with an li1 bar from the VGND rail to the VPWR rail (a short): power
+#   2. fill_1 with a met1 bar from the VGND rail to the VPWR rail (a short): power
 #      LVS must FAIL
 #   3. fill_2 with its n-well stopped 0.5 um short of the cell edge: Magic DRC must FAIL in the array
 #   4. tie_x1's extracted netlist with HI and LO swapped inside: the DC test (char/tie_dc.py) must FAIL,
@@ -20,8 +20,9 @@ cp "$SRC"/tap_1.* "$SRC"/fill_1.* "$SRC"/fill_2.* "$S/bad/"
 export FIRA_HS333_TAP=$S/good/tap_1.mag
 # 1: drop the nsubdiffcont section of the tap (its GDS too, redrawn from the damaged .mag below)
 awk '/^<< nsubdiffcont >>/{skip=1; next} /^<< /{skip=0} !skip' "$SRC/tap_1.mag" > "$S/bad/tap_1.mag"
-# 2: an li1 bar from the VGND rail to the VPWR rail across fill_1
-awk '{print} /^<< locali >>/{print "rect 40 0 74 666"}' "$SRC/fill_1.mag" > "$S/bad/fill_1.mag"
+# 2: a met1 bar from the VGND rail to the VPWR rail across fill_1 (the fillers carry no li1 since c5b231c:
+#    an li1 bar shorted nothing there and the damage was not caught)
+awk '{print} /^<< metal1 >>/{print "rect 40 0 74 666"}' "$SRC/fill_1.mag" > "$S/bad/fill_1.mag"
 # 3: fill_2's n-well ends 0.5 um inside the cell on the right
 sed -E '/^<< nwell >>/{n; s/^rect (-?[0-9]+) ([0-9]+) ([0-9]+) ([0-9]+)$/rect \1 \2 92 \4/}' "$SRC/fill_2.mag" > "$S/bad/fill_2.mag"
 for c in tap_1 fill_1 fill_2; do
