@@ -1,0 +1,41 @@
+# regbank16: FIRA hs333 against the kit's sky130hs
+
+Written by `make regbank-report` (flow/blocks/regbank16/report.py) from the logs of one `make regbank` run;
+every number is measured by the tools named here, none is typed in.
+
+The same RTL (`flow/blocks/regbank16/regbank16.v`: 16 one-bit registers, each a lat_n/lat_p master-slave
+pair clocked through its own positive clock gate on `clk`; a 16-bit shadow register on `clk2` through one
+scan-enable clock gate) is synthesized by yosys to one Liberty (ours: `lib/hs333`; the kit's:
+`$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`), placed, clock-tree synthesized
+and routed by the same script (`flow/blocks/regbank16/pnr.tcl`: core sized for the synthesized cells at REGBANK_UTIL (40 %) utilization, port buffers, CTS with each library's buffers, hold repair at tt and, for ours, ss, met1-met5), its parasitics
+extracted by OpenRCX with the kit's sky130 rules (`rcx_patterns.rules`), and timed by OpenSTA
+(`flow/scripts/sta_block.tcl`) at a stated period of 5 ns on both clocks (input and output
+delays 20 % of the period), power at input activity 0.1. The kit's platform ships only tt
+Liberty for sky130_fd_sc_hs, so its column is tt only; ours is given at both corners (same routed
+netlist and SPEF, the ss column only swaps the Liberty).
+
+The kit's clock gates are dlclkp_1 and sdlclkp_1 and its latches dlxtn_1/dlxtp_1 (the platform's latch
+map); ours are clkgate_p_x1, clkgate_pse_x1, lat_n_x1, lat_p_x1. Minimum clock period: the
+smallest period at which the worst setup slack is not negative, by bisection in OpenSTA with the
+SDC's I/O delays scaling with the period. Skew: `report_clock_skew -setup` (between the launching
+and capturing latches of a timed path: here within each register's master-slave pair), and the
+spread of the clock network latency over every sink of a clock (`report_clock_latency`), the worst
+over both clocks.
+
+| | FIRA hs333, tt_025C_1v80 | FIRA hs333, ss_100C_1v60 | kit sky130hs, tt_025C_1v80 |
+|---|---|---|---|
+| core area (um^2) | 3769.03 | 3769.03 | 4603.39 |
+| cell area without taps and fills (um^2) | 2787.61 | 2787.61 | 2877.12 |
+| area with taps and fills, utilization (report_design_area) | 2852 um^2, 76 % | 2852 um^2, 76 % | 2947 um^2, 64 % |
+| cells (without taps and fills) | 213 | 213 | 203 |
+| worst skew, report_clock_skew (ns) | 0.0228 | 0.0320 | -0.0047 |
+| clock latency spread over all sinks (ns) | 0.1493 | 0.2182 | 0.0414 |
+| setup slack at the stated period (ns) | 1.8156 | 1.2321 | 2.0798 |
+| hold slack (ns) | 0.2855 | 0.0404 | 0.1345 |
+| minimum clock period (ns) | 2.204 | 3.461 | 1.396 |
+| total power (mW) | 1.0562 | 0.8440 | 1.2811 |
+
+Synthesized cells (yosys, before port buffers and clock trees):
+
+- FIRA hs333: 16 fira_hs333__clkgate_p_x1, 1 fira_hs333__clkgate_pse_x1, 32 fira_hs333__lat_n_x1, 32 fira_hs333__lat_p_x1
+- kit sky130hs: 16 sky130_fd_sc_hs__dlclkp_1, 32 sky130_fd_sc_hs__dlxtn_1, 32 sky130_fd_sc_hs__dlxtp_1, 1 sky130_fd_sc_hs__sdlclkp_1
