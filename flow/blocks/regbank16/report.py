@@ -50,7 +50,7 @@ def col(folder, corner):
     return {
         "core area (um^2)": p.get("core_area", "-"),
         "cell area without taps and fills (um^2)": p.get("cell_area", "-"),
-        "area with taps and fills, utilization (report_design_area)": f"{area.group(1)} um^2, {area.group(2)} %" if area else "-",
+        "area with taps, utilization (report_design_area: fills not counted)": f"{area.group(1)} um^2, {area.group(2)} %" if area else "-",
         "cells (without taps and fills)": p.get("cells", "-").split()[0] if p.get("cells") else "-",
         "worst skew, report_clock_skew (ns)": s.get("skew_setup", "-"),
         "clock latency spread over all sinks (ns)": s.get("latency_spread", "-"),

@@ -26,7 +26,7 @@ over both clocks.
 |---|---|---|---|
 | core area (um^2) | 3769.03 | 3769.03 | 4603.39 |
 | cell area without taps and fills (um^2) | 2787.61 | 2787.61 | 2877.12 |
-| area with taps and fills, utilization (report_design_area) | 2852 um^2, 76 % | 2852 um^2, 76 % | 2947 um^2, 64 % |
+| area with taps, utilization (report_design_area: fills not counted) | 2852 um^2, 76 % | 2852 um^2, 76 % | 2947 um^2, 64 % |
 | cells (without taps and fills) | 213 | 213 | 203 |
 | worst skew, report_clock_skew (ns) | 0.0228 | 0.0320 | -0.0047 |
 | clock latency spread over all sinks (ns) | 0.1493 | 0.2182 | 0.0414 |
