@@ -178,7 +178,7 @@ $(RG)/flow.verdict: $(RG_VERDICTS)
 	  wall=$$(awk -v a=$$t0 -v b=$$end 'BEGIN{printf "%.1f", b-a}'); \
 	  if grep -q '^FAIL' $(RG_VERDICTS); then v="FAIL regbank_flow $$(grep -l '^FAIL' $(RG_VERDICTS) | tr '\n' ' ')"; \
 	  else v="PASS regbank_flow $(words $(RG_VERDICTS)) verdicts"; fi; \
-	  echo "$$v, wall time of the whole flow $${wall}s (synthesis start to the last verdict, $(REGBANK_THREADS) threads)" > $@
+	  echo "$$v, wall time of the whole flow $${wall}s (from the start of the synthesis that made these verdicts to the last verdict, $(REGBANK_THREADS) threads; in an incremental run it includes the time between runs)" > $@
 
 regbank-report: $(RG)/flow.verdict $(RG_DIR)/report.py
 	@python3 $(RG_DIR)/report.py --ours $(RG) --kit $(RGK) --period $(REGBANK_PERIOD) --activity $(REGBANK_ACTIVITY) \
