@@ -20,7 +20,8 @@ cp "$SRC"/tap_1.* "$SRC"/fill_1.* "$SRC"/fill_2.* "$S/bad/"
 export FIRA_HS333_TAP=$S/good/tap_1.mag
 # 1: drop the nsubdiffcont section of the tap (its GDS too, redrawn from the damaged .mag below)
 awk '/^<< nsubdiffcont >>/{skip=1; next} /^<< /{skip=0} !skip' "$SRC/tap_1.mag" > "$S/bad/tap_1.mag"
-# 2: a met1 bar from the VGND rail to the VPWR rail across fill_1 (the fillers have no li1)
+# 2: a met1 bar from the VGND rail to the VPWR rail across fill_1 (the fillers carry no li1 since c5b231c:
+#    an li1 bar shorted nothing there and the damage was not caught)
 awk '{print} /^<< metal1 >>/{print "rect 40 0 74 666"}' "$SRC/fill_1.mag" > "$S/bad/fill_1.mag"
 # 3: fill_2's n-well ends 0.5 um inside the cell on the right
 sed -E '/^<< nwell >>/{n; s/^rect (-?[0-9]+) ([0-9]+) ([0-9]+) ([0-9]+)$/rect \1 \2 92 \4/}' "$SRC/fill_2.mag" > "$S/bad/fill_2.mag"
