@@ -15,13 +15,11 @@ lib_time = $$(awk -v a=$$t0 -v b=$$(date +%s.%N) 'BEGIN{printf "%.1fs", b-a}')
 char_dep_hd272 = build/hd272/$(1)/extract_rc.verdict
 char_dep_hs333 = $(if $(filter $(ROW_CELLS),$(1)),$(RT_OUT)/rowcells.verdict,$(RT_OUT)/$(1)/check.verdict)
 
-# the fira binary as a file: cmake (the phony fira) relinks it only when a source changed, so a result is
-# redone after a change of the engine and not otherwise
-$(FIRA_CPP)/fira: | fira
-	@test -x $@
+# a result is redone when the characterizer's own sources change (not for every relink of fira)
+CHAR_SRC := $(wildcard src/char/* src/spice/* include/fira/char.h include/fira/spice.h src/cli/cmd_char.cpp)
 
 define CHAR_RULE
-build/char/$(1)/$(2)/$(3).char: $(call char_dep_$(1),$(3)) char/families.txt lef/$(1)/$(3).lef $(FIRA_CPP)/fira | fira
+build/char/$(1)/$(2)/$(3).char: $(call char_dep_$(1),$(3)) char/families.txt lef/$(1)/$(3).lef $(CHAR_SRC) | fira
 	@mkdir -p build/char/$(1)/$(2)
 	@build/bin/fira char --cell $(3) --lib $(1) --corner $(2) -o $$@ > build/char/$(1)/$(2)/$(3).log 2>&1 || \
 	  { echo "FAIL char $(1) $(2) $(3): $$$$(grep -m1 'fira char:' build/char/$(1)/$(2)/$(3).log | cut -c1-300)"; rm -f $$@; }
@@ -72,7 +70,7 @@ KIT_HD_CELLS := dlxtp_1 dlxtn_1 dlxtn_2 dlrtp_1 dlxbp_1 dlclkp_1 dlclkp_2 dlclkp
 kit_family = $(strip $(if $(filter dlxtp_%,$(1)),lat_p,$(if $(filter dlxtn_%,$(1)),lat_n,$(if $(filter dlrtp_%,$(1)),lat_prn,\
   $(if $(filter dlxbp_%,$(1)),lat_pqn,$(if $(filter sdlclkp_%,$(1)),clkgate_pse,clkgate_p))))))
 KIT_HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-build/char/kit_hd/tt_025C_1v80/%.char: char/families.txt $(FIRA_CPP)/fira | fira
+build/char/kit_hd/tt_025C_1v80/%.char: char/families.txt $(CHAR_SRC) | fira
 	@mkdir -p $(dir $@)
 	@build/bin/fira char --cell $* --lib hd --corner tt_025C_1v80 --subckt sky130_fd_sc_hd__$* \
 	  --netlist $(KIT_HD_SPICE) --family $(call kit_family,$*) --lef none -o $@ > $(@:.char=.log) 2>&1 || \
@@ -99,7 +97,7 @@ datasheets: compare $(DS_PNG)
 	@python3 char/datasheet.py datasheets
 
 # the characterizer refuses bad input (tests/lib/bad_char.sh)
-build/lib/bad_char.verdict: $(RT_OUT)/lat_p_x1/check.verdict tests/lib/bad_char.sh $(FIRA_CPP)/fira | fira
+build/lib/bad_char.verdict: $(RT_OUT)/lat_p_x1/check.verdict tests/lib/bad_char.sh $(CHAR_SRC) | fira
 	@mkdir -p build/lib
 	@t0=$$(date +%s.%N); tests/lib/bad_char.sh lat_p_x1 > build/lib/bad_char.log 2>&1; \
 	  v=$$(grep -E '^(PASS|FAIL) ' build/lib/bad_char.log | tail -n 1); echo "$${v:-FAIL bad_char no verdict} $(lib_time)" > $@

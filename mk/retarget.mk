@@ -95,7 +95,8 @@ retarget-test: fira
 
 # clock outputs balanced: every hs333 clock gate's extracted CLK->GCLK rise and fall within 10 % at tt, and
 # the proof that a GCLK pull-up one finger short fails that check (fira retarget --balance-check)
-RT_CLOCK := $(filter clkgate_%,$(RT_CELLS))
+# (the plain clock gates; the leakage variants clkgate_ps_x1 and clkgate_pl_x1 are not balanced: README)
+RT_CLOCK := $(filter-out $(RT_VARIANTS),$(filter clkgate_%,$(RT_CELLS)))
 $(RT_OUT)/balance.verdict: $(foreach c,$(RT_CLOCK),$(RT_OUT)/$(c)/check.verdict) tests/retarget/balance_check.sh
 	@tests/retarget/balance_check.sh $(RT_OUT) $(RT_CLOCK) > $(RT_OUT)/balance.log 2>&1; \
 	  v=$$(grep -E '^(PASS|FAIL) ' $(RT_OUT)/balance.log | tail -n 1); echo "$${v:-FAIL balance no verdict}" > $@

@@ -244,8 +244,8 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
     std::vector<std::pair<double, double>> seen;  // (width of the side being widened, its delay ratio)
     char side = 0;
     for (int k = 1; k <= iters; ++k) {
-      build();
       try {
+        build();
         m = balance::measure(part, cell, a.bo, work);
       } catch (...) {
         std::filesystem::remove(part);
@@ -286,7 +286,15 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
     std::error_code ec;
     std::filesystem::remove_all(work, ec);
     c = best;
-    if (a.balance && best_k != iters && best_err > a.bo.target) build();  // the best try was not the last built
+    if (a.balance && best_k != iters && best_err > a.bo.target) {  // the best try was not the last built
+      try {
+        build();
+      } catch (...) {
+        std::filesystem::remove(part);
+        std::filesystem::remove(gds + ".part");
+        throw;
+      }
+    }
     else if (a.balance && best_err <= a.bo.target) {}                       // stopped on the best: it is built
     auto up = balance::driver(c, "GCLK", 'p'), dn = balance::driver(c, "GCLK", 'n');
     double final_err = best_err;
