@@ -5,7 +5,7 @@ MACRO fira_hs333__clkgate_ps_x1
   CLASS CORE ;
   FOREIGN fira_hs333__clkgate_ps_x1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 15.840 BY 3.330 ;
+  SIZE 13.920 BY 3.330 ;
   SYMMETRY X Y ;
   SITE fira_hs333_site ;
   PIN CLK
@@ -13,16 +13,16 @@ MACRO fira_hs333__clkgate_ps_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.540 0.840 0.710 1.230 ;
-        RECT 5.050 0.840 5.220 1.230 ;
-        RECT 5.690 0.840 5.860 1.770 ;
-        RECT 8.680 0.840 8.850 1.360 ;
-        RECT 8.040 1.570 8.210 1.900 ;
-        RECT 0.960 1.580 1.130 1.910 ;
-        RECT 4.370 1.580 4.540 1.910 ;
+        RECT 4.915 0.840 5.085 1.750 ;
+        RECT 7.475 0.840 7.645 1.360 ;
+        RECT 4.075 0.915 4.245 1.750 ;
+        RECT 0.935 1.040 1.105 1.750 ;
+        RECT 0.515 1.580 0.685 1.910 ;
+        RECT 4.495 1.580 4.665 1.910 ;
+        RECT 7.055 1.580 7.225 1.910 ;
       LAYER met1 ;
-        RECT 0.480 0.810 8.910 1.040 ;
-        RECT 0.900 1.550 8.270 1.780 ;
+        RECT 4.855 0.810 7.705 1.040 ;
+        RECT 0.455 1.550 7.285 1.780 ;
     END
   END CLK
   PIN GATE
@@ -30,10 +30,10 @@ MACRO fira_hs333__clkgate_ps_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.600 1.040 1.770 2.120 ;
-        RECT 2.020 1.805 2.190 2.135 ;
+        RECT 1.905 0.470 2.075 2.120 ;
+        RECT 1.485 1.805 1.655 2.135 ;
       LAYER met1 ;
-        RECT 1.540 1.920 2.250 2.150 ;
+        RECT 1.425 1.920 2.135 2.150 ;
     END
   END GATE
   PIN VGND
@@ -42,14 +42,14 @@ MACRO fira_hs333__clkgate_ps_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 15.840 0.085 ;
-        RECT 1.235 0.085 1.405 0.745 ;
-        RECT 7.245 0.085 7.415 0.745 ;
-        RECT 10.795 0.085 10.965 0.810 ;
-        RECT 12.075 0.085 12.245 0.745 ;
-        RECT 14.215 0.085 14.385 0.745 ;
+        RECT 0.000 -0.085 13.920 0.085 ;
+        RECT 1.210 0.085 1.380 0.745 ;
+        RECT 6.260 0.085 6.430 0.745 ;
+        RECT 9.430 0.085 9.600 0.810 ;
+        RECT 10.400 0.085 10.570 0.745 ;
+        RECT 12.540 0.085 12.710 0.745 ;
       LAYER met1 ;
-        RECT 0.000 -0.245 15.840 0.245 ;
+        RECT 0.000 -0.245 13.920 0.245 ;
     END
   END VGND
   PIN VNB
@@ -57,7 +57,7 @@ MACRO fira_hs333__clkgate_ps_x1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 -0.085 15.840 1.370 ;
+        RECT 0.000 -0.085 13.920 1.370 ;
     END
   END VNB
   PIN VPB
@@ -65,7 +65,7 @@ MACRO fira_hs333__clkgate_ps_x1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.660 16.030 3.520 ;
+        RECT -0.190 1.660 14.110 3.520 ;
     END
   END VPB
   PIN VPWR
@@ -74,14 +74,14 @@ MACRO fira_hs333__clkgate_ps_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 1.235 2.305 1.405 3.245 ;
-        RECT 7.245 2.585 7.415 3.245 ;
-        RECT 7.765 2.585 7.935 3.245 ;
-        RECT 10.795 2.585 10.965 3.245 ;
-        RECT 13.145 2.585 13.315 3.245 ;
-        RECT 0.000 3.245 15.840 3.415 ;
+        RECT 1.210 2.305 1.380 3.245 ;
+        RECT 6.260 2.585 6.430 3.245 ;
+        RECT 6.780 2.585 6.950 3.245 ;
+        RECT 9.430 2.585 9.600 3.245 ;
+        RECT 11.470 2.585 11.640 3.245 ;
+        RECT 0.000 3.245 13.920 3.415 ;
       LAYER met1 ;
-        RECT 0.000 3.085 15.840 3.575 ;
+        RECT 0.000 3.085 13.920 3.575 ;
     END
   END VPWR
   PIN GCLK
@@ -89,56 +89,56 @@ MACRO fira_hs333__clkgate_ps_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 9.540 0.480 9.710 2.965 ;
+        RECT 8.335 0.480 8.505 2.965 ;
     END
   END GCLK
   OBS
       LAYER li1 ;
-        RECT 0.200 0.415 0.370 2.975 ;
-        RECT 3.365 0.415 3.535 0.745 ;
-        RECT 4.710 0.415 4.880 2.120 ;
-        RECT 7.765 0.415 7.935 0.745 ;
-        RECT 9.020 0.415 9.190 2.915 ;
-        RECT 12.625 0.415 12.795 1.010 ;
-        RECT 13.145 0.415 13.315 1.750 ;
-        RECT 13.695 0.415 13.865 1.010 ;
-        RECT 15.470 0.415 15.640 0.745 ;
-        RECT 6.330 0.900 6.500 1.380 ;
-        RECT 14.555 0.915 14.725 1.380 ;
-        RECT 11.800 0.935 11.970 1.380 ;
-        RECT 3.730 1.040 3.900 1.380 ;
-        RECT 2.440 1.050 2.610 1.380 ;
-        RECT 3.090 1.210 3.260 1.920 ;
-        RECT 6.970 1.210 7.140 1.770 ;
-        RECT 15.195 1.210 15.365 1.785 ;
-        RECT 10.520 1.420 10.690 1.750 ;
-        RECT 9.880 1.475 10.050 1.805 ;
-        RECT 11.160 1.475 11.330 1.805 ;
-        RECT 14.215 1.580 14.385 2.915 ;
-        RECT 4.005 1.950 4.175 2.915 ;
-        RECT 12.350 1.950 12.520 2.280 ;
-        RECT 13.420 1.950 13.590 2.280 ;
-        RECT 14.555 1.950 14.725 2.325 ;
-        RECT 2.295 2.305 2.465 2.975 ;
-        RECT 5.325 2.305 5.495 2.975 ;
-        RECT 2.815 2.585 2.985 2.915 ;
-        RECT 5.845 2.585 6.015 2.915 ;
-        RECT 12.075 2.585 12.245 2.915 ;
-        RECT 13.695 2.585 13.865 2.915 ;
-        RECT 14.830 2.585 15.000 2.915 ;
+        RECT 0.175 0.415 0.345 2.975 ;
+        RECT 3.250 0.415 3.420 0.745 ;
+        RECT 4.095 0.415 4.265 0.745 ;
+        RECT 6.780 0.415 6.950 0.745 ;
+        RECT 7.815 0.415 7.985 2.915 ;
+        RECT 10.950 0.415 11.120 1.010 ;
+        RECT 11.470 0.415 11.640 1.750 ;
+        RECT 12.020 0.415 12.190 1.010 ;
+        RECT 13.575 0.415 13.745 0.745 ;
+        RECT 3.735 0.470 3.905 2.915 ;
+        RECT 2.975 0.915 3.145 1.380 ;
+        RECT 5.985 0.915 6.155 1.380 ;
+        RECT 12.880 0.915 13.050 1.380 ;
+        RECT 10.125 0.935 10.295 1.380 ;
+        RECT 2.325 1.210 2.495 1.785 ;
+        RECT 3.395 1.210 3.565 1.785 ;
+        RECT 5.565 1.210 5.735 1.785 ;
+        RECT 13.300 1.210 13.470 1.785 ;
+        RECT 8.675 1.475 8.845 2.490 ;
+        RECT 9.155 1.475 9.325 1.805 ;
+        RECT 9.705 1.475 9.875 1.805 ;
+        RECT 12.540 1.580 12.710 2.915 ;
+        RECT 10.675 1.820 10.845 2.150 ;
+        RECT 11.745 1.950 11.915 2.280 ;
+        RECT 12.880 1.950 13.050 2.325 ;
+        RECT 2.180 2.305 2.350 2.975 ;
+        RECT 4.770 2.305 4.940 2.975 ;
+        RECT 10.400 2.320 10.570 2.915 ;
+        RECT 2.700 2.585 2.870 2.915 ;
+        RECT 5.290 2.585 5.460 2.915 ;
+        RECT 12.020 2.585 12.190 2.915 ;
+        RECT 13.155 2.585 13.325 2.915 ;
       LAYER met1 ;
-        RECT 3.305 0.440 4.940 0.670 ;
-        RECT 7.705 0.440 15.700 0.670 ;
-        RECT 12.565 0.810 13.925 1.040 ;
-        RECT 0.140 1.180 3.960 1.410 ;
-        RECT 6.270 1.180 15.425 1.410 ;
-        RECT 8.960 1.550 10.750 1.780 ;
-        RECT 11.100 1.550 14.445 1.780 ;
-        RECT 3.945 1.920 14.785 2.150 ;
-        RECT 2.235 2.290 5.555 2.520 ;
-        RECT 2.755 2.660 6.075 2.890 ;
-        RECT 8.960 2.660 12.305 2.890 ;
-        RECT 13.635 2.660 15.060 2.890 ;
+        RECT 3.190 0.440 4.325 0.670 ;
+        RECT 6.720 0.440 13.805 0.670 ;
+        RECT 10.890 0.810 12.250 1.040 ;
+        RECT 0.115 1.180 3.625 1.410 ;
+        RECT 5.505 1.180 13.530 1.410 ;
+        RECT 7.755 1.550 9.385 1.780 ;
+        RECT 9.645 1.550 12.770 1.780 ;
+        RECT 3.675 1.920 13.110 2.150 ;
+        RECT 2.120 2.290 5.000 2.520 ;
+        RECT 8.615 2.290 10.630 2.520 ;
+        RECT 2.640 2.660 5.520 2.890 ;
+        RECT 11.960 2.660 13.385 2.890 ;
   END
 END fira_hs333__clkgate_ps_x1
 END LIBRARY

@@ -13,7 +13,7 @@ MACRO fira_hs333__lat_pk_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.295 1.515 2.465 1.845 ;
+        RECT 2.290 1.440 2.460 1.770 ;
     END
   END D
   PIN GATE
@@ -21,12 +21,12 @@ MACRO fira_hs333__lat_pk_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.875 0.975 2.045 1.750 ;
-        RECT 0.740 1.580 0.910 2.490 ;
-        RECT 2.975 2.055 3.145 2.490 ;
+        RECT 1.810 1.440 1.980 1.770 ;
+        RECT 0.675 1.580 0.845 2.490 ;
+        RECT 2.970 1.950 3.140 2.490 ;
       LAYER met1 ;
-        RECT 0.680 1.550 2.105 1.780 ;
-        RECT 0.680 2.290 3.205 2.520 ;
+        RECT 0.615 1.550 2.040 1.780 ;
+        RECT 0.615 2.290 3.200 2.520 ;
     END
   END GATE
   PIN SLEEP
@@ -34,10 +34,10 @@ MACRO fira_hs333__lat_pk_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.790 0.915 11.960 1.380 ;
-        RECT 10.915 1.210 11.085 1.785 ;
+        RECT 11.850 0.840 12.020 1.380 ;
+        RECT 10.910 1.210 11.080 1.770 ;
       LAYER met1 ;
-        RECT 10.855 1.180 12.020 1.410 ;
+        RECT 10.850 1.180 12.080 1.410 ;
     END
   END SLEEP
   PIN VGND
@@ -47,12 +47,12 @@ MACRO fira_hs333__lat_pk_x1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 12.960 0.085 ;
-        RECT 1.080 0.085 1.250 0.745 ;
-        RECT 10.640 0.085 10.810 1.010 ;
-        RECT 8.405 0.840 8.575 2.915 ;
+        RECT 1.015 0.085 1.185 0.745 ;
+        RECT 10.635 0.085 10.805 0.745 ;
+        RECT 8.400 0.470 8.570 2.915 ;
       LAYER met1 ;
         RECT 0.000 -0.245 12.960 0.245 ;
-        RECT 8.345 0.810 10.870 1.040 ;
+        RECT 8.340 0.440 10.865 0.670 ;
     END
   END VGND
   PIN VNB
@@ -77,12 +77,12 @@ MACRO fira_hs333__lat_pk_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 6.005 0.415 6.175 1.380 ;
-        RECT 1.080 1.210 1.250 3.245 ;
-        RECT 11.190 2.585 11.360 3.245 ;
+        RECT 6.000 0.415 6.170 2.120 ;
+        RECT 11.250 1.950 11.420 3.245 ;
+        RECT 1.015 2.585 1.185 3.245 ;
         RECT 0.000 3.245 12.960 3.415 ;
       LAYER met1 ;
-        RECT 1.020 1.180 6.235 1.410 ;
+        RECT 5.940 1.920 11.480 2.150 ;
         RECT 0.000 3.085 12.960 3.575 ;
     END
   END VPWR
@@ -91,46 +91,45 @@ MACRO fira_hs333__lat_pk_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.285 0.480 4.455 2.965 ;
-        RECT 5.405 1.280 5.575 1.750 ;
-        RECT 9.005 1.280 9.175 1.750 ;
-        RECT 3.395 1.475 3.565 1.805 ;
+        RECT 4.280 0.480 4.450 2.965 ;
+        RECT 9.000 1.080 9.170 1.750 ;
+        RECT 3.390 1.440 3.560 1.770 ;
+        RECT 5.400 1.475 5.570 1.805 ;
       LAYER met1 ;
-        RECT 3.335 1.550 9.235 1.780 ;
+        RECT 3.330 1.550 9.230 1.780 ;
     END
   END Q
   OBS
       LAYER li1 ;
-        RECT 0.400 0.415 0.570 2.915 ;
-        RECT 1.600 0.415 1.770 0.745 ;
-        RECT 2.635 0.415 2.805 2.915 ;
-        RECT 3.670 0.415 3.840 0.745 ;
-        RECT 4.805 0.415 4.975 2.860 ;
-        RECT 7.205 0.415 7.375 1.010 ;
-        RECT 11.190 0.415 11.360 0.745 ;
-        RECT 9.605 0.470 9.775 2.915 ;
-        RECT 12.390 0.470 12.560 2.915 ;
-        RECT 2.975 0.840 3.145 1.230 ;
-        RECT 10.365 1.420 10.535 1.750 ;
-        RECT 3.945 1.475 4.115 2.120 ;
-        RECT 9.945 1.580 10.115 2.290 ;
-        RECT 6.605 1.820 6.775 2.150 ;
-        RECT 7.805 1.820 7.975 2.150 ;
-        RECT 1.875 1.950 2.045 2.385 ;
-        RECT 10.640 1.955 10.810 2.965 ;
-        RECT 7.205 2.320 7.375 2.915 ;
-        RECT 1.600 2.585 1.770 2.915 ;
-        RECT 3.670 2.585 3.840 2.915 ;
+        RECT 0.335 0.415 0.505 2.915 ;
+        RECT 1.535 0.415 1.705 1.010 ;
+        RECT 2.630 0.415 2.800 2.915 ;
+        RECT 3.665 0.415 3.835 1.010 ;
+        RECT 4.800 0.415 4.970 2.860 ;
+        RECT 7.200 0.415 7.370 0.745 ;
+        RECT 11.250 0.415 11.420 1.750 ;
+        RECT 2.970 0.470 3.140 1.230 ;
+        RECT 9.600 0.505 9.770 2.915 ;
+        RECT 6.600 0.935 6.770 1.380 ;
+        RECT 10.360 1.080 10.530 1.750 ;
+        RECT 3.940 1.180 4.110 1.510 ;
+        RECT 7.800 1.210 7.970 1.950 ;
+        RECT 9.940 1.580 10.110 1.950 ;
+        RECT 12.450 1.580 12.620 2.915 ;
+        RECT 1.810 1.950 1.980 2.310 ;
+        RECT 10.635 1.955 10.805 2.965 ;
+        RECT 7.200 2.320 7.370 2.915 ;
+        RECT 1.535 2.585 1.705 2.915 ;
+        RECT 3.665 2.585 3.835 2.915 ;
       LAYER met1 ;
-        RECT 1.540 0.440 9.835 0.670 ;
-        RECT 11.130 0.440 12.620 0.670 ;
-        RECT 0.340 0.810 3.205 1.040 ;
-        RECT 4.745 0.810 7.435 1.040 ;
-        RECT 9.885 1.550 12.620 1.780 ;
-        RECT 0.340 1.920 2.105 2.150 ;
-        RECT 2.575 1.920 8.035 2.150 ;
-        RECT 7.145 2.290 9.835 2.520 ;
-        RECT 1.540 2.660 10.870 2.890 ;
+        RECT 0.275 0.440 3.200 0.670 ;
+        RECT 4.740 0.440 7.430 0.670 ;
+        RECT 1.475 0.810 9.830 1.040 ;
+        RECT 2.570 1.180 8.030 1.410 ;
+        RECT 9.880 1.550 12.680 1.780 ;
+        RECT 0.275 1.920 2.040 2.150 ;
+        RECT 7.140 2.290 9.830 2.520 ;
+        RECT 1.475 2.660 10.865 2.890 ;
   END
 END fira_hs333__lat_pk_x1
 END LIBRARY

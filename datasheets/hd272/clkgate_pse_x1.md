@@ -47,14 +47,14 @@ Clock output CLK->GCLK: rise/fall = 0.83 (rise 0.158 ns, fall 0.190 ns).
 | !CLK&!GATE&SCE&!GCLK | 7.10 | 10.04 |
 | !CLK&GATE&!SCE&!GCLK | 7.08 | 12.45 |
 | !CLK&GATE&SCE&!GCLK | 7.10 | 12.45 |
-| CLK&!GATE&!SCE&!GCLK | 9.48 | 8.51 |
-| CLK&!GATE&!SCE&GCLK | 15.12 | 12.85 |
-| CLK&!GATE&SCE&!GCLK | 9.53 | 12.67 |
-| CLK&!GATE&SCE&GCLK | 15.12 | 16.86 |
-| CLK&GATE&!SCE&!GCLK | 9.53 | 15.08 |
-| CLK&GATE&!SCE&GCLK | 15.12 | 19.27 |
-| CLK&GATE&SCE&!GCLK | 9.53 | 15.08 |
-| CLK&GATE&SCE&GCLK | 15.12 | 19.27 |
+| CLK&!GATE&!SCE&!GCLK | 9.46 | 8.51 |
+| CLK&!GATE&!SCE&GCLK | 15.09 | 12.85 |
+| CLK&!GATE&SCE&!GCLK | 9.51 | 12.67 |
+| CLK&!GATE&SCE&GCLK | 15.09 | 16.86 |
+| CLK&GATE&!SCE&!GCLK | 9.51 | 15.08 |
+| CLK&GATE&!SCE&GCLK | 15.09 | 19.27 |
+| CLK&GATE&SCE&!GCLK | 9.51 | 15.08 |
+| CLK&GATE&SCE&GCLK | 15.09 | 19.27 |
 
-mean 10.56 pW, worst 15.12 pW; sky130_fd_sc_hd__sdlclkp_1: mean 13.58 pW, worst 19.27 pW.
-At ss: mean 16.03 pW.
+mean 10.55 pW, worst 15.09 pW; sky130_fd_sc_hd__sdlclkp_1: mean 13.58 pW, worst 19.27 pW.
+At ss: mean 16.02 pW.

@@ -41,12 +41,12 @@ Clock output GATE_N->Q: rise/fall = 0.62 (rise 0.387 ns, fall 0.622 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlxtn_1 (same bench, kit netlist) |
 |---|---|---|
-| !D&!GATE_N&!Q | 10.96 | 9.94 |
-| !D&GATE_N&!Q | 10.96 | 9.98 |
-| !D&GATE_N&Q | 8.54 | 5.90 |
-| D&!GATE_N&Q | 8.53 | 8.38 |
-| D&GATE_N&!Q | 11.01 | 12.51 |
-| D&GATE_N&Q | 8.54 | 8.38 |
+| !D&!GATE_N&!Q | 10.94 | 9.94 |
+| !D&GATE_N&!Q | 10.94 | 9.98 |
+| !D&GATE_N&Q | 8.52 | 5.90 |
+| D&!GATE_N&Q | 8.52 | 8.38 |
+| D&GATE_N&!Q | 10.99 | 12.51 |
+| D&GATE_N&Q | 8.52 | 8.38 |
 
-mean 9.76 pW, worst 11.01 pW; sky130_fd_sc_hd__dlxtn_1: mean 9.18 pW, worst 12.51 pW.
-At ss: mean 16.50 pW.
+mean 9.74 pW, worst 10.99 pW; sky130_fd_sc_hd__dlxtn_1: mean 9.18 pW, worst 12.51 pW.
+At ss: mean 16.48 pW.

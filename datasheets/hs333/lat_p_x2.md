@@ -41,7 +41,7 @@ Clock output GATE->Q: rise/fall = 0.71 (rise 0.405 ns, fall 0.573 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
 |---|---|---|
-| !D&!GATE&!Q | 13.66 | 9.98 |
+| !D&!GATE&!Q | 13.67 | 9.98 |
 | !D&!GATE&Q | 8.68 | 5.92 |
 | !D&GATE&!Q | 13.67 | 9.94 |
 | D&!GATE&!Q | 13.71 | 12.51 |

@@ -51,7 +51,7 @@ Clock output GATE->Q: rise/fall = 0.92 (rise 0.426 ns, fall 0.465 ns).
 | D&!GATE&!RESET_B&!Q | 10.92 | 8.36 |
 | D&!GATE&RESET_B&!Q | 11.01 | 8.53 |
 | D&!GATE&RESET_B&Q | 12.59 | 11.11 |
-| D&GATE&!RESET_B&!Q | 11.02 | 8.40 |
+| D&GATE&!RESET_B&!Q | 11.01 | 8.40 |
 | D&GATE&RESET_B&Q | 12.59 | 11.11 |
 
 mean 11.45 pW, worst 12.59 pW; sky130_fd_sc_hd__dlrtp_1: mean 7.97 pW, worst 11.11 pW.

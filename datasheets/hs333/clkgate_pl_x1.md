@@ -1,0 +1,55 @@
+# fira_hs333__clkgate_pl_x1
+
+positive clock gate (LECTOR version of clkgate_p_x1; same function): enable latch
+
+![layout of fira_hs333__clkgate_pl_x1](../../build/datasheets/hs333/clkgate_pl_x1.png)
+
+*(picture rendered by KLayout at build time: `make datasheets`; not committed)*
+
+All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (ngspice on the Magic-extracted netlist with R and C), at input slew 0.1 ns and load 0.005 pF (0.005 pF x drive 1).
+
+| | |
+|---|---|
+| area | 31.970 um^2 |
+| sky130_fd_sc_hd__dlclkp_1 area | 17.517 um^2 |
+
+## Pins
+
+| pin | direction | capacitance (pF) | min pulse width (ns) |
+|---|---|---|---|
+| CLK | input | 0.00689 | high 0.115/low 0.162 |
+| GATE | input | 0.00252 | - |
+| GCLK | output | - | - |
+
+## Delay and energy
+
+| arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
+|---|---|---|---|---|---|---|---|
+| CLK->GCLK | combinational | 0.161 | 0.194 | 0.089 | 0.059 | 8.26/23.88 | 0.247/0.292 |
+
+Clock output CLK->GCLK: rise/fall = 0.83 (rise 0.161 ns, fall 0.194 ns).
+
+## Setup and hold (ns, related and constrained slew 0.1 ns)
+
+| pin | to | type | rise | fall |
+|---|---|---|---|---|
+| GATE | CLK | setup_rising | 0.156 | 1.188 |
+| GATE | CLK | hold_rising | -0.149 | -1.183 |
+
+## Standby leakage per state (pW, tt)
+
+| state | this cell | clkgate_p_x1 | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
+|---|---|---|---|
+| !CLK&!GATE&!GCLK | 3.18 | 6.82 | 8.33 |
+| !CLK&GATE&!GCLK | 3.21 | 7.02 | 9.97 |
+| CLK&!GATE&!GCLK | 5.71 | 9.38 | 8.36 |
+| CLK&!GATE&GCLK | 11.19 | 15.04 | 12.61 |
+| CLK&GATE&!GCLK | 5.71 | 9.43 | 8.39 |
+| CLK&GATE&GCLK | 11.19 | 15.04 | 12.61 |
+
+mean 6.70 pW, worst 11.19 pW; clkgate_p_x1: mean 10.45 pW, worst 15.04 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
+At ss: mean 26.93 pW.
+
+## Delay cost of LECTOR
+
+CLK->GCLK against clkgate_p_x1: rise 0.161 vs 0.204 ns (-21 %), fall 0.194 vs 0.196 ns (-1 %); area 31.97 vs 20.78 um^2.

@@ -1,0 +1,55 @@
+# fira_hs333__clkgate_ps_x1
+
+positive clock gate (stack-forced clkgate_p_x1; same function): enable latch transparent
+
+![layout of fira_hs333__clkgate_ps_x1](../../build/datasheets/hs333/clkgate_ps_x1.png)
+
+*(picture rendered by KLayout at build time: `make datasheets`; not committed)*
+
+All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (ngspice on the Magic-extracted netlist with R and C), at input slew 0.1 ns and load 0.005 pF (0.005 pF x drive 1).
+
+| | |
+|---|---|
+| area | 52.750 um^2 |
+| sky130_fd_sc_hd__dlclkp_1 area | 17.517 um^2 |
+
+## Pins
+
+| pin | direction | capacitance (pF) | min pulse width (ns) |
+|---|---|---|---|
+| CLK | input | 0.01339 | high 0.284/low 0.466 |
+| GATE | input | 0.00402 | - |
+| GCLK | output | - | - |
+
+## Delay and energy
+
+| arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
+|---|---|---|---|---|---|---|---|
+| CLK->GCLK | combinational | 0.394 | 0.513 | 0.189 | 0.130 | 10.73/39.83 | 0.643/0.851 |
+
+Clock output CLK->GCLK: rise/fall = 0.77 (rise 0.394 ns, fall 0.513 ns).
+
+## Setup and hold (ns, related and constrained slew 0.1 ns)
+
+| pin | to | type | rise | fall |
+|---|---|---|---|---|
+| GATE | CLK | setup_rising | 0.372 | 0.799 |
+| GATE | CLK | hold_rising | -0.364 | -0.792 |
+
+## Standby leakage per state (pW, tt)
+
+| state | this cell | clkgate_p_x1 | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
+|---|---|---|---|
+| !CLK&!GATE&!GCLK | 6.86 | 6.82 | 8.33 |
+| !CLK&GATE&!GCLK | 6.96 | 7.02 | 9.97 |
+| CLK&!GATE&!GCLK | 9.44 | 9.38 | 8.36 |
+| CLK&!GATE&GCLK | 13.47 | 15.04 | 12.61 |
+| CLK&GATE&!GCLK | 9.44 | 9.43 | 8.39 |
+| CLK&GATE&GCLK | 13.47 | 15.04 | 12.61 |
+
+mean 9.94 pW, worst 13.47 pW; clkgate_p_x1: mean 10.45 pW, worst 15.04 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
+At ss: mean 22.50 pW.
+
+## Delay cost of stack forcing
+
+CLK->GCLK against clkgate_p_x1: rise 0.394 vs 0.204 ns (+93 %), fall 0.513 vs 0.196 ns (+161 %); area 52.75 vs 20.78 um^2.

@@ -1,0 +1,56 @@
+# fira_hs333__lat_pl_x1
+
+D latch, transparent while GATE=1, Q = D (LECTOR version of lat_p_x1; same function).
+
+![layout of fira_hs333__lat_pl_x1](../../build/datasheets/hs333/lat_pl_x1.png)
+
+*(picture rendered by KLayout at build time: `make datasheets`; not committed)*
+
+All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (ngspice on the Magic-extracted netlist with R and C), at input slew 0.1 ns and load 0.005 pF (0.005 pF x drive 1).
+
+| | |
+|---|---|
+| area | 23.980 um^2 |
+| sky130_fd_sc_hd__dlxtp_1 area | 15.014 um^2 |
+
+## Pins
+
+| pin | direction | capacitance (pF) | min pulse width (ns) |
+|---|---|---|---|
+| D | input | 0.00185 | - |
+| GATE | input | 0.00479 | high 0.191 |
+| Q | output | - | - |
+
+## Delay and energy
+
+| arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
+|---|---|---|---|---|---|---|---|
+| D->Q | combinational | 0.208 | 0.417 | 0.098 | 0.108 | 18.74/24.79 | 0.329/0.673 |
+| GATE->Q | rising_edge | 0.204 | 0.528 | 0.098 | 0.112 | 19.74/24.04 | 0.316/1.152 |
+
+Clock output GATE->Q: rise/fall = 0.39 (rise 0.204 ns, fall 0.528 ns).
+
+## Setup and hold (ns, related and constrained slew 0.1 ns)
+
+| pin | to | type | rise | fall |
+|---|---|---|---|---|
+| D | GATE | setup_falling | 0.230 | 0.190 |
+| D | GATE | hold_falling | -0.148 | -0.163 |
+
+## Standby leakage per state (pW, tt)
+
+| state | this cell | lat_p_x1 | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
+|---|---|---|---|
+| !D&!GATE&!Q | 3.03 | 10.96 | 9.98 |
+| !D&!GATE&Q | 4.47 | 8.54 | 5.92 |
+| !D&GATE&!Q | 3.18 | 10.96 | 9.94 |
+| D&!GATE&!Q | 3.08 | 11.01 | 12.51 |
+| D&!GATE&Q | 4.46 | 8.54 | 8.40 |
+| D&GATE&Q | 4.61 | 8.54 | 8.38 |
+
+mean 3.81 pW, worst 4.61 pW; lat_p_x1: mean 9.76 pW, worst 11.01 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+At ss: mean 18.59 pW.
+
+## Delay cost of LECTOR
+
+GATE->Q against lat_p_x1: rise 0.204 vs 0.367 ns (-44 %), fall 0.528 vs 0.439 ns (+20 %); area 23.98 vs 19.18 um^2.
