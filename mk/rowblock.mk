@@ -87,7 +87,8 @@ $(RB)/platform.verdict: $(HS333_TLEF) $(HS333_MERGED_LEF) flow/platforms/hs333/c
 
 # synthesis of the row block's RTL to the hs333 Liberty alone
 RB_LIB := lib/hs333/fira_hs333__tt_025C_1v80.lib
-RB_LOGIC_CELLS := $(RT_CELLS)
+# every row cell with logic and one of each latch and clock-gate family (the leakage variants are not in it)
+RB_LOGIC_CELLS := $(filter-out $(RT_VARIANTS),$(RT_CELLS))
 $(RB)/syn/rowblock.syn.v: $(RB)/synth.verdict ;
 $(RB)/synth.verdict: flow/blocks/rowblock/rowblock_rtl.v flow/scripts/synth.tcl flow/platforms/hs333/cells_latch_hs333.v $(RB_LIB)
 	@mkdir -p $(RB)/syn; rm -f $(RB)/syn/rowblock.syn.v
