@@ -55,5 +55,9 @@ SubcktPorts read_subckt(const std::string& path, const std::string& name);
 // (continuations joined). Magic writes the same extraction in a different order from run to run, and
 // ngspice's results depend on the order in the last digits; sorted, a netlist gives the same numbers.
 std::string canonical(const std::string& path);
+// As canonical(), with every resistor shorted (its two nodes become one, named by a port among them or
+// else the smallest name) and every capacitor dropped: the DC circuit, whose node names do not depend
+// on how Magic numbered the nodes of its resistance network.
+std::string dc_canonical(const std::string& path);
 
 }  // namespace fira::spice

@@ -225,8 +225,8 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
       if (a.stages) std::ofstream(a.out + "/" + cell + ".stages.txt", std::ios::app) << "npc notch in the GDS: compacted with npc_apart, width " << g.width << "\n";
     }
   };
-  const bool is_clock = balance::applies(cell, a.bo);
-  const bool clock = (a.balance || a.balance_check || a.shrink_pullup) && is_clock;
+  // (char/families.txt says which cells drive a clock output: read only when balancing)
+  const bool clock = (a.balance || a.balance_check || a.shrink_pullup) && balance::applies(cell, a.bo);
   if (clock && a.shrink_pullup)
     balance::remove_fingers(c, balance::driver(c, "GCLK", 'p'), a.shrink_pullup);
   if (!clock) {

@@ -1,5 +1,7 @@
 // Corners, the model library, and subcircuit ports of a SPICE file.
 #include <algorithm>
+#include <functional>
+#include <map>
 #include <cctype>
 #include <cstdlib>
 #include <fstream>
@@ -132,6 +134,88 @@ std::string canonical(const std::string& path) {
     body.push_back({sp == std::string::npos ? l : l.substr(sp), l});
   }
   if (in) throw Error(path, 0, "a subcircuit has no .ends");
+  return out;
+}
+
+std::string dc_canonical(const std::string& path) {
+  std::istringstream in(canonical(path));
+  std::string out, line;
+  std::vector<std::string> body;
+  std::vector<std::string> ports;
+  bool inside = false;
+  auto flush = [&]() {
+    // union-find over the resistors' nodes
+    std::map<std::string, std::string> up;
+    std::function<std::string(const std::string&)> find = [&](const std::string& x) -> std::string {
+      auto it = up.find(x);
+      if (it == up.end() || it->second == x) return x;
+      return it->second = find(it->second);
+    };
+    std::set<std::string> portset(ports.begin(), ports.end());
+    auto better = [&](const std::string& a, const std::string& b) {  // the name a set keeps
+      bool pa = portset.count(a), pb = portset.count(b);
+      if (pa != pb) return pa;
+      return a < b;
+    };
+    for (const auto& l : body) {
+      std::istringstream is(l);
+      std::string name, a, b;
+      is >> name >> a >> b;
+      if (std::tolower(static_cast<unsigned char>(name[0])) != 'r') continue;
+      std::string ra = find(a), rb = find(b);
+      if (ra == rb) continue;
+      if (better(ra, rb)) up[rb] = ra, up[ra] = ra;
+      else up[ra] = rb, up[rb] = rb;
+    }
+    std::vector<std::pair<std::string, std::string>> keep;
+    for (const auto& l : body) {
+      std::istringstream is(l);
+      std::vector<std::string> tok;
+      for (std::string t; is >> t;) tok.push_back(t);
+      char k = static_cast<char>(std::tolower(static_cast<unsigned char>(tok[0][0])));
+      if (k == 'r' || k == 'c') continue;
+      size_t nn = 0;
+      if (k == 'x') {
+        size_t last = tok.size();
+        for (size_t i = 1; i < tok.size(); ++i)
+          if (tok[i].find('=') != std::string::npos) { last = i; break; }
+        nn = last >= 2 ? last - 2 : 0;
+      } else if (k == 'm') {
+        nn = 4;
+      } else if (k == 'd') {
+        nn = 2;
+      }
+      for (size_t i = 1; i <= nn && i < tok.size(); ++i) tok[i] = find(tok[i]);
+      std::string rest;
+      for (size_t i = 1; i < tok.size(); ++i) rest += " " + tok[i];
+      keep.push_back({rest, tok[0]});
+    }
+    std::sort(keep.begin(), keep.end());
+    for (const auto& [rest, name] : keep) out += name + rest + "\n";
+    body.clear();
+  };
+  while (std::getline(in, line)) {
+    std::string k = lower(line.substr(0, line.find_first_of(" \t")));
+    if (!inside) {
+      out += line + "\n";
+      if (k == ".subckt") {
+        inside = true;
+        ports.clear();
+        std::istringstream is(line);
+        std::string t;
+        is >> t >> t;
+        while (is >> t && t.find('=') == std::string::npos) ports.push_back(t);
+      }
+      continue;
+    }
+    if (k == ".ends") {
+      flush();
+      out += line + "\n";
+      inside = false;
+      continue;
+    }
+    body.push_back(line);
+  }
   return out;
 }
 
