@@ -50,7 +50,7 @@ class Runner {
   [[noreturn]] void fail(const std::string& what, const std::string& why) const {
     throw Error("cell " + job_.cell + " corner " + job_.corner + " " + what + ": " + why);
   }
-  void load();
+  void load(bool dc = false);  // dc: the DC circuit (leakage), as a second circuit of the session
   void simulate(const Stim& s, const std::map<std::string, double>& loads, const std::string& what,
                 double tmax = 20e-12);
   std::vector<double> V(const std::string& pin) { return sess_.vec("v(n_" + lower(pin) + ")"); }
@@ -78,86 +78,59 @@ class Runner {
   std::string canon_;               // the canonical copy of the netlist (removed once loaded)
 };
 
-void Runner::load() {
+void Runner::load(bool dc) {
   std::string sub = job_.subckt.empty() ? "fira_" + job_.lib + "__" + job_.cell : job_.subckt;
   std::vector<std::string> deck;
   deck.push_back("* fira char " + job_.cell + " " + job_.corner);
   deck.push_back(".lib \"" + spice::model_library() + "\" " + corner_.process);
-  // x0: the netlist with R and C, its elements in a canonical order (Magic's order changes from run to
-  // run); xl: its DC circuit (resistors shorted, capacitors dropped) for the leakage operating points,
-  // whose node names do not depend on how Magic numbered its resistance network. Both in one deck, so
-  // the models are read once; xl has its own supply and input ammeters.
+  // the netlist with R and C with its elements in a canonical order (Magic's order changes from run to
+  // run), or (dc) its DC circuit: resistors shorted, capacitors dropped, whose node names do not depend on
+  // how Magic numbered its resistance network. The DC circuit is a second circuit of the session, loaded
+  // for the leakage operating points only (in the transients it would double the devices to evaluate).
   canon_ = (std::filesystem::temp_directory_path() /
-            ("fira_char_" + std::to_string(::getpid()) + "_" + job_.cell + ".spice")).string();
-  const std::string dc_canon = canon_ + ".dc";
+            ("fira_char_" + std::to_string(::getpid()) + "_" + job_.cell + (dc ? ".dc" : "") + ".spice")).string();
   {
     std::ofstream c(canon_);
-    c << spice::canonical(job_.netlist);
-    std::ofstream d(dc_canon);
-    d << spice::dc_canonical(job_.netlist);
-    if (!c || !d) fail("netlist", "cannot write " + canon_);
+    c << (dc ? spice::dc_canonical(job_.netlist) : spice::canonical(job_.netlist));
+    if (!c) fail("netlist", "cannot write " + canon_);
   }
-  spice::SubcktPorts dcp;
   try {
     ports_ = spice::read_subckt(canon_, sub);
-    dcp = spice::read_subckt(dc_canon, sub);
   } catch (...) {
-    std::filesystem::remove(canon_), std::filesystem::remove(dc_canon);
+    std::filesystem::remove(canon_);
     throw;
-  }
-  // the DC copy under its own subcircuit name
-  {
-    std::ifstream in(dc_canon);
-    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
-    std::ofstream out(dc_canon);
-    std::istringstream is(text);
-    for (std::string l; std::getline(is, l);) {
-      std::istringstream ls(l);
-      std::string k, n;
-      ls >> k >> n;
-      if (lower(k) == ".subckt" && n == sub) l.replace(l.find(sub), sub.size(), sub + "_dc");
-      out << l << "\n";
-    }
   }
   nodes_.clear();
   deck.push_back(".include \"" + canon_ + "\"");
-  deck.push_back(".include \"" + dc_canon + "\"");
   deck.push_back(".temp " + num(corner_.temp));
   deck.push_back(".option noinit gmin=1e-15 itl1=2000");  // default gmin 1e-12 S adds 1.8 pA per junction
-  std::string x = "x0", xl = "xl";
+  std::string x = "x0";
   std::set<std::string> ins(fam_.inputs.begin(), fam_.inputs.end()), outs(fam_.outputs.begin(), fam_.outputs.end());
   std::set<std::string> seen;
   for (const auto& p : ports_.ports) {
     std::string u = p;
     for (auto& c : u) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    std::string node, lnode;
-    if (u == "VPWR" || u == "VPB") node = "vpwr", lnode = "vlpwr";
-    else if (u == "VGND" || u == "VNB" || u == "VSUBS" || u == "SUB") node = lnode = "0";
-    else if (ins.count(u) || outs.count(u)) node = "n_" + lower(u), lnode = "nl_" + lower(u), seen.insert(u);
+    std::string node;
+    if (u == "VPWR" || u == "VPB") node = "vpwr";
+    else if (u == "VGND" || u == "VNB" || u == "VSUBS" || u == "SUB") node = "0";
+    else if (ins.count(u) || outs.count(u)) node = "n_" + lower(u), seen.insert(u);
     else fail("netlist", job_.netlist + ": port " + p + " of " + sub + " is no pin of family " + fam_.name);
     x += " " + node;
-    xl += " " + lnode;
   }
   for (const auto& p : fam_.inputs)
     if (!seen.count(p)) fail("netlist", job_.netlist + ": " + sub + " has no port " + p);
   for (const auto& p : fam_.outputs)
     if (!seen.count(p)) fail("netlist", job_.netlist + ": " + sub + " has no port " + p);
   x += " " + sub;
-  xl += " " + sub + "_dc";
   deck.push_back("vpwr vpwr 0 " + num(vdd_));
-  deck.push_back("vlpwr vlpwr 0 " + num(vdd_));
-  for (const auto& p : fam_.inputs) {
-    deck.push_back("v_" + lower(p) + " n_" + lower(p) + " 0 pwl(0 0 1 0)");
-    deck.push_back("vla_" + lower(p) + " n_" + lower(p) + " nl_" + lower(p) + " 0");  // ammeter into xl
-  }
+  for (const auto& p : fam_.inputs) deck.push_back("v_" + lower(p) + " n_" + lower(p) + " 0 pwl(0 0 1 0)");
   for (const auto& p : fam_.outputs) deck.push_back("c_" + lower(p) + " n_" + lower(p) + " 0 " + num(kNominalLoad));
   deck.push_back(x);
-  deck.push_back(xl);
-  // nodesets of every internal node of xl, by parameter (set before each leakage operating point)
+  // nodesets of every internal node, by parameter (set before each leakage operating point)
   std::string params = ".param";
   std::vector<std::string> ns;
-  for (size_t k = 0; k < dcp.internal_nodes.size(); ++k) {
-    nodes_.push_back("xl." + lower(dcp.internal_nodes[k]));
+  for (size_t k = 0; k < ports_.internal_nodes.size(); ++k) {
+    nodes_.push_back("x0." + lower(ports_.internal_nodes[k]));
     params += " ns_" + std::to_string(k) + "=0";
     ns.push_back(".nodeset v(" + nodes_.back() + ")={ns_" + std::to_string(k) + "}");
   }
@@ -169,10 +142,10 @@ void Runner::load() {
   try {
     sess_.load(deck);
   } catch (...) {
-    std::filesystem::remove(canon_), std::filesystem::remove(dc_canon);
+    std::filesystem::remove(canon_);
     throw;
   }
-  std::filesystem::remove(canon_), std::filesystem::remove(dc_canon);
+  std::filesystem::remove(canon_);
   r_.seconds["load"] += std::chrono::duration<double>(Clock::now() - t0).count();
 }
 
@@ -485,6 +458,7 @@ void Runner::constraints() {
 // Leakage: every input combination (less the forbidden ones) after every write sequence; the state a
 // transient leaves is the nodeset of an operating point, whose supply and input currents give the power.
 void Runner::leakage() {
+  load(true);  // the DC circuit, as a second circuit of the session
   auto t0 = Clock::now();
   std::vector<std::vector<Step>> writers;
   for (const auto& a : fam_.arcs)
@@ -542,11 +516,10 @@ void Runner::leakage() {
       }
       LeakState ls;
       ls.pins = in;
-      // xl's supply, and the current into xl's inputs (its ammeters) times their level
-      double p = -sess_.vec("vlpwr#branch").at(0) * vdd_;
-      for (const auto& [q, v] : in) p += sess_.vec("vla_" + lower(q) + "#branch").at(0) * (v ? vdd_ : 0.0);
+      double p = -sess_.vec("vpwr#branch").at(0) * vdd_;
+      for (const auto& [q, v] : in) p += -sess_.vec("v_" + lower(q) + "#branch").at(0) * (v ? vdd_ : 0.0);
       for (const auto& o : fam_.outputs) {
-        double vo = sess_.vec("v(nl_" + lower(o) + ")").at(0);
+        double vo = sess_.vec("v(n_" + lower(o) + ")").at(0);
         // a sleeping cell may hold its output at a reduced swing (its own proof checks the levels)
         ls.pins[o] = vo > 0.5 * vdd_;
       }
@@ -568,7 +541,7 @@ CellResult Runner::run() {
   int d = drive_of(job_.cell);
   for (double l : kLoads) loads_.push_back(l * d);
   if (job_.spot_slew > 0) loads_ = {job_.spot_load * 1e-12};
-  load();
+  if (!job_.leakage_only || job_.spot_slew > 0) load();
   if (job_.spot_slew > 0) {
     delays();
     return r_;
