@@ -40,12 +40,12 @@ Clock output CLK->GCLK: rise/fall = 0.58 (rise 0.145 ns, fall 0.251 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
 |---|---|---|
-| !CLK&!GATE&GCLK | 6.89 | - |
+| !CLK&!GATE&GCLK | 6.90 | - |
 | !CLK&!GATE&!GCLK | 7.15 | 8.33 |
-| !CLK&GATE&GCLK | 6.94 | - |
+| !CLK&GATE&GCLK | 6.95 | - |
 | !CLK&GATE&!GCLK | 7.15 | 9.97 |
-| CLK&!GATE&GCLK | 9.40 | 12.61 |
-| CLK&GATE&GCLK | 7.12 | 12.61 |
+| CLK&!GATE&GCLK | 9.41 | 12.61 |
+| CLK&GATE&GCLK | 7.13 | 12.61 |
 
-mean 7.44 pW, worst 9.40 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
-At ss: mean 14.99 pW.
+mean 7.45 pW, worst 9.41 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
+At ss: mean 15.00 pW.

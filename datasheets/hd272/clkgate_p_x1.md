@@ -40,12 +40,12 @@ Clock output CLK->GCLK: rise/fall = 0.83 (rise 0.158 ns, fall 0.190 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
 |---|---|---|
-| !CLK&!GATE&!GCLK | 6.90 | 8.33 |
-| !CLK&GATE&!GCLK | 7.10 | 9.97 |
-| CLK&!GATE&!GCLK | 9.47 | 8.36 |
-| CLK&!GATE&GCLK | 15.11 | 12.61 |
-| CLK&GATE&!GCLK | 9.52 | 8.39 |
+| !CLK&!GATE&!GCLK | 6.89 | 8.33 |
+| !CLK&GATE&!GCLK | 7.09 | 9.97 |
+| CLK&!GATE&!GCLK | 9.46 | 8.36 |
+| CLK&!GATE&GCLK | 15.10 | 12.61 |
+| CLK&GATE&!GCLK | 9.51 | 8.39 |
 | CLK&GATE&GCLK | 15.10 | 12.61 |
 
-mean 10.53 pW, worst 15.11 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
-At ss: mean 15.22 pW.
+mean 10.53 pW, worst 15.10 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
+At ss: mean 15.23 pW.

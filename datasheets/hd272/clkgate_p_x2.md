@@ -40,12 +40,12 @@ Clock output CLK->GCLK: rise/fall = 0.76 (rise 0.183 ns, fall 0.242 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlclkp_2 (same bench, kit netlist) |
 |---|---|---|
-| !CLK&!GATE&!GCLK | 9.58 | 11.05 |
-| !CLK&GATE&!GCLK | 9.79 | 12.70 |
-| CLK&!GATE&!GCLK | 12.16 | 11.08 |
-| CLK&!GATE&GCLK | 15.22 | 12.83 |
-| CLK&GATE&!GCLK | 12.20 | 11.12 |
-| CLK&GATE&GCLK | 15.22 | 12.83 |
+| !CLK&!GATE&!GCLK | 9.60 | 11.05 |
+| !CLK&GATE&!GCLK | 9.80 | 12.70 |
+| CLK&!GATE&!GCLK | 12.17 | 11.08 |
+| CLK&!GATE&GCLK | 15.24 | 12.83 |
+| CLK&GATE&!GCLK | 12.22 | 11.12 |
+| CLK&GATE&GCLK | 15.24 | 12.83 |
 
-mean 12.36 pW, worst 15.22 pW; sky130_fd_sc_hd__dlclkp_2: mean 11.94 pW, worst 12.83 pW.
-At ss: mean 15.58 pW.
+mean 12.38 pW, worst 15.24 pW; sky130_fd_sc_hd__dlclkp_2: mean 11.94 pW, worst 12.83 pW.
+At ss: mean 15.60 pW.

@@ -40,12 +40,12 @@ Clock output CLK->GCLK: rise/fall = 0.69 (rise 0.240 ns, fall 0.348 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlclkp_4 (same bench, kit netlist) |
 |---|---|---|
-| !CLK&!GATE&!GCLK | 14.99 | 16.53 |
-| !CLK&GATE&!GCLK | 15.19 | 18.27 |
-| CLK&!GATE&!GCLK | 17.55 | 16.69 |
-| CLK&!GATE&GCLK | 15.47 | 13.53 |
-| CLK&GATE&!GCLK | 17.60 | 16.74 |
-| CLK&GATE&GCLK | 15.47 | 13.53 |
+| !CLK&!GATE&!GCLK | 15.02 | 16.53 |
+| !CLK&GATE&!GCLK | 15.22 | 18.27 |
+| CLK&!GATE&!GCLK | 17.59 | 16.69 |
+| CLK&!GATE&GCLK | 15.51 | 13.53 |
+| CLK&GATE&!GCLK | 17.64 | 16.74 |
+| CLK&GATE&GCLK | 15.51 | 13.53 |
 
-mean 16.05 pW, worst 17.60 pW; sky130_fd_sc_hd__dlclkp_4: mean 15.88 pW, worst 18.27 pW.
-At ss: mean 20.03 pW.
+mean 16.08 pW, worst 17.64 pW; sky130_fd_sc_hd__dlclkp_4: mean 15.88 pW, worst 18.27 pW.
+At ss: mean 20.07 pW.

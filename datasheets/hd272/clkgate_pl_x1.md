@@ -40,15 +40,15 @@ Clock output CLK->GCLK: rise/fall = 0.83 (rise 0.160 ns, fall 0.194 ns).
 
 | state | this cell | clkgate_p_x1 | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
 |---|---|---|---|
-| !CLK&!GATE&!GCLK | 3.04 | 6.90 | 8.33 |
-| !CLK&GATE&!GCLK | 3.16 | 7.10 | 9.97 |
-| CLK&!GATE&!GCLK | 5.61 | 9.47 | 8.36 |
-| CLK&!GATE&GCLK | 11.17 | 15.11 | 12.61 |
-| CLK&GATE&!GCLK | 5.65 | 9.52 | 8.39 |
+| !CLK&!GATE&!GCLK | 3.04 | 6.89 | 8.33 |
+| !CLK&GATE&!GCLK | 3.16 | 7.09 | 9.97 |
+| CLK&!GATE&!GCLK | 5.61 | 9.46 | 8.36 |
+| CLK&!GATE&GCLK | 11.17 | 15.10 | 12.61 |
+| CLK&GATE&!GCLK | 5.64 | 9.51 | 8.39 |
 | CLK&GATE&GCLK | 11.17 | 15.10 | 12.61 |
 
-mean 6.63 pW, worst 11.17 pW; clkgate_p_x1: mean 10.53 pW, worst 15.11 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
-At ss: mean 23.81 pW.
+mean 6.63 pW, worst 11.17 pW; clkgate_p_x1: mean 10.53 pW, worst 15.10 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
+At ss: mean 23.82 pW.
 
 ## Delay cost of LECTOR
 

@@ -40,15 +40,15 @@ Clock output CLK->GCLK: rise/fall = 0.77 (rise 0.389 ns, fall 0.508 ns).
 
 | state | this cell | clkgate_p_x1 | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
 |---|---|---|---|
-| !CLK&!GATE&!GCLK | 6.76 | 6.90 | 8.33 |
-| !CLK&GATE&!GCLK | 6.84 | 7.10 | 9.97 |
-| CLK&!GATE&!GCLK | 9.35 | 9.47 | 8.36 |
-| CLK&!GATE&GCLK | 13.35 | 15.11 | 12.61 |
-| CLK&GATE&!GCLK | 9.34 | 9.52 | 8.39 |
-| CLK&GATE&GCLK | 13.34 | 15.10 | 12.61 |
+| !CLK&!GATE&!GCLK | 6.80 | 6.89 | 8.33 |
+| !CLK&GATE&!GCLK | 6.91 | 7.09 | 9.97 |
+| CLK&!GATE&!GCLK | 9.38 | 9.46 | 8.36 |
+| CLK&!GATE&GCLK | 13.42 | 15.10 | 12.61 |
+| CLK&GATE&!GCLK | 9.39 | 9.51 | 8.39 |
+| CLK&GATE&GCLK | 13.42 | 15.10 | 12.61 |
 
-mean 9.83 pW, worst 13.35 pW; clkgate_p_x1: mean 10.53 pW, worst 15.11 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
-At ss: mean 18.56 pW.
+mean 9.89 pW, worst 13.42 pW; clkgate_p_x1: mean 10.53 pW, worst 15.10 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
+At ss: mean 18.57 pW.
 
 ## Delay cost of stack forcing
 

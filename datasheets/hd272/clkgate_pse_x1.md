@@ -44,17 +44,17 @@ Clock output CLK->GCLK: rise/fall = 0.83 (rise 0.158 ns, fall 0.190 ns).
 | state | this cell | sky130_fd_sc_hd__sdlclkp_1 (same bench, kit netlist) |
 |---|---|---|
 | !CLK&!GATE&!SCE&!GCLK | 6.94 | 8.42 |
-| !CLK&!GATE&SCE&!GCLK | 7.10 | 10.04 |
-| !CLK&GATE&!SCE&!GCLK | 7.08 | 12.45 |
-| !CLK&GATE&SCE&!GCLK | 7.10 | 12.45 |
-| CLK&!GATE&!SCE&!GCLK | 9.46 | 8.51 |
-| CLK&!GATE&!SCE&GCLK | 15.09 | 12.85 |
+| !CLK&!GATE&SCE&!GCLK | 7.09 | 10.04 |
+| !CLK&GATE&!SCE&!GCLK | 7.07 | 12.45 |
+| !CLK&GATE&SCE&!GCLK | 7.09 | 12.45 |
+| CLK&!GATE&!SCE&!GCLK | 9.47 | 8.51 |
+| CLK&!GATE&!SCE&GCLK | 15.10 | 12.85 |
 | CLK&!GATE&SCE&!GCLK | 9.51 | 12.67 |
-| CLK&!GATE&SCE&GCLK | 15.09 | 16.86 |
+| CLK&!GATE&SCE&GCLK | 15.10 | 16.86 |
 | CLK&GATE&!SCE&!GCLK | 9.51 | 15.08 |
-| CLK&GATE&!SCE&GCLK | 15.09 | 19.27 |
+| CLK&GATE&!SCE&GCLK | 15.10 | 19.27 |
 | CLK&GATE&SCE&!GCLK | 9.51 | 15.08 |
-| CLK&GATE&SCE&GCLK | 15.09 | 19.27 |
+| CLK&GATE&SCE&GCLK | 15.10 | 19.27 |
 
-mean 10.55 pW, worst 15.09 pW; sky130_fd_sc_hd__sdlclkp_1: mean 13.58 pW, worst 19.27 pW.
-At ss: mean 16.02 pW.
+mean 10.55 pW, worst 15.10 pW; sky130_fd_sc_hd__sdlclkp_1: mean 13.58 pW, worst 19.27 pW.
+At ss: mean 16.03 pW.

@@ -44,17 +44,17 @@ Clock output CLK->GCLK: rise/fall = 0.76 (rise 0.184 ns, fall 0.244 ns).
 | state | this cell | sky130_fd_sc_hd__sdlclkp_2 (same bench, kit netlist) |
 |---|---|---|
 | !CLK&!GATE&!SCE&!GCLK | 9.64 | 11.14 |
-| !CLK&!GATE&SCE&!GCLK | 9.82 | 12.77 |
-| !CLK&GATE&!SCE&!GCLK | 9.80 | 15.18 |
-| !CLK&GATE&SCE&!GCLK | 9.82 | 15.18 |
-| CLK&!GATE&!SCE&!GCLK | 12.19 | 11.23 |
-| CLK&!GATE&!SCE&GCLK | 15.25 | 13.08 |
+| !CLK&!GATE&SCE&!GCLK | 9.80 | 12.77 |
+| !CLK&GATE&!SCE&!GCLK | 9.78 | 15.18 |
+| !CLK&GATE&SCE&!GCLK | 9.80 | 15.18 |
+| CLK&!GATE&!SCE&!GCLK | 12.17 | 11.23 |
+| CLK&!GATE&!SCE&GCLK | 15.24 | 13.08 |
 | CLK&!GATE&SCE&!GCLK | 12.22 | 15.40 |
-| CLK&!GATE&SCE&GCLK | 15.22 | 17.09 |
+| CLK&!GATE&SCE&GCLK | 15.24 | 17.09 |
 | CLK&GATE&!SCE&!GCLK | 12.22 | 17.81 |
-| CLK&GATE&!SCE&GCLK | 15.22 | 19.50 |
+| CLK&GATE&!SCE&GCLK | 15.24 | 19.50 |
 | CLK&GATE&SCE&!GCLK | 12.22 | 17.81 |
-| CLK&GATE&SCE&GCLK | 15.22 | 19.50 |
+| CLK&GATE&SCE&GCLK | 15.24 | 19.50 |
 
-mean 12.40 pW, worst 15.25 pW; sky130_fd_sc_hd__sdlclkp_2: mean 15.47 pW, worst 19.50 pW.
-At ss: mean 16.41 pW.
+mean 12.40 pW, worst 15.24 pW; sky130_fd_sc_hd__sdlclkp_2: mean 15.47 pW, worst 19.50 pW.
+At ss: mean 16.39 pW.

@@ -41,7 +41,7 @@ Clock output GATE_N->Q: rise/fall = 0.59 (rise 0.404 ns, fall 0.679 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlxtn_2 (same bench, kit netlist) |
 |---|---|---|
-| !D&!GATE_N&!Q | 13.64 | 12.67 |
+| !D&!GATE_N&!Q | 13.65 | 12.67 |
 | !D&GATE_N&!Q | 13.65 | 12.71 |
 | !D&GATE_N&Q | 8.66 | 6.13 |
 | D&!GATE_N&Q | 8.65 | 8.61 |
@@ -49,4 +49,4 @@ Clock output GATE_N->Q: rise/fall = 0.59 (rise 0.404 ns, fall 0.679 ns).
 | D&GATE_N&Q | 8.65 | 8.61 |
 
 mean 11.16 pW, worst 13.70 pW; sky130_fd_sc_hd__dlxtn_2: mean 10.66 pW, worst 15.24 pW.
-At ss: mean 15.18 pW.
+At ss: mean 15.19 pW.

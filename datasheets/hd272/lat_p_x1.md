@@ -41,12 +41,12 @@ Clock output GATE->Q: rise/fall = 0.85 (rise 0.369 ns, fall 0.435 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
 |---|---|---|
-| !D&!GATE&!Q | 10.92 | 9.98 |
-| !D&!GATE&Q | 8.51 | 5.92 |
-| !D&GATE&!Q | 10.93 | 9.94 |
-| D&!GATE&!Q | 10.97 | 12.51 |
-| D&!GATE&Q | 8.50 | 8.40 |
-| D&GATE&Q | 8.51 | 8.38 |
+| !D&!GATE&!Q | 10.94 | 9.98 |
+| !D&!GATE&Q | 8.52 | 5.92 |
+| !D&GATE&!Q | 10.94 | 9.94 |
+| D&!GATE&!Q | 10.99 | 12.51 |
+| D&!GATE&Q | 8.52 | 8.40 |
+| D&GATE&Q | 8.52 | 8.38 |
 
-mean 9.72 pW, worst 10.97 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
-At ss: mean 14.37 pW.
+mean 9.74 pW, worst 10.99 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+At ss: mean 14.38 pW.

@@ -43,10 +43,10 @@ Clock output GATE->Q: rise/fall = 0.72 (rise 0.374 ns, fall 0.518 ns).
 |---|---|---|
 | !D&!GATE&!Q | 13.65 | 9.98 |
 | !D&!GATE&Q | 8.66 | 5.92 |
-| !D&GATE&!Q | 13.64 | 9.94 |
+| !D&GATE&!Q | 13.65 | 9.94 |
 | D&!GATE&!Q | 13.70 | 12.51 |
 | D&!GATE&Q | 8.65 | 8.40 |
 | D&GATE&Q | 8.65 | 8.38 |
 
 mean 11.16 pW, worst 13.70 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
-At ss: mean 15.18 pW.
+At ss: mean 15.19 pW.

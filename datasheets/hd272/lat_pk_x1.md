@@ -42,19 +42,19 @@ Clock output GATE->Q: rise/fall = 0.61 (rise 0.421 ns, fall 0.687 ns).
 
 | state | this cell | lat_p_x1 | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
 |---|---|---|---|
-| !D&!GATE&!SLEEP&!Q | 5.25 | - | - |
-| !D&!GATE&!SLEEP&Q | 2.92 | - | - |
-| !D&!GATE&SLEEP&!Q | 1.26 | - | - |
-| !D&!GATE&SLEEP&Q | 1.36 | - | - |
-| !D&GATE&!SLEEP&!Q | 9.25 | - | - |
-| D&!GATE&!SLEEP&!Q | 5.30 | - | - |
-| D&!GATE&!SLEEP&Q | 6.82 | - | - |
-| D&!GATE&SLEEP&!Q | 1.26 | - | - |
-| D&!GATE&SLEEP&Q | 1.36 | - | - |
-| D&GATE&!SLEEP&Q | 14.72 | - | - |
+| !D&!GATE&!SLEEP&!Q | 5.29 | - | - |
+| !D&!GATE&!SLEEP&Q | 2.97 | - | - |
+| !D&!GATE&SLEEP&!Q | 1.30 | - | - |
+| !D&!GATE&SLEEP&Q | 1.40 | - | - |
+| !D&GATE&!SLEEP&!Q | 9.29 | - | - |
+| D&!GATE&!SLEEP&!Q | 5.33 | - | - |
+| D&!GATE&!SLEEP&Q | 6.86 | - | - |
+| D&!GATE&SLEEP&!Q | 1.30 | - | - |
+| D&!GATE&SLEEP&Q | 1.40 | - | - |
+| D&GATE&!SLEEP&Q | 14.76 | - | - |
 
-mean 4.95 pW, worst 14.72 pW; lat_p_x1: mean 9.72 pW, worst 10.97 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
-At ss: mean 22.73 pW.
+mean 4.99 pW, worst 14.76 pW; lat_p_x1: mean 9.74 pW, worst 10.99 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+At ss: mean 23.37 pW.
 
 ## Delay cost of sleepy keeper
 

@@ -41,14 +41,14 @@ Clock output GATE->Q: rise/fall = 0.38 (rise 0.195 ns, fall 0.514 ns).
 
 | state | this cell | lat_p_x1 | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
 |---|---|---|---|
-| !D&!GATE&!Q | 3.03 | 10.92 | 9.98 |
-| !D&!GATE&Q | 4.46 | 8.51 | 5.92 |
-| !D&GATE&!Q | 3.17 | 10.93 | 9.94 |
-| D&!GATE&!Q | 3.08 | 10.97 | 12.51 |
-| D&!GATE&Q | 4.46 | 8.50 | 8.40 |
-| D&GATE&Q | 4.60 | 8.51 | 8.38 |
+| !D&!GATE&!Q | 3.02 | 10.94 | 9.98 |
+| !D&!GATE&Q | 4.45 | 8.52 | 5.92 |
+| !D&GATE&!Q | 3.17 | 10.94 | 9.94 |
+| D&!GATE&!Q | 3.07 | 10.99 | 12.51 |
+| D&!GATE&Q | 4.45 | 8.52 | 8.40 |
+| D&GATE&Q | 4.60 | 8.52 | 8.38 |
 
-mean 3.80 pW, worst 4.60 pW; lat_p_x1: mean 9.72 pW, worst 10.97 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+mean 3.79 pW, worst 4.60 pW; lat_p_x1: mean 9.74 pW, worst 10.99 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
 At ss: mean 19.13 pW.
 
 ## Delay cost of LECTOR

@@ -45,11 +45,11 @@ Clock output GATE->Q: rise/fall = 0.83 (rise 0.364 ns, fall 0.439 ns).
 | state | this cell | sky130_fd_sc_hd__dlxbp_1 (same bench, kit netlist) |
 |---|---|---|
 | !D&!GATE&!Q&Q_N | 11.08 | 12.81 |
-| !D&!GATE&Q&!Q_N | 11.24 | 8.71 |
+| !D&!GATE&Q&!Q_N | 11.23 | 8.71 |
 | !D&GATE&!Q&Q_N | 11.08 | 12.77 |
 | D&!GATE&!Q&Q_N | 11.13 | 15.34 |
 | D&!GATE&Q&!Q_N | 11.23 | 11.19 |
 | D&GATE&Q&!Q_N | 11.23 | 11.19 |
 
-mean 11.17 pW, worst 11.24 pW; sky130_fd_sc_hd__dlxbp_1: mean 12.00 pW, worst 15.34 pW.
+mean 11.16 pW, worst 11.23 pW; sky130_fd_sc_hd__dlxbp_1: mean 12.00 pW, worst 15.34 pW.
 At ss: mean 18.57 pW.

@@ -43,16 +43,16 @@ Clock output GATE->Q: rise/fall = 0.85 (rise 0.396 ns, fall 0.467 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlrtp_1 (same bench, kit netlist) |
 |---|---|---|
-| !D&!GATE&!RESET_B&!Q | 10.91 | 5.83 |
-| !D&!GATE&RESET_B&!Q | 10.95 | 5.99 |
+| !D&!GATE&!RESET_B&!Q | 10.90 | 5.83 |
+| !D&!GATE&RESET_B&!Q | 10.94 | 5.99 |
 | !D&!GATE&RESET_B&Q | 12.58 | 8.61 |
-| !D&GATE&!RESET_B&!Q | 10.91 | 5.78 |
-| !D&GATE&RESET_B&!Q | 10.95 | 5.94 |
+| !D&GATE&!RESET_B&!Q | 10.90 | 5.78 |
+| !D&GATE&RESET_B&!Q | 10.94 | 5.94 |
 | D&!GATE&!RESET_B&!Q | 10.91 | 8.36 |
 | D&!GATE&RESET_B&!Q | 10.99 | 8.53 |
-| D&!GATE&RESET_B&Q | 12.58 | 11.11 |
+| D&!GATE&RESET_B&Q | 12.57 | 11.11 |
 | D&GATE&!RESET_B&!Q | 11.00 | 8.40 |
-| D&GATE&RESET_B&Q | 12.58 | 11.11 |
+| D&GATE&RESET_B&Q | 12.57 | 11.11 |
 
-mean 11.44 pW, worst 12.58 pW; sky130_fd_sc_hd__dlrtp_1: mean 7.97 pW, worst 11.11 pW.
-At ss: mean 15.71 pW.
+mean 11.43 pW, worst 12.58 pW; sky130_fd_sc_hd__dlrtp_1: mean 7.97 pW, worst 11.11 pW.
+At ss: mean 15.72 pW.

@@ -41,15 +41,15 @@ Clock output GATE->Q: rise/fall = 0.98 (rise 0.985 ns, fall 1.009 ns).
 
 | state | this cell | lat_p_x1 | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
 |---|---|---|---|
-| !D&!GATE&!Q | 10.82 | 10.92 | 9.98 |
-| !D&!GATE&Q | 6.77 | 8.51 | 5.92 |
-| !D&GATE&!Q | 10.81 | 10.93 | 9.94 |
-| D&!GATE&!Q | 10.81 | 10.97 | 12.51 |
-| D&!GATE&Q | 6.75 | 8.50 | 8.40 |
-| D&GATE&Q | 8.21 | 8.51 | 8.38 |
+| !D&!GATE&!Q | 10.85 | 10.94 | 9.98 |
+| !D&!GATE&Q | 6.80 | 8.52 | 5.92 |
+| !D&GATE&!Q | 10.85 | 10.94 | 9.94 |
+| D&!GATE&!Q | 10.86 | 10.99 | 12.51 |
+| D&!GATE&Q | 6.80 | 8.52 | 8.40 |
+| D&GATE&Q | 8.26 | 8.52 | 8.38 |
 
-mean 9.03 pW, worst 10.82 pW; lat_p_x1: mean 9.72 pW, worst 10.97 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
-At ss: mean 17.99 pW.
+mean 9.07 pW, worst 10.86 pW; lat_p_x1: mean 9.74 pW, worst 10.99 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+At ss: mean 18.03 pW.
 
 ## Delay cost of stack forcing
 

@@ -36,4 +36,4 @@ Clock output A->X: rise/fall = 0.62 (rise 0.149 ns, fall 0.239 ns).
 | A&X | 4.33 |
 
 mean 4.90 pW, worst 5.48 pW.
-At ss: mean 8.52 pW.
+At ss: mean 8.53 pW.

@@ -32,8 +32,8 @@ Clock output A->X: rise/fall = 0.85 (rise 0.173 ns, fall 0.204 ns).
 
 | state | this cell |
 |---|---|
-| !A&!X | 10.99 |
-| A&X | 3.50 |
+| !A&!X | 10.98 |
+| A&X | 3.48 |
 
-mean 7.25 pW, worst 10.99 pW.
-At ss: mean 18.21 pW.
+mean 7.23 pW, worst 10.98 pW.
+At ss: mean 18.20 pW.

@@ -40,12 +40,12 @@ Clock output CLK->GCLK: rise/fall = 1.00 (rise 0.240 ns, fall 0.241 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
 |---|---|---|
-| !CLK&!GATE&GCLK | 6.94 | - |
-| !CLK&!GATE&!GCLK | 8.52 | 8.33 |
-| !CLK&GATE&GCLK | 7.00 | - |
-| !CLK&GATE&!GCLK | 8.52 | 9.97 |
-| CLK&!GATE&GCLK | 9.46 | 12.61 |
-| CLK&GATE&GCLK | 7.18 | 12.61 |
+| !CLK&!GATE&GCLK | 6.93 | - |
+| !CLK&!GATE&!GCLK | 8.50 | 8.33 |
+| !CLK&GATE&GCLK | 6.98 | - |
+| !CLK&GATE&!GCLK | 8.50 | 9.97 |
+| CLK&!GATE&GCLK | 9.45 | 12.61 |
+| CLK&GATE&GCLK | 7.17 | 12.61 |
 
-mean 7.94 pW, worst 9.46 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
-At ss: mean 15.78 pW.
+mean 7.92 pW, worst 9.45 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
+At ss: mean 15.77 pW.

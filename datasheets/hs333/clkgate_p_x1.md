@@ -40,12 +40,12 @@ Clock output CLK->GCLK: rise/fall = 1.04 (rise 0.204 ns, fall 0.196 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
 |---|---|---|
-| !CLK&!GATE&!GCLK | 6.82 | 8.33 |
-| !CLK&GATE&!GCLK | 7.02 | 9.97 |
-| CLK&!GATE&!GCLK | 9.38 | 8.36 |
-| CLK&!GATE&GCLK | 15.04 | 12.61 |
-| CLK&GATE&!GCLK | 9.43 | 8.39 |
-| CLK&GATE&GCLK | 15.04 | 12.61 |
+| !CLK&!GATE&!GCLK | 6.80 | 8.33 |
+| !CLK&GATE&!GCLK | 7.00 | 9.97 |
+| CLK&!GATE&!GCLK | 9.37 | 8.36 |
+| CLK&!GATE&GCLK | 15.02 | 12.61 |
+| CLK&GATE&!GCLK | 9.42 | 8.39 |
+| CLK&GATE&GCLK | 15.02 | 12.61 |
 
-mean 10.45 pW, worst 15.04 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
+mean 10.44 pW, worst 15.02 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
 At ss: mean 15.78 pW.

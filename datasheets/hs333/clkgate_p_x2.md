@@ -40,12 +40,12 @@ Clock output CLK->GCLK: rise/fall = 1.06 (rise 0.219 ns, fall 0.206 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlclkp_2 (same bench, kit netlist) |
 |---|---|---|
-| !CLK&!GATE&!GCLK | 6.89 | 11.05 |
-| !CLK&GATE&!GCLK | 7.09 | 12.70 |
-| CLK&!GATE&!GCLK | 9.46 | 11.08 |
-| CLK&!GATE&GCLK | 15.29 | 12.83 |
-| CLK&GATE&!GCLK | 9.51 | 11.12 |
-| CLK&GATE&GCLK | 15.29 | 12.83 |
+| !CLK&!GATE&!GCLK | 6.88 | 11.05 |
+| !CLK&GATE&!GCLK | 7.08 | 12.70 |
+| CLK&!GATE&!GCLK | 9.44 | 11.08 |
+| CLK&!GATE&GCLK | 15.28 | 12.83 |
+| CLK&GATE&!GCLK | 9.49 | 11.12 |
+| CLK&GATE&GCLK | 15.27 | 12.83 |
 
-mean 10.59 pW, worst 15.29 pW; sky130_fd_sc_hd__dlclkp_2: mean 11.94 pW, worst 12.83 pW.
-At ss: mean 18.17 pW.
+mean 10.57 pW, worst 15.28 pW; sky130_fd_sc_hd__dlclkp_2: mean 11.94 pW, worst 12.83 pW.
+At ss: mean 18.16 pW.

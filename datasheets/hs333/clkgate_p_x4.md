@@ -41,11 +41,11 @@ Clock output CLK->GCLK: rise/fall = 1.04 (rise 0.284 ns, fall 0.274 ns).
 | state | this cell | sky130_fd_sc_hd__dlclkp_4 (same bench, kit netlist) |
 |---|---|---|
 | !CLK&!GATE&!GCLK | 9.49 | 16.53 |
-| !CLK&GATE&!GCLK | 9.70 | 18.27 |
+| !CLK&GATE&!GCLK | 9.69 | 18.27 |
 | CLK&!GATE&!GCLK | 12.06 | 16.69 |
 | CLK&!GATE&GCLK | 15.74 | 13.53 |
 | CLK&GATE&!GCLK | 12.11 | 16.74 |
-| CLK&GATE&GCLK | 15.75 | 13.53 |
+| CLK&GATE&GCLK | 15.74 | 13.53 |
 
-mean 12.47 pW, worst 15.75 pW; sky130_fd_sc_hd__dlclkp_4: mean 15.88 pW, worst 18.27 pW.
-At ss: mean 22.76 pW.
+mean 12.47 pW, worst 15.74 pW; sky130_fd_sc_hd__dlclkp_4: mean 15.88 pW, worst 18.27 pW.
+At ss: mean 22.75 pW.

@@ -40,15 +40,15 @@ Clock output CLK->GCLK: rise/fall = 0.83 (rise 0.161 ns, fall 0.194 ns).
 
 | state | this cell | clkgate_p_x1 | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
 |---|---|---|---|
-| !CLK&!GATE&!GCLK | 3.18 | 6.82 | 8.33 |
-| !CLK&GATE&!GCLK | 3.21 | 7.02 | 9.97 |
-| CLK&!GATE&!GCLK | 5.71 | 9.38 | 8.36 |
-| CLK&!GATE&GCLK | 11.19 | 15.04 | 12.61 |
-| CLK&GATE&!GCLK | 5.71 | 9.43 | 8.39 |
-| CLK&GATE&GCLK | 11.19 | 15.04 | 12.61 |
+| !CLK&!GATE&!GCLK | 3.12 | 6.80 | 8.33 |
+| !CLK&GATE&!GCLK | 3.14 | 7.00 | 9.97 |
+| CLK&!GATE&!GCLK | 5.62 | 9.37 | 8.36 |
+| CLK&!GATE&GCLK | 11.13 | 15.02 | 12.61 |
+| CLK&GATE&!GCLK | 5.64 | 9.42 | 8.39 |
+| CLK&GATE&GCLK | 11.12 | 15.02 | 12.61 |
 
-mean 6.70 pW, worst 11.19 pW; clkgate_p_x1: mean 10.45 pW, worst 15.04 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
-At ss: mean 26.93 pW.
+mean 6.63 pW, worst 11.13 pW; clkgate_p_x1: mean 10.44 pW, worst 15.02 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
+At ss: mean 27.29 pW.
 
 ## Delay cost of LECTOR
 

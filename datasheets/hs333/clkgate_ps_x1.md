@@ -10,7 +10,7 @@ All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (
 
 | | |
 |---|---|
-| area | 52.750 um^2 |
+| area | 46.350 um^2 |
 | sky130_fd_sc_hd__dlclkp_1 area | 17.517 um^2 |
 
 ## Pins
@@ -40,16 +40,16 @@ Clock output CLK->GCLK: rise/fall = 0.77 (rise 0.394 ns, fall 0.513 ns).
 
 | state | this cell | clkgate_p_x1 | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
 |---|---|---|---|
-| !CLK&!GATE&!GCLK | 6.86 | 6.82 | 8.33 |
-| !CLK&GATE&!GCLK | 6.96 | 7.02 | 9.97 |
-| CLK&!GATE&!GCLK | 9.44 | 9.38 | 8.36 |
-| CLK&!GATE&GCLK | 13.47 | 15.04 | 12.61 |
-| CLK&GATE&!GCLK | 9.44 | 9.43 | 8.39 |
-| CLK&GATE&GCLK | 13.47 | 15.04 | 12.61 |
+| !CLK&!GATE&!GCLK | 6.80 | 6.80 | 8.33 |
+| !CLK&GATE&!GCLK | 6.90 | 7.00 | 9.97 |
+| CLK&!GATE&!GCLK | 9.39 | 9.37 | 8.36 |
+| CLK&!GATE&GCLK | 13.42 | 15.02 | 12.61 |
+| CLK&GATE&!GCLK | 9.39 | 9.42 | 8.39 |
+| CLK&GATE&GCLK | 13.42 | 15.02 | 12.61 |
 
-mean 9.94 pW, worst 13.47 pW; clkgate_p_x1: mean 10.45 pW, worst 15.04 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
-At ss: mean 22.50 pW.
+mean 9.89 pW, worst 13.42 pW; clkgate_p_x1: mean 10.44 pW, worst 15.02 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
+At ss: mean 22.45 pW.
 
 ## Delay cost of stack forcing
 
-CLK->GCLK against clkgate_p_x1: rise 0.394 vs 0.204 ns (+93 %), fall 0.513 vs 0.196 ns (+161 %); area 52.75 vs 20.78 um^2.
+CLK->GCLK against clkgate_p_x1: rise 0.394 vs 0.204 ns (+93 %), fall 0.513 vs 0.196 ns (+161 %); area 46.35 vs 20.78 um^2.

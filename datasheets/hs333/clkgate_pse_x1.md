@@ -43,18 +43,18 @@ Clock output CLK->GCLK: rise/fall = 1.02 (rise 0.193 ns, fall 0.190 ns).
 
 | state | this cell | sky130_fd_sc_hd__sdlclkp_1 (same bench, kit netlist) |
 |---|---|---|
-| !CLK&!GATE&!SCE&!GCLK | 6.85 | 8.42 |
-| !CLK&!GATE&SCE&!GCLK | 7.00 | 10.04 |
-| !CLK&GATE&!SCE&!GCLK | 6.98 | 12.45 |
-| !CLK&GATE&SCE&!GCLK | 7.00 | 12.45 |
-| CLK&!GATE&!SCE&!GCLK | 9.35 | 8.51 |
-| CLK&!GATE&!SCE&GCLK | 15.13 | 12.85 |
-| CLK&!GATE&SCE&!GCLK | 9.43 | 12.67 |
-| CLK&!GATE&SCE&GCLK | 15.13 | 16.86 |
-| CLK&GATE&!SCE&!GCLK | 9.43 | 15.08 |
-| CLK&GATE&!SCE&GCLK | 15.13 | 19.27 |
-| CLK&GATE&SCE&!GCLK | 9.43 | 15.08 |
-| CLK&GATE&SCE&GCLK | 15.13 | 19.27 |
+| !CLK&!GATE&!SCE&!GCLK | 6.81 | 8.42 |
+| !CLK&!GATE&SCE&!GCLK | 6.97 | 10.04 |
+| !CLK&GATE&!SCE&!GCLK | 6.95 | 12.45 |
+| !CLK&GATE&SCE&!GCLK | 6.97 | 12.45 |
+| CLK&!GATE&!SCE&!GCLK | 9.34 | 8.51 |
+| CLK&!GATE&!SCE&GCLK | 15.10 | 12.85 |
+| CLK&!GATE&SCE&!GCLK | 9.39 | 12.67 |
+| CLK&!GATE&SCE&GCLK | 15.10 | 16.86 |
+| CLK&GATE&!SCE&!GCLK | 9.39 | 15.08 |
+| CLK&GATE&!SCE&GCLK | 15.10 | 19.27 |
+| CLK&GATE&SCE&!GCLK | 9.39 | 15.08 |
+| CLK&GATE&SCE&GCLK | 15.10 | 19.27 |
 
-mean 10.50 pW, worst 15.13 pW; sky130_fd_sc_hd__sdlclkp_1: mean 13.58 pW, worst 19.27 pW.
-At ss: mean 17.49 pW.
+mean 10.47 pW, worst 15.10 pW; sky130_fd_sc_hd__sdlclkp_1: mean 13.58 pW, worst 19.27 pW.
+At ss: mean 17.46 pW.

@@ -43,18 +43,18 @@ Clock output CLK->GCLK: rise/fall = 1.06 (rise 0.220 ns, fall 0.208 ns).
 
 | state | this cell | sky130_fd_sc_hd__sdlclkp_2 (same bench, kit netlist) |
 |---|---|---|
-| !CLK&!GATE&!SCE&!GCLK | 6.94 | 11.14 |
-| !CLK&!GATE&SCE&!GCLK | 7.10 | 12.77 |
-| !CLK&GATE&!SCE&!GCLK | 7.07 | 15.18 |
-| !CLK&GATE&SCE&!GCLK | 7.10 | 15.18 |
-| CLK&!GATE&!SCE&!GCLK | 9.47 | 11.23 |
-| CLK&!GATE&!SCE&GCLK | 15.30 | 13.08 |
-| CLK&!GATE&SCE&!GCLK | 9.52 | 15.40 |
-| CLK&!GATE&SCE&GCLK | 15.30 | 17.09 |
-| CLK&GATE&!SCE&!GCLK | 9.52 | 17.81 |
-| CLK&GATE&!SCE&GCLK | 15.30 | 19.50 |
-| CLK&GATE&SCE&!GCLK | 9.52 | 17.81 |
-| CLK&GATE&SCE&GCLK | 15.30 | 19.50 |
+| !CLK&!GATE&!SCE&!GCLK | 6.92 | 11.14 |
+| !CLK&!GATE&SCE&!GCLK | 7.08 | 12.77 |
+| !CLK&GATE&!SCE&!GCLK | 7.05 | 15.18 |
+| !CLK&GATE&SCE&!GCLK | 7.08 | 15.18 |
+| CLK&!GATE&!SCE&!GCLK | 9.45 | 11.23 |
+| CLK&!GATE&!SCE&GCLK | 15.28 | 13.08 |
+| CLK&!GATE&SCE&!GCLK | 9.49 | 15.40 |
+| CLK&!GATE&SCE&GCLK | 15.27 | 17.09 |
+| CLK&GATE&!SCE&!GCLK | 9.49 | 17.81 |
+| CLK&GATE&!SCE&GCLK | 15.27 | 19.50 |
+| CLK&GATE&SCE&!GCLK | 9.49 | 17.81 |
+| CLK&GATE&SCE&GCLK | 15.27 | 19.50 |
 
-mean 10.62 pW, worst 15.30 pW; sky130_fd_sc_hd__sdlclkp_2: mean 15.47 pW, worst 19.50 pW.
-At ss: mean 19.14 pW.
+mean 10.60 pW, worst 15.28 pW; sky130_fd_sc_hd__sdlclkp_2: mean 15.47 pW, worst 19.50 pW.
+At ss: mean 19.12 pW.

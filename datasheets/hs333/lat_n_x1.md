@@ -49,4 +49,4 @@ Clock output GATE_N->Q: rise/fall = 0.62 (rise 0.387 ns, fall 0.622 ns).
 | D&GATE_N&Q | 8.52 | 8.38 |
 
 mean 9.74 pW, worst 10.99 pW; sky130_fd_sc_hd__dlxtn_1: mean 9.18 pW, worst 12.51 pW.
-At ss: mean 16.48 pW.
+At ss: mean 16.49 pW.

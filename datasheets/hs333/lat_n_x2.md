@@ -41,12 +41,12 @@ Clock output GATE_N->Q: rise/fall = 0.58 (rise 0.403 ns, fall 0.695 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlxtn_2 (same bench, kit netlist) |
 |---|---|---|
-| !D&!GATE_N&!Q | 13.66 | 12.67 |
-| !D&GATE_N&!Q | 13.66 | 12.71 |
-| !D&GATE_N&Q | 8.68 | 6.13 |
-| D&!GATE_N&Q | 8.67 | 8.61 |
-| D&GATE_N&!Q | 13.71 | 15.24 |
-| D&GATE_N&Q | 8.67 | 8.61 |
+| !D&!GATE_N&!Q | 13.65 | 12.67 |
+| !D&GATE_N&!Q | 13.65 | 12.71 |
+| !D&GATE_N&Q | 8.66 | 6.13 |
+| D&!GATE_N&Q | 8.66 | 8.61 |
+| D&GATE_N&!Q | 13.70 | 15.24 |
+| D&GATE_N&Q | 8.66 | 8.61 |
 
-mean 11.17 pW, worst 13.71 pW; sky130_fd_sc_hd__dlxtn_2: mean 10.66 pW, worst 15.24 pW.
-At ss: mean 17.74 pW.
+mean 11.16 pW, worst 13.70 pW; sky130_fd_sc_hd__dlxtn_2: mean 10.66 pW, worst 15.24 pW.
+At ss: mean 17.73 pW.

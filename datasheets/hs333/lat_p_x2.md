@@ -41,12 +41,12 @@ Clock output GATE->Q: rise/fall = 0.71 (rise 0.405 ns, fall 0.573 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
 |---|---|---|
-| !D&!GATE&!Q | 13.67 | 9.98 |
-| !D&!GATE&Q | 8.68 | 5.92 |
-| !D&GATE&!Q | 13.67 | 9.94 |
-| D&!GATE&!Q | 13.71 | 12.51 |
-| D&!GATE&Q | 8.67 | 8.40 |
-| D&GATE&Q | 8.67 | 8.38 |
+| !D&!GATE&!Q | 13.65 | 9.98 |
+| !D&!GATE&Q | 8.66 | 5.92 |
+| !D&GATE&!Q | 13.65 | 9.94 |
+| D&!GATE&!Q | 13.70 | 12.51 |
+| D&!GATE&Q | 8.66 | 8.40 |
+| D&GATE&Q | 8.66 | 8.38 |
 
-mean 11.18 pW, worst 13.71 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
-At ss: mean 17.75 pW.
+mean 11.16 pW, worst 13.70 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+At ss: mean 17.73 pW.

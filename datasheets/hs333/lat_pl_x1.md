@@ -41,14 +41,14 @@ Clock output GATE->Q: rise/fall = 0.39 (rise 0.204 ns, fall 0.528 ns).
 
 | state | this cell | lat_p_x1 | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
 |---|---|---|---|
-| !D&!GATE&!Q | 3.03 | 10.96 | 9.98 |
-| !D&!GATE&Q | 4.47 | 8.54 | 5.92 |
-| !D&GATE&!Q | 3.18 | 10.96 | 9.94 |
-| D&!GATE&!Q | 3.08 | 11.01 | 12.51 |
-| D&!GATE&Q | 4.46 | 8.54 | 8.40 |
-| D&GATE&Q | 4.61 | 8.54 | 8.38 |
+| !D&!GATE&!Q | 3.02 | 10.94 | 9.98 |
+| !D&!GATE&Q | 4.45 | 8.52 | 5.92 |
+| !D&GATE&!Q | 3.16 | 10.94 | 9.94 |
+| D&!GATE&!Q | 3.07 | 10.99 | 12.51 |
+| D&!GATE&Q | 4.45 | 8.52 | 8.40 |
+| D&GATE&Q | 4.59 | 8.52 | 8.38 |
 
-mean 3.81 pW, worst 4.61 pW; lat_p_x1: mean 9.76 pW, worst 11.01 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+mean 3.79 pW, worst 4.59 pW; lat_p_x1: mean 9.74 pW, worst 10.99 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
 At ss: mean 18.59 pW.
 
 ## Delay cost of LECTOR

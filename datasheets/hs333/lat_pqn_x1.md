@@ -44,12 +44,12 @@ Clock output GATE->Q: rise/fall = 0.88 (rise 0.392 ns, fall 0.445 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlxbp_1 (same bench, kit netlist) |
 |---|---|---|
-| !D&!GATE&!Q&Q_N | 11.10 | 12.81 |
-| !D&!GATE&Q&!Q_N | 11.25 | 8.71 |
-| !D&GATE&!Q&Q_N | 11.10 | 12.77 |
-| D&!GATE&!Q&Q_N | 11.15 | 15.34 |
-| D&!GATE&Q&!Q_N | 11.25 | 11.19 |
-| D&GATE&Q&!Q_N | 11.25 | 11.19 |
+| !D&!GATE&!Q&Q_N | 11.08 | 12.81 |
+| !D&!GATE&Q&!Q_N | 11.23 | 8.71 |
+| !D&GATE&!Q&Q_N | 11.08 | 12.77 |
+| D&!GATE&!Q&Q_N | 11.13 | 15.34 |
+| D&!GATE&Q&!Q_N | 11.23 | 11.19 |
+| D&GATE&Q&!Q_N | 11.23 | 11.19 |
 
-mean 11.18 pW, worst 11.25 pW; sky130_fd_sc_hd__dlxbp_1: mean 12.00 pW, worst 15.34 pW.
-At ss: mean 21.03 pW.
+mean 11.16 pW, worst 11.23 pW; sky130_fd_sc_hd__dlxbp_1: mean 12.00 pW, worst 15.34 pW.
+At ss: mean 21.01 pW.

@@ -43,16 +43,16 @@ Clock output GATE->Q: rise/fall = 0.92 (rise 0.426 ns, fall 0.465 ns).
 
 | state | this cell | sky130_fd_sc_hd__dlrtp_1 (same bench, kit netlist) |
 |---|---|---|
-| !D&!GATE&!RESET_B&!Q | 10.92 | 5.83 |
-| !D&!GATE&RESET_B&!Q | 10.96 | 5.99 |
-| !D&!GATE&RESET_B&Q | 12.59 | 8.61 |
-| !D&GATE&!RESET_B&!Q | 10.92 | 5.78 |
-| !D&GATE&RESET_B&!Q | 10.96 | 5.94 |
-| D&!GATE&!RESET_B&!Q | 10.92 | 8.36 |
-| D&!GATE&RESET_B&!Q | 11.01 | 8.53 |
-| D&!GATE&RESET_B&Q | 12.59 | 11.11 |
-| D&GATE&!RESET_B&!Q | 11.01 | 8.40 |
-| D&GATE&RESET_B&Q | 12.59 | 11.11 |
+| !D&!GATE&!RESET_B&!Q | 10.91 | 5.83 |
+| !D&!GATE&RESET_B&!Q | 10.94 | 5.99 |
+| !D&!GATE&RESET_B&Q | 12.58 | 8.61 |
+| !D&GATE&!RESET_B&!Q | 10.91 | 5.78 |
+| !D&GATE&RESET_B&!Q | 10.94 | 5.94 |
+| D&!GATE&!RESET_B&!Q | 10.91 | 8.36 |
+| D&!GATE&RESET_B&!Q | 10.99 | 8.53 |
+| D&!GATE&RESET_B&Q | 12.57 | 11.11 |
+| D&GATE&!RESET_B&!Q | 11.00 | 8.40 |
+| D&GATE&RESET_B&Q | 12.57 | 11.11 |
 
-mean 11.45 pW, worst 12.59 pW; sky130_fd_sc_hd__dlrtp_1: mean 7.97 pW, worst 11.11 pW.
-At ss: mean 18.04 pW.
+mean 11.43 pW, worst 12.58 pW; sky130_fd_sc_hd__dlrtp_1: mean 7.97 pW, worst 11.11 pW.
+At ss: mean 18.03 pW.

@@ -10,7 +10,7 @@ All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (
 
 | | |
 |---|---|
-| area | 38.360 um^2 |
+| area | 39.960 um^2 |
 | sky130_fd_sc_hd__dlxtp_1 area | 15.014 um^2 |
 
 ## Pins
@@ -41,16 +41,16 @@ Clock output GATE->Q: rise/fall = 1.25 (rise 1.027 ns, fall 0.824 ns).
 
 | state | this cell | lat_p_x1 | sky130_fd_sc_hd__dlxtp_1 (same bench, kit netlist) |
 |---|---|---|---|
-| !D&!GATE&!Q | 10.92 | 10.96 | 9.98 |
-| !D&!GATE&Q | 6.94 | 8.54 | 5.92 |
-| !D&GATE&!Q | 10.90 | 10.96 | 9.94 |
-| D&!GATE&!Q | 10.92 | 11.01 | 12.51 |
-| D&!GATE&Q | 6.94 | 8.54 | 8.40 |
-| D&GATE&Q | 8.31 | 8.54 | 8.38 |
+| !D&!GATE&!Q | 10.86 | 10.94 | 9.98 |
+| !D&!GATE&Q | 6.88 | 8.52 | 5.92 |
+| !D&GATE&!Q | 10.86 | 10.94 | 9.94 |
+| D&!GATE&!Q | 10.87 | 10.99 | 12.51 |
+| D&!GATE&Q | 6.88 | 8.52 | 8.40 |
+| D&GATE&Q | 8.27 | 8.52 | 8.38 |
 
-mean 9.16 pW, worst 10.92 pW; lat_p_x1: mean 9.76 pW, worst 11.01 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
-At ss: mean 24.32 pW.
+mean 9.10 pW, worst 10.87 pW; lat_p_x1: mean 9.74 pW, worst 10.99 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+At ss: mean 24.27 pW.
 
 ## Delay cost of stack forcing
 
-GATE->Q against lat_p_x1: rise 1.027 vs 0.367 ns (+180 %), fall 0.824 vs 0.439 ns (+88 %); area 38.36 vs 19.18 um^2.
+GATE->Q against lat_p_x1: rise 1.027 vs 0.367 ns (+180 %), fall 0.824 vs 0.439 ns (+88 %); area 39.96 vs 19.18 um^2.
