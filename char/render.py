@@ -10,7 +10,7 @@ gds = gds  # noqa: F821 (set by -rd)
 out = out  # noqa: F821
 lyp = globals().get("lyp") or ""
 if not lyp:
-    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout"
+    root = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout"
     found = sorted(root.rglob("*.lyp"))
     lyp = str(found[0]) if found else ""
 view = pya.LayoutView()

@@ -27,7 +27,7 @@ file(STRINGS "${LEMON_INCLUDE_DIR}/lemon/config.h" _lv REGEX "LEMON_VERSION")
 string(REGEX MATCH "[0-9]+\\.[0-9.]+" FIRA_LEMON_VERSION "${_lv}")
 message(STATUS "LEMON ${FIRA_LEMON_VERSION}: ${LEMON_INCLUDE_DIR} ${LEMON_LIBRARY}")
 
-list(APPEND CMAKE_PREFIX_PATH /opt/or-tools)
+# OR-Tools' prefix comes in CMAKE_PREFIX_PATH (mk/fira.mk passes the one it found)
 find_package(ortools CONFIG REQUIRED)
 set(FIRA_ORTOOLS_VERSION "${ortools_VERSION}")
 message(STATUS "OR-Tools ${ortools_VERSION}: ${ortools_DIR}")

@@ -1,12 +1,13 @@
 # fira C++ engine (included by the top Makefile).
 #   make fira      venv with z3-solver, cmake configure, build build/cpp/fira (copied to build/bin/fira)
 #   make cpptest   C++ unit tests by ctest; one-line verdict build/cpp/cpptest.verdict
-# Needs what the machine has: cmake >= 3.20, g++ (C++17), Boost, LEMON, OR-Tools in /opt/or-tools.
+# Needs what the machine has: cmake >= 3.20, g++ (C++17), Boost, LEMON, OR-Tools (its prefix: ORTOOLS_ROOT, else
+# the folder above the ortoolsConfig.cmake found on this machine at configure time).
 # z3 comes from the z3-solver wheel installed into build/venv (libz3.so, z3++.h).
 FIRA_Z3_PIN   := 4.15.4.0
 FIRA_VENV     := build/venv
 FIRA_CPP      := build/cpp
-FIRA_ORTOOLS  ?= /opt/or-tools
+FIRA_ORTOOLS  ?= $(or $(ORTOOLS_ROOT),$(patsubst %/lib/cmake/ortools/ortoolsConfig.cmake,%,$(shell find / -maxdepth 6 \( -path /proc -o -path /sys -o -path /work -o -path /tmp \) -prune -o -name ortoolsConfig.cmake -print -quit 2>/dev/null)))
 FIRA_JOBS     ?= $(shell nproc)
 FIRA_CMAKE_ARGS ?=
 

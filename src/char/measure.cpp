@@ -19,16 +19,21 @@ double value_at(const std::vector<double>& t, const std::vector<double>& v, doub
   return v[i - 1] + (v[i] - v[i - 1]) * (at - t0) / (t1 - t0);
 }
 
+// the crossing of level between time points i-1 and i in direction dir, if any and within [a, b]
+static double cross_at(const std::vector<double>& t, const std::vector<double>& v, size_t i, double level, int dir,
+                       double a, double b) {
+  double y0 = v[i - 1] - level, y1 = v[i] - level;
+  bool up = y0 < 0 && y1 >= 0, down = y0 > 0 && y1 <= 0;
+  if (!((dir >= 0 && up) || (dir <= 0 && down))) return kNaN;
+  double tc = t[i - 1] + (t[i] - t[i - 1]) * (-y0) / (y1 - y0);
+  return tc >= a && tc <= b ? tc : kNaN;
+}
+
 double cross(const std::vector<double>& t, const std::vector<double>& v, double level, int dir, double a, double b) {
   size_t i = std::lower_bound(t.begin(), t.end(), a) - t.begin();
-  if (i == 0) i = 1;
-  for (; i < t.size() && t[i - 1] <= b; ++i) {
-    double y0 = v[i - 1] - level, y1 = v[i] - level;
-    bool up = y0 < 0 && y1 >= 0, down = y0 > 0 && y1 <= 0;
-    if ((dir >= 0 && up) || (dir <= 0 && down)) {
-      double tc = t[i - 1] + (t[i] - t[i - 1]) * (-y0) / (y1 - y0);
-      if (tc >= a && tc <= b) return tc;
-    }
+  for (i = std::max<size_t>(i, 1); i < t.size() && t[i - 1] <= b; ++i) {
+    double tc = cross_at(t, v, i, level, dir, a, b);
+    if (!std::isnan(tc)) return tc;
   }
   return kNaN;
 }
@@ -38,12 +43,8 @@ double cross_back(const std::vector<double>& t, const std::vector<double>& v, do
   size_t i = std::upper_bound(t.begin(), t.end(), b) - t.begin();
   if (i >= t.size()) i = t.size() - 1;
   for (; i >= 1 && t[i] >= a; --i) {
-    double y0 = v[i - 1] - level, y1 = v[i] - level;
-    bool up = y0 < 0 && y1 >= 0, down = y0 > 0 && y1 <= 0;
-    if ((dir >= 0 && up) || (dir <= 0 && down)) {
-      double tc = t[i - 1] + (t[i] - t[i - 1]) * (-y0) / (y1 - y0);
-      if (tc >= a && tc <= b) return tc;
-    }
+    double tc = cross_at(t, v, i, level, dir, a, b);
+    if (!std::isnan(tc)) return tc;
   }
   return kNaN;
 }

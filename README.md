@@ -10,7 +10,7 @@ row (hs333). See `../shared/STATEMENT_OF_WORK.md` and `../shared/CELLS.md`.
     make check -j$(nproc)    # every test; prints a per-cell table and ends with "N passed, N failed"
 
 `.ci/run` runs the second. Both need only what this machine kind ships (Magic, netgen, KLayout, ngspice,
-Icarus, cmake, g++ 12, Boost, LEMON, OR-Tools in /opt/or-tools, `$PDK_ROOT`) plus the PyPI package
+Icarus, cmake, g++ 12, Boost, LEMON, OR-Tools (prefix from `ORTOOLS_ROOT`, else found at configure time), `$PDK_ROOT`) plus the PyPI package
 `z3-solver` (pinned in `mk/fira.mk`), which the build installs itself into `build/venv` and from which it
 links libz3 and z3++.h. No named package had to be replaced so far.
 
