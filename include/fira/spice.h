@@ -9,6 +9,7 @@
 // Every line ngspice prints goes to a log (log()); a command that ngspice rejects, or whose output
 // holds an "Error" line, throws fira::Error naming the command and ngspice's message.
 #pragma once
+#include <set>
 #include <string>
 #include <vector>
 
@@ -42,6 +43,14 @@ Corner parse_corner(const std::string& name);  // throws on a malformed name
 // The kit's combined model library: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (throws when
 // PDK_ROOT is unset or the file is missing).
 std::string model_library();
+// The sky130_fd_pr__* subcircuit names of a netlist's X lines.
+std::set<std::string> kit_devices(const std::string& netlist_text);
+// Deck text with the models of the given devices at a process corner ("tt", "ss"): the library's
+// '.lib <process>' section, its parameters and global models included, and of its FET models only the
+// subcircuits of these devices (the same text, so the same numbers; ngspice reads it in a fraction of a
+// second against about 5 s for the whole section). A device that is not a plain FET subcircuit there
+// gives the whole section ('.lib <library> <process>'). Throws when the section does not exist.
+std::string model_section(const std::string& process, const std::set<std::string>& devices);
 
 // A subcircuit's name and port order from a SPICE/CDL file (continuation lines joined).
 struct SubcktPorts {
@@ -52,8 +61,10 @@ struct SubcktPorts {
 SubcktPorts read_subckt(const std::string& path, const std::string& name);
 
 // The netlist with the element lines of every subcircuit sorted by their text after the element name
-// (continuations joined). Magic writes the same extraction in a different order from run to run, and
-// ngspice's results depend on the order in the last digits; sorted, a netlist gives the same numbers.
+// (continuations joined), the two nodes of each resistor and capacitor in name order, and resistors and
+// capacitors renamed by their place. Magic writes the same extraction in another element order, and
+// with the nodes of a coupling capacitor or a resistor swapped, from run to run; ngspice's results
+// depend on that order in the last digits. In this form two extractions of one layout are the same text.
 std::string canonical(const std::string& path);
 // As canonical(), with every resistor shorted (its two nodes become one, named by a port among them or
 // else the smallest name) and every capacitor dropped: the DC circuit, whose node names do not depend

@@ -82,7 +82,6 @@ void Runner::load(bool dc) {
   std::string sub = job_.subckt.empty() ? "fira_" + job_.lib + "__" + job_.cell : job_.subckt;
   std::vector<std::string> deck;
   deck.push_back("* fira char " + job_.cell + " " + job_.corner);
-  deck.push_back(".lib \"" + spice::model_library() + "\" " + corner_.process);
   // the netlist with R and C with its elements in a canonical order (Magic's order changes from run to
   // run), or (dc) its DC circuit: resistors shorted, capacitors dropped, whose node names do not depend on
   // how Magic numbered its resistance network. The DC circuit is a second circuit of the session, loaded
@@ -90,9 +89,13 @@ void Runner::load(bool dc) {
   canon_ = (std::filesystem::temp_directory_path() /
             ("fira_char_" + std::to_string(::getpid()) + "_" + job_.cell + (dc ? ".dc" : "") + ".spice")).string();
   {
+    std::string text = dc ? spice::dc_canonical(job_.netlist) : spice::canonical(job_.netlist);
     std::ofstream c(canon_);
-    c << (dc ? spice::dc_canonical(job_.netlist) : spice::canonical(job_.netlist));
+    c << text;
     if (!c) fail("netlist", "cannot write " + canon_);
+    // the models of the devices the netlist uses, read in a fraction of a second (spice::model_section)
+    std::istringstream models(spice::model_section(corner_.process, spice::kit_devices(text)));
+    for (std::string l; std::getline(models, l);) deck.push_back(l);
   }
   try {
     ports_ = spice::read_subckt(canon_, sub);

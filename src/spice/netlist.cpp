@@ -40,6 +40,73 @@ static std::string lower(std::string s) {
   return s;
 }
 
+std::set<std::string> kit_devices(const std::string& text) {
+  std::set<std::string> out;
+  std::istringstream in(text);
+  for (std::string line; std::getline(in, line);) {
+    if (line.empty() || (line[0] != 'X' && line[0] != 'x')) continue;
+    std::istringstream is(line);
+    for (std::string t; is >> t;)
+      if (t.rfind("sky130_fd_pr__", 0) == 0) out.insert(t);
+  }
+  return out;
+}
+
+std::string model_section(const std::string& process, const std::set<std::string>& devices) {
+  const std::string lib = model_library();
+  const std::string dir = lib.substr(0, lib.rfind('/') + 1);
+  const std::string full = ".lib \"" + lib + "\" " + process + "\n";
+  std::ifstream f(lib);
+  std::string text, line;
+  bool in = false, found = false;
+  std::vector<std::string> fets;  // the model files whose subcircuits are narrowed to the devices
+  while (std::getline(f, line)) {
+    std::istringstream is(line);
+    std::string k, arg;
+    is >> k >> arg;
+    k = lower(k);
+    if (!in) {
+      if (k == ".lib" && arg == process) in = found = true;
+      continue;
+    }
+    if (k == ".endl") break;
+    if (k == ".param") text += line + "\n";
+    if (k != ".include") continue;
+    if (arg.rfind("continuous/parameters_", 0) == 0 || arg == "continuous/models_global.spice")
+      text += ".include \"" + dir + arg + "\"\n";
+    else if (arg == "continuous/models_fet.spice")
+      fets.push_back(dir + arg);
+    // the other model files (bjt, diodes, resistors, capacitors, the legacy discrete models) define no
+    // device the cells use; a device not found among the fets takes the whole section instead
+  }
+  if (!found) throw Error(lib, 0, "no section '.lib " + process + "'");
+  std::set<std::string> left = devices;
+  for (const auto& path : fets) {
+    std::ifstream m(path);
+    std::string keep;
+    bool copy = false, nested = false;
+    std::string name;
+    while (std::getline(m, line)) {
+      std::istringstream is(line);
+      std::string k, n;
+      is >> k >> n;
+      k = lower(k);
+      if (!copy && k == ".subckt" && left.count(n)) copy = true, nested = false, name = n, keep.clear();
+      if (!copy) continue;
+      keep += line + "\n";
+      if (!k.empty() && (k[0] == 'x')) nested = true;  // a device built of other subcircuits
+      if (k == ".ends") {
+        copy = false;
+        if (nested) return full;
+        text += keep;
+        left.erase(name);
+      }
+    }
+  }
+  if (!left.empty()) return full;
+  return "* the '" + process + "' section of " + lib + " with the subcircuits of the devices used only\n" + text;
+}
+
 SubcktPorts read_subckt(const std::string& path, const std::string& name) {
   std::ifstream f(path);
   if (!f) throw Error(path, 0, "cannot read the netlist");
@@ -123,15 +190,28 @@ std::string canonical(const std::string& path) {
     }
     if (k == ".ends") {
       std::sort(body.begin(), body.end());
-      for (const auto& [key, line] : body) out += line + "\n";
+      // resistors and capacitors are named by their place in that order
+      int rc = 0;
+      for (const auto& [key, line] : body) {
+        char d = static_cast<char>(std::tolower(static_cast<unsigned char>(line[0])));
+        out += (d == 'r' || d == 'c') ? line.substr(0, 1) + std::to_string(++rc) + key + "\n" : line + "\n";
+      }
       body.clear();
       out += l + "\n";
       in = false;
       continue;
     }
     if (l.empty() || l[0] == '*') continue;  // comments inside a subcircuit carry no meaning
-    auto sp = l.find_first_of(" \t");
-    body.push_back({sp == std::string::npos ? l : l.substr(sp), l});
+    std::istringstream is(l);
+    std::vector<std::string> tok;
+    for (std::string t; is >> t;) tok.push_back(t);
+    if (tok.empty()) continue;
+    char d = static_cast<char>(std::tolower(static_cast<unsigned char>(tok[0][0])));
+    // Magic writes the two nodes of a resistor or a coupling capacitor in either order from run to run
+    if ((d == 'r' || d == 'c') && tok.size() >= 4 && tok[2] < tok[1]) std::swap(tok[1], tok[2]);
+    std::string key;
+    for (size_t i = 1; i < tok.size(); ++i) key += " " + tok[i];
+    body.push_back({key, tok[0] + key});
   }
   if (in) throw Error(path, 0, "a subcircuit has no .ends");
   return out;
