@@ -1,5 +1,7 @@
 // Dispatch, names, timing, a check of every answer against the model.
 #include <chrono>
+#include <cstdlib>
+#include <fstream>
 
 #include "backends.h"
 #include "fira/error.h"
@@ -34,6 +36,11 @@ const char* status_name(Status s) {
 
 Result solve(const Model& m, Backend b, const Params& p) {
   auto t0 = std::chrono::steady_clock::now();
+  // FIRA_SMT_DUMP=DIR: every model solved also written to DIR/model_<n>.smt2 (to study a solver offline)
+  if (const char* dir = std::getenv("FIRA_SMT_DUMP")) {
+    static int n = 0;
+    std::ofstream(std::string(dir) + "/model_" + std::to_string(++n) + ".smt2") << to_smtlib(m, p);
+  }
   Result r;
   switch (b) {
     case Backend::kCpSat: r = detail::solve_cpsat(m, p); break;

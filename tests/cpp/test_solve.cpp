@@ -130,6 +130,34 @@ TEST(negative_values_and_no_objective) {
   CHECK(smt.find("(- 50)") != std::string::npos);
 }
 
+TEST(pseudo_boolean_sums) {
+  // sums of booleans alone (z3: pseudo-boolean constraints) with negative coefficients, constants and
+  // an enforcement literal; every backend must reach the brute-force optimum
+  auto ok = [](const int b[5]) {
+    return 3 * b[0] - 2 * b[1] + b[2] + 4 >= 5 && b[1] + b[2] + b[3] + b[4] == 2 && (!b[4] || -b[0] + 2 * b[3] <= 1);
+  };
+  auto cost = [](const int b[5]) { return 5 + 2 * b[0] - 3 * b[1] - b[3] + b[4]; };
+  Value want = std::numeric_limits<Value>::max();
+  for (int k = 0; k < 32; ++k) {
+    int b[5];
+    for (int i = 0; i < 5; ++i) b[i] = (k >> i) & 1;
+    if (ok(b)) want = std::min<Value>(want, cost(b));
+  }
+  std::cout << "  brute-force optimum " << want << "\n";
+  Model m;
+  BoolVar b[5];
+  for (int i = 0; i < 5; ++i) b[i] = m.bool_var("b" + std::to_string(i));
+  m.add(3 * LinExpr(b[0]) - 2 * LinExpr(b[1]) + LinExpr(b[2]) + 4 >= 5);
+  m.add(LinExpr(b[1]) + b[2] + b[3] + b[4] == 2);
+  m.add(-1 * LinExpr(b[0]) + 2 * LinExpr(b[3]) <= 1).only_if(b[4]);
+  m.minimize(LinExpr(5) + 2 * LinExpr(b[0]) - 3 * LinExpr(b[1]) - b[3] + b[4]);
+  for (Backend be : backends()) {
+    Result r = solve(m, be);
+    CHECK_EQ(std::string(status_name(r.status)), std::string("optimal"));
+    CHECK_EQ(r.objective, want);
+  }
+}
+
 TEST(backend_names) {
   CHECK(backend_from_name("cpsat") == Backend::kCpSat);
   CHECK(backend_from_name("z3") == Backend::kZ3);
