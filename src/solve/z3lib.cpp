@@ -2,7 +2,7 @@
 // literals are the Bool or its negation; in a sum it counts as ite(b, 1, 0), and a sum of booleans
 // alone is a pseudo-boolean constraint), an integer an Int with its bounds.
 //
-// Search: z3's optimiser with half the budget; when it ends with no model (it often finds no first model
+// Search: z3's optimiser with 80 % of the budget; when it ends with no model (it often finds no first model
 // in time on the placement models), a plain satisfiability check, then the objective bound tightened
 // below the best model found (obj <= best - 1) until z3 proves no better model exists (optimal) or the
 // limit is reached (feasible, the best so far).
