@@ -59,6 +59,11 @@ struct Finger {
   U w = 0, l = 0;
   std::string g, b;
   std::string left, right;  // diffusion nets left and right of the gate as placed
+  // where the source layout had this finger (fira import; a guess for the solver, kNoHint when the
+  // device has another fold count there) and whether it stood flipped against (left, right)
+  static constexpr long long kNoHint = -1;
+  long long hint_x = kNoHint;  // nm
+  bool hint_flip = false;
 };
 
 struct Column {
@@ -94,6 +99,8 @@ struct Options {
   int density = 0;        // > 0: at most this many routed nets cross any cut between two positions
   std::set<std::string> pins;  // pin nets (set by place(); density counts them as routed)
   int extra_positions = 0;  // positions beyond max(#p, #n) fingers (room for fingers alone in a column)
+  bool keep_order = false;  // the source layout's order and orientation (Finger::hint_x) as constraints,
+                            // not only as the solver's starting point; an error when it does not fit
 };
 
 // Throws fira::Error naming the cell when a device cannot be placed on the row.

@@ -86,6 +86,11 @@ class Model {
   // b <-> (constraint): both directions, the negation expressed for linear constraints
   void reify(const Linear& c, BoolVar b);
   void minimize(const LinExpr& e) { objective_ = e, has_objective_ = true; }
+  // a starting value for a variable (a guess, not a constraint): z3 starts its search from these
+  // (set_initial_value); CP-SAT does not take them (its search needs none, and its signed-off layouts
+  // stay as they are)
+  void hint(Var v, Value x) { hints_.emplace_back(v.id, x); }
+  const std::vector<std::pair<int, Value>>& hints() const { return hints_; }
 
   const std::vector<VarInfo>& vars() const { return vars_; }
   const std::vector<Constraint>& constraints() const { return cons_; }
@@ -97,6 +102,7 @@ class Model {
   std::vector<Constraint> cons_;
   LinExpr objective_;
   bool has_objective_ = false;
+  std::vector<std::pair<int, Value>> hints_;
 };
 
 enum class Backend { kCpSat, kZ3, kZ3Smt };

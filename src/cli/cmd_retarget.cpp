@@ -111,14 +111,17 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   // Attempts: the plain order model first (a cell that routes so keeps its layout), else each of the
   // routability attempts (place::Options: no crossing pads, net density within the free met1 tracks, room
   // for lone fingers, each tighter than the one before) and the narrowest result (the first of equals). Deterministic: a fixed list.
+  // Last resort, tried only when none of those routes: the source layout's own order and orientation,
+  // kept (place::Options::keep_order; z3 starts its search from it in every attempt).
   struct Attempt {
     bool no_cross;
     int density, extra;
     double time_scale;
+    bool keep_order;
   };
   const int tracks = t.m1_free_hi - t.m1_free_lo + 1;
-  const std::vector<Attempt> attempts{{false, 0, 0, 1}, {true, tracks, 0, 3}, {true, tracks - 1, 2, 3},
-                                      {true, tracks - 2, 4, 3}};
+  const std::vector<Attempt> attempts{{false, 0, 0, 1, false}, {true, tracks, 0, 3, false}, {true, tracks - 1, 2, 3, false},
+                                      {true, tracks - 2, 4, 3, false}, {true, 0, 0, 1, true}};
   const std::string top = "fira_" + a.to + "__" + cell;
   place::Placement p;
   route::Routing r;
@@ -136,8 +139,10 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
     ro.npc_window = false;
     for (size_t k = 0; k < attempts.size() && !(done && row.attempt == 1); ++k) {
       if (a.attempt && int(k) + 1 != a.attempt) continue;
+      if (attempts[k].keep_order && done) continue;
       place::Options pk = po;
       pk.no_cross = attempts[k].no_cross, pk.density = attempts[k].density, pk.extra_positions = attempts[k].extra;
+      pk.keep_order = attempts[k].keep_order;
       pk.time_limit_s = a.time_limit * attempts[k].time_scale;
       try {
         place::Placement pp = place::place(c, t, rt, pk);

@@ -13,6 +13,7 @@
 #include <algorithm>
 #include <functional>
 #include <map>
+#include <set>
 
 #include "fira/error.h"
 #include "fira/place.h"
@@ -39,6 +40,18 @@ OrderResult order_columns(const std::vector<Finger>& F, const Options& o, SplitO
       if (!per[0].count(l)) K += n;
   }
   K += std::max(0, o.extra_positions);
+  // hint: the source layout's order. Fingers at one x (within 0.1 um) stand in one column; columns
+  // numbered left to right (keep_order: as many positions as the source has columns).
+  std::vector<long long> cols;
+  {
+    std::vector<long long> xs;
+    for (const auto& f : F)
+      if (f.hint_x != Finger::kNoHint) xs.push_back(f.hint_x);
+    std::sort(xs.begin(), xs.end());
+    for (long long x : xs)
+      if (cols.empty() || x - cols.back() > 100) cols.push_back(x);
+  }
+  if (o.keep_order) K = std::max(K, int(cols.size()));
   OrderResult out;
   if (K == 0) throw Error("no fingers to place");
   std::map<std::string, int> id;
@@ -207,17 +220,62 @@ OrderResult order_columns(const std::vector<Finger>& F, const Options& o, SplitO
     m.add(breaks >= lb);
   }
   // symmetry: the mirror image of a placement is as good; the first two single fingers keep order
+  // (not with keep_order: the source's order is the one placement left)
+  bool mirror_hint = false;  // the hint breaks that order: give its mirror image instead
   {
     std::vector<size_t> single;
     for (size_t f = 0; f < F.size(); ++f) {
       bool folded = (f > 0 && F[f - 1].device == F[f].device) || (f + 1 < F.size() && F[f + 1].device == F[f].device);
       if (!folded) single.push_back(f);
     }
-    if (single.size() >= 2) m.add(pos[single[0]] + 1 <= pos[single[1]] + (F[single[0]].row == F[single[1]].row ? 0 : 1));
+    if (single.size() >= 2 && !o.keep_order) {
+      const Finger &s0 = F[single[0]], &s1 = F[single[1]];
+      m.add(pos[single[0]] + 1 <= pos[single[1]] + (s0.row == s1.row ? 0 : 1));
+      mirror_hint = s0.hint_x != Finger::kNoHint && s1.hint_x != Finger::kNoHint && s0.hint_x > s1.hint_x + 100;
+    }
   }
   // symmetry: folds of one device keep their index order
   for (size_t f = 0; f + 1 < F.size(); ++f)
     if (F[f + 1].device == F[f].device && F[f + 1].w == F[f].w) m.add(pos[f] + 1 <= pos[f + 1]);
+  // the hint (given only when it fits the positions, one finger per row and column), or with keep_order
+  // the same as constraints
+  {
+    auto column = [&](long long x) {
+      int c = 0;
+      while (c + 1 < int(cols.size()) && x - cols[size_t(c)] > 100) ++c;
+      return c;
+    };
+    std::set<std::pair<int, int>> taken;  // (row, column)
+    bool fits = !cols.empty() && int(cols.size()) <= K;
+    for (const auto& f : F)
+      if (fits && f.hint_x != Finger::kNoHint) fits = taken.insert({f.row == 'n', column(f.hint_x)}).second;
+    for (const auto& f : F) fits = fits && (f.hint_x != Finger::kNoHint || !o.keep_order);
+    if (o.keep_order && !fits)
+      throw Error("order model: the source layout's order does not fit the positions (keep_order: another fold count, or columns that share no x)");
+    if (fits) {
+      std::vector<std::pair<int, bool>> at(F.size(), {-1, false});  // (column, flipped) per finger
+      for (size_t f = 0; f < F.size(); ++f) {
+        if (F[f].hint_x == Finger::kNoHint) continue;
+        int c = column(F[f].hint_x);
+        bool flip = F[f].left != F[f].right && F[f].hint_flip;
+        if (mirror_hint) c = int(cols.size()) - 1 - c, flip = F[f].left != F[f].right && !flip;
+        at[f] = {c, flip};
+      }
+      // folds of one device in index order (the symmetry constraint below), whichever way the hint runs
+      for (size_t f = 0; f < F.size();) {
+        size_t e = f + 1;
+        while (e < F.size() && F[e].device == F[f].device) ++e;
+        std::sort(at.begin() + long(f), at.begin() + long(e));
+        f = e;
+      }
+      for (size_t f = 0; f < F.size(); ++f) {
+        if (at[f].first < 0) continue;
+        for (int k = 0; k < K; ++k) m.hint(a[f][k], k == at[f].first);
+        m.hint(fl[f], at[f].second);
+        if (o.keep_order) m.add(LinExpr(a[f][size_t(at[f].first)]) == 1), m.add(LinExpr(fl[f]) == Value(at[f].second));
+      }
+    }
+  }
   m.minimize(obj);
 
   Params p;

@@ -77,6 +77,7 @@ Placement place(const symbolic::Cell& c, const Template& t, const rules::Table& 
       Finger f{name, d.name, d.model, d.row, w, to_u(t, d.l), d.g, d.b, s, dr};
       out.fingers.push_back(f);
     };
+    const size_t first = out.fingers.size();
     if (o.keep_folds) {
       for (const auto& f : d.fingers) {
         U w = to_u(t, f.w);
@@ -91,6 +92,13 @@ Placement place(const symbolic::Cell& c, const Template& t, const rules::Table& 
       for (int i = 0; i < k; ++i)  // widths on the unit grid, the remainder on the first fingers
         add(d.name + "." + std::to_string(i + 1), w / k + (i < w % k ? 1 : 0), d.sd1, d.sd2);
     }
+    // the source layout's positions as the order model's hint, where the fold count is the same
+    if (out.fingers.size() - first == d.fingers.size())
+      for (size_t i = 0; i < d.fingers.size(); ++i) {
+        Finger& f = out.fingers[first + i];
+        f.hint_x = d.fingers[i].x;
+        f.hint_flip = d.fingers[i].s != f.left;
+      }
   }
   // split gates need two poly contacts (licon.8a pads, poly.2 apart) between the rows
   struct Ctx {

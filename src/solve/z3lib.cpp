@@ -1,11 +1,13 @@
-// z3 backend through libz3 and z3++.h (the z3-solver wheel). A boolean variable is a z3 Bool (its
-// literals are the Bool or its negation; in a sum it counts as ite(b, 1, 0), and a sum of booleans
-// alone is a pseudo-boolean constraint), an integer an Int with its bounds.
+// z3 backend through libz3 and z3++.h (the z3-solver wheel). Every variable is an Int; a boolean is
+// an Int in [0, 1] and its literal is (x == 1) or (x == 0). (Booleans as z3 Bools and sums of them as
+// pseudo-boolean constraints were tried: the optimiser did as well on the order models, but the plain
+// check found no first model of lat_pk_x1's routing model where the Int form finds one in about 1 s.)
 //
-// Search: z3's optimiser with 80 % of the budget; when it ends with no model (it often finds no first model
-// in time on the placement models), a plain satisfiability check, then the objective bound tightened
-// below the best model found (obj <= best - 1) until z3 proves no better model exists (optimal) or the
-// limit is reached (feasible, the best so far).
+// Search, for a model with an objective: z3's optimiser from the model's hints (set_initial_value) with
+// half the budget: it improves a model fast (each one optimised over its arithmetic part), but often
+// finds no first model in time on the routing models; then, without a model, a plain satisfiability
+// check; then the objective bound tightened below the best model found (obj <= best - 1) until z3
+// proves no better model exists (optimal) or the limit is reached (feasible, the best so far).
 // The limit is z3's resource count (rlimit), not the clock, so that two runs give the same answer whatever
 // the machine's load; the wall clock caps it at 20 times the time limit, as for CP-SAT.
 // FIRA_Z3_TRACE=1 prints each check (result, resource count, seconds) and each better objective to stderr.
@@ -30,67 +32,34 @@ std::string z3lib_version() {
 
 namespace {
 
-// z3 resource units per second of time limit (on the order model of lat_pl_x1, z3 4.15's optimiser
-// spent about 4.5e6 a second and its plain solver 0.6e6 on this kind of machine; the optimiser gets 80 %)
+// z3 resource units per second of time limit (z3 4.15 on this kind of machine spends from about 0.1e6
+// to 4.5e6 a second, by model and phase: about a second a second on the order model of lat_pl_x1)
 constexpr double kRlimitPerSecond = 2.5e6;
 
 class Translator {
  public:
   Translator(z3::context& ctx, const Model& m) : ctx_(ctx), m_(m) {
-    for (size_t i = 0; i < m.vars().size(); ++i) {
-      const auto& v = m.vars()[i];
-      std::string n = "v" + std::to_string(i);
-      x_.push_back(v.is_bool ? ctx.bool_const(n.c_str()) : ctx.int_const(n.c_str()));
-    }
+    for (size_t i = 0; i < m.vars().size(); ++i) x_.push_back(ctx.int_const(("v" + std::to_string(i)).c_str()));
   }
-  // bounds of the integer variables (a boolean's are its sort)
   void bounds(z3::solver& s) const {
     for (size_t i = 0; i < x_.size(); ++i) {
       const auto& v = m_.vars()[i];
-      if (v.is_bool) continue;
       s.add(x_[i] >= ctx_.int_val(int64_t(v.lo)) && x_[i] <= ctx_.int_val(int64_t(v.hi)));
     }
   }
-  z3::expr lit(Lit l) const {
-    const z3::expr& v = x_.at(size_t(l.var));
-    if (v.is_bool()) return l.negated ? !v : v;
-    return v == ctx_.int_val(l.negated ? 0 : 1);
-  }
+  z3::expr lit(Lit l) const { return x_.at(size_t(l.var)) == ctx_.int_val(l.negated ? 0 : 1); }
   z3::expr sum(const LinExpr& e) const {
     z3::expr s = ctx_.int_val(int64_t(e.constant));
-    for (const auto& [id, k] : e.terms) {
-      const z3::expr& v = x_.at(size_t(id));
-      z3::expr t = v.is_bool() ? z3::ite(v, ctx_.int_val(int64_t(k)), ctx_.int_val(0)) : ctx_.int_val(int64_t(k)) * v;
-      s = s + t;
-    }
+    for (const auto& [id, k] : e.terms) s = s + ctx_.int_val(int64_t(k)) * x_.at(size_t(id));
     return s;
   }
-  z3::expr linear(const Linear& c) const {
-    constexpr Value kMin = std::numeric_limits<Value>::min(), kMax = std::numeric_limits<Value>::max();
-    // booleans alone with small coefficients and bounds: a pseudo-boolean constraint
-    constexpr Value kSmall = 1 << 20;
-    auto small = [&](Value v) { return v > -kSmall && v < kSmall; };
-    bool pb = !c.expr.terms.empty() && (c.lo == kMin || small(c.lo - c.expr.constant)) &&
-              (c.hi == kMax || small(c.hi - c.expr.constant));
-    for (const auto& [id, k] : c.expr.terms) pb = pb && x_.at(size_t(id)).is_bool() && small(k);
-    z3::expr f = ctx_.bool_val(true);
-    if (pb) {
-      z3::expr_vector bs(ctx_);
-      std::vector<int> ks;
-      for (const auto& [id, k] : c.expr.terms) bs.push_back(x_.at(size_t(id))), ks.push_back(int(k));
-      if (c.lo != kMin) f = f && z3::pbge(bs, ks.data(), int(c.lo - c.expr.constant));
-      if (c.hi != kMax) f = f && z3::pble(bs, ks.data(), int(c.hi - c.expr.constant));
-      return f;
-    }
-    z3::expr e = sum(c.expr);
-    if (c.lo != kMin) f = f && e >= ctx_.int_val(int64_t(c.lo));
-    if (c.hi != kMax) f = f && e <= ctx_.int_val(int64_t(c.hi));
-    return f;
-  }
   z3::expr constraint(const Constraint& c) const {
+    constexpr Value kMin = std::numeric_limits<Value>::min(), kMax = std::numeric_limits<Value>::max();
     z3::expr f = ctx_.bool_val(true);
     if (c.kind == Constraint::kLinear) {
-      f = linear(c.lin);
+      z3::expr e = sum(c.lin.expr);
+      if (c.lin.lo != kMin) f = f && e >= ctx_.int_val(int64_t(c.lin.lo));
+      if (c.lin.hi != kMax) f = f && e <= ctx_.int_val(int64_t(c.lin.hi));
     } else if (c.kind == Constraint::kClause) {
       z3::expr_vector ls(ctx_);
       for (Lit l : c.lits) ls.push_back(lit(l));
@@ -107,12 +76,18 @@ class Translator {
     }
     return f;
   }
+  // starting values of a solver or an optimiser: the model's hints, or a whole assignment
+  template <class S>
+  void initial_values(S& s) const {
+    for (const auto& [id, v] : m_.hints()) s.set_initial_value(x_.at(size_t(id)), ctx_.int_val(int64_t(v)));
+  }
+  template <class S>
+  void initial_values(S& s, const std::vector<Value>& all) const {
+    for (size_t id = 0; id < all.size(); ++id) s.set_initial_value(x_.at(id), ctx_.int_val(int64_t(all[id])));
+  }
   std::vector<Value> values(const z3::model& mod) const {
     std::vector<Value> out;
-    for (const auto& v : x_) {
-      z3::expr r = mod.eval(v, true);
-      out.push_back(v.is_bool() ? Value(r.is_true()) : Value(r.get_numeral_int64()));
-    }
+    for (const auto& v : x_) out.push_back(Value(mod.eval(v, true).get_numeral_int64()));
     return out;
   }
 
@@ -133,87 +108,93 @@ Result solve_z3lib(const Model& m, const Params& p) {
   z3::solver s(ctx);
   tr.bounds(s);
   for (const auto& c : m.constraints()) s.add(tr.constraint(c));
+  tr.initial_values(s);
 
-  // the resource budget of the whole search; each check gets what is left of it
+  // the resource budget of the whole search, counted over the context (rlimit count)
   const double budget = p.time_limit_s * kRlimitPerSecond;
   double used = 0;
-  auto check = [&]() {
-    double left_wall = wall_cap - std::chrono::duration<double>(Clock::now() - t0).count();
-    if (budget - used < 1 || left_wall <= 0) return z3::unknown;
+  auto left_wall = [&]() { return wall_cap - std::chrono::duration<double>(Clock::now() - t0).count(); };
+  auto limits = [&](double share) {  // rlimit and timeout for a check that may spend `share` of what is left
     z3::params zp(ctx);
-    zp.set("rlimit", unsigned(std::min(budget - used, 4.0e9)));
-    zp.set("timeout", unsigned(std::max(1.0, left_wall * 1000)));
-    s.set(zp);
-    // rlimit counts from the solver's creation: read what this check spent from its statistics
-    z3::check_result r = s.check();
-    double spent = 0;
-    z3::stats st = s.statistics();
+    zp.set("rlimit", unsigned(std::min(std::max(1.0, share * (budget - used)), 4.0e9)));
+    zp.set("timeout", unsigned(std::max(1.0, left_wall() * 1000)));
+    return zp;
+  };
+  auto count = [&](const z3::stats& st) {
     for (unsigned i = 0; i < st.size(); ++i)
-      if (st.key(i) == "rlimit count") spent = st.is_uint(i) ? st.uint_value(i) : st.double_value(i);
-    used = std::max(used, spent);
+      if (st.key(i) == "rlimit count") used = std::max(used, st.is_uint(i) ? double(st.uint_value(i)) : st.double_value(i));
+  };
+  auto trace = [&](const char* what, z3::check_result r, Value obj) {
     if (std::getenv("FIRA_Z3_TRACE"))
-      std::fprintf(stderr, "z3 check: %s, rlimit %.0f of %.0f, %.2f s\n", r == z3::sat ? "sat" : r == z3::unsat ? "unsat" : "unknown",
-                   used, budget, std::chrono::duration<double>(Clock::now() - t0).count());
+      std::fprintf(stderr, "z3 %s: %s, objective %lld, rlimit %.0f of %.0f, %.2f s\n", what,
+                   r == z3::sat ? "sat" : r == z3::unsat ? "unsat" : "unknown", (long long)obj, used, budget,
+                   std::chrono::duration<double>(Clock::now() - t0).count());
+  };
+  auto spent = [&]() { return budget - used < 1 || left_wall() <= 0; };
+  auto check = [&](double share) {
+    if (spent()) return z3::unknown;
+    s.set(limits(share));
+    z3::check_result r = s.check();
+    count(s.statistics());
     return r;
   };
+  auto objective = [&](const std::vector<Value>& v) { return m.has_objective() ? evaluate(m.objective(), v) : 0; };
 
   Result out;
-  if (m.has_objective()) {
-    // z3's optimiser first, with most of the budget: when it finds a model it improves it fast (each
-    // model is optimised over its arithmetic part); it often finds none in time, and then the plain
-    // search goes on with what is left
+  auto plain = [&]() {  // a plain check with what is left: a first model, or none
+    z3::check_result r = check(1.0);
+    trace("check", r, r == z3::sat ? objective(tr.values(s.get_model())) : -1);
+    if (r == z3::unsat) out.status = Status::kInfeasible;
+    if (r != z3::sat) return false;
+    out.values = tr.values(s.get_model());
+    out.status = m.has_objective() ? Status::kFeasible : Status::kOptimal;
+    return true;
+  };
+  if (!m.has_objective()) {
+    plain();
+    return out;
+  }
+  // 1. z3's optimiser from the hints with half the budget
+  const z3::expr obj = tr.sum(m.objective());
+  {
     z3::optimize opt(ctx);
     for (const auto& f : s.assertions()) opt.add(f);
-    opt.minimize(tr.sum(m.objective()));
-    z3::params zp(ctx);
-    zp.set("rlimit", unsigned(std::min(0.8 * budget, 4.0e9)));
-    zp.set("timeout", unsigned(wall_cap * 800));
-    opt.set(zp);
+    tr.initial_values(opt);
+    opt.minimize(obj);
+    opt.set(limits(0.5));
     z3::check_result r = opt.check();
-    z3::stats st = opt.statistics();
-    for (unsigned i = 0; i < st.size(); ++i)
-      if (st.key(i) == "rlimit count") used = st.is_uint(i) ? st.uint_value(i) : st.double_value(i);
+    count(opt.statistics());
+    std::vector<Value> v;
+    if (r == z3::sat || r == z3::unknown) try {
+        v = tr.values(opt.get_model());  // cut short: the best model so far, if any
+      } catch (const z3::exception&) {
+        v.clear();
+      }
+    const bool valid = !v.empty() && satisfies(m, v);
+    trace("optimize", r, valid ? objective(v) : -1);
     if (r == z3::unsat) {
       out.status = Status::kInfeasible;
       return out;
     }
-    std::vector<Value> v;
-    try {
-      v = tr.values(opt.get_model());
-    } catch (const z3::exception&) {
-      v.clear();
-    }
-    if (std::getenv("FIRA_Z3_TRACE"))
-      std::fprintf(stderr, "z3 optimize: %s, objective %lld, rlimit %.0f of %.0f, %.2f s\n", r == z3::sat ? "optimal" : "unknown",
-                   v.empty() || !satisfies(m, v) ? -1LL : (long long)evaluate(m.objective(), v), used, budget,
-                   std::chrono::duration<double>(Clock::now() - t0).count());
-    if (!v.empty() && satisfies(m, v)) {  // when cut short, its model is the best so far
+    if (valid) {
       out.values = v;
       out.status = r == z3::sat ? Status::kOptimal : Status::kFeasible;
-      return out;
+      if (r == z3::sat) return out;
     }
   }
-  z3::check_result r = check();
-  if (r == z3::unsat) {
-    out.status = Status::kInfeasible;
-    return out;
-  }
-  if (r != z3::sat) return out;  // unknown: no model within the limit
-  out.values = tr.values(s.get_model());
-  out.status = m.has_objective() ? Status::kFeasible : Status::kOptimal;
-  if (!m.has_objective()) return out;
-  const z3::expr obj = tr.sum(m.objective());
+  // 2. no model yet: a plain check with what is left
+  if (out.values.empty() && !plain()) return out;
+  // 3. the objective bound tightened below the best model until z3 proves none better or the limit
   for (;;) {
-    Value best = evaluate(m.objective(), out.values);
-    s.add(obj <= ctx.int_val(int64_t(best - 1)));
-    r = check();
+    s.add(obj <= ctx.int_val(int64_t(objective(out.values) - 1)));
+    z3::check_result r = check(1.0);
+    trace("tighten", r, r == z3::sat ? objective(tr.values(s.get_model())) : -1);
     if (r == z3::unsat) {
       out.status = Status::kOptimal;
       break;
     }
     if (r != z3::sat) break;  // the limit: the best model so far
     out.values = tr.values(s.get_model());
-    if (std::getenv("FIRA_Z3_TRACE")) std::fprintf(stderr, "z3 objective %lld\n", (long long)evaluate(m.objective(), out.values));
   }
   return out;
 }

@@ -131,7 +131,7 @@ TEST(negative_values_and_no_objective) {
 }
 
 TEST(pseudo_boolean_sums) {
-  // sums of booleans alone (z3: pseudo-boolean constraints) with negative coefficients, constants and
+  // sums of booleans alone with negative coefficients, constants and
   // an enforcement literal; every backend must reach the brute-force optimum
   auto ok = [](const int b[5]) {
     return 3 * b[0] - 2 * b[1] + b[2] + 4 >= 5 && b[1] + b[2] + b[3] + b[4] == 2 && (!b[4] || -b[0] + 2 * b[3] <= 1);

@@ -2,6 +2,7 @@
 // the routing model places every strip where the rules want it; compaction keeps every spacing on a
 // small case, refuses a short and a positive cycle.
 #include <cmath>
+#include <map>
 #include <cstdlib>
 
 #include "check.h"
@@ -44,6 +45,44 @@ TEST(order_same_optimum_cpsat_z3) {
   CHECK_EQ(a.breaks, 1);  // as the hand-drawn hd272 cell: one diffusion break
   std::cout << "  order objective cpsat " << a.objective << " (" << a.seconds << " s), z3 " << b.objective << " ("
             << b.seconds << " s)\n";
+}
+
+TEST(keep_order_is_the_source_order) {
+  // keep_order (retarget's last attempt): the columns stand in the hd272 layout's x order, each finger
+  // the way round it was drawn, with both solvers; lat_pk_x1 has lone keeper fingers (15 source columns
+  // for 12 positions), so keep_order also makes room for them
+  Fixture f;
+  for (const char* name : {"lat_p_x1", "lat_pk_x1"}) {
+    symbolic::Cell c = f.cell(name);
+    std::map<std::string, const symbolic::Finger*> src;
+    for (const auto& d : c.devices)
+      for (const auto& g : d.fingers) src[g.name] = &g;
+    for (auto be : {solve::Backend::kCpSat, solve::Backend::kZ3}) {
+      place::Options o;
+      o.backend = be;
+      o.keep_folds = true;
+      o.keep_order = true;
+      o.time_limit_s = 20;
+      place::Placement p = place::place(c, f.t, f.r, o);
+      long long last = -1;
+      int placed = 0;
+      for (const auto& col : p.columns) {
+        long long x = -1;
+        for (int fi : {col.p, col.n}) {
+          if (fi < 0) continue;
+          const place::Finger& g = p.fingers[size_t(fi)];
+          const symbolic::Finger& s = *src.at(g.name);
+          CHECK(x < 0 || std::llabs(s.x - x) <= 100);  // both fingers of a column from one source column
+          x = s.x;
+          CHECK(g.left == s.s || g.left == g.right);     // as drawn, not flipped
+          ++placed;
+        }
+        CHECK(x > last);
+        last = x;
+      }
+      CHECK_EQ(placed, c.finger_count());
+    }
+  }
 }
 
 TEST(route_strips_keep_rows_apart) {
