@@ -95,8 +95,8 @@ retarget-test: fira
 
 # clock outputs balanced: every hs333 clock gate's extracted CLK->GCLK rise and fall within 10 % at tt, and
 # the proof that a GCLK pull-up one finger short fails that check (fira retarget --balance-check)
-# (the plain clock gates; the leakage variants clkgate_ps_x1 and clkgate_pl_x1 are not balanced: README)
-RT_CLOCK := $(filter-out $(RT_VARIANTS),$(filter clkgate_%,$(RT_CELLS)))
+# (every clock gate: the plain ones and the leakage variants clkgate_ps_x1 and clkgate_pl_x1)
+RT_CLOCK := $(filter clkgate_%,$(RT_CELLS))
 $(RT_OUT)/balance.verdict: $(foreach c,$(RT_CLOCK),$(RT_OUT)/$(c)/check.verdict) tests/retarget/balance_check.sh
 	@tests/retarget/balance_check.sh $(RT_OUT) $(RT_CLOCK) > $(RT_OUT)/balance.log 2>&1; \
 	  v=$$(grep -E '^(PASS|FAIL) ' $(RT_OUT)/balance.log | tail -n 1); echo "$${v:-FAIL balance no verdict}" > $@
@@ -129,20 +129,25 @@ build/proof/lector_lvs_hs333.verdict: $(RT_OUT)/lat_pl_x1/check.verdict cells/hs
 RT_PROOF_VERDICTS := $(if $(filter lat_pk_x1,$(RT_CELLS)),$(foreach k,tt_025C_1v80 ss_100C_1v60,build/proof/sleepy_keeper_hs333_$(k).verdict) build/neg/neg_sleepy_hs333.verdict) \
                      $(if $(filter lat_pl_x1,$(RT_CELLS)),build/proof/lector_lvs_hs333.verdict)
 
-# fira retarget with each solver (tests/retarget/all_solvers.sh): --all with CP-SAT, whose cells must equal
-# the signed-off build/hs333 ones byte for byte; z3 (wall-clock time limits) on the twelve plain cells, each
-# of which must pass Magic DRC, the KLayout deck and LVS.  z3 does not retarget the five leakage variants within its time
-# limits (its order and routing models end 'unknown'; see README), so they are not in its run.
-RT_Z3_CELLS := $(filter-out $(RT_VARIANTS),$(shell awk '!/^\#/ && NF {print $$1}' cells/hd272/cells.txt))
+# fira retarget with each solver (tests/retarget/all_solvers.sh): CP-SAT a second time, each cell at the attempt
+# the first run kept, whose cells must equal the signed-off build/hs333 ones byte for byte (deterministic);
+# z3 (a limit in its own resource count, so its results do not depend on the machine's load) on every
+# cell of cells/hd272/cells.txt it retargets in make check's time, each of which must pass Magic DRC, the
+# KLayout deck and LVS: the twelve plain cells as typed (8 a model); the stack-forced cells and lat_pk_x1
+# in their source order (--keep-order) and lat_pl_x1 at attempt 4 with 20 a model, clkgate_pl_x1 at attempt
+# 4 with 60 (z3 tries every attempt of these in minutes each as typed; these are the ones that route: README)
+RT_Z3_VARIANTS := lat_ps_x1:--keep-order,--time-limit,20 clkgate_ps_x1:--keep-order,--time-limit,20 \
+                  lat_pk_x1:--keep-order,--time-limit,20 lat_pl_x1:--attempt,4,--time-limit,20 \
+                  clkgate_pl_x1:--attempt,4,--time-limit,60
+RT_Z3_CELLS := $(filter-out $(RT_VARIANTS),$(shell awk '!/^\#/ && NF {print $$1}' cells/hd272/cells.txt)) $(RT_Z3_VARIANTS)
 build/retarget/all_cpsat.verdict: $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict) tests/retarget/all_solvers.sh
 	@mkdir -p build/retarget
 	@tests/retarget/all_solvers.sh cpsat build/retarget/all_cpsat $(RT_OUT) > build/retarget/all_cpsat.log 2>&1; \
 	  grep -E '^(PASS|FAIL) ' build/retarget/all_cpsat.log | tail -n 1 > $@; \
 	  test -s $@ || echo "FAIL retarget_all_cpsat no verdict (see build/retarget/all_cpsat.log)" > $@
-# z3's limit is wall-clock time: three cells at once with 20 s a model, after the hs333 checks (less load)
 build/retarget/all_z3.verdict: $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verdict) tests/retarget/all_solvers.sh tests/retarget/check_cell.sh
 	@mkdir -p build/retarget
-	@JOBS=3 TIME_LIMIT=20 tests/retarget/all_solvers.sh z3 build/retarget/all_z3 - $(RT_Z3_CELLS) > build/retarget/all_z3.log 2>&1; \
+	@JOBS=3 TIME_LIMIT=8 tests/retarget/all_solvers.sh z3 build/retarget/all_z3 - $(RT_Z3_CELLS) > build/retarget/all_z3.log 2>&1; \
 	  grep -E '^(PASS|FAIL) ' build/retarget/all_z3.log | tail -n 1 > $@; \
 	  test -s $@ || echo "FAIL retarget_all_z3 no verdict (see build/retarget/all_z3.log)" > $@
 # bad input to fira retarget (tests/retarget/bad_input.sh)

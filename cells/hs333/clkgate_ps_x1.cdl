@@ -1,6 +1,11 @@
 * clkgate_ps_x1: hand schematic for the hs333 row (retargeted from hd272 by fira retarget).
 * Written from cells/hd272/clkgate_ps_x1.cdl (its header explains the circuit); the designer keeps every hd272
-* size on hs333 (36 devices, widths and lengths as drawn on hd272).
+* size on hs333 (36 devices, widths and lengths as drawn on hd272) but two: clock balance wants the NAND's
+* stacked CLK pull-up XPe, XPf at 0.64 (hd272 0.42). With 0.42 the extracted CLK->GCLK at tt (0.1 ns,
+* 0.005 pF) rose in 396 ps and fell in 516 ps (|rise/fall - 1| 23 %: GCLK falls once gb has risen through
+* that stack); at 0.64, fira retarget --balance-check measured rise 399.4 ps, fall 386.4 ps, 3.4 %.
+* (fira retarget --balance, which resizes the GCLK driver only, balanced it to 4.7 % by narrowing the
+* output pull-up to 0.42, at 462/485 ps and 31 sites.)
 .SUBCKT fira_hs333__clkgate_ps_x1 CLK GATE VGND VNB VPB VPWR GCLK
 *.PININFO CLK:I GATE:I VGND:I VNB:I VPB:I VPWR:I GCLK:O
 
@@ -28,8 +33,8 @@ XNo m_n7 CLK e VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNp m CLK m_n7 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNc e_6 mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNd e mb e_6 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPe gb_pa CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XPf gb CLK gb_pa VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPe gb_pa CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XPf gb CLK gb_pa VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XPh gb_b mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPg gb mb gb_b VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNf gb_na CLK f VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -115,6 +115,10 @@ struct Params {
   // as much. z3: a wall-clock timeout.
   double time_limit_s = 10.0;
   int threads = 1;
+  // z3 (libz3): booleans as z3 Bools, sums of booleans alone as pseudo-boolean constraints (its optimiser
+  // does better so on the order models); else Ints in [0, 1] (its plain check finds a first model of the
+  // routing models far sooner so)
+  bool z3_bools = false;
   std::string z3_binary = "z3";  // for kZ3Smt
   std::string smt_dump;          // if set, kZ3Smt keeps its SMT-LIB2 input here
 };

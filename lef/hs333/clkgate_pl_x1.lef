@@ -13,11 +13,11 @@ MACRO fira_hs333__clkgate_pl_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.670 0.935 7.840 1.380 ;
-        RECT 4.850 1.080 5.020 1.410 ;
-        RECT 6.535 1.210 6.705 1.950 ;
+        RECT 2.030 1.580 2.200 2.120 ;
+        RECT 3.195 1.635 3.365 2.120 ;
+        RECT 4.990 1.835 5.160 2.165 ;
       LAYER met1 ;
-        RECT 4.790 1.180 7.900 1.410 ;
+        RECT 1.970 1.920 5.220 2.150 ;
     END
   END CLK
   PIN GATE
@@ -25,7 +25,10 @@ MACRO fira_hs333__clkgate_pl_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.920 0.470 6.090 1.410 ;
+        RECT 2.580 1.050 2.750 1.380 ;
+        RECT 3.745 1.080 3.915 1.410 ;
+      LAYER met1 ;
+        RECT 2.520 1.180 3.975 1.410 ;
     END
   END GATE
   PIN VGND
@@ -35,10 +38,10 @@ MACRO fira_hs333__clkgate_pl_x1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 9.600 0.085 ;
-        RECT 0.185 0.085 0.355 0.745 ;
-        RECT 3.930 0.085 4.100 0.745 ;
-        RECT 6.260 0.085 6.430 0.745 ;
-        RECT 8.625 0.085 8.795 0.745 ;
+        RECT 1.010 0.085 1.180 0.785 ;
+        RECT 3.470 0.085 3.640 0.745 ;
+        RECT 5.850 0.085 6.020 0.745 ;
+        RECT 9.030 0.085 9.200 0.745 ;
       LAYER met1 ;
         RECT 0.000 -0.245 9.600 0.245 ;
     END
@@ -65,11 +68,10 @@ MACRO fira_hs333__clkgate_pl_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 6.260 2.305 6.430 3.245 ;
-        RECT 0.185 2.585 0.355 3.245 ;
-        RECT 3.410 2.585 3.580 3.245 ;
-        RECT 7.395 2.585 7.565 3.245 ;
-        RECT 8.625 2.585 8.795 3.245 ;
+        RECT 2.305 2.305 2.475 3.245 ;
+        RECT 1.010 2.585 1.180 3.245 ;
+        RECT 4.685 2.585 4.855 3.245 ;
+        RECT 9.030 2.585 9.200 3.245 ;
         RECT 0.000 3.245 9.600 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.085 9.600 3.575 ;
@@ -80,52 +82,51 @@ MACRO fira_hs333__clkgate_pl_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 9.240 0.480 9.410 2.965 ;
+        RECT 0.395 0.480 0.565 2.965 ;
     END
   END GCLK
   OBS
       LAYER li1 ;
-        RECT 0.865 0.415 1.035 1.380 ;
-        RECT 1.500 0.415 1.670 0.745 ;
-        RECT 2.115 0.415 2.285 1.380 ;
-        RECT 2.795 0.415 2.965 2.965 ;
-        RECT 3.410 0.415 3.580 0.745 ;
-        RECT 5.125 0.415 5.295 0.745 ;
-        RECT 6.875 0.415 7.045 2.975 ;
-        RECT 7.395 0.415 7.565 0.745 ;
-        RECT 2.455 0.470 2.625 1.785 ;
-        RECT 8.010 0.470 8.180 2.915 ;
-        RECT 1.775 0.915 1.945 1.750 ;
-        RECT 3.135 0.915 3.305 1.750 ;
-        RECT 4.205 0.975 4.375 1.380 ;
-        RECT 1.225 1.055 1.395 1.385 ;
-        RECT 3.685 1.210 3.855 2.120 ;
-        RECT 8.900 1.420 9.070 1.750 ;
-        RECT 8.350 1.475 8.520 2.120 ;
-        RECT 0.865 1.580 1.035 2.915 ;
-        RECT 4.545 1.580 4.715 2.915 ;
-        RECT 5.400 1.580 5.570 1.950 ;
-        RECT 0.525 1.875 0.695 2.490 ;
-        RECT 1.500 1.950 1.670 2.825 ;
-        RECT 2.115 1.955 2.285 2.965 ;
-        RECT 4.205 2.055 4.375 2.490 ;
-        RECT 5.125 2.205 5.295 2.875 ;
-        RECT 5.645 2.205 5.815 2.875 ;
+        RECT 2.920 0.415 3.090 1.010 ;
+        RECT 4.685 0.415 4.855 1.380 ;
+        RECT 6.465 0.415 6.635 1.750 ;
+        RECT 7.100 0.415 7.270 0.745 ;
+        RECT 7.715 0.415 7.885 2.825 ;
+        RECT 8.415 0.415 8.585 1.380 ;
+        RECT 2.305 0.455 2.475 0.785 ;
+        RECT 1.690 0.470 1.860 2.915 ;
+        RECT 4.345 0.840 4.515 1.750 ;
+        RECT 5.465 0.840 5.635 1.410 ;
+        RECT 6.125 0.935 6.295 1.380 ;
+        RECT 7.375 0.935 7.545 1.380 ;
+        RECT 0.735 1.050 0.905 1.380 ;
+        RECT 1.350 1.095 1.520 2.490 ;
+        RECT 8.755 1.335 8.925 1.750 ;
+        RECT 6.825 1.475 6.995 2.120 ;
+        RECT 3.745 1.580 3.915 1.950 ;
+        RECT 5.330 1.580 5.500 2.975 ;
+        RECT 5.850 1.580 6.020 2.965 ;
+        RECT 8.055 1.875 8.225 2.205 ;
+        RECT 6.465 1.950 6.635 2.965 ;
+        RECT 8.415 1.950 8.585 2.915 ;
+        RECT 4.345 2.055 4.515 2.490 ;
+        RECT 7.100 2.495 7.270 2.860 ;
+        RECT 3.470 2.585 3.640 2.915 ;
       LAYER met1 ;
-        RECT 0.805 0.440 1.730 0.670 ;
-        RECT 2.395 0.440 5.355 0.670 ;
-        RECT 7.335 0.440 8.240 0.670 ;
-        RECT 0.805 1.180 1.455 1.410 ;
-        RECT 2.055 1.180 4.435 1.410 ;
-        RECT 0.805 1.550 2.005 1.780 ;
-        RECT 3.075 1.550 4.775 1.780 ;
-        RECT 5.340 1.550 7.105 1.780 ;
-        RECT 7.950 1.550 9.130 1.780 ;
-        RECT 1.440 1.920 8.580 2.150 ;
-        RECT 0.465 2.290 3.025 2.520 ;
-        RECT 4.145 2.290 7.105 2.520 ;
-        RECT 2.055 2.660 4.775 2.890 ;
-        RECT 5.065 2.660 5.875 2.890 ;
+        RECT 1.630 0.440 2.535 0.670 ;
+        RECT 4.625 0.440 7.330 0.670 ;
+        RECT 2.860 0.810 4.575 1.040 ;
+        RECT 5.405 0.810 7.945 1.040 ;
+        RECT 0.675 1.180 1.920 1.410 ;
+        RECT 4.625 1.180 6.355 1.410 ;
+        RECT 7.315 1.180 8.645 1.410 ;
+        RECT 3.685 1.550 5.560 1.780 ;
+        RECT 5.790 1.550 8.985 1.780 ;
+        RECT 6.405 1.920 7.055 2.150 ;
+        RECT 7.995 1.920 8.645 2.150 ;
+        RECT 1.290 2.290 7.945 2.520 ;
+        RECT 3.410 2.660 6.695 2.890 ;
+        RECT 7.040 2.660 8.645 2.890 ;
   END
 END fira_hs333__clkgate_pl_x1
 END LIBRARY

@@ -5,7 +5,7 @@ MACRO fira_hs333__clkgate_ps_x1
   CLASS CORE ;
   FOREIGN fira_hs333__clkgate_ps_x1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 13.920 BY 3.330 ;
+  SIZE 14.400 BY 3.330 ;
   SYMMETRY X Y ;
   SITE fira_hs333_site ;
   PIN CLK
@@ -13,16 +13,16 @@ MACRO fira_hs333__clkgate_ps_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.915 0.840 5.085 1.750 ;
-        RECT 7.475 0.840 7.645 1.360 ;
-        RECT 4.075 0.915 4.245 1.750 ;
-        RECT 0.935 1.040 1.105 1.750 ;
-        RECT 0.515 1.580 0.685 1.910 ;
-        RECT 4.495 1.580 4.665 1.910 ;
-        RECT 7.055 1.580 7.225 1.910 ;
+        RECT 5.110 0.840 5.280 1.750 ;
+        RECT 7.670 0.840 7.840 1.360 ;
+        RECT 1.130 0.915 1.300 1.750 ;
+        RECT 4.270 1.210 4.440 1.750 ;
+        RECT 0.710 1.455 0.880 1.785 ;
+        RECT 4.690 1.580 4.860 2.080 ;
+        RECT 7.250 1.580 7.420 1.910 ;
       LAYER met1 ;
-        RECT 4.855 0.810 7.705 1.040 ;
-        RECT 0.455 1.550 7.285 1.780 ;
+        RECT 5.050 0.810 7.900 1.040 ;
+        RECT 0.650 1.550 7.480 1.780 ;
     END
   END CLK
   PIN GATE
@@ -30,10 +30,10 @@ MACRO fira_hs333__clkgate_ps_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.905 0.470 2.075 2.120 ;
-        RECT 1.485 1.805 1.655 2.135 ;
+        RECT 2.100 0.840 2.270 1.380 ;
+        RECT 1.680 1.210 1.850 1.785 ;
       LAYER met1 ;
-        RECT 1.425 1.920 2.135 2.150 ;
+        RECT 1.620 1.180 2.330 1.410 ;
     END
   END GATE
   PIN VGND
@@ -42,14 +42,14 @@ MACRO fira_hs333__clkgate_ps_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 13.920 0.085 ;
-        RECT 1.210 0.085 1.380 0.745 ;
-        RECT 6.260 0.085 6.430 0.745 ;
-        RECT 9.430 0.085 9.600 0.810 ;
-        RECT 10.400 0.085 10.570 0.745 ;
-        RECT 12.540 0.085 12.710 0.745 ;
+        RECT 0.000 -0.085 14.400 0.085 ;
+        RECT 1.405 0.085 1.575 0.745 ;
+        RECT 6.455 0.085 6.625 0.745 ;
+        RECT 9.625 0.085 9.795 0.810 ;
+        RECT 10.595 0.085 10.765 0.745 ;
+        RECT 12.800 0.085 12.970 0.745 ;
       LAYER met1 ;
-        RECT 0.000 -0.245 13.920 0.245 ;
+        RECT 0.000 -0.245 14.400 0.245 ;
     END
   END VGND
   PIN VNB
@@ -57,7 +57,7 @@ MACRO fira_hs333__clkgate_ps_x1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 -0.085 13.920 1.370 ;
+        RECT 0.000 -0.085 14.400 1.370 ;
     END
   END VNB
   PIN VPB
@@ -65,7 +65,7 @@ MACRO fira_hs333__clkgate_ps_x1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.660 14.110 3.520 ;
+        RECT -0.190 1.660 14.590 3.520 ;
     END
   END VPB
   PIN VPWR
@@ -74,14 +74,14 @@ MACRO fira_hs333__clkgate_ps_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 1.210 2.305 1.380 3.245 ;
-        RECT 6.260 2.585 6.430 3.245 ;
-        RECT 6.780 2.585 6.950 3.245 ;
-        RECT 9.430 2.585 9.600 3.245 ;
-        RECT 11.470 2.585 11.640 3.245 ;
-        RECT 0.000 3.245 13.920 3.415 ;
+        RECT 1.405 2.305 1.575 3.245 ;
+        RECT 6.975 2.305 7.145 3.245 ;
+        RECT 6.455 2.585 6.625 3.245 ;
+        RECT 9.625 2.585 9.795 3.245 ;
+        RECT 11.730 2.585 11.900 3.245 ;
+        RECT 0.000 3.245 14.400 3.415 ;
       LAYER met1 ;
-        RECT 0.000 3.085 13.920 3.575 ;
+        RECT 0.000 3.085 14.400 3.575 ;
     END
   END VPWR
   PIN GCLK
@@ -89,56 +89,55 @@ MACRO fira_hs333__clkgate_ps_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.335 0.480 8.505 2.965 ;
+        RECT 8.530 0.480 8.700 2.965 ;
     END
   END GCLK
   OBS
       LAYER li1 ;
-        RECT 0.175 0.415 0.345 2.975 ;
-        RECT 3.250 0.415 3.420 0.745 ;
-        RECT 4.095 0.415 4.265 0.745 ;
-        RECT 6.780 0.415 6.950 0.745 ;
-        RECT 7.815 0.415 7.985 2.915 ;
-        RECT 10.950 0.415 11.120 1.010 ;
-        RECT 11.470 0.415 11.640 1.750 ;
-        RECT 12.020 0.415 12.190 1.010 ;
-        RECT 13.575 0.415 13.745 0.745 ;
-        RECT 3.735 0.470 3.905 2.915 ;
-        RECT 2.975 0.915 3.145 1.380 ;
-        RECT 5.985 0.915 6.155 1.380 ;
-        RECT 12.880 0.915 13.050 1.380 ;
-        RECT 10.125 0.935 10.295 1.380 ;
-        RECT 2.325 1.210 2.495 1.785 ;
-        RECT 3.395 1.210 3.565 1.785 ;
-        RECT 5.565 1.210 5.735 1.785 ;
-        RECT 13.300 1.210 13.470 1.785 ;
-        RECT 8.675 1.475 8.845 2.490 ;
-        RECT 9.155 1.475 9.325 1.805 ;
-        RECT 9.705 1.475 9.875 1.805 ;
-        RECT 12.540 1.580 12.710 2.915 ;
-        RECT 10.675 1.820 10.845 2.150 ;
-        RECT 11.745 1.950 11.915 2.280 ;
-        RECT 12.880 1.950 13.050 2.325 ;
-        RECT 2.180 2.305 2.350 2.975 ;
-        RECT 4.770 2.305 4.940 2.975 ;
-        RECT 10.400 2.320 10.570 2.915 ;
-        RECT 2.700 2.585 2.870 2.915 ;
-        RECT 5.290 2.585 5.460 2.915 ;
-        RECT 12.020 2.585 12.190 2.915 ;
-        RECT 13.155 2.585 13.325 2.915 ;
+        RECT 0.370 0.415 0.540 2.975 ;
+        RECT 3.445 0.415 3.615 0.745 ;
+        RECT 4.290 0.415 4.460 0.745 ;
+        RECT 6.975 0.415 7.145 0.745 ;
+        RECT 8.010 0.415 8.180 2.975 ;
+        RECT 11.210 0.415 11.380 1.010 ;
+        RECT 11.730 0.415 11.900 1.380 ;
+        RECT 12.280 0.415 12.450 1.010 ;
+        RECT 13.855 0.415 14.025 0.745 ;
+        RECT 3.930 0.470 4.100 2.915 ;
+        RECT 6.180 0.915 6.350 1.380 ;
+        RECT 13.160 0.915 13.330 1.380 ;
+        RECT 10.320 0.935 10.490 1.380 ;
+        RECT 3.170 1.210 3.340 2.120 ;
+        RECT 3.590 1.210 3.760 2.080 ;
+        RECT 5.760 1.210 5.930 1.785 ;
+        RECT 9.900 1.210 10.070 1.805 ;
+        RECT 12.800 1.210 12.970 2.915 ;
+        RECT 13.580 1.210 13.750 1.785 ;
+        RECT 8.870 1.420 9.040 1.750 ;
+        RECT 9.350 1.420 9.520 1.750 ;
+        RECT 10.595 1.580 10.765 2.915 ;
+        RECT 2.520 1.805 2.690 2.135 ;
+        RECT 10.935 1.950 11.105 2.280 ;
+        RECT 12.005 1.950 12.175 2.280 ;
+        RECT 13.160 1.950 13.330 2.325 ;
+        RECT 2.375 2.305 2.545 2.975 ;
+        RECT 4.965 2.305 5.135 2.975 ;
+        RECT 2.895 2.585 3.065 2.915 ;
+        RECT 5.485 2.585 5.655 2.915 ;
+        RECT 12.280 2.585 12.450 2.915 ;
+        RECT 13.435 2.585 13.605 2.915 ;
       LAYER met1 ;
-        RECT 3.190 0.440 4.325 0.670 ;
-        RECT 6.720 0.440 13.805 0.670 ;
-        RECT 10.890 0.810 12.250 1.040 ;
-        RECT 0.115 1.180 3.625 1.410 ;
-        RECT 5.505 1.180 13.530 1.410 ;
-        RECT 7.755 1.550 9.385 1.780 ;
-        RECT 9.645 1.550 12.770 1.780 ;
-        RECT 3.675 1.920 13.110 2.150 ;
-        RECT 2.120 2.290 5.000 2.520 ;
-        RECT 8.615 2.290 10.630 2.520 ;
-        RECT 2.640 2.660 5.520 2.890 ;
-        RECT 11.960 2.660 13.385 2.890 ;
+        RECT 3.385 0.440 4.520 0.670 ;
+        RECT 6.915 0.440 14.085 0.670 ;
+        RECT 11.150 0.810 12.510 1.040 ;
+        RECT 3.110 1.180 3.820 1.410 ;
+        RECT 5.700 1.180 13.810 1.410 ;
+        RECT 7.950 1.550 10.825 1.780 ;
+        RECT 0.310 1.920 3.400 2.150 ;
+        RECT 3.870 1.920 13.390 2.150 ;
+        RECT 2.315 2.290 5.195 2.520 ;
+        RECT 2.835 2.660 5.715 2.890 ;
+        RECT 12.220 2.660 13.665 2.890 ;
   END
 END fira_hs333__clkgate_ps_x1
 END LIBRARY

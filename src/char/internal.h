@@ -29,6 +29,9 @@ struct Stim {
 // last step's start, and `pulse` a second edge (pin returns to its level) that long after the first.
 struct Layout {
   double step = 2.5e-9, lead = 0.2e-9, quiet = 0.05e-9, vdd = 1.8;
+  // the first step holds the levels the transient's operating point at t = 0 starts from: it needs no
+  // time to settle, only to start (any longer step_len[0] is cut to this)
+  double first_step = 0.5e-9;
   std::map<std::string, double> slew;        // per pin slew of its measured edges (default quiet)
   std::vector<double> step_len;              // per step override (0 = step)
   std::map<std::string, double> last_at;     // pin -> 50% time in the last step (setup/hold/pulse)

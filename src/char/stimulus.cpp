@@ -25,6 +25,7 @@ Stim layout(const Family& f, const std::vector<Step>& seq, const Layout& l) {
   double t = 0;
   for (size_t k = 0; k < seq.size(); ++k) {
     double len = (k < l.step_len.size() && l.step_len[k] > 0) ? l.step_len[k] : l.step;
+    if (k == 0 && seq.size() > 1) len = std::min(len, l.first_step);
     s.start.push_back(t);
     bool last = k + 1 == seq.size();
     for (const auto& [pin, v] : seq[k].set) {

@@ -1,5 +1,5 @@
 // fira retarget [--from hd272] [--to hs333] (--cell C ... | --all) [--solver cpsat|z3|z3-smt] [--keep-folds]
-//               [-o DIR] [--time-limit S] [--threads N] [--attempt K] [--jobs N] [--stages] [--no-gds]
+//               [--keep-order] [-o DIR] [--time-limit S] [--threads N] [--attempt K] [--jobs N] [--stages] [--no-gds]
 // Staged: import (symbolic) -> place -> route -> compact -> layout (.mag, GDS by Magic). One progress
 // line per cell, a summary table at the end. Nothing is left in DIR for a cell that fails.
 #include <atomic>
@@ -121,7 +121,7 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   };
   const int tracks = t.m1_free_hi - t.m1_free_lo + 1;
   const std::vector<Attempt> attempts{{false, 0, 0, 1, false}, {true, tracks, 0, 3, false}, {true, tracks - 1, 2, 3, false},
-                                      {true, tracks - 2, 4, 3, false}, {true, 0, 0, 1, true}};
+                                      {true, tracks - 2, 4, 3, false}, {false, 0, 0, 1, true}};
   const std::string top = "fira_" + a.to + "__" + cell;
   place::Placement p;
   route::Routing r;
@@ -340,11 +340,13 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
 int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
   const char* usage =
       "usage: fira retarget [--from hd272] [--to hs333] (--cell C ... | --all) [--solver cpsat|z3|z3-smt]"
-      " [--keep-folds] [-o DIR] [--time-limit S] [--threads N] [--attempt K] [--jobs N] [--stages] [--no-gds]\n"
-      "       [--balance rise-fall] [--balance-check] [--balance-load PF_PER_DRIVE] [--shrink-pullup N]\n"
+      " [--keep-folds] [--keep-order] [-o DIR] [--time-limit S] [--threads N] [--attempt K] [--jobs N] [--stages]\n"
+      "       [--no-gds] [--balance rise-fall] [--balance-check] [--balance-load PF_PER_DRIVE] [--shrink-pullup N]\n"
       "  --balance rise-fall: clock gates: extract, simulate CLK->GCLK at tt (0.1 ns, 0.005 pF x drive) and\n"
       "    narrow the faster side of the GCLK driver until rise and fall agree within 5 % (fails above 10 %);\n"
-      "    the iterations and sizes go to DIR/<cell>.balance. --balance-check: measure only, fail above 10 %.\n";
+      "    the iterations and sizes go to DIR/<cell>.balance. --balance-check: measure only, fail above 10 %.\n"
+      "  --keep-order: the source layout's column order and orientation (the last attempt alone); --attempt K:\n"
+      "    attempt K alone (1: the plain order model, 2-4: with routability constraints, 5: --keep-order).\n";
   Args a;
   for (size_t i = 0; i < args.size(); ++i) {
     const std::string& s = args[i];
@@ -358,6 +360,7 @@ int cmd_retarget(const std::vector<std::string>& args, std::ostream& out, std::o
     else if (s == "--all") a.all = true;
     else if (s == "--solver") a.solver = value();
     else if (s == "--keep-folds") a.keep_folds = true;
+    else if (s == "--keep-order") a.attempt = 5;
     else if (s == "-o") a.out = value();
     else if (s == "--time-limit") a.time_limit = std::stod(value());
     else if (s == "--threads") a.threads = std::stoi(value());

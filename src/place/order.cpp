@@ -281,6 +281,7 @@ OrderResult order_columns(const std::vector<Finger>& F, const Options& o, SplitO
   Params p;
   p.time_limit_s = o.time_limit_s;
   p.threads = o.threads;
+  p.z3_bools = true;
   Result res = solve::solve(m, o.backend, p);
   out.status = res.status;
   out.seconds = res.seconds;

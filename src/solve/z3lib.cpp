@@ -9,7 +9,7 @@
 // check; then the objective bound tightened below the best model found (obj <= best - 1) until z3
 // proves no better model exists (optimal) or the limit is reached (feasible, the best so far).
 // The limit is z3's resource count (rlimit), not the clock, so that two runs give the same answer whatever
-// the machine's load; the wall clock caps it at 20 times the time limit, as for CP-SAT.
+// the machine's load; the wall clock caps it at 5 times the time limit.
 // FIRA_Z3_TRACE=1 prints each check (result, resource count, seconds) and each better objective to stderr.
 #include "backends.h"
 #include "fira/error.h"
@@ -34,32 +34,66 @@ namespace {
 
 // z3 resource units per second of time limit (z3 4.15 on this kind of machine spends from about 0.1e6
 // to 4.5e6 a second, by model and phase: about a second a second on the order model of lat_pl_x1)
-constexpr double kRlimitPerSecond = 2.5e6;
+constexpr double kRlimitPerSecond = 1.0e6;
 
 class Translator {
  public:
-  Translator(z3::context& ctx, const Model& m) : ctx_(ctx), m_(m) {
-    for (size_t i = 0; i < m.vars().size(); ++i) x_.push_back(ctx.int_const(("v" + std::to_string(i)).c_str()));
+  // bools: boolean variables as z3 Bools (else Ints in [0, 1])
+  Translator(z3::context& ctx, const Model& m, bool bools) : ctx_(ctx), m_(m) {
+    for (size_t i = 0; i < m.vars().size(); ++i) {
+      const auto& v = m.vars()[i];
+      std::string n = "v" + std::to_string(i);
+      x_.push_back(v.is_bool && bools ? ctx.bool_const(n.c_str()) : ctx.int_const(n.c_str()));
+    }
   }
+  // bounds of the integer variables (a boolean's are its sort)
   void bounds(z3::solver& s) const {
     for (size_t i = 0; i < x_.size(); ++i) {
       const auto& v = m_.vars()[i];
+      if (x_[i].is_bool()) continue;
       s.add(x_[i] >= ctx_.int_val(int64_t(v.lo)) && x_[i] <= ctx_.int_val(int64_t(v.hi)));
     }
   }
-  z3::expr lit(Lit l) const { return x_.at(size_t(l.var)) == ctx_.int_val(l.negated ? 0 : 1); }
+  z3::expr lit(Lit l) const {
+    const z3::expr& v = x_.at(size_t(l.var));
+    if (v.is_bool()) return l.negated ? !v : v;
+    return v == ctx_.int_val(l.negated ? 0 : 1);
+  }
   z3::expr sum(const LinExpr& e) const {
     z3::expr s = ctx_.int_val(int64_t(e.constant));
-    for (const auto& [id, k] : e.terms) s = s + ctx_.int_val(int64_t(k)) * x_.at(size_t(id));
+    for (const auto& [id, k] : e.terms) {
+      const z3::expr& v = x_.at(size_t(id));
+      z3::expr t = v.is_bool() ? z3::ite(v, ctx_.int_val(int64_t(k)), ctx_.int_val(0)) : ctx_.int_val(int64_t(k)) * v;
+      s = s + t;
+    }
     return s;
   }
-  z3::expr constraint(const Constraint& c) const {
+  z3::expr linear(const Linear& c) const {
     constexpr Value kMin = std::numeric_limits<Value>::min(), kMax = std::numeric_limits<Value>::max();
+    // booleans alone with small coefficients and bounds: a pseudo-boolean constraint
+    constexpr Value kSmall = 1 << 20;
+    auto small = [&](Value v) { return v > -kSmall && v < kSmall; };
+    bool pb = !c.expr.terms.empty() && (c.lo == kMin || small(c.lo - c.expr.constant)) &&
+              (c.hi == kMax || small(c.hi - c.expr.constant));
+    for (const auto& [id, k] : c.expr.terms) pb = pb && x_.at(size_t(id)).is_bool() && small(k);
+    z3::expr f = ctx_.bool_val(true);
+    if (pb) {
+      z3::expr_vector bs(ctx_);
+      std::vector<int> ks;
+      for (const auto& [id, k] : c.expr.terms) bs.push_back(x_.at(size_t(id))), ks.push_back(int(k));
+      if (c.lo != kMin) f = f && z3::pbge(bs, ks.data(), int(c.lo - c.expr.constant));
+      if (c.hi != kMax) f = f && z3::pble(bs, ks.data(), int(c.hi - c.expr.constant));
+      return f;
+    }
+    z3::expr e = sum(c.expr);
+    if (c.lo != kMin) f = f && e >= ctx_.int_val(int64_t(c.lo));
+    if (c.hi != kMax) f = f && e <= ctx_.int_val(int64_t(c.hi));
+    return f;
+  }
+  z3::expr constraint(const Constraint& c) const {
     z3::expr f = ctx_.bool_val(true);
     if (c.kind == Constraint::kLinear) {
-      z3::expr e = sum(c.lin.expr);
-      if (c.lin.lo != kMin) f = f && e >= ctx_.int_val(int64_t(c.lin.lo));
-      if (c.lin.hi != kMax) f = f && e <= ctx_.int_val(int64_t(c.lin.hi));
+      f = linear(c.lin);
     } else if (c.kind == Constraint::kClause) {
       z3::expr_vector ls(ctx_);
       for (Lit l : c.lits) ls.push_back(lit(l));
@@ -79,15 +113,24 @@ class Translator {
   // starting values of a solver or an optimiser: the model's hints, or a whole assignment
   template <class S>
   void initial_values(S& s) const {
-    for (const auto& [id, v] : m_.hints()) s.set_initial_value(x_.at(size_t(id)), ctx_.int_val(int64_t(v)));
+    for (const auto& [id, v] : m_.hints()) initial_value(s, id, v);
   }
   template <class S>
   void initial_values(S& s, const std::vector<Value>& all) const {
-    for (size_t id = 0; id < all.size(); ++id) s.set_initial_value(x_.at(id), ctx_.int_val(int64_t(all[id])));
+    for (size_t id = 0; id < all.size(); ++id) initial_value(s, int(id), all[id]);
+  }
+  template <class S>
+  void initial_value(S& s, int id, Value v) const {
+    const z3::expr& x = x_.at(size_t(id));
+    if (x.is_bool()) s.set_initial_value(x, v != 0);
+    else s.set_initial_value(x, ctx_.int_val(int64_t(v)));
   }
   std::vector<Value> values(const z3::model& mod) const {
     std::vector<Value> out;
-    for (const auto& v : x_) out.push_back(Value(mod.eval(v, true).get_numeral_int64()));
+    for (const auto& v : x_) {
+      z3::expr r = mod.eval(v, true);
+      out.push_back(v.is_bool() ? Value(r.is_true()) : Value(r.get_numeral_int64()));
+    }
     return out;
   }
 
@@ -102,9 +145,9 @@ class Translator {
 Result solve_z3lib(const Model& m, const Params& p) {
   using Clock = std::chrono::steady_clock;
   const auto t0 = Clock::now();
-  const double wall_cap = 20 * p.time_limit_s;
+  const double wall_cap = 5 * p.time_limit_s;
   z3::context ctx;
-  Translator tr(ctx, m);
+  Translator tr(ctx, m, p.z3_bools);
   z3::solver s(ctx);
   tr.bounds(s);
   for (const auto& c : m.constraints()) s.add(tr.constraint(c));

@@ -98,16 +98,19 @@ TEST(placement_same_optimum) {
   const Value want = brute_force();
   std::cout << "  brute-force optimum " << want << "\n";
   Model m = placement();
-  for (Backend b : backends()) {
-    Params p;
-    p.time_limit_s = 20;
-    Result r = solve(m, b, p);
-    std::cout << "  " << backend_name(b) << ": " << status_name(r.status) << " " << r.objective << " in "
-              << r.seconds << " s\n";
-    CHECK_EQ(std::string(status_name(r.status)), std::string("optimal"));
-    CHECK_EQ(r.objective, want);
-    CHECK(satisfies(m, r.values));
-  }
+  for (Backend b : backends())
+    for (bool bools : {false, true}) {  // z3: both encodings of the booleans
+      if (bools && b != Backend::kZ3) continue;
+      Params p;
+      p.time_limit_s = 20;
+      p.z3_bools = bools;
+      Result r = solve(m, b, p);
+      std::cout << "  " << backend_name(b) << (bools ? " (Bools)" : "") << ": " << status_name(r.status) << " "
+                << r.objective << " in " << r.seconds << " s\n";
+      CHECK_EQ(std::string(status_name(r.status)), std::string("optimal"));
+      CHECK_EQ(r.objective, want);
+      CHECK(satisfies(m, r.values));
+    }
 }
 
 TEST(infeasible_agrees) {
@@ -131,7 +134,7 @@ TEST(negative_values_and_no_objective) {
 }
 
 TEST(pseudo_boolean_sums) {
-  // sums of booleans alone with negative coefficients, constants and
+  // sums of booleans alone (z3 with Bools: pseudo-boolean constraints) with negative coefficients, constants and
   // an enforcement literal; every backend must reach the brute-force optimum
   auto ok = [](const int b[5]) {
     return 3 * b[0] - 2 * b[1] + b[2] + 4 >= 5 && b[1] + b[2] + b[3] + b[4] == 2 && (!b[4] || -b[0] + 2 * b[3] <= 1);
@@ -151,11 +154,15 @@ TEST(pseudo_boolean_sums) {
   m.add(LinExpr(b[1]) + b[2] + b[3] + b[4] == 2);
   m.add(-1 * LinExpr(b[0]) + 2 * LinExpr(b[3]) <= 1).only_if(b[4]);
   m.minimize(LinExpr(5) + 2 * LinExpr(b[0]) - 3 * LinExpr(b[1]) - b[3] + b[4]);
-  for (Backend be : backends()) {
-    Result r = solve(m, be);
-    CHECK_EQ(std::string(status_name(r.status)), std::string("optimal"));
-    CHECK_EQ(r.objective, want);
-  }
+  for (Backend be : backends())
+    for (bool bools : {false, true}) {  // z3 with Bools: pseudo-boolean constraints
+      if (bools && be != Backend::kZ3) continue;
+      Params p;
+      p.z3_bools = bools;
+      Result r = solve(m, be, p);
+      CHECK_EQ(std::string(status_name(r.status)), std::string("optimal"));
+      CHECK_EQ(r.objective, want);
+    }
 }
 
 TEST(backend_names) {

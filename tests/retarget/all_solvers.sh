@@ -2,11 +2,14 @@
 # fira retarget --all with one solver, and every result sign-off clean.
 #   usage: tests/retarget/all_solvers.sh SOLVER OUT [REF|-] [CELL ...]
 # Runs `fira retarget --all --solver SOLVER --jobs 6 -o OUT` (the cells of cells/hd272/cells.txt), or with
-# CELLs given `--cell CELL ...` instead of --all.  Then:
-#  - with REF (a folder of cells that passed tests/retarget/check_cell.sh, build/hs333 for cpsat): each
-#    OUT/<cell>.mag must be byte-identical to REF/<cell>.mag and REF/<cell>/ must hold PASS verdicts of
-#    Magic DRC, KLayout and LVS (the same solver, deterministic: a second run equals the signed-off one);
-#  - without REF (z3, whose time limit is wall clock, so its cells differ from the CP-SAT ones): each cell
+# CELLs given one `fira retarget --cell CELL` a cell, JOBS at once (CELL:ARGS adds fira options for that cell,
+# commas for spaces).  Then:
+#  - with REF (a folder of cells that passed tests/retarget/check_cell.sh, build/hs333 for cpsat, and its
+#    retarget.log): a second run of each cell, JOBS at once, re-solves the attempt that REF's run kept
+#    (`--attempt K` from REF/retarget.log: every attempt's models are deterministic, the others only
+#    decide which is kept, by width); each OUT/<cell>.mag must be byte-identical to REF/<cell>.mag and
+#    REF/<cell>/ must hold PASS verdicts of Magic DRC, KLayout and LVS (the same solver, deterministic);
+#  - without REF (z3, whose cells differ from the CP-SAT ones): each cell
 #    is checked by check_cell.sh in OUT and must pass Magic full DRC (between taps and in the array), the
 #    kit KLayout deck and netgen LVS against cells/hs333/<cell>.cdl.
 # Environment: JOBS (cells at once, default 6), TIME_LIMIT (fira --time-limit, default fira's).
@@ -24,16 +27,41 @@ T0=$(date +%s.%N)
 el() { awk -v a="$T0" -v b="$(date +%s.%N)" 'BEGIN{printf "%.1fs", b-a}'; }
 cd "$REPO"
 rm -rf "$OUT"; mkdir -p "$OUT"
-if [ -n "$ONLY" ]; then
-  cells=$ONLY
-  build/bin/fira retarget $(for c in $cells; do echo --cell $c; done) --solver "$SOLVER" --jobs "${JOBS:-6}" ${TIME_LIMIT:+--time-limit $TIME_LIMIT} -o "$OUT" > "$OUT/retarget.log" 2>&1
+if [ -n "$REF" ]; then
+  cells=${ONLY:-$(awk '!/^#/ && NF {print $1}' cells/hd272/cells.txt)}
+  rc=0
+  for c in $cells; do
+    k=$(sed -n "s/^\[[0-9]*\/[0-9]*\] $c: .* attempt \([0-9]*\).*/\1/p" "$REF/retarget.log" | head -n 1)
+    [ -n "$k" ] || { echo "FAIL retarget_all_$TAG no attempt of $c in $REF/retarget.log $(el)"; exit 1; }
+    echo "$c $k"
+  done > "$OUT/attempts.txt"
+  xargs -P "${JOBS:-6}" -L 1 sh -c 'build/bin/fira retarget --cell "$0" --attempt "$1" --solver '"$SOLVER"' \
+    -o '"$OUT"' > '"$OUT"'/retarget_"$0".log 2>&1 || echo "$0" >> '"$OUT"'/failed.txt' < "$OUT/attempts.txt"
+  [ -s "$OUT/failed.txt" ] && rc=1
+  cat $(for c in $cells; do echo "$OUT/retarget_$c.log"; done) > "$OUT/retarget.log"
+  ok=$(grep -hcE '^[0-9]+ retargeted, 0 failed' "$OUT"/retarget_*.log | awk '{s += $1} END {print s + 0}')
+  echo "$ok retargeted, $(( $(echo $cells | wc -w) - ok )) failed (each at the attempt the first run kept)" >> "$OUT/retarget.log"
+elif [ -n "$ONLY" ]; then
+  # CELL or CELL:ARGS (fira options for that cell, commas for spaces: lat_pl_x1:--attempt,4,--time-limit,20)
+  cells=$(for e in $ONLY; do echo "${e%%:*}"; done)
+  rc=0
+  for e in $ONLY; do
+    c=${e%%:*}; x=""; [ "$c" != "$e" ] && x=$(echo "${e#*:}" | tr ',' ' ')
+    echo "$c ${TIME_LIMIT:+--time-limit $TIME_LIMIT} $x" | sed 's/ *$//'  # xargs -L joins a line ending in a blank
+  done > "$OUT/cells.txt"
+  xargs -P "${JOBS:-6}" -L 1 sh -c 'build/bin/fira retarget --cell "$0" "$@" --solver '"$SOLVER"' \
+    -o '"$OUT"' > '"$OUT"'/retarget_"$0".log 2>&1 || echo "$0" >> '"$OUT"'/failed.txt' < "$OUT/cells.txt"
+  [ -s "$OUT/failed.txt" ] && rc=1
+  cat $(for c in $cells; do echo "$OUT/retarget_$c.log"; done) > "$OUT/retarget.log"
+  ok=$(grep -hcE '^[0-9]+ retargeted, 0 failed' "$OUT"/retarget_*.log | awk '{s += $1} END {print s + 0}')
+  echo "$ok retargeted, $(( $(echo $cells | wc -w) - ok )) failed" >> "$OUT/retarget.log"
 else
   cells=$(awk '!/^#/ && NF {print $1}' cells/hd272/cells.txt)
   build/bin/fira retarget --all --solver "$SOLVER" --jobs "${JOBS:-6}" ${TIME_LIMIT:+--time-limit $TIME_LIMIT} -o "$OUT" > "$OUT/retarget.log" 2>&1
+  rc=$?
 fi
-rc=$?
 n=$(echo $cells | wc -w)
-summary=$(grep -E '^[0-9]+ retargeted' "$OUT/retarget.log")
+summary=$(grep -E '^[0-9]+ retargeted' "$OUT/retarget.log" | tail -n 1)
 if [ $rc -ne 0 ]; then
   echo "FAIL retarget_all_$TAG fira exited $rc: ${summary:-no summary} $(grep -h ': FAILED$' "$OUT/retarget.log" | tr '\n' ' ') (see $OUT/retarget.log) $(el)"; exit 1
 fi

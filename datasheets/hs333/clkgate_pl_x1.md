@@ -17,39 +17,39 @@ All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (
 
 | pin | direction | capacitance (pF) | min pulse width (ns) |
 |---|---|---|---|
-| CLK | input | 0.00689 | high 0.115/low 0.162 |
-| GATE | input | 0.00252 | - |
+| CLK | input | 0.00735 | high 0.115/low 0.133 |
+| GATE | input | 0.00313 | - |
 | GCLK | output | - | - |
 
 ## Delay and energy
 
 | arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
 |---|---|---|---|---|---|---|---|
-| CLK->GCLK | combinational | 0.161 | 0.194 | 0.089 | 0.059 | 8.26/23.88 | 0.247/0.292 |
+| CLK->GCLK | combinational | 0.156 | 0.163 | 0.087 | 0.052 | 5.96/25.62 | 0.227/0.228 |
 
-Clock output CLK->GCLK: rise/fall = 0.83 (rise 0.161 ns, fall 0.194 ns).
+Clock output CLK->GCLK: rise/fall = 0.95 (rise 0.156 ns, fall 0.163 ns).
 
 ## Setup and hold (ns, related and constrained slew 0.1 ns)
 
 | pin | to | type | rise | fall |
 |---|---|---|---|---|
-| GATE | CLK | setup_rising | 0.156 | 1.188 |
-| GATE | CLK | hold_rising | -0.149 | -1.183 |
+| GATE | CLK | setup_rising | 0.150 | 1.297 |
+| GATE | CLK | hold_rising | -0.143 | -1.290 |
 
 ## Standby leakage per state (pW, tt)
 
 | state | this cell | clkgate_p_x1 | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
 |---|---|---|---|
-| !CLK&!GATE&!GCLK | 3.12 | 6.80 | 8.33 |
-| !CLK&GATE&!GCLK | 3.14 | 7.00 | 9.97 |
-| CLK&!GATE&!GCLK | 5.62 | 9.37 | 8.36 |
-| CLK&!GATE&GCLK | 11.13 | 15.02 | 12.61 |
-| CLK&GATE&!GCLK | 5.64 | 9.42 | 8.39 |
-| CLK&GATE&GCLK | 11.12 | 15.02 | 12.61 |
+| !CLK&!GATE&!GCLK | 3.13 | 6.80 | 8.33 |
+| !CLK&GATE&!GCLK | 3.19 | 7.00 | 9.97 |
+| CLK&!GATE&!GCLK | 5.66 | 9.37 | 8.36 |
+| CLK&!GATE&GCLK | 9.66 | 15.02 | 12.61 |
+| CLK&GATE&!GCLK | 5.69 | 9.42 | 8.39 |
+| CLK&GATE&GCLK | 9.65 | 15.02 | 12.61 |
 
-mean 6.63 pW, worst 11.13 pW; clkgate_p_x1: mean 10.44 pW, worst 15.02 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
-At ss: mean 27.29 pW.
+mean 6.16 pW, worst 9.66 pW; clkgate_p_x1: mean 10.44 pW, worst 15.02 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
+At ss: mean 27.67 pW.
 
 ## Delay cost of LECTOR
 
-CLK->GCLK against clkgate_p_x1: rise 0.161 vs 0.204 ns (-21 %), fall 0.194 vs 0.196 ns (-1 %); area 31.97 vs 20.78 um^2.
+CLK->GCLK against clkgate_p_x1: rise 0.156 vs 0.204 ns (-24 %), fall 0.163 vs 0.196 ns (-17 %); area 31.97 vs 20.78 um^2.

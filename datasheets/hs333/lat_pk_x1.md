@@ -44,6 +44,7 @@ Clock output GATE->Q: rise/fall = 0.60 (rise 0.425 ns, fall 0.709 ns).
 |---|---|---|---|
 | !D&!GATE&!SLEEP&!Q | 5.29 | - | - |
 | !D&!GATE&!SLEEP&Q | 2.97 | - | - |
+| !D&!GATE&SLEEP&!Q | 1.30 | - | - |
 | !D&!GATE&SLEEP&Q | 1.34 | - | - |
 | !D&GATE&!SLEEP&!Q | 9.29 | - | - |
 | D&!GATE&!SLEEP&!Q | 5.33 | - | - |
@@ -51,7 +52,7 @@ Clock output GATE->Q: rise/fall = 0.60 (rise 0.425 ns, fall 0.709 ns).
 | D&!GATE&SLEEP&Q | 1.34 | - | - |
 | D&GATE&!SLEEP&Q | 14.76 | - | - |
 
-mean 5.90 pW, worst 14.76 pW; lat_p_x1: mean 9.74 pW, worst 10.99 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
+mean 5.39 pW, worst 14.76 pW; lat_p_x1: mean 9.74 pW, worst 10.99 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
 At ss: mean 23.61 pW.
 
 ## Delay cost of sleepy keeper
