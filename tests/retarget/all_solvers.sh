@@ -27,34 +27,32 @@ T0=$(date +%s.%N)
 el() { awk -v a="$T0" -v b="$(date +%s.%N)" 'BEGIN{printf "%.1fs", b-a}'; }
 cd "$REPO"
 rm -rf "$OUT"; mkdir -p "$OUT"
-if [ -n "$REF" ]; then
-  cells=${ONLY:-$(awk '!/^#/ && NF {print $1}' cells/hd272/cells.txt)}
+# run_each LIST NOTE: `fira retarget --cell CELL ARGS...` for each line "CELL ARGS..." of LIST, JOBS at once;
+# their logs joined into OUT/retarget.log and a summary line (NOTE appended); rc 1 when one fails
+run_each() {
+  xargs -P "${JOBS:-6}" -L 1 sh -c 'build/bin/fira retarget --cell "$0" "$@" --solver '"$SOLVER"' \
+    -o '"$OUT"' > '"$OUT"'/retarget_"$0".log 2>&1 || echo "$0" >> '"$OUT"'/failed.txt' < "$1"
+  cells=$(awk '{print $1}' "$1")
   rc=0
-  for c in $cells; do
-    k=$(sed -n "s/^\[[0-9]*\/[0-9]*\] $c: .* attempt \([0-9]*\).*/\1/p" "$REF/retarget.log" | head -n 1)
-    [ -n "$k" ] || { echo "FAIL retarget_all_$TAG no attempt of $c in $REF/retarget.log $(el)"; exit 1; }
-    echo "$c $k"
-  done > "$OUT/attempts.txt"
-  xargs -P "${JOBS:-6}" -L 1 sh -c 'build/bin/fira retarget --cell "$0" --attempt "$1" --solver '"$SOLVER"' \
-    -o '"$OUT"' > '"$OUT"'/retarget_"$0".log 2>&1 || echo "$0" >> '"$OUT"'/failed.txt' < "$OUT/attempts.txt"
   [ -s "$OUT/failed.txt" ] && rc=1
   cat $(for c in $cells; do echo "$OUT/retarget_$c.log"; done) > "$OUT/retarget.log"
   ok=$(grep -hcE '^[0-9]+ retargeted, 0 failed' "$OUT"/retarget_*.log | awk '{s += $1} END {print s + 0}')
-  echo "$ok retargeted, $(( $(echo $cells | wc -w) - ok )) failed (each at the attempt the first run kept)" >> "$OUT/retarget.log"
+  echo "$ok retargeted, $(( $(echo $cells | wc -w) - ok )) failed$2" >> "$OUT/retarget.log"
+}
+if [ -n "$REF" ]; then
+  for c in ${ONLY:-$(awk '!/^#/ && NF {print $1}' cells/hd272/cells.txt)}; do
+    k=$(sed -n "s/^\[[0-9]*\/[0-9]*\] $c: .* attempt \([0-9]*\).*/\1/p" "$REF/retarget.log" | head -n 1)
+    [ -n "$k" ] || { echo "FAIL retarget_all_$TAG no attempt of $c in $REF/retarget.log $(el)"; exit 1; }
+    echo "$c --attempt $k"
+  done > "$OUT/attempts.txt"
+  run_each "$OUT/attempts.txt" " (each at the attempt the first run kept)"
 elif [ -n "$ONLY" ]; then
   # CELL or CELL:ARGS (fira options for that cell, commas for spaces: lat_pl_x1:--attempt,4,--time-limit,20)
-  cells=$(for e in $ONLY; do echo "${e%%:*}"; done)
-  rc=0
   for e in $ONLY; do
     c=${e%%:*}; x=""; [ "$c" != "$e" ] && x=$(echo "${e#*:}" | tr ',' ' ')
     echo "$c ${TIME_LIMIT:+--time-limit $TIME_LIMIT} $x" | sed 's/ *$//'  # xargs -L joins a line ending in a blank
   done > "$OUT/cells.txt"
-  xargs -P "${JOBS:-6}" -L 1 sh -c 'build/bin/fira retarget --cell "$0" "$@" --solver '"$SOLVER"' \
-    -o '"$OUT"' > '"$OUT"'/retarget_"$0".log 2>&1 || echo "$0" >> '"$OUT"'/failed.txt' < "$OUT/cells.txt"
-  [ -s "$OUT/failed.txt" ] && rc=1
-  cat $(for c in $cells; do echo "$OUT/retarget_$c.log"; done) > "$OUT/retarget.log"
-  ok=$(grep -hcE '^[0-9]+ retargeted, 0 failed' "$OUT"/retarget_*.log | awk '{s += $1} END {print s + 0}')
-  echo "$ok retargeted, $(( $(echo $cells | wc -w) - ok )) failed" >> "$OUT/retarget.log"
+  run_each "$OUT/cells.txt" ""
 else
   cells=$(awk '!/^#/ && NF {print $1}' cells/hd272/cells.txt)
   build/bin/fira retarget --all --solver "$SOLVER" --jobs "${JOBS:-6}" ${TIME_LIMIT:+--time-limit $TIME_LIMIT} -o "$OUT" > "$OUT/retarget.log" 2>&1
