@@ -10,6 +10,8 @@
 //   same[k]      position k has one gate net (else a split gate: two poly contacts)
 //   minimise     break_weight * (gaps not shared) + split_weight * (split gates)
 //                + sum over signal nets of (last - first position)
+//   hint         the source layout's columns and orientations (Finger::hint_x), where they fit; with
+//                Options::keep_order they are constraints
 #include <algorithm>
 #include <functional>
 #include <map>
@@ -261,7 +263,7 @@ OrderResult order_columns(const std::vector<Finger>& F, const Options& o, SplitO
         if (mirror_hint) c = int(cols.size()) - 1 - c, flip = F[f].left != F[f].right && !flip;
         at[f] = {c, flip};
       }
-      // folds of one device in index order (the symmetry constraint below), whichever way the hint runs
+      // folds of one device in index order (the symmetry constraint above), whichever way the hint runs
       for (size_t f = 0; f < F.size();) {
         size_t e = f + 1;
         while (e < F.size() && F[e].device == F[f].device) ++e;
