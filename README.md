@@ -31,7 +31,7 @@ links libz3 and z3++.h. No named package had to be replaced so far.
 | `fira lef` | `lef/hd272/` for all twelve cells; read back by OpenROAD and compared with the layout; committed equals regenerated |
 | kit-copy XOR (`tests/xor_kit.py`) | every hd272 cell differs from every same-size hd and hs kit cell in four orientations (R0, MX, MY, R180) on diffusion, tap, poly, li1 and met1. The hs333 cells, checked the same way in one KLayout run (`build/xor/hs333.verdict`): all 24 differ. The first run found fill_1/2/4/8 equal to sky130_fd_sc_hs__fill_1/2/4/8 (R0): a filler with li1 and met1 rails and the rail mcons is the kit's filler on these layers. Our fillers now carry the met1 rails and wells only (a filler needs no li1; `cells/hs333/rowcells.py`), and differ. Negative test `tests/neg_xor.sh hd272|hs333`: a seeded kit cell renamed into the set, and one mirrored (MY), must each be named a copy |
 | seeded damage (issue 9 item 5, `tests/seeded.py`, `mk/ci.mk`) | for hd272 and hs333, a cell chosen by `FIRA_SEED` (default: the time; printed in each log and at the end of `make check`; `make check FIRA_SEED=N` replays) gets one damage each: spacing (met1 0.07 um or li1 0.085 um beside a shape: Magic DRC must report met1.2/li.3 and KLayout m1.2/li.3), the only contact of a node (polycont, diff contact or mcon whose removal adds a net in the extraction: LVS), two inputs swapped (a pair that changes the Verilog model's outputs on the vectors: LVS and the extracted simulation with a vector mismatch), an inner node cut (a met1/li1 rect whose removal leaves every gate of a non-pin net floating: LVS and the extracted simulation), a LEF pin moved 0.1 um (`tests/lef/neg_lef.sh`, hd272 and hs333). Candidates that would not change the circuit are skipped and logged; a self-test runs the same pipeline on the good cell (hd272 swap, hs333 spacing) and must see every expectation MISS |
-| Liberty (issue 7): `fira char`, `fira liberty`, `make lib` (`char/README.md`) | `lib/hd272/` and `lib/hs333/` at tt_025C_1v80 and ss_100C_1v60, all 46 cells (17 hd272, 29 hs333), from ngspice on the extracted RC netlists (C++ on libngspice, one session per cell and corner; families as data in `char/families.txt`). NLDM 5x5 delay, transition and internal-energy tables, pin caps, input-pin energy, setup/hold 3x3, min pulse widths, leakage per state with `when`, clock-gating attributes and statetables. Time: each session reads only the subcircuits of the FETs its netlist uses from the kit's model section (`spice::model_section`: the same text, so the same numbers, in 0.1-0.3 s against about 5 s for the whole section, which was a third of the time), and the first step of every stimulus, whose state the transient's operating point sets at t = 0, lasts 0.5 ns (was 2.5). Fresh-clone `make check` on 2 cores (`taskset -c 0,1`, model loading cut, first step still 2.5 ns): 92 cell-corners, 1988 s of CPU, about 16.6 min when the runs fill both cores (target 20 min; was 3494 s, 29 min); setup/hold searches are 63 % of it (`python3 bench/char_times.py build/char`). Netlists are simulated in a canonical form: elements sorted, the two nodes of every resistor and capacitor in name order, resistors and capacitors renamed by place (`spice::canonical`), and leakage operating points run on the cell's DC circuit (resistors shorted, capacitors dropped). Magic writes the same extraction with another element order, and with the two nodes of a coupling capacitor or resistor swapped, from run to run: CI once found hd272 lat_ps_x1's D->Q delay 0.9102 against the committed 0.9103; four extractions of that cell now give one text, and two characterizations of two of them byte-identical results (the old form gave 40 differing lines). `make check`: committed equals regenerated, OpenSTA and yosys read each with no warning, one arc per cell re-simulated at 0.1 ns / 0.005 pF x drive within 10 % (seen: within 1 %), bad input refused (no netlist, a cut output, no convergence, a missing or truncated result), damaged copies caught (`tests/lib/neg_lib.sh`) |
+| Liberty (issue 7): `fira char`, `fira liberty`, `make lib` (`char/README.md`) | `lib/hd272/` and `lib/hs333/` at tt_025C_1v80 and ss_100C_1v60, all 46 cells (17 hd272, 29 hs333), from ngspice on the extracted RC netlists (C++ on libngspice, one session per cell and corner; families as data in `char/families.txt`). NLDM 5x5 delay, transition and internal-energy tables, pin caps, input-pin energy, setup/hold 3x3, min pulse widths, leakage per state with `when`, clock-gating attributes and statetables. Time: each session reads only the subcircuits of the FETs its netlist uses from the kit's model section (`spice::model_section`: the same text, so the same numbers, in 0.1-0.3 s against about 5 s for the whole section, which was a third of the time), and the first step of every stimulus, whose state the transient's operating point sets at t = 0, lasts 0.5 ns (was 2.5). Fresh-clone `make check` on 2 cores (`git clone` then `taskset -c 0,1 make check -j2`, commit 554105d): 92 cell-corners, 1797 s of CPU, about 15.0 min when the runs fill both cores (target 20 min; was 3494 s, 29 min; 1988 s with the model loading cut and the first step still 2.5 ns); setup/hold searches are most of it (`python3 bench/char_times.py build/char`). Netlists are simulated in a canonical form: elements sorted, the two nodes of every resistor and capacitor in name order, resistors and capacitors renamed by place (`spice::canonical`), and leakage operating points run on the cell's DC circuit (resistors shorted, capacitors dropped). Magic writes the same extraction with another element order, and with the two nodes of a coupling capacitor or resistor swapped, from run to run: CI once found hd272 lat_ps_x1's D->Q delay 0.9102 against the committed 0.9103; four extractions of that cell now give one text, and two characterizations of two of them byte-identical results (the old form gave 40 differing lines). `make check`: committed equals regenerated, OpenSTA and yosys read each with no warning, one arc per cell re-simulated at 0.1 ns / 0.005 pF x drive within 10 % (seen: within 1 %), bad input refused (no netlist, a cut output, no convergence, a missing or truncated result), damaged copies caught (`tests/lib/neg_lib.sh`) |
 | `fira report --cell C --ivc` | every input state and stored value in one ngspice session (write sequence, then an operating point with every internal node set by `.nodeset`); per-state current and power, the minimum-leakage state, and the minimum-leakage input vector over stored values, with its saving against the worst and the mean state |
 | datasheets, comparison (`make datasheets`, `make compare`) | `datasheets/<lib>/<cell>.md` for the 46 cells (picture rendered by KLayout into build/), `reports/compare.md`: hd272 against sky130_fd_sc_hd characterized by the same benches on the kit's netlist, hs333 against the sky130_fd_sc_hs Liberty. Our clock gates' CLK pin capacitance is about 3x the kit's (7-9 fF against 2.5 fF for dlclkp_1) |
 | Verilog delays | `verilog/mklib.py --liberty` fills the specify values of `build/verilog/<lib>/` from the tt Liberty (recovery/removal of RESET_B and the sleep checks keep placeholders: no Liberty arc); the hs333 extracted cells pass their vectors against these timed models |
@@ -42,6 +42,8 @@ sleepy-keeper proof on the extracted lat_pk_x1 (`char/leakage/sleepy_keeper.py`,
 `char/leakage/lat_pk_x1.swing`), the LECTOR LVS proof (`tests/proof_lector_lvs.sh`) and the negative tests
 of the sweep and the proof (`tests/neg_leakage.sh`).  `make leakage-report` rewrites the committed tables
 and `reports/leakage_hd272.md`.
+
+**Time of the whole check on 2 cores** (issue 9): a fresh clone, `taskset -c 0,1 make check -j2` (commit 554105d, the venv, pip and the C++ build included): 376 passed, 0 failed in 53 min 34 s wall (the stage table: 3214 s, recipes 1.96 busy on average); the run before this session's changes took 61 min 23 s. Cut since: model loading in the characterizer, its 0.5 ns first step, the CP-SAT determinism rerun at each cell's kept attempt only (631 s -> 349 s), z3's limit in its resource count (the z3 test on 17 cells 658 s, where 12 took 792 s). The largest stages now: characterization (1966 s summed over 92 runs), the retarget tests (1037 s), drawing reproducibility (552 s), the retarget itself (316 s).
 
 `make check` runs: drawing reproducibility (committed .mag equals what `draw.py` writes), prep, Magic DRC,
 KLayout DRC, LVS and RC extraction of every cell, simulation of every hand CDL and every extracted netlist
