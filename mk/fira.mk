@@ -12,6 +12,9 @@ FIRA_JOBS     ?= $(shell nproc)
 FIRA_CMAKE_ARGS ?=
 
 .PHONY: fira cpptest fira-venv
+# what the binary is built from: rules whose results come from fira depend on these (and on fira, order
+# only), so that a second make does not redo them while the sources stay the same
+FIRA_SRC := CMakeLists.txt $(wildcard src/*/*.cpp src/*/*.h src/*/*.inc src/*/CMakeLists.txt include/fira/*.h)
 
 # the stamp holds the z3 package folder of the venv (site-packages/z3, with lib/ and include/)
 $(FIRA_VENV)/z3root.txt:

@@ -17,7 +17,7 @@ lef-check: $(LEF_VERDICTS)
 	@cat $^
 
 # fira is phony (cmake decides), so the LEF is rewritten on every run: it takes milliseconds
-build/lef/hd272/%.lef: build/hd272/%/prep.verdict templates/hd272.tpl fira
+build/lef/hd272/%.lef: build/hd272/%/prep.verdict templates/hd272.tpl $(FIRA_SRC) | fira
 	@mkdir -p build/lef/hd272
 	@build/bin/fira lef build/hd272/$* --template templates/hd272.tpl > $@.tmp && mv $@.tmp $@ || { rm -f $@.tmp; exit 1; }
 
@@ -62,7 +62,7 @@ LEF_VERDICTS += build/lef/hs333_equal.verdict build/lef/hs333_readback.verdict
 $(HS333_TLEF): flow/platforms/hs333/make_tlef.py templates/hs333.tpl
 	@python3 flow/platforms/hs333/make_tlef.py -o $@ > /dev/null
 
-build/lef/hs333/%.lef: $(RT_OUT)/%/check.verdict templates/hs333.tpl fira
+build/lef/hs333/%.lef: $(RT_OUT)/%/check.verdict templates/hs333.tpl $(FIRA_SRC) | fira
 	@mkdir -p build/lef/hs333
 	@build/bin/fira lef $(RT_OUT) --cell $* --template templates/hs333.tpl > $@.tmp && mv $@.tmp $@ || { rm -f $@.tmp; exit 1; }
 

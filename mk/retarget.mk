@@ -23,7 +23,7 @@ RT_FIRA   := build/bin/fira
 # $(RT_OUT), their logs are joined into retarget.log, and the verdict names the cells that failed
 RT_VARIANTS := $(filter lat_ps_x1 clkgate_ps_x1 lat_pl_x1 clkgate_pl_x1 lat_pk_x1,$(RT_CELLS))
 RT_PLAIN    := $(filter-out $(RT_VARIANTS),$(RT_CELLS))
-$(RT_OUT)/retarget.verdict: fira $(wildcard cells/hd272/*.mag) $(wildcard cells/hs333/*.cdl) templates/hs333.tpl rules/hs333.tbl
+$(RT_OUT)/retarget.verdict: $(FIRA_SRC) $(wildcard cells/hd272/*.mag) $(wildcard cells/hs333/*.cdl) templates/hs333.tpl rules/hs333.tbl | fira
 	@mkdir -p $(RT_OUT)
 	@rm -f $(RT_OUT)/retarget_*.log $(RT_OUT)/retarget_*.rc; \
 	  for g in plain $(RT_VARIANTS); do \
@@ -151,7 +151,7 @@ build/retarget/all_z3.verdict: $(foreach c,$(RT_CELLS),$(RT_OUT)/$(c)/check.verd
 	  grep -E '^(PASS|FAIL) ' build/retarget/all_z3.log | tail -n 1 > $@; \
 	  test -s $@ || echo "FAIL retarget_all_z3 no verdict (see build/retarget/all_z3.log)" > $@
 # bad input to fira retarget (tests/retarget/bad_input.sh)
-build/retarget/bad_input.verdict: fira tests/retarget/bad_input.sh
+build/retarget/bad_input.verdict: tests/retarget/bad_input.sh $(FIRA_SRC) | fira
 	@mkdir -p build/retarget
 	@tests/retarget/bad_input.sh > build/retarget/bad_input.log 2>&1; \
 	  grep -E '^(PASS|FAIL) ' build/retarget/bad_input.log | tail -n 1 > $@; \

@@ -3,7 +3,8 @@
 * size on hs333 (36 devices, widths and lengths as drawn on hd272) but two: clock balance wants the NAND's
 * stacked CLK pull-up XPe, XPf at 0.64 (hd272 0.42). With 0.42 the extracted CLK->GCLK at tt (0.1 ns,
 * 0.005 pF) rose in 396 ps and fell in 516 ps (|rise/fall - 1| 23 %: GCLK falls once gb has risen through
-* that stack); at 0.64, fira retarget --balance-check measured rise 399.4 ps, fall 386.4 ps, 3.4 %.
+* that stack); at 0.64, fira retarget --balance-check measured rise 399.4 ps, fall 386.4 ps, 3.4 % (30 sites,
+* attempt 4), and tests/retarget/balance_check.sh rise 405.8 ps, fall 395.1 ps, 2.7 % (26 sites, attempt 5).
 * (fira retarget --balance, which resizes the GCLK driver only, balanced it to 4.7 % by narrowing the
 * output pull-up to 0.42, at 462/485 ps and 31 sites.)
 .SUBCKT fira_hs333__clkgate_ps_x1 CLK GATE VGND VNB VPB VPWR GCLK

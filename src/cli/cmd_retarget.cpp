@@ -111,8 +111,9 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
   // Attempts: the plain order model first (a cell that routes so keeps its layout), else each of the
   // routability attempts (place::Options: no crossing pads, net density within the free met1 tracks, room
   // for lone fingers, each tighter than the one before) and the narrowest result (the first of equals). Deterministic: a fixed list.
-  // Last resort, tried only when none of those routes: the source layout's own order and orientation,
-  // kept (place::Options::keep_order; z3 starts its search from it in every attempt).
+  // The last of those: the source layout's own order and orientation, kept (place::Options::keep_order;
+  // z3 starts its search from it in every attempt). CP-SAT placed lat_ps_x1 in 23 sites so, against 25
+  // by attempt 3, and clkgate_ps_x1 in 26 against 30.
   struct Attempt {
     bool no_cross;
     int density, extra;
@@ -139,7 +140,6 @@ Row one(const Args& a, const std::string& cell, const place::Template& t, const 
     ro.npc_window = false;
     for (size_t k = 0; k < attempts.size() && !(done && row.attempt == 1); ++k) {
       if (a.attempt && int(k) + 1 != a.attempt) continue;
-      if (attempts[k].keep_order && done) continue;
       place::Options pk = po;
       pk.no_cross = attempts[k].no_cross, pk.density = attempts[k].density, pk.extra_positions = attempts[k].extra;
       pk.keep_order = attempts[k].keep_order;

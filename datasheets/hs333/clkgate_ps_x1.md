@@ -10,46 +10,46 @@ All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (
 
 | | |
 |---|---|
-| area | 47.950 um^2 |
+| area | 41.560 um^2 |
 | sky130_fd_sc_hd__dlclkp_1 area | 17.517 um^2 |
 
 ## Pins
 
 | pin | direction | capacitance (pF) | min pulse width (ns) |
 |---|---|---|---|
-| CLK | input | 0.01372 | high 0.308/low 0.325 |
-| GATE | input | 0.00382 | - |
+| CLK | input | 0.01399 | high 0.302/low 0.331 |
+| GATE | input | 0.00341 | - |
 | GCLK | output | - | - |
 
 ## Delay and energy
 
 | arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
 |---|---|---|---|---|---|---|---|
-| CLK->GCLK | combinational | 0.397 | 0.384 | 0.188 | 0.107 | 10.77/40.55 | 0.651/0.581 |
+| CLK->GCLK | combinational | 0.404 | 0.393 | 0.185 | 0.106 | 8.43/40.78 | 0.662/0.594 |
 
-Clock output CLK->GCLK: rise/fall = 1.03 (rise 0.397 ns, fall 0.384 ns).
+Clock output CLK->GCLK: rise/fall = 1.03 (rise 0.404 ns, fall 0.393 ns).
 
 ## Setup and hold (ns, related and constrained slew 0.1 ns)
 
 | pin | to | type | rise | fall |
 |---|---|---|---|---|
-| GATE | CLK | setup_rising | 0.349 | 0.776 |
-| GATE | CLK | hold_rising | -0.341 | -0.772 |
+| GATE | CLK | setup_rising | 0.256 | 0.742 |
+| GATE | CLK | hold_rising | -0.250 | -0.734 |
 
 ## Standby leakage per state (pW, tt)
 
 | state | this cell | clkgate_p_x1 | sky130_fd_sc_hd__dlclkp_1 (same bench, kit netlist) |
 |---|---|---|---|
 | !CLK&!GATE&!GCLK | 6.80 | 6.80 | 8.33 |
-| !CLK&GATE&!GCLK | 6.90 | 7.00 | 9.97 |
-| CLK&!GATE&!GCLK | 9.39 | 9.37 | 8.36 |
+| !CLK&GATE&!GCLK | 6.91 | 7.00 | 9.97 |
+| CLK&!GATE&!GCLK | 9.38 | 9.37 | 8.36 |
 | CLK&!GATE&GCLK | 11.94 | 15.02 | 12.61 |
 | CLK&GATE&!GCLK | 9.39 | 9.42 | 8.39 |
 | CLK&GATE&GCLK | 11.94 | 15.02 | 12.61 |
 
 mean 9.39 pW, worst 11.94 pW; clkgate_p_x1: mean 10.44 pW, worst 15.02 pW; sky130_fd_sc_hd__dlclkp_1: mean 10.04 pW, worst 12.61 pW.
-At ss: mean 22.58 pW.
+At ss: mean 20.79 pW.
 
 ## Delay cost of stack forcing
 
-CLK->GCLK against clkgate_p_x1: rise 0.397 vs 0.204 ns (+94 %), fall 0.384 vs 0.196 ns (+96 %); area 47.95 vs 20.78 um^2.
+CLK->GCLK against clkgate_p_x1: rise 0.404 vs 0.204 ns (+98 %), fall 0.393 vs 0.196 ns (+100 %); area 41.56 vs 20.78 um^2.

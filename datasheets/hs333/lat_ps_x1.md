@@ -10,32 +10,32 @@ All figures at tt_025C_1v80 unless marked ss (ss_100C_1v60), from `lib/hs333/` (
 
 | | |
 |---|---|
-| area | 39.960 um^2 |
+| area | 36.760 um^2 |
 | sky130_fd_sc_hd__dlxtp_1 area | 15.014 um^2 |
 
 ## Pins
 
 | pin | direction | capacitance (pF) | min pulse width (ns) |
 |---|---|---|---|
-| D | input | 0.00431 | - |
-| GATE | input | 0.00356 | high 0.401 |
+| D | input | 0.00415 | - |
+| GATE | input | 0.00417 | high 0.360 |
 | Q | output | - | - |
 
 ## Delay and energy
 
 | arc | type | rise (ns) | fall (ns) | rise slew | fall slew | energy rise/fall (fJ) | ss rise/fall (ns) |
 |---|---|---|---|---|---|---|---|
-| D->Q | combinational | 0.546 | 0.896 | 0.197 | 0.169 | 32.96/44.26 | 0.890/1.379 |
-| GATE->Q | rising_edge | 1.027 | 0.824 | 0.197 | 0.164 | 60.72/53.93 | 1.699/1.294 |
+| D->Q | combinational | 0.522 | 0.896 | 0.194 | 0.157 | 31.10/45.08 | 0.840/1.364 |
+| GATE->Q | rising_edge | 0.987 | 0.923 | 0.193 | 0.155 | 55.06/55.82 | 1.632/1.433 |
 
-Clock output GATE->Q: rise/fall = 1.25 (rise 1.027 ns, fall 0.824 ns).
+Clock output GATE->Q: rise/fall = 1.07 (rise 0.987 ns, fall 0.923 ns).
 
 ## Setup and hold (ns, related and constrained slew 0.1 ns)
 
 | pin | to | type | rise | fall |
 |---|---|---|---|---|
-| D | GATE | setup_falling | -0.234 | 0.621 |
-| D | GATE | hold_falling | 0.257 | -0.549 |
+| D | GATE | setup_falling | -0.315 | 0.576 |
+| D | GATE | hold_falling | 0.332 | -0.524 |
 
 ## Standby leakage per state (pW, tt)
 
@@ -49,8 +49,8 @@ Clock output GATE->Q: rise/fall = 1.25 (rise 1.027 ns, fall 0.824 ns).
 | D&GATE&Q | 8.27 | 8.52 | 8.38 |
 
 mean 9.10 pW, worst 10.87 pW; lat_p_x1: mean 9.74 pW, worst 10.99 pW; sky130_fd_sc_hd__dlxtp_1: mean 9.19 pW, worst 12.51 pW.
-At ss: mean 24.27 pW.
+At ss: mean 22.61 pW.
 
 ## Delay cost of stack forcing
 
-GATE->Q against lat_p_x1: rise 1.027 vs 0.367 ns (+180 %), fall 0.824 vs 0.439 ns (+88 %); area 39.96 vs 19.18 um^2.
+GATE->Q against lat_p_x1: rise 0.987 vs 0.367 ns (+169 %), fall 0.923 vs 0.439 ns (+110 %); area 36.76 vs 19.18 um^2.

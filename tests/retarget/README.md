@@ -29,7 +29,7 @@ Routability attempts (`src/cli/cmd_retarget.cpp`): the plain order model first; 
 route, attempts 2..4 with `place::Options` no_cross (no split column whose two pads would have to cross
 the slot beside them; no keeper slot with VGND on the p row over VPWR on the n row, and a keeper's
 off-row power slot keeps the other row free), density (routed nets crossing a cut at most 7, 6, 5) and
-extra positions (0, 2, 4), all of them are tried and the narrowest kept; when none routes, attempt 5 keeps the source layout's column order and orientation (`--keep-order` runs it alone; every attempt hands that order to z3 as its starting point).  Every attempt's GDS is read back (NPC, 95/20):
+extra positions (0, 2, 4), and attempt 5, which keeps the source layout's column order and orientation (`--keep-order` runs it alone; every attempt hands that order to z3 as its starting point): all of them are tried and the narrowest kept.  Every attempt's GDS is read back (NPC, 95/20):
 where Magic's NPC holds a gap or notch below npc.2 (0.27 um; Magic's DRC does not check it, the kit deck
 does), the cell is compacted again with `Problem::npc_apart` (poly contacts' NPC 0.27 apart across lanes),
 and if the gap is between a split gate's two pads, routed again with `route::Options::npc_window`.  `--attempt K` runs one only, `--jobs N` retargets N cells at once (results are the same).
