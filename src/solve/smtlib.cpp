@@ -3,6 +3,7 @@
 #include <cstdint>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <limits>
 #include <sstream>
@@ -117,8 +118,8 @@ Result solve_z3smt(const Model& m, const Params& p) {
   std::string path = p.smt_dump;
   bool temp = path.empty();
   if (temp) {
-    char tmpl[] = "/tmp/fira_smtXXXXXX";
-    int fd = mkstemp(tmpl);
+    std::string tmpl = (std::filesystem::temp_directory_path() / "fira_smtXXXXXX").string();
+    int fd = mkstemp(tmpl.data());
     if (fd < 0) throw Error("solve: cannot create a temporary SMT-LIB2 file");
     close(fd);
     path = tmpl;

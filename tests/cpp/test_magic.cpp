@@ -1,4 +1,5 @@
 // src/magic: exact round trips, our cells and the kit's, subcells and flattening, error messages.
+#include <filesystem>
 #include <cstdlib>
 #include <dirent.h>
 #include <fstream>
@@ -37,8 +38,8 @@ std::vector<std::string> mags(const std::string& dir) {
 std::string tmpdir() {
   static std::string d;
   if (d.empty()) {
-    char t[] = "/tmp/fira_test_magicXXXXXX";
-    d = mkdtemp(t);
+    std::string t = (std::filesystem::temp_directory_path() / "fira_test_magicXXXXXX").string();
+    d = mkdtemp(t.data());
   }
   return d;
 }

@@ -24,8 +24,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import check_trace  # noqa: E402  (the rule table reader)
 
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
-FLOW = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+for _v in ("PDK_ROOT", "FLOW_HOME"):
+    if not os.environ.get(_v):
+        sys.exit(f"FAIL templates: {_v} is not set (the kit and the flow are found through it)")
+PDK = os.path.join(os.environ["PDK_ROOT"], "sky130A")
+FLOW = os.environ["FLOW_HOME"]
 LENGTH_KEYS = ("row.height", "site.width", "grid", "rail.", "nwell.", "pwell.", "diff.", "device.l",
                "device.n.wmin", "device.p.wmin", "implant.nsdm", "implant.psdm", "hvtp.y", "pin.size")
 

@@ -368,8 +368,10 @@ def comment_of(line):
 
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--tech", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                                   "sky130A", "libs.tech", "magic", "sky130A.tech"))
+    pdk = os.environ.get("PDK_ROOT")
+    ap.add_argument("--tech", required=not pdk,
+                    default=os.path.join(pdk, "sky130A", "libs.tech", "magic", "sky130A.tech") if pdk else None,
+                    help="the sky130A tech file (default: under $PDK_ROOT)")
     ap.add_argument("--root", default=DEFAULT_ROOT, help="repository root (src/ and cells/ are scanned)")
     ap.add_argument("tables", nargs="+")
     a = ap.parse_args(argv)
