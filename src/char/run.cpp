@@ -76,6 +76,7 @@ class Runner {
   std::vector<double> slews_ = kSlews;
   std::vector<std::string> nodes_;  // internal nodes of x0, as ngspice names them
   std::string canon_;               // the canonical copy of the netlist (removed once loaded)
+  std::string models_;              // the model text of the devices it uses (both circuits share it)
 };
 
 void Runner::load(bool dc) {
@@ -94,7 +95,8 @@ void Runner::load(bool dc) {
     c << text;
     if (!c) fail("netlist", "cannot write " + canon_);
     // the models of the devices the netlist uses, read in a fraction of a second (spice::model_section)
-    std::istringstream models(spice::model_section(corner_.process, spice::kit_devices(text)));
+    if (models_.empty()) models_ = spice::model_section(corner_.process, spice::kit_devices(text));
+    std::istringstream models(models_);
     for (std::string l; std::getline(models, l);) deck.push_back(l);
   }
   try {

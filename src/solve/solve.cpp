@@ -1,4 +1,5 @@
 // Dispatch, names, timing, a check of every answer against the model.
+#include <atomic>
 #include <chrono>
 #include <cstdlib>
 #include <fstream>
@@ -38,7 +39,7 @@ Result solve(const Model& m, Backend b, const Params& p) {
   auto t0 = std::chrono::steady_clock::now();
   // FIRA_SMT_DUMP=DIR: every model solved also written to DIR/model_<n>.smt2 (to study a solver offline)
   if (const char* dir = std::getenv("FIRA_SMT_DUMP")) {
-    static int n = 0;
+    static std::atomic<int> n{0};  // retarget --jobs solves in several threads
     std::ofstream(std::string(dir) + "/model_" + std::to_string(++n) + ".smt2") << to_smtlib(m, p);
   }
   Result r;

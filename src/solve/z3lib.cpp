@@ -1,7 +1,7 @@
-// z3 backend through libz3 and z3++.h (the z3-solver wheel). Every variable is an Int; a boolean is
-// an Int in [0, 1] and its literal is (x == 1) or (x == 0). (Booleans as z3 Bools and sums of them as
-// pseudo-boolean constraints were tried: the optimiser did as well on the order models, but the plain
-// check found no first model of lat_pk_x1's routing model where the Int form finds one in about 1 s.)
+// z3 backend through libz3 and z3++.h (the z3-solver wheel). Integers are Ints with their bounds.
+// Booleans (Params::z3_bools) are z3 Bools, a sum of booleans alone a pseudo-boolean constraint: the
+// optimiser does better so on the order models; else Ints in [0, 1] with literals (x == 1) / (x == 0): with
+// Bools the plain check found no first model of lat_pk_x1's routing model, with Ints one in about 1 s.
 //
 // Search, for a model with an objective: z3's optimiser from the model's hints (set_initial_value) with
 // half the budget: it improves a model fast (each one optimised over its arithmetic part), but often
@@ -10,7 +10,7 @@
 // proves no better model exists (optimal) or the limit is reached (feasible, the best so far).
 // The limit is z3's resource count (rlimit), not the clock, so that two runs give the same answer whatever
 // the machine's load; the wall clock caps it at 5 times the time limit.
-// FIRA_Z3_TRACE=1 prints each check (result, resource count, seconds) and each better objective to stderr.
+// FIRA_Z3_TRACE=1 prints each check (result, objective, resource count, seconds) to stderr.
 #include "backends.h"
 #include "fira/error.h"
 
@@ -110,14 +110,10 @@ class Translator {
     }
     return f;
   }
-  // starting values of a solver or an optimiser: the model's hints, or a whole assignment
+  // the model's hints as starting values of a solver or an optimiser
   template <class S>
   void initial_values(S& s) const {
     for (const auto& [id, v] : m_.hints()) initial_value(s, id, v);
-  }
-  template <class S>
-  void initial_values(S& s, const std::vector<Value>& all) const {
-    for (size_t id = 0; id < all.size(); ++id) initial_value(s, int(id), all[id]);
   }
   template <class S>
   void initial_value(S& s, int id, Value v) const {
@@ -174,9 +170,9 @@ Result solve_z3lib(const Model& m, const Params& p) {
                    std::chrono::duration<double>(Clock::now() - t0).count());
   };
   auto spent = [&]() { return budget - used < 1 || left_wall() <= 0; };
-  auto check = [&](double share) {
+  auto check = [&]() {  // the plain solver with all that is left
     if (spent()) return z3::unknown;
-    s.set(limits(share));
+    s.set(limits(1.0));
     z3::check_result r = s.check();
     count(s.statistics());
     return r;
@@ -185,11 +181,11 @@ Result solve_z3lib(const Model& m, const Params& p) {
 
   Result out;
   auto plain = [&]() {  // a plain check with what is left: a first model, or none
-    z3::check_result r = check(1.0);
-    trace("check", r, r == z3::sat ? objective(tr.values(s.get_model())) : -1);
+    z3::check_result r = check();
+    if (r == z3::sat) out.values = tr.values(s.get_model());
+    trace("check", r, r == z3::sat ? objective(out.values) : -1);
     if (r == z3::unsat) out.status = Status::kInfeasible;
     if (r != z3::sat) return false;
-    out.values = tr.values(s.get_model());
     out.status = m.has_objective() ? Status::kFeasible : Status::kOptimal;
     return true;
   };
@@ -230,14 +226,11 @@ Result solve_z3lib(const Model& m, const Params& p) {
   // 3. the objective bound tightened below the best model until z3 proves none better or the limit
   for (;;) {
     s.add(obj <= ctx.int_val(int64_t(objective(out.values) - 1)));
-    z3::check_result r = check(1.0);
-    trace("tighten", r, r == z3::sat ? objective(tr.values(s.get_model())) : -1);
-    if (r == z3::unsat) {
-      out.status = Status::kOptimal;
-      break;
-    }
-    if (r != z3::sat) break;  // the limit: the best model so far
-    out.values = tr.values(s.get_model());
+    z3::check_result r = check();
+    if (r == z3::sat) out.values = tr.values(s.get_model());
+    trace("tighten", r, r == z3::sat ? objective(out.values) : -1);
+    if (r == z3::unsat) out.status = Status::kOptimal;
+    if (r != z3::sat) break;  // unsat: the last model is optimal; unknown: the limit, the best so far
   }
   return out;
 }

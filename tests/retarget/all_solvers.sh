@@ -50,7 +50,8 @@ elif [ -n "$ONLY" ]; then
   # CELL or CELL:ARGS (fira options for that cell, commas for spaces: lat_pl_x1:--attempt,4,--time-limit,20)
   for e in $ONLY; do
     c=${e%%:*}; x=""; [ "$c" != "$e" ] && x=$(echo "${e#*:}" | tr ',' ' ')
-    echo "$c ${TIME_LIMIT:+--time-limit $TIME_LIMIT} $x" | sed 's/ *$//'  # xargs -L joins a line ending in a blank
+    t=${TIME_LIMIT:+--time-limit $TIME_LIMIT}; case " $x " in *" --time-limit "*) t="" ;; esac  # the cell's own limit
+    echo "$c $t $x" | sed 's/  */ /g; s/ *$//'  # xargs -L joins a line ending in a blank
   done > "$OUT/cells.txt"
   run_each "$OUT/cells.txt" ""
 else

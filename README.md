@@ -43,7 +43,7 @@ sleepy-keeper proof on the extracted lat_pk_x1 (`char/leakage/sleepy_keeper.py`,
 of the sweep and the proof (`tests/neg_leakage.sh`).  `make leakage-report` rewrites the committed tables
 and `reports/leakage_hd272.md`.
 
-**Time of the whole check on 2 cores** (issue 9): a fresh clone, `taskset -c 0,1 make check -j2` (commit 554105d, the venv, pip and the C++ build included): 376 passed, 0 failed in 53 min 34 s wall (the stage table: 3214 s, recipes 1.96 busy on average); the run before this session's changes took 61 min 23 s. Cut since: model loading in the characterizer, its 0.5 ns first step, the CP-SAT determinism rerun at each cell's kept attempt only (631 s -> 349 s), z3's limit in its resource count (the z3 test on 17 cells 658 s, where 12 took 792 s). The largest stages now: characterization (1966 s summed over 92 runs), the retarget tests (1037 s), drawing reproducibility (552 s), the retarget itself (316 s).
+**Time of the whole check on 2 cores** (issue 9): a fresh clone, `taskset -c 0,1 make check -j2` (commit 554105d, the venv, pip and the C++ build included): 376 passed, 0 failed in 53 min 34 s wall (the stage table: 3214 s, recipes 1.96 busy on average); the run before this session's changes took 61 min 23 s. Cut since: model loading in the characterizer, its 0.5 ns first step, the CP-SAT determinism rerun at each cell's kept attempt only (631 s -> 349 s), z3's limit in its resource count (the z3 test on 17 cells 658 s, where 12 took 792 s). The largest stages now: characterization (1969 s summed over 92 runs), the retarget tests (1037 s), drawing reproducibility (552 s), the retarget itself (316 s).
 
 `make check` runs: drawing reproducibility (committed .mag equals what `draw.py` writes), prep, Magic DRC,
 KLayout DRC, LVS and RC extraction of every cell, simulation of every hand CDL and every extracted netlist
